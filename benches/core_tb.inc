@@ -1,0 +1,29 @@
+* core_tb.inc: the whole core as the whole-circuit benches (access, pattern, avgcur) use it.
+* Hand-written. The supply is the source vdd (its current is the macro's); every input comes from
+* the deck's stimulus (PWL behind 1 kohm); each DOUT drives a kit sg13g2_buf_1, its next stage.
+.include $ROOT/netlist/sram_array.sp
+.include $ROOT/netlist/sram_col.sp
+.include $ROOT/netlist/sram_core.sp
+vdd vdd 0 {vdd}
+* the DOUT loads (the user's logic) have a supply of their own, so I(vdd) is the macro's alone
+vddl vddl 0 {vdd}
+xcore vdd 0 pch wla sae out we a0 a1 a2 a3
++ din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
++ sram_core
+xl0 dl0 dout0 vddl 0 sg13g2_buf_1
+xl1 dl1 dout1 vddl 0 sg13g2_buf_1
+xl2 dl2 dout2 vddl 0 sg13g2_buf_1
+xl3 dl3 dout3 vddl 0 sg13g2_buf_1
+xl4 dl4 dout4 vddl 0 sg13g2_buf_1
+xl5 dl5 dout5 vddl 0 sg13g2_buf_1
+xl6 dl6 dout6 vddl 0 sg13g2_buf_1
+xl7 dl7 dout7 vddl 0 sg13g2_buf_1
+xl8 dl8 dout8 vddl 0 sg13g2_buf_1
+xl9 dl9 dout9 vddl 0 sg13g2_buf_1
+xl10 dl10 dout10 vddl 0 sg13g2_buf_1
+xl11 dl11 dout11 vddl 0 sg13g2_buf_1
+xl12 dl12 dout12 vddl 0 sg13g2_buf_1
+xl13 dl13 dout13 vddl 0 sg13g2_buf_1
+xl14 dl14 dout14 vddl 0 sg13g2_buf_1
+xl15 dl15 dout15 vddl 0 sg13g2_buf_1
