@@ -64,21 +64,27 @@ meas tran tsc when v(xcmp.saen)=$&half rise=1
 meas tran tse when v(xeq.saen)=$&half rise=1
 meas tran vsc find v(xcmp.cvss9) at=$&tsc
 meas tran vse find v(xeq.cvss9) at=$&tse
-meas tran twc when v(xcmp.wl9)=$&half rise=1
-meas tran twe when v(xeq.wl9)=$&half rise=1
-meas tran vwc find v(xcmp.cvss9) at=$&twc
-meas tran vwe find v(xeq.cvss9) at=$&twe
 let low_cmp = -1000 * vsc
 let low_eq = -1000 * vse
-let wl_cmp = -1000 * vwc
-let wl_eq = -1000 * vwe
 let erosion = low_eq - low_cmp
 echo "info: complement background, cell ground at SAE [mV below VSS]: $&low_cmp"
 echo "info: equal background, cell ground at SAE [mV below VSS]: $&low_eq"
 echo "info: erosion (equal minus complement) [mV]: $&erosion"
-echo "info: cell ground at the WL 50 % crossing, complement / equal [mV below VSS]: $&wl_cmp $&wl_eq"
 echo "lowering_mv = $&low_cmp"
 echo "lowering_mv = $&low_eq"
+* for the record (D1): the cell ground when WL9 crosses 50 %. A read whose wordline never rises
+* leaves these measures empty (the bench lists them in may_fail); the sentinel -1e6 then shows
+let twc = 1
+let twe = 1
+let vwc = 1e3
+let vwe = 1e3
+meas tran twc when v(xcmp.wl9)=$&half rise=1
+meas tran twe when v(xeq.wl9)=$&half rise=1
+meas tran vwc find v(xcmp.cvss9) at=$&twc
+meas tran vwe find v(xeq.cvss9) at=$&twe
+let wl_cmp = -1000 * vwc
+let wl_eq = -1000 * vwe
+echo "info: cell ground at the WL 50 % crossing, complement / equal [mV below VSS]: $&wl_cmp $&wl_eq"
 rusage time
 .endc
 .end

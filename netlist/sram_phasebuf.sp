@@ -3,7 +3,7 @@
 * Inputs (active high, one phase at a time): PCH WLA SAE OUT, and WE (held through the access).
 * Outputs:
 *   PCHB   precharge gate line, low in PCH: 16 columns (3 PMOS gates each) and wire
-*   SAEN   sense-amplifier enable: 16 latch tails and wire
+*   SAEN   sense-amplifier enable, SAE of a read only: 16 latch tails and wire
 *   WEN    write-driver enable = WE and WLA and precharge off, VDD / VNEG (D2: the enable
 *          device of each write driver touches its bitline, so its gate must follow VNEG)
 *   WLAQ   buffered WLA (to sram_assist)
@@ -14,8 +14,11 @@
 .subckt sram_phasebuf PCH WLA SAE OUT WE PCHB SAEN WEN WLAQ WEQ RDA ASEL_N VNEG VDD VSS
 * precharge line: about 60 fF of gates and wire; an inv_8 gives about 100 ps at ss, -40 C
 xg1 PCHB PCH VDD VSS sg13g2_inv_8
-* sense enable: 16 tails (about 1 fF each) and wire
-xg2 SAEN SAE VDD VSS sg13g2_buf_4
+* sense enable, reads only: 16 tails (about 1 fF each) and wire. A first cut fired the amplifiers
+* in writes too, so DOUT followed the written word (doc/design-notes.md); the plan's access table
+* has SAE idle in a write, and DOUT holds the last word read
+xg2a saen_n SAE RDQ VDD VSS sg13g2_nand2_1
+xg2b SAEN saen_n VDD VSS sg13g2_inv_4
 * WE and its complement
 xg3 WEQ WE VDD VSS sg13g2_buf_1
 xg4 RDQ WE VDD VSS sg13g2_inv_1

@@ -34,3 +34,82 @@ Each design failure met on the way: symptom, cause, fix. Figures name the run th
 ## A row driver PMOS written with five terminals
 - Symptom: ngspice "Too many parameters for subcircuit type sg13_lv_pmos" on xrd*.xp8.
 - Cause: a typing slip (the bulk node written twice). Fix: corrected; the first access run found it.
+
+## The boost ended before sense enable when the WLA line ran early (D1 skew sweep)
+- Symptom: rowread at ff_hot with the bench's WLA edges moved 300 ps earlier than PCH gave 71 mV
+  at 0.9 V and -65 mV (above VSS) at 1.32 V at sense enable; 150 ps early gave 101 mV at 1.32 V
+  (`signoff sim ... rowread --corner ff_hot --at skew=... --at vdd=0.9,1.32`, first cut).
+- Cause: B's reset and plate A were driven by "read and (WLA or SAE)". An early WLA falls before
+  SAE rises; in that gap the reset came on, plate A recharged and B returned to VSS before the
+  sense amplifiers fired.
+- Fix: RDA = read and not PCH and not OUT (one NOR3 in sram_phasebuf). The reset can now come on
+  only in OUT, whatever the skew between WLA and SAE. After the fix the same sweep gives 155 mV at
+  0.9 V for every skew and 210 to 223 mV at 1.32 V (doc/runs/d1_skew.txt).
+
+## Assist level too close to 300 mV at ss_cold, 1.32 V (first cut of Cb)
+- Symptom: with Cb = 4 x 11 um x 11 um (0.73 pF) the level at sense enable spanned 169 mV (ff_hot,
+  0.9 V) to 290 mV (ss_cold, 1.32 V): 10 mV from the upper limit, 49 mV from the lower one.
+- Cause: at -40 C the cells discharge less of the bitlines by SAE, so less bitline charge erodes
+  the level; the ratio (Cb - S)/(Cb + Cx + S) with the simulated S (about 0.15 pF of charge taken
+  from the bitlines by SAE at tt, against 0.24 pF for a full discharge) was 0.206, over the 0.19
+  aimed at. Everything else on VNEG (15 unselected wordlines, switch and footer junctions, driver
+  nodes) adds about 0.8 pF to the 1.1 pF divider.
+- Fix: Cb = 4 x 10.6 um x 10.6 um (0.67 pF). Level now 155 mV (ff_hot, 0.9 V) to 268 mV (ss_cold,
+  1.32 V): 35 and 32 mV from the limits.
+
+## Wordline fall adds charge to B at sense enable
+- Observed (not a failure): when WL falls, its charge (about 18 fF from VDD to VNEG) goes into B,
+  about 10 mV at 1.32 V. With WLA 300 ps early it lands before SAE: 210 mV against 223 mV.
+
+## The read margin does not rise with the cell-ground lowering
+- Symptom: the recorded sweep of the read margin against lowering (0 to 300 mV, nominal devices)
+  is flat at tt and falls by 19 mV at fs_hot (doc/runs/snm_vs_lowering.txt); the plan expected it
+  to rise, and the locked read-margin rows hold the margin at 120 mV as a lower bound.
+- Cause: the cell's NMOS bulks stay at VSS, so a lowered CVSS forward-biases the pull-downs and
+  the access devices alike; with the bulks on CVSS (scratch copy) the margin rises as a supply
+  increase would. This kit gives the lv NMOS no isolated well here, so the bulks stay at VSS.
+- What stands: the read margin is met at every corner at 120 mV (the locked rows) and also at the
+  deepest level the row cell_ground allows, 300 mV, where it is smallest: the project's own rows
+  read_snm_deep_ff_hot and read_snm_deep_fs_hot hold mean - 4 sigma >= 20 mV there. The premise of
+  the locked rows is reported to the steering side; no limit was changed.
+
+## Bitcell: write trip at sf_cold (helper run, first cut of the cell)
+- Symptom: write trip mean - 4 sigma 58.9 mV at sf_cold against 80 mV (wtv, 200 samples).
+- Cause: slow access devices against a fast minimum-size pull-up, whose mismatch is large.
+- Fix: pull-up L 0.13 -> 0.20 um: 108.9 mV at sf_cold; the read margin gives up about 11 mV
+  (67.2 mV mean - 4 sigma at ff_hot, the worst corner).
+
+## Margin benches (helper runs)
+- `wrdata $SIGNOFF_DIR/...` in a deck fails ("no such variable"): SIGNOFF_DIR reaches the post
+  script, not ngspice, which starts in the run folder. Fix: bare file names.
+- Vectors made with `let` belong to the op plot and are gone after the first sweep. Fix: copy them
+  into control variables with `set`.
+- The 0.8 V read margin at ss_cold failed in every sample ("0 closed lobes"): the sweep stopped
+  1 mV short of the stable point at VDD. Fix: sweep 20 mV beyond both rails; butterfly.py refuses
+  any output outside the swept range.
+- Without `.nodeset` the write-trip sweep started at the metastable point. Fix: `.nodeset` Q = VDD,
+  QB = 0, checked by write_trip.py on every run.
+- A numpy post script cost about 0.5 CPU-s a sample (OpenBLAS starts a thread per core). Fix:
+  plain Python in the post scripts.
+
+## Column (helper runs, benches/column.sp)
+- Writing the 15 background rows at once failed: 15 pull-ups held BLB at 0.3 V against the
+  driver. Fix: the background is written one row per access.
+- ngspice `let` with `<` and `>` reads them as redirections. Fix: `lt` and `gt`.
+- The output latch bent the sense amplifier's decision (20 and 10 mV read wrong at every corner,
+  always the old value): the amplifier outputs drove the top NMOS of the NAND stacks, so their
+  load depended on the stored state. Fix: they drive the bottom NMOS.
+- Open, not a failure of a row: with the kit's mismatch the sense amplifier's offset sigma is about
+  45 to 50 mV (100 seeded samples, tt and ss_cold). The bitline differential at SAE is 1.09 V or
+  more at every corner, so reads hold with a wide margin; a smaller differential (a shorter WLA)
+  would need a preamplifier or larger input devices.
+
+## DOUT followed the written word (first cut of the phase buffer)
+- Symptom: in avgcur (alternating writes and reads) every DOUT bit already held the read's value
+  before the read's WLA edge: tools/readcheck.py found no bit outside its band after WLA
+  (slowest data out 0.000 ns).
+- Cause: SAEN was SAE buffered, so the sense amplifiers also fired in a write's SAE phase and read
+  the bitlines the write drivers had just pulled: DOUT showed each written word. The plan has SAE
+  idle in writes.
+- Fix: SAEN = SAE and not WE (NAND2 and inv_4 in sram_phasebuf). DOUT holds the last word read,
+  and 16 amplifiers and output latches no longer switch in writes.
