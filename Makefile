@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps netlists stim unit test signoff column clean
+.PHONY: all deps netlists stim generated unit test signoff column clean
 
 all: netlists stim
 
@@ -19,10 +19,14 @@ netlists:
 stim:
 	$(PYTHON) tools/stimgen.py
 
-unit: deps all
+# the committed generated files must equal what their generators type out now
+generated: all
+	git diff --exit-code -- netlist/sram_array.sp netlist/sram_core.sp benches/stim
+
+unit: deps generated
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps all
+signoff: deps generated
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 test: unit signoff

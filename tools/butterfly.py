@@ -30,6 +30,8 @@ import math
 import os
 import sys
 
+import wrtable
+
 CURVE_Q = "snm_q.dat"     # Q forced, QB out
 CURVE_QB = "snm_qb.dat"   # QB forced, Q out
 MIN_POINTS = 4            # a transfer curve needs at least its two rails and a transition
@@ -43,25 +45,7 @@ class ButterflyError(Exception):
 
 def read_curve(path):
     """Two columns (input swept, output) -> (x, y); one optional header line of names."""
-    if not os.path.isfile(path):
-        raise ButterflyError(f"{path}: missing")
-    with open(path) as f:
-        lines = [ln.split() for ln in f if ln.strip()]
-    if not lines:
-        raise ButterflyError(f"{path}: empty")
-    if lines[0] and not _is_number(lines[0][0]):
-        lines = lines[1:]             # wrdata's header (wr_vecnames)
-    rows = []
-    for n, fields in enumerate(lines, start=1):
-        if len(fields) != 2 or not all(_is_number(t) for t in fields):
-            raise ButterflyError(f"{path}: data line {n} is not two numbers: {' '.join(fields)!r}")
-        rows.append([float(t) for t in fields])
-    if len(rows) < MIN_POINTS:
-        raise ButterflyError(f"{path}: {len(rows)} points, at least {MIN_POINTS} needed")
-    if not all(math.isfinite(t) for row in rows for t in row):
-        raise ButterflyError(f"{path}: a value is not finite")
-    x = [r[0] for r in rows]
-    y = [r[1] for r in rows]
+    x, y = wrtable.read_columns(path, 2, MIN_POINTS, ButterflyError)
     if not all(b > a for a, b in zip(x, x[1:])):
         raise ButterflyError(f"{path}: the swept input is not strictly increasing")
     rise = max(b - a for a, b in zip(y, y[1:]))
@@ -75,12 +59,6 @@ def read_curve(path):
     return x, y
 
 
-def _is_number(token):
-    try:
-        float(token)
-    except ValueError:
-        return False
-    return True
 
 
 def _interp(u, us, vs):

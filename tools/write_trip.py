@@ -17,9 +17,10 @@ stderr; it never prints 0 or a placeholder.
 Usage: python3 tools/write_trip.py [DIR]      (DIR defaults to $SIGNOFF_DIR)
 Prints:  write_trip_mv = X
 """
-import math
 import os
 import sys
+
+import wrtable
 
 SWEEP = "wtv.dat"
 MIN_POINTS = 4
@@ -32,32 +33,10 @@ class WriteTripError(Exception):
 
 def read_sweep(path):
     """Three columns (BL, Q, QB) in sweep order; one optional header line of names."""
-    if not os.path.isfile(path):
-        raise WriteTripError(f"{path}: missing")
-    with open(path) as f:
-        lines = [ln.split() for ln in f if ln.strip()]
-    if not lines:
-        raise WriteTripError(f"{path}: empty")
-    if lines[0] and not _is_number(lines[0][0]):
-        lines = lines[1:]             # wrdata's header (wr_vecnames)
-    rows = []
-    for n, fields in enumerate(lines, start=1):
-        if len(fields) != 3 or not all(_is_number(t) for t in fields):
-            raise WriteTripError(f"{path}: data line {n} is not three numbers: {' '.join(fields)!r}")
-        rows.append([float(t) for t in fields])
-    if len(rows) < MIN_POINTS:
-        raise WriteTripError(f"{path}: {len(rows)} points, at least {MIN_POINTS} needed")
-    if not all(math.isfinite(t) for row in rows for t in row):
-        raise WriteTripError(f"{path}: a value is not finite")
-    return [r[0] for r in rows], [r[1] for r in rows], [r[2] for r in rows]
+    bl, q, qb = wrtable.read_columns(path, 3, MIN_POINTS, WriteTripError)
+    return bl, q, qb
 
 
-def _is_number(token):
-    try:
-        float(token)
-    except ValueError:
-        return False
-    return True
 
 
 def write_trip(bl, q, qb):
