@@ -1,6 +1,7 @@
 * core_tb.inc: the whole core as the whole-circuit benches (access, pattern, avgcur) use it.
 * Hand-written. The supply is the source vdd (its current is the macro's); every input comes from
-* the deck's stimulus (PWL behind 1 kohm); each DOUT drives a kit sg13g2_buf_1, its next stage.
+* the deck's stimulus (PWL behind 1 kohm); each DOUT drives a kit sg13g2_buf_1, its next stage,
+* through an estimated 20 fF of wire (about 130 um of Metal2 at 0.15 fF/um to the user's logic).
 .include $ROOT/netlist/sram_array.sp
 .include $ROOT/netlist/sram_col.sp
 .include $ROOT/netlist/sram_core.sp
@@ -27,3 +28,19 @@ xl12 dl12 dout12 vddl 0 sg13g2_buf_1
 xl13 dl13 dout13 vddl 0 sg13g2_buf_1
 xl14 dl14 dout14 vddl 0 sg13g2_buf_1
 xl15 dl15 dout15 vddl 0 sg13g2_buf_1
+cwd0 dout0 0 20f
+cwd1 dout1 0 20f
+cwd2 dout2 0 20f
+cwd3 dout3 0 20f
+cwd4 dout4 0 20f
+cwd5 dout5 0 20f
+cwd6 dout6 0 20f
+cwd7 dout7 0 20f
+cwd8 dout8 0 20f
+cwd9 dout9 0 20f
+cwd10 dout10 0 20f
+cwd11 dout11 0 20f
+cwd12 dout12 0 20f
+cwd13 dout13 0 20f
+cwd14 dout14 0 20f
+cwd15 dout15 0 20f

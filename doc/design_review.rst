@@ -26,7 +26,9 @@ none, the test or run that covers it, and its status now. A status names the run
        off (PCHB) before plate A falls; WL's enable waits for plate A below about 0.3 V (ALOW)
      - rowread in CI (cell_ground, every corner, 0.9 and 1.32 V); recorded skew sweep
        doc/runs/d1_skew.txt
-     - see doc/runs/d1_skew.txt
+     - fixed: level at SAE flat within 1 mV (ff_hot 0.9 V) and 12 mV (1.32 V) over -300..+300 ps,
+       all in 120..300 mV; at the WL 50 % crossing 216..346 mV (doc/runs/d1_skew.txt); the first
+       cut failed it (RDA from WLA or SAE) and was mended
    * - D2
      - A sub-ground bitline turns on every NMOS whose gate sits at VSS (240 unselected access
        devices, write drivers, switch drivers): 10 to 60 mV of erosion
@@ -38,7 +40,7 @@ none, the test or run that covers it, and its status now. A status names the run
        (doc/design-notes.md)
      - rowread reads over the complement and over an equal background in one run (two cores) and
        prints both levels; erosion recorded in doc/runs/erosion.txt
-     - see doc/runs/erosion.txt
+     - fixed: erosion at most 0.44 mV at every corner, 0.9 and 1.32 V (doc/runs/erosion.txt)
    * - D3
      - 26 flip-flops at CLK4 = 200 MHz cost about 150 uA and break R7
      - serious
@@ -61,14 +63,16 @@ none, the test or run that covers it, and its status now. A status names the run
        which holds through the reset
      - access and pattern at ff_hot and fs_hot (CI); recorded run with the latch inputs delayed by
        one inverter, doc/runs/d5_latch_delay.txt
-     - see doc/runs/d5_latch_delay.txt
+     - fixed: 0 bit errors with the latch inputs delayed by a kit buffer at ff_hot (0.9, 1.32 V)
+       and fs_hot (doc/runs/d5_latch_delay.txt); access and pattern pass at every corner in CI
    * - D6
      - CPU: a 50 ps step makes the pattern 35 min and CI 47 min on 8 cores
      - serious
      - 100 ps maximum step, after the recorded comparison with 25 ps; under 3,200 devices; decks
        start with uic from .ic presets (an operating point of two cores took over 11 CPU-minutes)
      - each whole-circuit deck prints its analysis time (rusage); doc/runs/d6_step.txt
-     - see doc/runs/d6_step.txt
+     - fixed: 25 ps against 100 ps, same bit errors, t_dout within 0.17 % (doc/runs/d6_step.txt);
+       the pattern took 1,100 s of analysis time at tt
    * - D7
      - Area: 2.6 pF of MIM beside the blocks makes the macro about 10,000 um2
      - minor
@@ -107,3 +111,13 @@ none, the test or run that covers it, and its status now. A status names the run
        is judged, so each reading is held to both limits (120 and 300 mV)
      - rowread, CI
      - fixed (first issue)
+   * - R2.1
+     - (found in this issue's recorded sweep) The locked read-margin rows hold the margin at 120 mV
+       as a lower bound, on the premise that a deeper cell ground only widens it; here it is flat
+       at tt and falls by 19 mV from 0 to 300 mV at fs_hot (NMOS bulks at VSS)
+     - moderate
+     - No limit changed; the project's own rows read_snm_deep_ff_hot and read_snm_deep_fs_hot
+       hold the same bar (mean - 4 sigma >= 20 mV) at 300 mV, the deepest level the row
+       cell_ground allows. Reported to the steering side
+     - doc/runs/snm_vs_lowering.txt; rows read_snm_deep_* in CI
+     - open for the steering side (the locked rows' premise)
