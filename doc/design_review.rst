@@ -72,7 +72,7 @@ none, the test or run that covers it, and its status now. A status names the run
        start with uic from .ic presets (an operating point of two cores took over 11 CPU-minutes)
      - each whole-circuit deck prints its analysis time (rusage); doc/runs/d6_step.txt
      - fixed: 25 ps against 100 ps, same bit errors, t_dout within 0.17 % (doc/runs/d6_step.txt);
-       the pattern took 1,100 s of analysis time at tt
+       the pattern takes 1,050 to 1,100 s of analysis time a corner; CI 1,468 s wall on 8 cores
    * - D7
      - Area: 2.6 pF of MIM beside the blocks makes the macro about 10,000 um2
      - minor

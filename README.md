@@ -44,7 +44,26 @@ Each figure names its bench (`signoff sim signoff/sram16x16.toml BENCH --corner 
 its netlist. All are schematic transistors with junction areas and estimated wire loads (the
 array is not drawn yet).
 
-RESULTS_TABLE
+| req | row | worst figure | limit | where (corner, conditions) | bench | netlist | status |
+|---|---|---|---|---|---|---|---|
+| main | func_typical | 0 bit errors | 0 | tt, 0.9 V | access | schematic | met |
+| main | func_corners | 0 bit errors | 0 | all five corners at their own supply | access | schematic | met |
+| R1 | dout_delay | 8.14 ns | <= 15 ns | ss_cold (7.12 at the fastest), 0.9 V, 40 MHz | access | schematic (array not drawn yet) | met on the schematic |
+| R4 | pattern_errors | 0 bit errors | 0 | all five corners, 0.9 V, 40 MHz | pattern | schematic | met |
+| R5 | cell_ground | 155.6 .. 268.1 mV | 120 .. 300 mV | ff_hot 0.9 V .. ss_cold 1.32 V; both backgrounds | rowread | schematic | met |
+| R6 | standby | 0.338 uA | <= 2 uA | ff_hot, 1.32 V, 85 C | standby | schematic (array not drawn yet) | met on the schematic |
+| R7 | avg_current | 62.8 uA | <= 200 uA | tt, 1.2 V, 50 MHz alternating | avgcur | schematic, core alone | met by the core alone; the sequencer is not built |
+| R2 | read_margin_* (goal) | 67.2 mV mean - 4 sigma | >= 20 mV | ff_hot (worst), 0.9 V, cell ground 120 mV, 200 samples | snm | schematic | met at every corner |
+| R2 (own) | read_margin_deep_* (goal) | 41.4 mV mean - 4 sigma | >= 20 mV | ff_hot (worst), 0.9 V, cell ground 300 mV, 200 samples | snm | schematic | met |
+| R3 | write_margin_* (goal) | 108.9 mV mean - 4 sigma | >= 80 mV | sf_cold (worst), 0.9 V, 200 samples | wtv | schematic | met at every corner |
+| S1 | read_margin_lv_* (stretch) | 67.7 mV mean - 4 sigma | > 0 (stretch) | fs_hot (worst), 0.8 V, cell ground 107 mV | snm | schematic | above zero at every corner (printed, gates nothing) |
+| M1 | model_agreement | not measured | <= 15 % | | model | model against extracted layout | pending: not built |
+| seq | seq_* | not measured | | | logic, flow | | pending: not built |
+
+Figures from the CI run (`.ci/run`, i.e. `signoff run signoff/sram16x16.toml`) of commit
+"Bench DOUT load: kit buffer through an estimated 20 fF of wire ..." in a clean clone, 1,468 s
+wall time on 8 cores; the recorded runs in doc/runs/ give the review's cases (D1 skew, D2 erosion, D5, D6) and
+the read margin against the cell-ground level.
 
 ## Layout of the repository
 
