@@ -59,8 +59,6 @@ def read_curve(path):
     return x, y
 
 
-
-
 def _interp(u, us, vs):
     """v at u on the polyline (us, vs), us strictly increasing and us[0] <= u <= us[-1]."""
     k = bisect.bisect_left(us, u)

@@ -37,8 +37,6 @@ def read_sweep(path):
     return bl, q, qb
 
 
-
-
 def write_trip(bl, q, qb):
     """BL voltage (V) at which the cell, starting with Q high, flips (Q - QB crosses zero)."""
     if not all(b < a for a, b in zip(bl, bl[1:])):
