@@ -3,7 +3,7 @@
 Each design failure met on the way: symptom, cause, fix. Figures name the run that made them
 (`signoff sim signoff/sram16x16.toml BENCH --corner C`, schematic netlists, unless said otherwise).
 
-## Access devices: a longer channel leaks more here (first issue)
+## Access devices: a longer channel leaks more here
 - Symptom: the plan (and review finding D2) proposed access devices longer than the minimum to cut
   the leakage of the 240 unselected access devices into a sub-ground bitline.
 - Cause: measured on the kit's lv NMOS (ff, 85 C, Vgs = +0.2 V, Vds = 1.1 V; one-device ngspice
@@ -17,7 +17,7 @@ Each design failure met on the way: symptom, cause, fix. Figures name the run th
   footers) has a stacked pull-down. Result: erosion (equal minus complement background) 0.2 mV at
   ff_hot 0.9 V and 0.5 mV at ff_hot 1.32 V (rowread, schematic), against a 20 / 60 mV budget.
 
-## Operating point of the whole core (first issue)
+## Operating point of the whole core
 - Symptom: rowread (two cores, about 5,400 devices) sat in the DC operating point for over 11
   CPU-minutes (gmin stepping) without finishing; access (one core) took about 30 s there.
 - Cause: 512 cross-coupled cells, sense latches and SR latches: the Newton iteration from the .ic
@@ -73,13 +73,13 @@ Each design failure met on the way: symptom, cause, fix. Figures name the run th
   read_snm_deep_ff_hot and read_snm_deep_fs_hot hold mean - 4 sigma >= 20 mV there. The premise of
   the locked rows is reported to the steering side; no limit was changed.
 
-## Bitcell: write trip at sf_cold (helper run, first cut of the cell)
+## Bitcell: write trip at sf_cold (first cut of the cell)
 - Symptom: write trip mean - 4 sigma 58.9 mV at sf_cold against 80 mV (wtv, 200 samples).
 - Cause: slow access devices against a fast minimum-size pull-up, whose mismatch is large.
 - Fix: pull-up L 0.13 -> 0.20 um: 108.9 mV at sf_cold; the read margin gives up about 11 mV
   (67.2 mV mean - 4 sigma at ff_hot, the worst corner).
 
-## Margin benches (helper runs)
+## Margin benches
 - `wrdata $SIGNOFF_DIR/...` in a deck fails ("no such variable"): SIGNOFF_DIR reaches the post
   script, not ngspice, which starts in the run folder. Fix: bare file names.
 - Vectors made with `let` belong to the op plot and are gone after the first sweep. Fix: copy them
@@ -92,7 +92,7 @@ Each design failure met on the way: symptom, cause, fix. Figures name the run th
 - A numpy post script cost about 0.5 CPU-s a sample (OpenBLAS starts a thread per core). Fix:
   plain Python in the post scripts.
 
-## Column (helper runs, benches/column.sp)
+## Column (benches/column.sp)
 - Writing the 15 background rows at once failed: 15 pull-ups held BLB at 0.3 V against the
   driver. Fix: the background is written one row per access.
 - ngspice `let` with `<` and `>` reads them as redirections. Fix: `lt` and `gt`.
