@@ -6,6 +6,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all deps netlists stim generated unit test signoff column clean
+.PHONY: crossings crossings-column crossings-bitcell crossings-rowread dyngain
+.PHONY: layout rules layout-png
 
 all: netlists stim
 
@@ -26,7 +28,7 @@ generated: all
 unit: deps generated
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps generated
+signoff: deps generated layout rules
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 test: unit signoff
@@ -42,6 +44,56 @@ column:
 	      -e "s/^\.temp 27/.temp $$4/" benches/column.sp > build/column/column_$$1.sp; \
 	  (cd build/column && PDK=ihp-sg13g2 ngspice -b column_$$1.sp > column_$$1.log 2>&1) || exit 1; \
 	  echo "$$1:"; grep -E '^[a-z_]+ = ' build/column/column_$$1.log; done
+
+# crossings: each block's shortest bench once, nominal devices, at the crossings of the
+# specification's ranges (benches/crossings.toml), outside CI; record in doc/runs/crossings.txt,
+# written by tools/crossings.py from the runs' own output. A sub-target rewrites its own sections
+# and keeps the others. At XJOBS=3: column about 4 min, bitcell under 1 min, rowread about 35 min
+# (36 runs of about 2.6 CPU-minutes).
+XOUT    ?= build/crossings
+XJOBS   ?= 3
+XSIM     = signoff sim benches/crossings.toml
+XCORNERS := tt_m40,tt_85,ss_m40,ss_85,ff_m40,ff_85,sf_m40,sf_85,fs_m40,fs_85
+XCAPS    := ss_m40_capwcs,ss_85_capwcs,ss_m40_capbcs,ss_85_capbcs,ff_m40_capwcs,ff_85_capwcs,ff_m40_capbcs,ff_85_capbcs
+crossings: crossings-column crossings-bitcell crossings-rowread
+crossings-column:
+	s=0; $(PYTHON) tools/crossings.py column $(XOUT)/column -j $(XJOBS) || s=1; \
+	$(PYTHON) tools/crossings.py report $(XOUT) column || s=1; exit $$s
+crossings-bitcell:
+	s=0; $(PYTHON) tools/crossings.py stamp $(XOUT)/snm.stamp.txt; \
+	$(XSIM) snm --corner $(XCORNERS) --samples 0 --at vdd=0.9,1.32 --at lowering=0,0.12,0.3 \
+	  -j $(XJOBS) --out $(XOUT)/snm || s=1; \
+	$(PYTHON) tools/crossings.py stamp $(XOUT)/wtv.stamp.txt; \
+	$(XSIM) wtv --corner $(XCORNERS) --samples 0 --at vdd=0.9,1.32 -j $(XJOBS) --out $(XOUT)/wtv || s=1; \
+	$(PYTHON) tools/crossings.py report $(XOUT) snm wtv || s=1; exit $$s
+crossings-rowread:
+	s=0; $(PYTHON) tools/crossings.py stamp $(XOUT)/rowread.stamp.txt; \
+	$(XSIM) rowread --corner $(XCORNERS) --samples 0 --at vdd=0.9,1.32 -j $(XJOBS) \
+	  --out $(XOUT)/rowread || s=1; \
+	$(PYTHON) tools/crossings.py stamp $(XOUT)/rowread_cap.stamp.txt; \
+	$(XSIM) rowread --corner $(XCAPS) --samples 0 --at vdd=0.9,1.32 -j $(XJOBS) \
+	  --out $(XOUT)/rowread_cap || s=1; \
+	$(PYTHON) tools/crossings.py report $(XOUT) rowread rowread_cap || s=1; exit $$s
+
+# dyngain: the read assist's dynamic gain, one sram_bitcell read for one WLA phase
+# (benches/dyngain.sp), at ff_hot and fs_hot, 0.9 V; the cell ground at 0 and at the level that
+# rowread records for that corner in doc/runs/crossings.txt. Writes doc/runs/dynamic_gain.txt.
+DYNOUT  ?= build/dyngain
+dyngain:
+	$(PYTHON) tools/dyngain.py $(DYNOUT) -j $(XJOBS)
+
+# layout: the drawn array (layout/sram_array.py, KLayout with the kit's PCells) into build/gds/;
+# rules: the project's own LU.b and wide-metal spacing measurement on it (tools/layout_rules.py,
+# KLayout's Python module); layout-png: doc/img/sram_array.png and doc/img/sram_bitcell.png from
+# that GDS (layout/png.py, KLayout's LayoutView in batch mode).
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON_EXE   ?= /opt/eda/bin/python3
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/sram_array.py
+rules: layout
+	$(PYTHON_EXE) tools/layout_rules.py build/gds/sram_array.gds
+layout-png: layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/png.py
 
 clean:
 	rm -rf build

@@ -1,0 +1,206 @@
+# sram_array: the 16 x 16 sram_bitcell array, drawn from the kit's PCells (KLayout Python).
+# Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/sram_array.py
+# Writes build/gds/sram_bitcell.gds and build/gds/sram_array.gds; prints both areas.
+# Cell: thin 6T, one N column at each side, the two pull-ups in an n-well column between them;
+# half B is half A turned 180 degrees about the cell centre. Columns mirror in x, rows in y, so
+# neighbouring rows share VDD lines (Metal3) and BL/BLB lines (Metal2), never a CVSS line.
+import os
+import pya
+
+ROWS, COLS = 16, 16
+OUT = os.path.join(os.environ.get("SRAM_ROOT", os.getcwd()), "build", "gds")
+
+# kit layers (sg13g2.map): drawing, pin and text purposes
+ACT, POLY, CONT, NWELL, PSD = (1, 0), (5, 0), (6, 0), (31, 0), (14, 0)
+M1, V1, M2, V2, M3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
+PIN = {M1: (8, 2), M2: (10, 2), M3: (30, 2)}
+TXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25)}
+
+# cell frame (um)
+W, H = 3.32, 2.32       # 7.70 um2
+XL = 0.37               # N column centre: its poly end caps 0.09 from the edge (Gat.b 0.18 to the mirror)
+XP1 = XL + 0.92         # pull-up column: 0.62 from the N column (NW.c + NW.d, 0.31 each)
+XP2 = W - XP1           # second pull-up column; 0.44 between them for two poly contacts (Cnt.e 0.14)
+YC = 0.54               # CVSS pad centre: its line below at 0.18 from the pull-up's VDD pad (M1.b)
+YLINE = (0.09, 0.25)    # CVSS line: 0.18 from the next row's line (M1.b)
+
+ly = pya.Layout()
+ly.dbu = 0.001
+ly.technology_name = "sg13g2"
+li = {}
+
+
+def L(spec):
+    if spec not in li:
+        li[spec] = ly.layer(spec[0], spec[1])
+    return li[spec]
+
+
+def box(cell, spec, x1, y1, x2, y2):
+    cell.shapes(L(spec)).insert(pya.DBox(x1, y1, x2, y2))
+
+
+def label(cell, spec, text, x1, y1, x2, y2):
+    box(cell, PIN[spec], x1, y1, x2, y2)
+    cell.shapes(L(TXT[spec])).insert(pya.DText(text, pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
+
+
+def pcell(name, **params):
+    c = ly.create_cell(name, "SG13_dev", {k: v for k, v in params.items()})
+    if c is None:
+        raise RuntimeError(f"PCell {name} not found: is KLAYOUT_PATH the kit's klayout folder?")
+    return c
+
+
+# devices, one PCell at a time; all turned 90 degrees so that diffusion runs up the column
+nmos = pcell("nmos", w="0.2u", l="0.13u", ng="1")      # xpd*, xpg*: 0.20/0.13
+pmos = pcell("pmos", w="0.15u", l="0.2u", ng="1")      # xpu*: 0.15/0.20
+ptap = pcell("ptap1", w="0.5u", l="0.4u")              # substrate tie: pSD area 0.26 um2 (pSD.k)
+ntap = pcell("ntap1", w="1.0u", l="0.52u")             # n-well tie: its nBuLay 1 um both ways (NBL.a)
+R90 = 1
+
+# ---- the bitcell: half A (left column, first pull-up, their wiring); half B is its turn by 180
+cell = ly.create_cell("sram_bitcell")
+half = ly.create_cell("sram_bitcell_half")
+# pull-down xpd1: CVSS pad at YC, gate, Q pad shared with the access device
+half.insert(pya.DCellInstArray(nmos.cell_index(), pya.DTrans(R90, False, XL + 0.15, YC - 0.15)))
+# access xpg1: Q pad, gate (wordline), BL pad
+half.insert(pya.DCellInstArray(nmos.cell_index(), pya.DTrans(R90, False, XL + 0.15, YC + 0.42)))
+# pull-up xpu1: VDD pad level with the CVSS pad, gate on the pull-down's poly line, Q drain
+half.insert(pya.DCellInstArray(pmos.cell_index(), pya.DTrans(R90, False, XP1 + 0.15, YC - 0.15)))
+yg = YC + 0.22                                  # pull-down gate bottom edge (0.76)
+# poly: QB line from the pull-down to the pull-up gate, on to its contact between the pull-ups
+box(half, POLY, XL + 0.23, yg, XP1 - 0.19, yg + 0.13)
+xq = XP1 + 0.29                                 # QB contact: 0.14 from both pull-up columns
+box(half, POLY, xq - 0.07, yg - 0.04, xq + 0.23, yg + 0.26)
+box(half, CONT, xq, yg + 0.03, xq + 0.16, yg + 0.19)
+# poly: wordline stub of the access device to its contact in the N-to-well gap
+ya = YC + 0.79                                  # access gate bottom edge (1.33)
+xw = XL + 0.31                                  # wordline contact: 0.16 from the N column
+box(half, POLY, XL + 0.23, ya, xw + 0.23, ya + 0.13)
+box(half, POLY, xw - 0.07, ya + 0.02, xw + 0.23, ya + 0.32)
+box(half, CONT, xw, ya + 0.09, xw + 0.16, ya + 0.25)
+# Metal1: CVSS line and the pull-down's strap to it
+box(half, M1, 0, YLINE[0], W, YLINE[1])
+box(half, M1, XL - 0.13, YLINE[0], XL + 0.13, YC + 0.08)
+# Metal1: Q from the N column to the pull-up drain and up to the Q contact (drawn by half B)
+box(half, M1, XL - 0.13, YC + 0.49, XP1 + 0.01, YC + 0.65)
+box(half, M1, XP1 - 0.29, YC + 0.56, XP1 + 0.13, YC + 0.72)
+box(half, M1, XP1 - 0.13, YC + 0.56, XP1 + 0.13, YC + 1.04)
+box(half, M1, XP1 - 0.13, YC + 0.78, xq + 0.16, YC + 1.04)
+# Metal1 over the QB contact, down to the bridge toward the second pull-up's drain
+box(half, M1, xq, yg - 0.02, xq + 0.16, yg + 0.24)
+# Metal1 over the wordline contact and its via
+box(half, M1, xw, ya + 0.04, xw + 0.16, ya + 0.30)
+box(half, M1, xw, ya + 0.25, xw + 0.21, ya + 0.54)
+box(half, V1, xw + 0.01, ya + 0.30, xw + 0.20, ya + 0.49)
+# Metal1 and via on the BL pad (area 0.09 um2, M1.d)
+box(half, M1, XL - 0.13, YC + 0.97, XL + 0.13, YC + 1.32)
+box(half, V1, XL - 0.095, YC + 1.045, XL + 0.095, YC + 1.235)
+# Metal1 and via on the pull-up's VDD pad, the via beside the pad toward the N column
+box(half, M1, XP1 - 0.305, YC - 0.105, XP1 + 0.13, YC + 0.105)
+box(half, V1, XP1 - 0.255, YC - 0.095, XP1 - 0.065, YC + 0.095)
+# Metal2: BL; the wordline jumper down to Metal3; the VDD jumper down to the row edge
+box(half, M2, XL - 0.10, 0, XL + 0.10, H)
+box(half, M2, xw + 0.005, H / 2 - 0.145, xw + 0.205, ya + 0.54)
+box(half, V2, xw + 0.01, H / 2 - 0.095, xw + 0.20, H / 2 + 0.095)
+box(half, M2, XP1 - 0.26, -0.145, XP1 - 0.06, YC + 0.145)
+box(half, V2, XP1 - 0.255, -0.095, XP1 - 0.065, 0.095)
+# Metal3: VDD at the row edge (shared with the mirrored row), wordline at mid height
+box(half, M3, 0, -0.2, W, 0.2)
+box(half, M3, 0, H / 2 - 0.1, W, H / 2 + 0.1)
+# wells and implant: n-well and pSD columns over both pull-ups, full height
+box(half, NWELL, XP1 - 0.46, 0, XP2 + 0.46, H / 2)
+box(half, PSD, XP1 - 0.375, 0, XP2 + 0.375, H / 2)
+cell.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans(0, False, 0, 0)))
+cell.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans(2, False, W, H)))
+
+# ---- the array
+arr = ly.create_cell("sram_array")
+TAP = 1.6               # tap row below row 0 and above row 15
+X0, Y0 = 0.0, TAP
+for r in range(ROWS):
+    for c in range(COLS):
+        mx, my = c % 2 == 1, r % 2 == 1
+        x = X0 + c * W + (W if mx else 0)
+        y = Y0 + r * H + (H if my else 0)
+        if mx and my:
+            t = pya.DTrans(2, False, x, y)
+        elif mx:
+            t = pya.DTrans(pya.DTrans.M90, x, y)
+        elif my:
+            t = pya.DTrans(pya.DTrans.M0, x, y)
+        else:
+            t = pya.DTrans(0, False, x, y)
+        arr.insert(pya.DCellInstArray(cell.cell_index(), t))
+
+XR = X0 + COLS * W
+YT = Y0 + ROWS * H
+
+
+def xbl(c):
+    return X0 + c * W + (W - XL if c % 2 else XL)
+
+
+def xblb(c):
+    return X0 + c * W + (XL if c % 2 else W - XL)
+
+
+# tap rows: ntap1 on every n-well column (1 um from the N columns, NBL.e), ptap1 at every column
+# boundary, a VSS line through the ptaps; ntaps reach the edge VDD line through Metal2
+for top in (False, True):
+    def ym(v):
+        return YT + (Y0 - v) if top else v
+    for c in range(COLS):
+        xc = X0 + c * W + W / 2
+        yn = Y0 - 1.34
+        t = pya.DTrans(0, False, xc - 0.5, ym(yn) - (0.52 if top else 0))
+        arr.insert(pya.DCellInstArray(ntap.cell_index(), t))
+        box(arr, NWELL, xc - 0.83, min(ym(yn - 0.24), ym(Y0)), xc + 0.83, max(ym(yn - 0.24), ym(Y0)))
+        box(arr, V1, xc - 0.095, min(ym(yn + 0.165), ym(yn + 0.355)), xc + 0.095, max(ym(yn + 0.165), ym(yn + 0.355)))
+        box(arr, M2, xc - 0.1, min(ym(yn + 0.115), ym(Y0 + 0.145)), xc + 0.1, max(ym(yn + 0.115), ym(Y0 + 0.145)))
+        box(arr, V2, xc - 0.095, min(ym(Y0 - 0.095), ym(Y0 + 0.095)), xc + 0.095, max(ym(Y0 - 0.095), ym(Y0 + 0.095)))
+    for c in range(COLS + 1):
+        xb = X0 + c * W
+        yp = Y0 - 0.7
+        t = pya.DTrans(0, False, xb - 0.25, ym(yp) - (0.4 if top else 0))
+        arr.insert(pya.DCellInstArray(ptap.cell_index(), t))
+    ys = sorted((ym(Y0 - 0.58), ym(Y0 - 0.42)))
+    box(arr, M1, X0 - 1.2, ys[0], XR + 0.25, ys[1])
+    if not top:
+        label(arr, M1, "VSS", X0 - 1.2, ys[0], X0 - 0.9, ys[1])
+# VSS strap joining both tap rows, outside the CVSS straps
+box(arr, M1, X0 - 1.2, Y0 - 0.58, X0 - 0.9, YT + 0.58)
+
+# CVSS: each row's two lines joined by a strap at both ends of the row (0.18 from the next row's)
+for r in range(ROWS):
+    yb, yt = Y0 + r * H, Y0 + (r + 1) * H
+    for xa, xb in ((X0 - 0.6, X0), (XR, XR + 0.6)):
+        box(arr, M1, xa, yb + YLINE[0], xb, yb + YLINE[1])
+        box(arr, M1, xa, yt - YLINE[1], xb, yt - YLINE[0])
+    box(arr, M1, X0 - 0.6, yb + YLINE[0], X0 - 0.3, yt - YLINE[0])
+    box(arr, M1, XR + 0.3, yb + YLINE[0], XR + 0.6, yt - YLINE[0])
+    label(arr, M1, f"CVSS{r}", X0 - 0.6, yb + YLINE[0] + 0.3, X0 - 0.3, yt - YLINE[0] - 0.3)
+    label(arr, M3, f"WL{r}", X0, yb + H / 2 - 0.1, X0 + 0.3, yb + H / 2 + 0.1)
+# VDD: the Metal3 lines at every row edge, joined by a strap right of the array
+for k in range(ROWS + 1):
+    y = Y0 + k * H
+    box(arr, M3, XR, y - 0.2, XR + 1.1, y + 0.2)
+box(arr, M3, XR + 0.3, Y0 - 0.2, XR + 1.1, YT + 0.2)
+label(arr, M3, "VDD", XR + 0.3, Y0 - 0.2, XR + 1.1, Y0 + 0.2)
+for c in range(COLS):
+    label(arr, M2, f"BL{c}", xbl(c) - 0.1, YT - 0.3, xbl(c) + 0.1, YT)
+    label(arr, M2, f"BLB{c}", xblb(c) - 0.1, YT - 0.3, xblb(c) + 0.1, YT)
+
+os.makedirs(OUT, exist_ok=True)
+opt = pya.SaveLayoutOptions()
+opt.write_context_info = False          # plain GDS: PCells written as ordinary cells
+opt.select_all_cells()
+ly.write(os.path.join(OUT, "sram_array.gds"), opt)
+bl = pya.Layout()
+bl.dbu = ly.dbu
+bl.create_cell("sram_bitcell").copy_tree(cell)
+bl.write(os.path.join(OUT, "sram_bitcell.gds"), opt)
+ab = arr.dbbox()
+print(f"bitcell area = {W * H:.3f} um2 ({W:.2f} x {H:.2f} um)")
+print(f"array area = {ab.width() * ab.height():.1f} um2 ({ab.width():.2f} x {ab.height():.2f} um, ties included)")
