@@ -21,9 +21,9 @@ for name, px in (("sram_array", 640), ("sram_bitcell", 480)):
         view.set_layer_properties(it, lp)
         it.next()
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
+    box = view.cellview(0).cell.dbbox().enlarged(0.5, 0.5)   # the drawing and a 0.5 um margin
     h = int(px * box.height() / box.width())
+    view.zoom_box(box)
     os.makedirs(os.path.join(ROOT, "doc", "img"), exist_ok=True)
     out = os.path.join(ROOT, "doc", "img", name + ".png")
     view.save_image(out, px, h)

@@ -4,6 +4,8 @@
 # Cell: thin 6T, one N column at each side, the two pull-ups in an n-well column between them;
 # half B is half A turned 180 degrees about the cell centre. Columns mirror in x, rows in y, so
 # neighbouring rows share VDD lines (Metal3) and BL/BLB lines (Metal2), never a CVSS line.
+# Edge: a dummy column at each side and a dummy row above and below, every node on VDD; tap rows
+# beyond the dummy rows.
 import os
 import pya
 
@@ -56,86 +58,141 @@ def pcell(name, **params):
 nmos = pcell("nmos", w="0.2u", l="0.13u", ng="1")      # xpd*, xpg*: 0.20/0.13
 pmos = pcell("pmos", w="0.15u", l="0.2u", ng="1")      # xpu*: 0.15/0.20
 ptap = pcell("ptap1", w="0.5u", l="0.4u")              # substrate tie: pSD area 0.26 um2 (pSD.k)
-ntap = pcell("ntap1", w="1.0u", l="0.52u")             # n-well tie: its nBuLay 1 um both ways (NBL.a)
 R90 = 1
 
-# ---- the bitcell: half A (left column, first pull-up, their wiring); half B is its turn by 180
-cell = ly.create_cell("sram_bitcell")
-half = ly.create_cell("sram_bitcell_half")
-# pull-down xpd1: CVSS pad at YC, gate, Q pad shared with the access device
-half.insert(pya.DCellInstArray(nmos.cell_index(), pya.DTrans(R90, False, XL + 0.15, YC - 0.15)))
-# access xpg1: Q pad, gate (wordline), BL pad
-half.insert(pya.DCellInstArray(nmos.cell_index(), pya.DTrans(R90, False, XL + 0.15, YC + 0.42)))
-# pull-up xpu1: VDD pad level with the CVSS pad, gate on the pull-down's poly line, Q drain
-half.insert(pya.DCellInstArray(pmos.cell_index(), pya.DTrans(R90, False, XP1 + 0.15, YC - 0.15)))
-yg = YC + 0.22                                  # pull-down gate bottom edge (0.76)
-# poly: QB line from the pull-down to the pull-up gate, on to its contact between the pull-ups
-box(half, POLY, XL + 0.23, yg, XP1 - 0.19, yg + 0.13)
-xq = XP1 + 0.29                                 # QB contact: 0.14 from both pull-up columns
-box(half, POLY, xq - 0.07, yg - 0.04, xq + 0.23, yg + 0.26)
-box(half, CONT, xq, yg + 0.03, xq + 0.16, yg + 0.19)
-# poly: wordline stub of the access device to its contact in the N-to-well gap
-ya = YC + 0.79                                  # access gate bottom edge (1.33)
-xw = XL + 0.31                                  # wordline contact: 0.16 from the N column
-box(half, POLY, XL + 0.23, ya, xw + 0.23, ya + 0.13)
-box(half, POLY, xw - 0.07, ya + 0.02, xw + 0.23, ya + 0.32)
-box(half, CONT, xw, ya + 0.09, xw + 0.16, ya + 0.25)
-# Metal1: CVSS line and the pull-down's strap to it
-box(half, M1, 0, YLINE[0], W, YLINE[1])
-box(half, M1, XL - 0.13, YLINE[0], XL + 0.13, YC + 0.08)
-# Metal1: Q from the N column to the pull-up drain and up to the Q contact (drawn by half B)
-box(half, M1, XL - 0.13, YC + 0.49, XP1 + 0.01, YC + 0.65)
-box(half, M1, XP1 - 0.29, YC + 0.56, XP1 + 0.13, YC + 0.72)
-box(half, M1, XP1 - 0.13, YC + 0.56, XP1 + 0.13, YC + 1.04)
-box(half, M1, XP1 - 0.13, YC + 0.78, xq + 0.16, YC + 1.04)
-# Metal1 over the QB contact, down to the bridge toward the second pull-up's drain
-box(half, M1, xq, yg - 0.02, xq + 0.16, yg + 0.24)
-# Metal1 over the wordline contact and its via
-box(half, M1, xw, ya + 0.04, xw + 0.16, ya + 0.30)
-box(half, M1, xw, ya + 0.25, xw + 0.21, ya + 0.54)
-box(half, V1, xw + 0.01, ya + 0.30, xw + 0.20, ya + 0.49)
-# Metal1 and via on the BL pad (area 0.09 um2, M1.d)
-box(half, M1, XL - 0.13, YC + 0.97, XL + 0.13, YC + 1.32)
-box(half, V1, XL - 0.095, YC + 1.045, XL + 0.095, YC + 1.235)
-# Metal1 and via on the pull-up's VDD pad, the via beside the pad toward the N column
-box(half, M1, XP1 - 0.305, YC - 0.105, XP1 + 0.13, YC + 0.105)
-box(half, V1, XP1 - 0.255, YC - 0.095, XP1 - 0.065, YC + 0.095)
-# Metal2: BL; the wordline jumper down to Metal3; the VDD jumper down to the row edge
-box(half, M2, XL - 0.10, 0, XL + 0.10, H)
-box(half, M2, xw + 0.005, H / 2 - 0.145, xw + 0.205, ya + 0.54)
-box(half, V2, xw + 0.01, H / 2 - 0.095, xw + 0.20, H / 2 + 0.095)
-box(half, M2, XP1 - 0.26, -0.145, XP1 - 0.06, YC + 0.145)
-box(half, V2, XP1 - 0.255, -0.095, XP1 - 0.065, 0.095)
-# Metal3: VDD at the row edge (shared with the mirrored row), wordline at mid height
-box(half, M3, 0, -0.2, W, 0.2)
-box(half, M3, 0, H / 2 - 0.1, W, H / 2 + 0.1)
-# wells and implant: n-well and pSD columns over both pull-ups, full height
-box(half, NWELL, XP1 - 0.46, 0, XP2 + 0.46, H / 2)
-box(half, PSD, XP1 - 0.375, 0, XP2 + 0.375, H / 2)
-cell.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans(0, False, 0, 0)))
-cell.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans(2, False, W, H)))
+# ---- the bitcell: half A (left column, first pull-up, their wiring); half B is its turn by 180.
+# One drawing serves three cells. keep(y1, y2) drops what lies outside a band of the half; dummy adds
+# the shorts that put every node of a dummy on VDD (LVS drops a device whose gate, source and drain
+# share a net); strap, blvia and wlvia join the cell to its CVSS line, bitline and wordline.
+yg = YC + 0.22          # pull-down gate bottom edge (0.76)
+ya = YC + 0.79          # access gate bottom edge (1.33)
+xq = XP1 + 0.29         # QB contact: 0.14 from both pull-up columns
+xw = XL + 0.31          # wordline contact: 0.16 from the N column
 
-# ---- the array
+
+def draw_half(name, keep=lambda y1, y2: True, dummy=False, strap=True, blvia=True, wlvia=True):
+    half = ly.create_cell(name)
+
+    def b(spec, x1, y1, x2, y2):
+        if keep(y1, y2):
+            box(half, spec, x1, y1, x2, y2)
+
+    def dev(pc, x, y, y1, y2):          # y1, y2: the device's diffusion
+        if keep(y1, y2):
+            half.insert(pya.DCellInstArray(pc.cell_index(), pya.DTrans(R90, False, x, y)))
+    # pull-down xpd1: CVSS pad at YC, gate, Q pad shared with the access device
+    dev(nmos, XL + 0.15, YC - 0.15, YC - 0.15, YC + 0.72)
+    # access xpg1: Q pad, gate (wordline), BL pad
+    dev(nmos, XL + 0.15, YC + 0.42, YC + 0.42, YC + 1.29)
+    # pull-up xpu1: VDD pad level with the CVSS pad, gate on the pull-down's poly line, Q drain
+    dev(pmos, XP1 + 0.15, YC - 0.15, YC - 0.15, YC + 0.79)
+    # poly: QB line from the pull-down to the pull-up gate, on to its contact between the pull-ups
+    b(POLY, XL + 0.23, yg, XP1 - 0.19, yg + 0.13)
+    b(POLY, xq - 0.07, yg - 0.04, xq + 0.23, yg + 0.26)
+    b(CONT, xq, yg + 0.03, xq + 0.16, yg + 0.19)
+    # poly: wordline stub of the access device to its contact in the N-to-well gap
+    b(POLY, XL + 0.23, ya, xw + 0.23, ya + 0.13)
+    b(POLY, xw - 0.07, ya + 0.02, xw + 0.23, ya + 0.32)
+    b(CONT, xw, ya + 0.09, xw + 0.16, ya + 0.25)
+    # Metal1: CVSS line and the pull-down's strap to it
+    b(M1, 0, YLINE[0], W, YLINE[1])
+    if strap:
+        b(M1, XL - 0.13, YLINE[0], XL + 0.13, YC + 0.08)
+    # Metal1: Q from the N column to the pull-up drain and up to the Q contact (drawn by half B)
+    b(M1, XL - 0.13, YC + 0.49, XP1 + 0.01, YC + 0.65)
+    b(M1, XP1 - 0.29, YC + 0.56, XP1 + 0.13, YC + 0.72)
+    b(M1, XP1 - 0.13, YC + 0.56, XP1 + 0.13, YC + 1.04)
+    b(M1, XP1 - 0.13, YC + 0.78, xq + 0.16, YC + 1.04)
+    # Metal1 over the QB contact, down to the bridge toward the second pull-up's drain
+    b(M1, xq, yg - 0.02, xq + 0.16, yg + 0.24)
+    # Metal1 over the wordline contact and its via
+    b(M1, xw, ya + 0.04, xw + 0.16, ya + 0.30)
+    b(M1, xw, ya + 0.25, xw + 0.21, ya + 0.54)
+    b(V1, xw + 0.01, ya + 0.30, xw + 0.20, ya + 0.49)
+    # Metal1 and via on the BL pad (area 0.09 um2, M1.d)
+    b(M1, XL - 0.13, YC + 0.97, XL + 0.13, YC + 1.32)
+    if blvia:
+        b(V1, XL - 0.095, YC + 1.045, XL + 0.095, YC + 1.235)
+    # Metal1 and via on the pull-up's VDD pad, the via beside the pad toward the N column
+    b(M1, XP1 - 0.305, YC - 0.105, XP1 + 0.13, YC + 0.105)
+    b(V1, XP1 - 0.255, YC - 0.095, XP1 - 0.065, YC + 0.095)
+    # Metal2: BL; the wordline jumper down to Metal3; the VDD jumper down to the row edge
+    b(M2, XL - 0.10, 0, XL + 0.10, H)
+    b(M2, xw + 0.005, H / 2 - 0.145, xw + 0.205, ya + 0.54)
+    if wlvia and keep(H / 2 - 0.145, ya + 0.54):
+        b(V2, xw + 0.01, H / 2 - 0.095, xw + 0.20, H / 2 + 0.095)
+    b(M2, XP1 - 0.26, -0.145, XP1 - 0.06, YC + 0.145)
+    b(V2, XP1 - 0.255, -0.095, XP1 - 0.065, 0.095)
+    # Metal3: VDD at the row edge (shared with the mirrored row), wordline at mid height
+    b(M3, 0, -0.2, W, 0.2)
+    b(M3, 0, H / 2 - 0.1, W, H / 2 + 0.1)
+    # wells and implant: n-well and pSD columns over both pull-ups, full height
+    b(NWELL, XP1 - 0.46, 0, XP2 + 0.46, H / 2)
+    b(PSD, XP1 - 0.375, 0, XP2 + 0.375, H / 2)
+    if dummy:
+        # dummy shorts: N column pads (two pieces, one a device), pull-up drain to its VDD pad,
+        # QB contact to that pad, wordline contact to the BL pad
+        b(M1, XL - 0.13, YC - 0.08, XL + 0.13, YC + 0.65)
+        b(M1, XL - 0.13, YC + 0.49, XL + 0.13, YC + 1.32)
+        b(M1, XP1 - 0.13, YC, XP1 + 0.03, YC + 0.72)
+        b(M1, XP1 + 0.03, YC, xq + 0.16, YC + 0.20)
+        b(M1, XL, YC + 0.97, xw + 0.16, YC + 1.13)
+    return half
+
+
+def two_halves(name, a, bh):
+    c = ly.create_cell(name)
+    c.insert(pya.DCellInstArray(a.cell_index(), pya.DTrans(0, False, 0, 0)))
+    c.insert(pya.DCellInstArray(bh.cell_index(), pya.DTrans(2, False, W, H)))
+    return c
+
+
+half = draw_half("sram_bitcell_half")
+cell = two_halves("sram_bitcell", half, half)
+# Edge dummies: a dummy column is the whole cell (the outer N column faces an N column 0.44 um away);
+# a dummy row is only the mirrored row's band within CLIP of the edge (nearest pull-down, pull-up and
+# access device, their poly, CVSS and VDD lines), since a whole row puts the middle rows' N+ 20.8 um
+# from the tap rows (LU.b 20 um). Real CVSS, WL and BL lines cross the dummies; no dummy joins them.
+CLIP = 1.40             # band: the devices whose diffusion ends within 1.36 um of the edge
+HD = 1.30               # band height: the tap row's ptap 0.24 um beyond the band's last diffusion
+dhalf = draw_half("sram_dummy_half", dummy=True, strap=False, wlvia=False)
+dummy = two_halves("sram_dummy", dhalf, dhalf)
+dummy_row = two_halves("sram_dummy_row",
+                       draw_half("sram_dummy_row_a", keep=lambda y1, y2: y2 <= CLIP, dummy=True, blvia=False),
+                       draw_half("sram_dummy_row_b", keep=lambda y1, y2: y1 >= H - CLIP, dummy=True, blvia=False))
+
+# ---- the array: 16 x 16 cells, a dummy column each side, a dummy row band above and below
 arr = ly.create_cell("sram_array")
-TAP = 1.6               # tap row below row 0 and above row 15
-X0, Y0 = 0.0, TAP
-for r in range(ROWS):
-    for c in range(COLS):
-        mx, my = c % 2 == 1, r % 2 == 1
-        x = X0 + c * W + (W if mx else 0)
-        y = Y0 + r * H + (H if my else 0)
-        if mx and my:
-            t = pya.DTrans(2, False, x, y)
-        elif mx:
-            t = pya.DTrans(pya.DTrans.M90, x, y)
-        elif my:
-            t = pya.DTrans(pya.DTrans.M0, x, y)
-        else:
-            t = pya.DTrans(0, False, x, y)
-        arr.insert(pya.DCellInstArray(cell.cell_index(), t))
-
+TAP = 1.25              # tap row: ptap, n-well tie and the VSS line below them
+X0, Y0 = 0.0, TAP + HD
 XR = X0 + COLS * W
 YT = Y0 + ROWS * H
+XA, XB = X0 - W, XR + W  # outer edges of the dummy columns
+
+
+def place(c_, r, c):
+    mx, my = c % 2 == 1, r % 2 == 1
+    x = X0 + c * W + (W if mx else 0)
+    y = Y0 + r * H + (H if my else 0)
+    if mx and my:
+        t = pya.DTrans(2, False, x, y)
+    elif mx:
+        t = pya.DTrans(pya.DTrans.M90, x, y)
+    elif my:
+        t = pya.DTrans(pya.DTrans.M0, x, y)
+    else:
+        t = pya.DTrans(0, False, x, y)
+    arr.insert(pya.DCellInstArray(c_.cell_index(), t))
+
+
+for r in range(ROWS):
+    for c in range(COLS):
+        place(cell, r, c)
+    for c in (-1, COLS):
+        place(dummy, r, c)
+for r in (-1, ROWS):
+    for c in range(-1, COLS + 1):
+        place(dummy_row, r, c)
 
 
 def xbl(c):
@@ -146,51 +203,67 @@ def xblb(c):
     return X0 + c * W + (XL if c % 2 else W - XL)
 
 
-# tap rows: ntap1 on every n-well column (1 um from the N columns, NBL.e), ptap1 at every column
-# boundary, a VSS line through the ptaps; ntaps reach the edge VDD line through Metal2
+# bitlines (and the dummy columns' lines) run on through the dummy rows to the macro edge
+for c in range(-1, COLS + 1):
+    for x in (xbl(c), xblb(c)):
+        box(arr, M2, x - 0.1, Y0 - HD, x + 0.1, Y0)
+        box(arr, M2, x - 0.1, YT, x + 0.1, YT + HD)
+
+# tap rows beyond the dummy rows: an n-well tie on every n-well column, ptap1 at every column
+# boundary with a Metal1 stub down to the VSS line; the n-well ties reach the edge VDD line through
+# Metal2 across the dummy row. The n-well tie is drawn (Activ, three contacts, Metal1 in the well):
+# the kit's ntap1 carries nBuLay, which must stay 1 um from N+ (NBL.e), and LU.a wants the tie
+# within 0.5 um of the dummy row to keep the middle rows' P+ within 20 um
 for top in (False, True):
     def ym(v):
         return YT + (Y0 - v) if top else v
-    for c in range(COLS):
+
+    def bx(spec, x1, y1, x2, y2):
+        box(arr, spec, x1, min(ym(y1), ym(y2)), x2, max(ym(y1), ym(y2)))
+    ye = Y0 - HD                                # outer edge of the dummy row
+    for c in range(-1, COLS + 1):
         xc = X0 + c * W + W / 2
-        yn = Y0 - 1.34
-        t = pya.DTrans(0, False, xc - 0.5, ym(yn) - (0.52 if top else 0))
-        arr.insert(pya.DCellInstArray(ntap.cell_index(), t))
-        box(arr, NWELL, xc - 0.83, min(ym(yn - 0.24), ym(Y0)), xc + 0.83, max(ym(yn - 0.24), ym(Y0)))
-        box(arr, V1, xc - 0.095, min(ym(yn + 0.165), ym(yn + 0.355)), xc + 0.095, max(ym(yn + 0.165), ym(yn + 0.355)))
-        box(arr, M2, xc - 0.1, min(ym(yn + 0.115), ym(Y0 + 0.145)), xc + 0.1, max(ym(yn + 0.115), ym(Y0 + 0.145)))
-        box(arr, V2, xc - 0.095, min(ym(Y0 - 0.095), ym(Y0 + 0.095)), xc + 0.095, max(ym(Y0 - 0.095), ym(Y0 + 0.095)))
-    for c in range(COLS + 1):
+        yn = ye - 0.92                          # tie 0.18 below the pull-up's pSD (pSD.d)
+        bx(ACT, xc - 0.5, yn, xc + 0.5, yn + 0.52)
+        for k in range(3):
+            bx(CONT, xc - 0.42 + 0.34 * k, yn + 0.18, xc - 0.26 + 0.34 * k, yn + 0.34)
+        bx(M1, xc - 0.42, yn + 0.13, xc + 0.42, yn + 0.39)
+        bx(NWELL, xc - 0.83, yn - 0.24, xc + 0.83, Y0)
+        bx(V1, xc - 0.095, yn + 0.165, xc + 0.095, yn + 0.355)
+        bx(M2, xc - 0.1, yn + 0.115, xc + 0.1, Y0 + 0.145)
+        bx(V2, xc - 0.095, Y0 - 0.095, xc + 0.095, Y0 + 0.095)
+    for c in range(-1, COLS + 2):
         xb = X0 + c * W
-        yp = Y0 - 0.7
+        yp = ye - 0.7
         t = pya.DTrans(0, False, xb - 0.25, ym(yp) - (0.4 if top else 0))
         arr.insert(pya.DCellInstArray(ptap.cell_index(), t))
-    ys = sorted((ym(Y0 - 0.58), ym(Y0 - 0.42)))
-    box(arr, M1, X0 - 1.2, ys[0], XR + 0.25, ys[1])
+        bx(M1, xb - 0.08, ye - 1.2, xb + 0.08, yp + 0.28)
+    ys = sorted((ym(ye - 1.2), ym(ye - 1.04)))
+    box(arr, M1, XA - 1.2, ys[0], XB + 0.25, ys[1])
     if not top:
-        label(arr, M1, "VSS", X0 - 1.2, ys[0], X0 - 0.9, ys[1])
+        label(arr, M1, "VSS", XA - 1.2, ys[0], XA - 0.9, ys[1])
 # VSS strap joining both tap rows, outside the CVSS straps
-box(arr, M1, X0 - 1.2, Y0 - 0.58, X0 - 0.9, YT + 0.58)
+box(arr, M1, XA - 1.2, Y0 - HD - 1.2, XA - 0.9, YT + HD + 1.2)
 
 # CVSS: each row's two lines joined by a strap at both ends of the row (0.18 from the next row's)
 for r in range(ROWS):
     yb, yt = Y0 + r * H, Y0 + (r + 1) * H
-    for xa, xb in ((X0 - 0.6, X0), (XR, XR + 0.6)):
+    for xa, xb in ((XA - 0.6, XA), (XB, XB + 0.6)):
         box(arr, M1, xa, yb + YLINE[0], xb, yb + YLINE[1])
         box(arr, M1, xa, yt - YLINE[1], xb, yt - YLINE[0])
-    box(arr, M1, X0 - 0.6, yb + YLINE[0], X0 - 0.3, yt - YLINE[0])
-    box(arr, M1, XR + 0.3, yb + YLINE[0], XR + 0.6, yt - YLINE[0])
-    label(arr, M1, f"CVSS{r}", X0 - 0.6, yb + YLINE[0] + 0.3, X0 - 0.3, yt - YLINE[0] - 0.3)
-    label(arr, M3, f"WL{r}", X0, yb + H / 2 - 0.1, X0 + 0.3, yb + H / 2 + 0.1)
+    box(arr, M1, XA - 0.6, yb + YLINE[0], XA - 0.3, yt - YLINE[0])
+    box(arr, M1, XB + 0.3, yb + YLINE[0], XB + 0.6, yt - YLINE[0])
+    label(arr, M1, f"CVSS{r}", XA - 0.6, yb + YLINE[0] + 0.3, XA - 0.3, yt - YLINE[0] - 0.3)
+    label(arr, M3, f"WL{r}", XA, yb + H / 2 - 0.1, XA + 0.3, yb + H / 2 + 0.1)
 # VDD: the Metal3 lines at every row edge, joined by a strap right of the array
 for k in range(ROWS + 1):
     y = Y0 + k * H
-    box(arr, M3, XR, y - 0.2, XR + 1.1, y + 0.2)
-box(arr, M3, XR + 0.3, Y0 - 0.2, XR + 1.1, YT + 0.2)
-label(arr, M3, "VDD", XR + 0.3, Y0 - 0.2, XR + 1.1, Y0 + 0.2)
+    box(arr, M3, XB, y - 0.2, XB + 1.1, y + 0.2)
+box(arr, M3, XB + 0.3, Y0 - 0.2, XB + 1.1, YT + 0.2)
+label(arr, M3, "VDD", XB + 0.3, Y0 - 0.2, XB + 1.1, Y0 + 0.2)
 for c in range(COLS):
-    label(arr, M2, f"BL{c}", xbl(c) - 0.1, YT - 0.3, xbl(c) + 0.1, YT)
-    label(arr, M2, f"BLB{c}", xblb(c) - 0.1, YT - 0.3, xblb(c) + 0.1, YT)
+    label(arr, M2, f"BL{c}", xbl(c) - 0.1, YT + HD - 0.3, xbl(c) + 0.1, YT + HD)
+    label(arr, M2, f"BLB{c}", xblb(c) - 0.1, YT + HD - 0.3, xblb(c) + 0.1, YT + HD)
 
 os.makedirs(OUT, exist_ok=True)
 opt = pya.SaveLayoutOptions()
@@ -203,4 +276,4 @@ bl.create_cell("sram_bitcell").copy_tree(cell)
 bl.write(os.path.join(OUT, "sram_bitcell.gds"), opt)
 ab = arr.dbbox()
 print(f"bitcell area = {W * H:.3f} um2 ({W:.2f} x {H:.2f} um)")
-print(f"array area = {ab.width() * ab.height():.1f} um2 ({ab.width():.2f} x {ab.height():.2f} um, ties included)")
+print(f"array area = {ab.width() * ab.height():.1f} um2 ({ab.width():.2f} x {ab.height():.2f} um, ties and dummies included)")
