@@ -113,3 +113,53 @@ Each design failure met on the way: symptom, cause, fix. Figures name the run th
   idle in writes.
 - Fix: SAEN = SAE and not WE (NAND2 and inv_4 in sram_phasebuf). DOUT holds the last word read,
   and 16 amplifiers and output latches no longer switch in writes.
+
+## Array drawing: DRC of the first drawing
+- Symptom: six rules failed on the first drawing of the array (`signoff run signoff/sram_array.toml
+  --only drc,lvs`): NBL.a 32, Act.d 34, pSD.k 34, V1.c1 512, M1.a 1024, M1.b 1536.
+- Cause and fix, rule by rule: an ntap1 of l = 0.3 um draws a 0.78 um nBuLay (NBL.a): l = 0.52 um;
+  a 0.3 x 0.3 um ptap1 is too small (Act.d, pSD.k): 0.5 x 0.4 um; the VDD via sat at a Metal1 corner
+  with 0.01 um on both sides (V1.c1): its pad gives 0.05 um on one side; the stepped Q wire left a
+  0.134 um diagonal neck (M1.a): the step was widened; the QB wiring formed a U with a 0.16 um notch
+  and the Q bridge corner sat 0.177 um from the VDD pad (M1.b): notch filled, pad trimmed. The next
+  run was clean.
+
+## Array drawing: a failed PCell passed silently
+- Symptom: in a scratch test, `klayout -zz -r` exited 0 after the script raised SystemExit, so a
+  missing PCell would have let `make layout` pass with a broken drawing.
+- Fix: layout/sram_array.py raises RuntimeError (exit 1) on any PCell or drawing failure.
+
+## Array drawing: the bitcell GDS came out empty
+- Symptom: build/gds/sram_bitcell.gds was 114 bytes (no shapes) when written with
+  SaveLayoutOptions.select_this_cell.
+- Fix: the cell is copied into a layout of its own before writing.
+
+## array_read bench: empty figure and metastable cells
+- Symptom: t_bl100_ps printed nothing; cells without a .ic preset sat at 0.439 V.
+- Cause: a `.meas ... param=` failed on ngspice's second pass ("insertnumber: fails") and `let` in
+  the control block could not see `.meas` results; the operating point leaves an unpreset cell at its
+  metastable point.
+- Fix: the figure is measured inside the control block; every cell is preset by .ic.
+
+## Layout rule script: a wide line shielded itself
+- Symptom: the first cut of tools/layout_rules.py found no pair on its own test layout m1_wide
+  ("none within 0.44 um" for a 0.20 um space).
+- Cause: each wide part was checked against the whole merged layer, whose own edges shield it.
+- Fix: each wide line is checked against the other lines only; the test layout now gives 0.20 um.
+
+## Array edge dummies
+- What LVS drops (one test device beside the array, LVS only): an NMOS with source = drain on VSS and
+  its gate on its own net is not dropped; gate, source and drain on one net are dropped (NMOS or
+  PMOS, whatever the bulk). So every node of every dummy is tied to VDD.
+- A full dummy row would put the middle rows' N+ 18.48 + 2.32 = 20.8 um from the tap rows, past
+  LU.b's 20 um; above and below the array the dummy is a band (the mirrored row's part within 1.4 um
+  of the edge: its nearest pull-down, pull-up and access device, its CVSS and WL lines on VDD, the
+  shared VDD line). At each side, a whole dummy cell column.
+- The inverter poly could not be cut between pull-down and pull-up to tie the gates to opposite rails:
+  a 0.30 um contact pad there cannot keep 0.14 um from diffusion (Cnt.e) and 0.18 um from the
+  pull-up's poly (Gat.b).
+- Symptom (first drawing with dummies): V2.c1, 36 errors in the bands. Cause: the band's filter kept
+  the wordline via but dropped the Metal2 jumper under it. Fix: the via follows its jumper.
+- Symptom: LU.a, 72 errors at the middle rows. Cause: the kit's ntap1 had moved 0.46 um further out
+  (its nBuLay must stay 1 um from the band's N+, NBL.e), so the middle rows' P+ lay over 20 um from a
+  tie. Fix: hand-drawn n-well ties without nBuLay, 0.40 um beyond the band.
