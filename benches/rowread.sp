@@ -1,12 +1,12 @@
-* rowread: the selected row's cell ground at sense enable, all sixteen cells of the row reading
-* (row cell_ground, R5). Two whole cores read row 9 at the same instant: in xcmp the other 15
-* rows hold the complement of row 9's word (the background that erodes the level most, review
-* finding D2), in xeq the same word (the deepest level). Both presets by .ic
-* (benches/stim/ic_rowread.inc). Each reading is printed as lowering_mv (mV below VSS at the 50 %
-* crossing of the core's own buffered SAE), so the row holds each of them to both limits.
-* .param skew (default 0) moves the bench's WLA edges against PCH, for the recorded D1 sweep.
-* Started with uic: every cell is preset by .ic and the bench idles in PCH first; the DC
-* operating point of the whole core (two cores in rowread) took minutes of gmin stepping.
+* rowread: the selected row's cell ground at sense enable, all sixteen cells of the row reading.
+* Two whole cores read row 9 at the same instant: in xcmp the other 15 rows hold the complement
+* of row 9's word (the background that erodes the level most), in xeq the same word (the deepest
+* level); both preset by .ic (benches/stim/ic_rowread.inc). Figures:
+*   lowering_mv  mV below VSS at the 50 % crossing of each core's own buffered SAE (row cell_ground)
+*   stress_v     VDD plus the depth of the lowest of VNEG, the CVSS lines and the bitlines
+*   b_over_mv    B (VNEG) above VSS from the OUT edge to the end of the following PCH
+* .param skew (default 0) moves the bench's WLA edges against PCH.
+* Started with uic: every cell is preset by .ic and the bench idles in PCH first.
 .include $ROOT/netlist/sram_array.sp
 .include $ROOT/netlist/sram_col.sp
 .include $ROOT/netlist/sram_core.sp
@@ -57,7 +57,13 @@ xle15 le15 de15 vdd 0 sg13g2_buf_1
 .control
 set num_threads=1
 option noinit
-save vdd wla xcmp.saen xeq.saen xcmp.cvss9 xeq.cvss9 xcmp.wl9 xeq.wl9 xcmp.vneg xeq.vneg
+save vdd wla xcmp.saen xeq.saen xcmp.wl9 xeq.wl9
+save xcmp.vneg xcmp.cvss0 xcmp.cvss1 xcmp.cvss2 xcmp.cvss3 xcmp.cvss4 xcmp.cvss5 xcmp.cvss6 xcmp.cvss7 xcmp.cvss8 xcmp.cvss9 xcmp.cvss10 xcmp.cvss11 xcmp.cvss12 xcmp.cvss13 xcmp.cvss14 xcmp.cvss15
+save xcmp.bl0 xcmp.bl1 xcmp.bl2 xcmp.bl3 xcmp.bl4 xcmp.bl5 xcmp.bl6 xcmp.bl7 xcmp.bl8 xcmp.bl9 xcmp.bl10 xcmp.bl11 xcmp.bl12 xcmp.bl13 xcmp.bl14 xcmp.bl15
+save xcmp.blb0 xcmp.blb1 xcmp.blb2 xcmp.blb3 xcmp.blb4 xcmp.blb5 xcmp.blb6 xcmp.blb7 xcmp.blb8 xcmp.blb9 xcmp.blb10 xcmp.blb11 xcmp.blb12 xcmp.blb13 xcmp.blb14 xcmp.blb15
+save xeq.vneg xeq.cvss0 xeq.cvss1 xeq.cvss2 xeq.cvss3 xeq.cvss4 xeq.cvss5 xeq.cvss6 xeq.cvss7 xeq.cvss8 xeq.cvss9 xeq.cvss10 xeq.cvss11 xeq.cvss12 xeq.cvss13 xeq.cvss14 xeq.cvss15
+save xeq.bl0 xeq.bl1 xeq.bl2 xeq.bl3 xeq.bl4 xeq.bl5 xeq.bl6 xeq.bl7 xeq.bl8 xeq.bl9 xeq.bl10 xeq.bl11 xeq.bl12 xeq.bl13 xeq.bl14 xeq.bl15
+save xeq.blb0 xeq.blb1 xeq.blb2 xeq.blb3 xeq.blb4 xeq.blb5 xeq.blb6 xeq.blb7 xeq.blb8 xeq.blb9 xeq.blb10 xeq.blb11 xeq.blb12 xeq.blb13 xeq.blb14 xeq.blb15
 tran 0.5n 43.75n 0 0.1n uic
 let half = v(vdd)[0] / 2
 meas tran tsc when v(xcmp.saen)=$&half rise=1
@@ -72,7 +78,7 @@ echo "info: equal background, cell ground at SAE [mV below VSS]: $&low_eq"
 echo "info: erosion (equal minus complement) [mV]: $&erosion"
 echo "lowering_mv = $&low_cmp"
 echo "lowering_mv = $&low_eq"
-* for the record (D1): the cell ground when WL9 crosses 50 %. A read whose wordline never rises
+* for the record: the cell ground when WL9 crosses 50 %. A read whose wordline never rises
 * leaves these measures empty (the bench lists them in may_fail); the sentinel -1e6 then shows
 let twc = 1
 let twe = 1
@@ -85,6 +91,64 @@ meas tran vwe find v(xeq.cvss9) at=$&twe
 let wl_cmp = -1000 * vwc
 let wl_eq = -1000 * vwe
 echo "info: cell ground at the WL 50 % crossing, complement / equal [mV below VSS]: $&wl_cmp $&wl_eq"
+* device stress: VDD plus the depth of the lowest of VNEG, every CVSS line and every bitline
+* of both cores, worst over the whole run (the supply is the ideal source vdd)
+let stress = 0
+foreach n xcmp.vneg xcmp.cvss0 xcmp.cvss1 xcmp.cvss2 xcmp.cvss3 xcmp.cvss4 xcmp.cvss5 xcmp.cvss6 xcmp.cvss7 xcmp.cvss8 xcmp.cvss9 xcmp.cvss10 xcmp.cvss11 xcmp.cvss12 xcmp.cvss13 xcmp.cvss14 xcmp.cvss15
+  let s = vecmax(v(vdd) - v($n))
+  if s gt stress
+    let stress = s
+  end
+end
+foreach n xcmp.bl0 xcmp.bl1 xcmp.bl2 xcmp.bl3 xcmp.bl4 xcmp.bl5 xcmp.bl6 xcmp.bl7 xcmp.bl8 xcmp.bl9 xcmp.bl10 xcmp.bl11 xcmp.bl12 xcmp.bl13 xcmp.bl14 xcmp.bl15
+  let s = vecmax(v(vdd) - v($n))
+  if s gt stress
+    let stress = s
+  end
+end
+foreach n xcmp.blb0 xcmp.blb1 xcmp.blb2 xcmp.blb3 xcmp.blb4 xcmp.blb5 xcmp.blb6 xcmp.blb7 xcmp.blb8 xcmp.blb9 xcmp.blb10 xcmp.blb11 xcmp.blb12 xcmp.blb13 xcmp.blb14 xcmp.blb15
+  let s = vecmax(v(vdd) - v($n))
+  if s gt stress
+    let stress = s
+  end
+end
+foreach n xeq.vneg xeq.cvss0 xeq.cvss1 xeq.cvss2 xeq.cvss3 xeq.cvss4 xeq.cvss5 xeq.cvss6 xeq.cvss7 xeq.cvss8 xeq.cvss9 xeq.cvss10 xeq.cvss11 xeq.cvss12 xeq.cvss13 xeq.cvss14 xeq.cvss15
+  let s = vecmax(v(vdd) - v($n))
+  if s gt stress
+    let stress = s
+  end
+end
+foreach n xeq.bl0 xeq.bl1 xeq.bl2 xeq.bl3 xeq.bl4 xeq.bl5 xeq.bl6 xeq.bl7 xeq.bl8 xeq.bl9 xeq.bl10 xeq.bl11 xeq.bl12 xeq.bl13 xeq.bl14 xeq.bl15
+  let s = vecmax(v(vdd) - v($n))
+  if s gt stress
+    let stress = s
+  end
+end
+foreach n xeq.blb0 xeq.blb1 xeq.blb2 xeq.blb3 xeq.blb4 xeq.blb5 xeq.blb6 xeq.blb7 xeq.blb8 xeq.blb9 xeq.blb10 xeq.blb11 xeq.blb12 xeq.blb13 xeq.blb14 xeq.blb15
+  let s = vecmax(v(vdd) - v($n))
+  if s gt stress
+    let stress = s
+  end
+end
+echo "stress_v = $&stress"
+* B above VSS from the OUT edge to the end of the following PCH, both cores (0 if never above)
+meas tran boc max v(xcmp.vneg) from=31.25n to=43.75n
+meas tran boe max v(xeq.vneg) from=31.25n to=43.75n
+let bo = boc
+if boe gt bo
+  let bo = boe
+end
+if bo lt 0
+  let bo = 0
+end
+let b_over = 1000 * bo
+echo "b_over_mv = $&b_over"
+* the shallowest cell ground while the read wordline is above 90 % of VDD, both cores
+let hic = v(xcmp.wl9) gt 0.9 * v(vdd)
+let hie = v(xeq.wl9) gt 0.9 * v(vdd)
+let shc = vecmin(-1000 * v(xcmp.cvss9) * hic + 1e6 * (1 - hic))
+let she = vecmin(-1000 * v(xeq.cvss9) * hie + 1e6 * (1 - hie))
+echo "info: shallowest cell ground with the read WL above 90 %, complement / equal [mV below VSS]: $&shc $&she"
 rusage time
 .endc
 .end

@@ -1,70 +1,52 @@
-* sram_assist: the ground-lowering read assist. Boost capacitor Cb (plate A to node B = VNEG),
-* divider Cx (VNEG to VSS), plate-A driver, B's reset switch, and the wordline enable.
-* Hand-written, sg13_lv and cap_cmim (repeated instances, no m=).
-*
-* Charge balance on B once the 16 discharging bitlines (S = 16 C_BL) have fallen to it:
-*   |V_B| = [VDD (Cb - S) - Q_leak] / (Cb + Cx + S)
-* Cx is the divider below plus everything else on VNEG (15 unselected wordlines, switch and
-* footer junctions, driver nodes). Sizes: doc/design-notes.md, "assist sizing".
-*
-* Order of a read, built into the circuit (review finding D1), not left to buffer delays:
-*   PCH : B held at VSS by its reset; the read row's CVSS already joins B (sram_rowdrv).
-*   WLA : RDA rises -> reset gate RG falls to VNEG -> RSOFF rises (low-trip inverter: only once
-*         RG is below the reset's threshold) -> with precharge off (PCHB high) plate A falls ->
-*         B goes negative -> ALOW rises once plate A is below about 0.3 V -> WLEN_N falls -> WL.
-*   SAE : WLA falls -> WLEN_N rises -> WL falls; plate A stays low, B stays negative.
-*   OUT : RDA falls -> RG rises (reset on) -> RSOFF falls -> plate A recharges, only now.
-* A write never lowers plate A (RDA stays low), so WL waits only for precharge off.
-*
-* Ports: RDA (read, between PCH and OUT), PCHB (precharge gate line, high = precharge off), WLAQ
-* (buffered WLA), WEQ (buffered WE), WLEN_N (to the 16 row drivers), VNEG (node B), VDD, VSS.
+* sram_assist: boost capacitor, B's reset, plate-A driver and the wordline enable.
+* Hand-written; sg13_lv devices, kit gates and cap_cmim (repeated, no m=).
+* Level on B once the discharging bitlines (S = 16 C_BL) have reached it:
+*   |V_B| = [VDD (Cb - S) - Q_leak] / (Cb + Cx + S), Cx = divider + all else on VNEG.
+* Read: RDA high -> RG to VNEG (reset off) -> RSOFF high -> WLEN_N low -> WL rises in the
+* row driver and, one gate later, plate A starts a slewed fall, so the bitline charge reaches
+* B while the boost pulls it down. OUT: RDA low -> reset on -> RSOFF low -> plate A recharged
+* by a current-limited pull-up. A write keeps plate A high and B at VSS.
 .subckt sram_assist RDA PCHB WLAQ WEQ WLEN_N VNEG VDD VSS
-* ---- B's reset ----
-* reset gate driver, VDD / VNEG: RG sits at VNEG while B is negative, so the reset switch has
-* Vgs = 0 then (D2). When RG is high B is at VSS, so no stack is needed here.
-xp1 RG RDA VDD  VDD sg13_lv_pmos w=1.0u l=0.13u
-xn1 RG RDA VNEG VSS sg13_lv_nmos w=0.5u l=0.13u
-* reset switch: returns B to VSS in OUT and holds it while plate A recharges (Cb VDD, about
-* 0.7 pC in about 0.3 ns: 2 mA through about 60 ohm, a spike under 0.15 V that it removes)
-xrst VNEG RG VSS VSS sg13_lv_nmos w=8.0u l=0.13u ng=4
-* RSOFF = NOT RG with a low trip point (strong NMOS, weak PMOS): goes high only once RG is
-* near or below VSS, so plate A cannot fall while the reset still conducts
-xp2 RSOFF RG VDD VDD sg13_lv_pmos w=0.15u l=0.13u
-xn2 RSOFF RG VSS VSS sg13_lv_nmos w=0.60u l=0.13u
-* ---- plate A ----
-* x low (plate A to fall) only with the reset off and precharge off
-xg1 x RSOFF PCHB VDD VSS sg13g2_nand2_1
-* pre-driver: about 15 fF of plate-driver gates
-xp3 y x VDD VDD sg13_lv_pmos w=2.0u l=0.13u
-xn3 y x VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-* plate-A driver: Cb (0.7 pF) from VDD to 0 in about 0.3 ns at ss, -40 C, 0.9 V
-xp4 PLATEA y VDD VDD sg13_lv_pmos w=6.0u l=0.13u ng=3
-xn4 PLATEA y VSS VSS sg13_lv_nmos w=8.0u l=0.13u ng=4
-* ---- boost and divider capacitors (cap_cmim, about 1.5 fF/um2) ----
-* Cb: 4 units of 10.6 um x 10.6 um, about 0.67 pF. First cut 4 x 11 um (0.73 pF) put the level
-* at 290 mV at ss_cold 1.32 V and 169 mV at ff_hot 0.9 V (rowread): 10 mV from the 300 mV limit
-* against 49 mV from 120. 8 % less Cb centres the spread in the window (doc/design-notes.md).
+* reset gate RG, VDD / VNEG
+* fall: 2 um takes the reset's 16 um gate down (90 to 10 %) in 0.18 ns at ss, -40 C, 0.9 V
+xp1 RG RDA VDD  VDD sg13_lv_pmos w=2.0u l=0.13u ng=2
+xn1 RG RDA VNEG VSS sg13_lv_nmos w=2.0u l=0.13u ng=2
+* B's reset: about 40 ohm at ff, 85 C, 1.32 V, so the recharge current lifts B about 10 mV
+xrst VNEG RG VSS VSS sg13_lv_nmos w=16.0u l=0.13u ng=8
+* RSOFF = NOT RG, low trip (NMOS 4x the PMOS): high only once RG is near VSS or below
+xp2 RSOFF RG VDD VDD sg13_lv_pmos w=0.50u l=0.13u
+xn2 RSOFF RG VSS VSS sg13_lv_nmos w=2.00u l=0.13u ng=2
+* wordline enable: WLA and precharge off, and for a read B's reset off
+xg1 wp WLAQ PCHB VDD VSS sg13g2_and2_1
+xg2 en_n WEQ RSOFF wp VDD VSS sg13g2_o21ai_1
+xg3 en en_n VDD VSS sg13g2_inv_2
+* WLEN_N: 16 row-driver inputs (about 3.6 um of gate each) and about 80 um of wire
+xg4 WLEN_N en VDD VSS sg13g2_inv_8
+* plate A fall: read and wordline enabled, the same line the rows take
+xg5 yn WLEN_N WEQ VDD VSS sg13g2_nor2_1
+* slewed fall, 90 to 10 % in 0.3 ns (ff, 85 C, 1.32 V) to 1.2 ns (ss, -40 C, 0.9 V): the
+* bitline charge keeps pace with the boost
+xn4 PLATEA yn VSS VSS sg13_lv_nmos w=4.0u l=0.13u ng=2
+* holder: keeps plate A low through SAE once the driver is off; small, so it moves plate A
+* little in the gate delays before the wordline rises
+xn5 PLATEA RSOFF VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* plate A recharge, from B's reset on: a long PMOS limits the current, about 0.25 mA at ff,
+* 85 C, 1.32 V and 70 uA at ss, -40 C, 0.9 V
+xg6 yp RSOFF VDD VSS sg13g2_buf_1
+xp4 PLATEA yp VDD VDD sg13_lv_pmos w=3.4u l=0.50u ng=2
+* finisher, on in PCH: closes what the limited current leaves at ss, -40 C, 0.9 V (plate A
+* near 0.6 V at the PCH edge, within 5 mV of VDD at the next WLA)
+xp5 PLATEA PCHB VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+* Cb: 4 x 10.6 um x 10.6 um, about 0.67 pF
 xcb1 VNEG PLATEA cap_cmim w=10.6u l=10.6u
 xcb2 VNEG PLATEA cap_cmim w=10.6u l=10.6u
 xcb3 VNEG PLATEA cap_cmim w=10.6u l=10.6u
 xcb4 VNEG PLATEA cap_cmim w=10.6u l=10.6u
-* Cx divider: 6 units of 11 um x 11 um, about 1.1 pF. Simulated: the 15 unselected wordlines,
-* the switch and footer junctions and the driver nodes add about 0.8 pF more on VNEG
+* Cx divider: 6 x 11 um x 11 um, about 1.1 pF; the rows' wordlines and junctions add about 0.8 pF
 xcx1 VNEG VSS cap_cmim w=11u l=11u
 xcx2 VNEG VSS cap_cmim w=11u l=11u
 xcx3 VNEG VSS cap_cmim w=11u l=11u
 xcx4 VNEG VSS cap_cmim w=11u l=11u
 xcx5 VNEG VSS cap_cmim w=11u l=11u
 xcx6 VNEG VSS cap_cmim w=11u l=11u
-* ---- wordline enable ----
-* ALOW = plate A is low: low-trip inverter (about 0.3 V), so WL waits for most of the boost
-xp5 ALOW PLATEA VDD VDD sg13_lv_pmos w=0.15u l=0.13u
-xn5 ALOW PLATEA VSS VSS sg13_lv_nmos w=0.60u l=0.13u
-* ok = WEQ or ALOW: a write needs no boost
-xg2 okn WEQ ALOW VDD VSS sg13g2_nor2_1
-xg3 ok okn VDD VSS sg13g2_inv_1
-* enable = WLA and precharge off and ok; WLEN_N drives 16 NOR3 inputs and about 50 um of wire
-xg4 en_n WLAQ PCHB ok VDD VSS sg13g2_nand3_1
-xg5 en en_n VDD VSS sg13g2_inv_1
-xg6 WLEN_N en VDD VSS sg13g2_inv_4
 .ends sram_assist

@@ -1,59 +1,48 @@
-* sram_rowdrv: one row. NOR3 decode and wordline driver; the row's cell-ground (CVSS) footer
-* and its assist switch onto VNEG (node B of sram_assist), with their gate drivers.
-* Hand-written, sg13_lv, pitch-bound (one per row of the array).
-*
-* Every driver whose output must sit at VNEG while VNEG is below VSS has its NMOS source on VNEG,
-* so that an NMOS whose source is a sub-ground bitline, CVSS line or VNEG itself never sees
-* Vgs > 0 (review finding D2): unselected wordlines, the selected footer's gate and the
-* unselected switches' gates follow VNEG. The cost is that a driver whose output is high while
-* VNEG is negative sees Vgs = -VNEG on its pull-down; those pull-downs are two devices in series
-* (stack: 15 nA against 47 nA for one device at ff, 85 C, Vgs = +0.2 V, measured here).
-*
-* Ports: PA_N PB_N (predecoded, active low), WLEN_N (wordline enable, active low, from
-* sram_assist), ASEL_N (read-assist select, active low: PCH, WLA and SAE of a read, from
-* sram_phasebuf), WL, CVSS, VNEG, VDD, VSS.
+* sram_rowdrv: one row's wordline driver, cell-ground footer and assist switch onto VNEG.
+* Hand-written, sg13_lv, pitch-bound. Every node that must sit at VNEG while B is negative has
+* its pull-down on VNEG; a pull-down whose gate is low while VNEG is negative is a two-device
+* stack (15 nA against 47 nA for one device at ff, 85 C, Vgs = +0.2 V).
 .subckt sram_rowdrv PA_N PB_N WLEN_N ASEL_N WL CVSS VNEG VDD VSS
-* ---- wordline: wls = NOR3(PA_N, PB_N, WLEN_N) ----
-* series PMOS 3x the NMOS width so the rise is not the slow edge (it starts WL)
-xp1 n1  PA_N   VDD VDD sg13_lv_pmos w=0.84u l=0.13u
-xp2 n2  PB_N   n1  VDD sg13_lv_pmos w=0.84u l=0.13u
-xp3 wls WLEN_N n2  VDD sg13_lv_pmos w=0.84u l=0.13u
-xn1 wls PA_N   VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-xn2 wls PB_N   VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-xn3 wls WLEN_N VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-* wln: drives the WL stage (about 3 fF of gate)
-xp4 wln wls VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-xn4 wln wls VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-* WL stage: 16 cells x 2 access gates (about 10 fF) plus about 8 fF of wire; 1.2 um PMOS gives
-* a WL rise near 100 ps at 0.9 V, ss, -40 C. Pull-down: a stack to VNEG (see above); 2 x 0.6 um
-* brings WL down in about 100 ps at the start of SAE.
-xp5  WL  wln VDD  VDD sg13_lv_pmos w=1.20u l=0.13u
-xn5a WL  wln n5   VSS sg13_lv_nmos w=0.60u l=0.13u
-xn5b n5  wln VNEG VSS sg13_lv_nmos w=0.60u l=0.13u
-* ---- assist select: asl = NOR3(PA_N, PB_N, ASEL_N), high for the row being read ----
-xp6 n6  PA_N   VDD VDD sg13_lv_pmos w=0.42u l=0.13u
-xp7 n7  PB_N   n6  VDD sg13_lv_pmos w=0.42u l=0.13u
-xp8 asl ASEL_N n7  VDD sg13_lv_pmos w=0.42u l=0.13u
-xn6 asl PA_N   VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xn7 asl PB_N   VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* row select, settled in PCH: rs = NOR2(PA_N, PB_N), rs_n = NOT rs
+xp1 n1   PA_N VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+xp2 rs   PB_N n1  VDD sg13_lv_pmos w=0.42u l=0.13u
+xn1 rs   PA_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xn2 rs   PB_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* rs_n: the WL pull-up, a pull-down stack and the select NOR, about 4 um of gate
+xp3 rs_n rs   VDD VDD sg13_lv_pmos w=0.84u l=0.13u
+xn3 rs_n rs   VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+* wordline WL = NOR2(rs_n, WLEN_N), VDD / VNEG
+* pull-up: 16 cells x 2 access gates (about 10 fF) and 9 fF of wire; the WLEN_N device
+* nearest WL: WL at 50 % 0.24 ns after WLEN_N at ss, -40 C, 0.9 V
+xp4  n4 rs_n   VDD  VDD sg13_lv_pmos w=2.4u l=0.13u ng=2
+xp5  WL WLEN_N n4   VDD sg13_lv_pmos w=2.4u l=0.13u ng=2
+* pull-down by the enable: WL down (90 to 10 %) in 0.12 to 0.25 ns at the start of SAE
+xn5a WL WLEN_N n5   VSS sg13_lv_nmos w=0.60u l=0.13u
+xn5b n5 WLEN_N VNEG VSS sg13_lv_nmos w=0.60u l=0.13u
+* pull-down by the row select: holds an unselected WL on VNEG as B falls
+xn6a WL rs_n   n6   VSS sg13_lv_nmos w=0.60u l=0.13u
+xn6b n6 rs_n   VNEG VSS sg13_lv_nmos w=0.60u l=0.13u
+* assist select asl = NOR2(rs_n, ASEL_N): high in the row being read, PCH to SAE
+xp6 n7  rs_n   VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+xp7 asl ASEL_N n7  VDD sg13_lv_pmos w=0.42u l=0.13u
+xn7 asl rs_n   VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xn8 asl ASEL_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xp9 aln asl VDD VDD sg13_lv_pmos w=0.42u l=0.13u
 xn9 aln asl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-* switch gate SW = asl, VDD / VNEG. High in the read row only (one leaking stack at most)
+* switch gate SW = asl, VDD / VNEG; high in the read row only (one leaking stack).
+* sram_phasebuf holds a replica of this driver that times B's reset: keep the two alike
 xp10  SW  aln VDD  VDD sg13_lv_pmos w=0.84u l=0.13u
-xn10a SW  aln n10  VSS sg13_lv_nmos w=0.30u l=0.13u
-xn10b n10 aln VNEG VSS sg13_lv_nmos w=0.30u l=0.13u
-* footer gate FT = NOT asl, VDD / VNEG. High in the 15 other rows during a read, so its
-* pull-down stack is minimum width (15 stacks leak into VNEG); it moves only during PCH and
-* OUT, when VNEG is held at VSS, so its speed does not matter
+xn10a SW  aln n10  VSS sg13_lv_nmos w=0.60u l=0.13u
+xn10b n10 aln VNEG VSS sg13_lv_nmos w=0.60u l=0.13u
+* footer gate FT = NOT asl, VDD / VNEG; high in the 15 other rows during a read, so minimum
+* stacks (15 leak into VNEG); it moves only while B is held at VSS
 xp11  FT  asl VDD  VDD sg13_lv_pmos w=0.42u l=0.13u
 xn11a FT  asl n11  VSS sg13_lv_nmos w=0.15u l=0.13u
 xn11b n11 asl VNEG VSS sg13_lv_nmos w=0.15u l=0.13u
-* footer: holds CVSS at VSS for writes, standby and unread rows. 2 um: about 0.4 kohm, so the
-* 16 cells of a row being written lift CVSS by well under 100 mV for a few tens of ps
+* footer: CVSS at VSS for writes, standby and unread rows; about 0.4 kohm, so a row being
+* written lifts CVSS well under 100 mV for a few tens of ps
 xft CVSS FT VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=2
-* assist switch: carries the 16 read currents of the row onto VNEG (about 0.3 mA at the start
-* of WLA). 6 um at Vgs = VDD - VNEG: about 0.1 kohm, so the row line sits within a few mV of
-* VNEG by SAE when the bitlines have fallen. Off, its gate and source both at VNEG (Vgs = 0)
+* assist switch: the row's 16 read currents onto VNEG (about 0.3 mA early in WLA), about
+* 0.1 kohm; off, its gate and source both at VNEG
 xsw CVSS SW VNEG VSS sg13_lv_nmos w=6.0u l=0.13u ng=3
 .ends sram_rowdrv
