@@ -6,7 +6,7 @@
 * into the array's access devices, so i_array_ua = I(vdda) + I(vdpc), averaged from 100 to 200 ns
 * of a transient (not an operating point: kit-notes). Idle inputs as the core has them in PCH
 * before a read (WE low): the addressed row's CVSS is on B, which the reset holds at VSS.
-* Cells preset to a checkerboard by .ic. Wire loads as estimated in sram_core.
+* Cells preset to a checkerboard by .ic (the extracted array's names). Periphery wire stubs as in sram_core.
 * The repeated instance lines were typed out by a short script while designing; maintained by hand.
 * Started with uic: every cell is preset by .ic and the bench idles in PCH first; the DC
 * operating point of the whole core (two cores in rowread) took minutes of gmin stepping.
@@ -61,71 +61,71 @@ xpc13 bl13 blb13 pchb vdpc sram_precharge
 xpc14 bl14 blb14 pchb vdpc sram_precharge
 xpc15 bl15 blb15 pchb vdpc sram_precharge
 xarr bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 cvss0 cvss1 cvss2 cvss3 cvss4 cvss5 cvss6 cvss7 cvss8 cvss9 cvss10 cvss11 cvss12 cvss13 cvss14 cvss15 vdda 0 sram_array
-* estimated wire loads, as in sram_core
-cwbl0 bl0 0 8.7f
-cwblb0 blb0 0 8.7f
-cwbl1 bl1 0 8.7f
-cwblb1 blb1 0 8.7f
-cwbl2 bl2 0 8.7f
-cwblb2 blb2 0 8.7f
-cwbl3 bl3 0 8.7f
-cwblb3 blb3 0 8.7f
-cwbl4 bl4 0 8.7f
-cwblb4 blb4 0 8.7f
-cwbl5 bl5 0 8.7f
-cwblb5 blb5 0 8.7f
-cwbl6 bl6 0 8.7f
-cwblb6 blb6 0 8.7f
-cwbl7 bl7 0 8.7f
-cwblb7 blb7 0 8.7f
-cwbl8 bl8 0 8.7f
-cwblb8 blb8 0 8.7f
-cwbl9 bl9 0 8.7f
-cwblb9 blb9 0 8.7f
-cwbl10 bl10 0 8.7f
-cwblb10 blb10 0 8.7f
-cwbl11 bl11 0 8.7f
-cwblb11 blb11 0 8.7f
-cwbl12 bl12 0 8.7f
-cwblb12 blb12 0 8.7f
-cwbl13 bl13 0 8.7f
-cwblb13 blb13 0 8.7f
-cwbl14 bl14 0 8.7f
-cwblb14 blb14 0 8.7f
-cwbl15 bl15 0 8.7f
-cwblb15 blb15 0 8.7f
-cwwl0 wl0 0 8.9f
-cwcv0 cvss0 0 8.9f
-cwwl1 wl1 0 8.9f
-cwcv1 cvss1 0 8.9f
-cwwl2 wl2 0 8.9f
-cwcv2 cvss2 0 8.9f
-cwwl3 wl3 0 8.9f
-cwcv3 cvss3 0 8.9f
-cwwl4 wl4 0 8.9f
-cwcv4 cvss4 0 8.9f
-cwwl5 wl5 0 8.9f
-cwcv5 cvss5 0 8.9f
-cwwl6 wl6 0 8.9f
-cwcv6 cvss6 0 8.9f
-cwwl7 wl7 0 8.9f
-cwcv7 cvss7 0 8.9f
-cwwl8 wl8 0 8.9f
-cwcv8 cvss8 0 8.9f
-cwwl9 wl9 0 8.9f
-cwcv9 cvss9 0 8.9f
-cwwl10 wl10 0 8.9f
-cwcv10 cvss10 0 8.9f
-cwwl11 wl11 0 8.9f
-cwcv11 cvss11 0 8.9f
-cwwl12 wl12 0 8.9f
-cwcv12 cvss12 0 8.9f
-cwwl13 wl13 0 8.9f
-cwcv13 cvss13 0 8.9f
-cwwl14 wl14 0 8.9f
-cwcv14 cvss14 0 8.9f
-cwwl15 wl15 0 8.9f
-cwcv15 cvss15 0 8.9f
+* the periphery's estimated wire stubs, as in sram_core (the array's own lines are extracted)
+cwbl0 bl0 0 1.5f
+cwblb0 blb0 0 1.5f
+cwbl1 bl1 0 1.5f
+cwblb1 blb1 0 1.5f
+cwbl2 bl2 0 1.5f
+cwblb2 blb2 0 1.5f
+cwbl3 bl3 0 1.5f
+cwblb3 blb3 0 1.5f
+cwbl4 bl4 0 1.5f
+cwblb4 blb4 0 1.5f
+cwbl5 bl5 0 1.5f
+cwblb5 blb5 0 1.5f
+cwbl6 bl6 0 1.5f
+cwblb6 blb6 0 1.5f
+cwbl7 bl7 0 1.5f
+cwblb7 blb7 0 1.5f
+cwbl8 bl8 0 1.5f
+cwblb8 blb8 0 1.5f
+cwbl9 bl9 0 1.5f
+cwblb9 blb9 0 1.5f
+cwbl10 bl10 0 1.5f
+cwblb10 blb10 0 1.5f
+cwbl11 bl11 0 1.5f
+cwblb11 blb11 0 1.5f
+cwbl12 bl12 0 1.5f
+cwblb12 blb12 0 1.5f
+cwbl13 bl13 0 1.5f
+cwblb13 blb13 0 1.5f
+cwbl14 bl14 0 1.5f
+cwblb14 blb14 0 1.5f
+cwbl15 bl15 0 1.5f
+cwblb15 blb15 0 1.5f
+cwwl0 wl0 0 0.75f
+cwcv0 cvss0 0 0.75f
+cwwl1 wl1 0 0.75f
+cwcv1 cvss1 0 0.75f
+cwwl2 wl2 0 0.75f
+cwcv2 cvss2 0 0.75f
+cwwl3 wl3 0 0.75f
+cwcv3 cvss3 0 0.75f
+cwwl4 wl4 0 0.75f
+cwcv4 cvss4 0 0.75f
+cwwl5 wl5 0 0.75f
+cwcv5 cvss5 0 0.75f
+cwwl6 wl6 0 0.75f
+cwcv6 cvss6 0 0.75f
+cwwl7 wl7 0 0.75f
+cwcv7 cvss7 0 0.75f
+cwwl8 wl8 0 0.75f
+cwcv8 cvss8 0 0.75f
+cwwl9 wl9 0 0.75f
+cwcv9 cvss9 0 0.75f
+cwwl10 wl10 0 0.75f
+cwcv10 cvss10 0 0.75f
+cwwl11 wl11 0 0.75f
+cwcv11 cvss11 0 0.75f
+cwwl12 wl12 0 0.75f
+cwcv12 cvss12 0 0.75f
+cwwl13 wl13 0 0.75f
+cwcv13 cvss13 0 0.75f
+cwwl14 wl14 0 0.75f
+cwcv14 cvss14 0 0.75f
+cwwl15 wl15 0 0.75f
+cwcv15 cvss15 0 0.75f
 .control
 set num_threads=1
 option noinit

@@ -10,15 +10,16 @@ ROWS = 16
 COLS = 16
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-# Estimated wire loads: (net pattern, length in um, fF per um, what the wire is). Per-um figure:
-# about 0.15 fF/um for a minimum-width Metal1/Metal2 line between neighbours, 0.2 fF/um for the
-# wider Metal3 VNEG line. Estimates, to be dropped once the array is drawn and extracted.
-CELL_W, CELL_H = 3.5, 3.0   # um, bitcell pitch (estimate, logic rules)
+# Estimated wire loads of the periphery, which is not drawn yet: (net pattern, length in um, fF per
+# um, what the wire is). Per-um figure: about 0.15 fF/um for a minimum-width Metal1/Metal2 line
+# between neighbours, 0.2 fF/um for the wider Metal3 VNEG line. The array's own lines (BL, BLB, WL,
+# CVSS over the cells) come from its extracted layout; only their runs outside it stand here.
+CELL_W, CELL_H = 3.32, 2.32   # um, the drawn bitcell's pitch (layout/sram_array.py)
 WIRES = [
-    ("BL{c}", ROWS * CELL_H + 10, 0.15, "bitline, Metal2 over 16 cells plus 10 um into the column"),
-    ("BLB{c}", ROWS * CELL_H + 10, 0.15, "bitline bar, as BL"),
-    ("WL{r}", COLS * CELL_W + 5, 0.15, "wordline, poly strapped on Metal1, over 16 cells"),
-    ("CVSS{r}", COLS * CELL_W + 5, 0.15, "row cell-ground line, Metal1, over 16 cells"),
+    ("BL{c}", 10, 0.15, "bitline, Metal2 from the array's edge into the column"),
+    ("BLB{c}", 10, 0.15, "bitline bar, as BL"),
+    ("WL{r}", 5, 0.15, "wordline, from its row driver to the array's edge"),
+    ("CVSS{r}", 5, 0.15, "row cell-ground line, from its footer and switch to the array's edge"),
     ("VNEG", ROWS * CELL_H + 60, 0.20, "node B: Metal3 along the row drivers and to the assist"),
     ("PCHB", COLS * CELL_W + 30, 0.15, "precharge line across the columns and from its buffer"),
     ("SAEN", COLS * CELL_W + 30, 0.15, "sense enable across the columns"),
