@@ -8,11 +8,12 @@
 * by a current-limited pull-up. A write keeps plate A high and B at VSS.
 .subckt sram_assist RDA PCHB WLAQ WEQ WLEN_N VNEG VDD VSS
 * reset gate RG, VDD / VNEG
-* fall: 2 um takes the reset's 16 um gate down (90 to 10 %) in 0.18 ns at ss, -40 C, 0.9 V
-xp1 RG RDA VDD  VDD sg13_lv_pmos w=2.0u l=0.13u ng=2
-xn1 RG RDA VNEG VSS sg13_lv_nmos w=2.0u l=0.13u ng=2
-* B's reset: about 40 ohm at ff, 85 C, 1.32 V, so the recharge current lifts B about 10 mV
-xrst VNEG RG VSS VSS sg13_lv_nmos w=16.0u l=0.13u ng=8
+* 6 um each: one eighth of the reset's gate width, as fast as 2 um on a 16 um reset
+xp1 RG RDA VDD  VDD sg13_lv_pmos w=6.0u l=0.13u ng=6
+xn1 RG RDA VNEG VSS sg13_lv_nmos w=6.0u l=0.13u ng=6
+* B's reset: about 13 ohm at ff, 85 C, 1.32 V; at the PCH edge 32 bitlines rise by up to 1.6 V and
+* couple into the 16 wordlines and CVSS lines that sit on B: 11 mV of lift on the extracted array
+xrst VNEG RG VSS VSS sg13_lv_nmos w=48.0u l=0.13u ng=24
 * RSOFF = NOT RG, low trip (NMOS 4x the PMOS): high only once RG is near VSS or below
 xp2 RSOFF RG VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 xn2 RSOFF RG VSS VSS sg13_lv_nmos w=2.00u l=0.13u ng=2

@@ -163,3 +163,56 @@ Each design failure met on the way: symptom, cause, fix. Figures name the run th
 - Symptom: LU.a, 72 errors at the middle rows. Cause: the kit's ntap1 had moved 0.46 um further out
   (its nBuLay must stay 1 um from the band's N+, NBL.e), so the middle rows' P+ lay over 20 um from a
   tie. Fix: hand-drawn n-well ties without nBuLay, 0.40 um beyond the band.
+
+## Assist repairs: plate A short of VDD at ss_cold, 0.9 V
+- Symptom: with the current-limited recharge alone, plate A was at 0.63 V at the PCH edge and 22 mV
+  short at the next WLA (one-core design deck at ss_cold, 0.9 V).
+- Cause: the long PMOS that limits the recharge current gives 3.3 times less current at ss_cold,
+  0.9 V than at ff_hot, 1.32 V (one-device points: 7.1 against 22.4 uA for 0.3/0.5 um); its size is
+  capped by how far it may lift B at ff_hot.
+- Fix: a 1 um PMOS on plate A, on in PCH only. A 2 um one raised B's overshoot at ss_cold 0.9 V to
+  13.2 mV; with 1 um it is 11.7 mV and plate A is 4 mV short at the next WLA.
+
+## Assist repairs: the recharge started before the read row's switch was off
+- Symptom: the recharge gate reached 50 % 0.19 ns before the row's switch gate reached 10 % at
+  ss_cold 0.9 V; with a wider switch-gate stack still a tie (-0.01 ns) at ff_hot 1.32 V (design decks).
+- Cause: the switch-off path was two gates longer than the reset path, through a 0.3 um stack.
+- Fix: RDA (B's reset off) is taken from a replica of a selected row's switch-gate driver in
+  sram_phasebuf, so the reset comes on, and the recharge starts, only once a switch like the row's is
+  off. Level 156.2 to 265.9 mV after it (rowread, schematic), B's overshoot at ff_hot 1.32 V 12.0 ->
+  14.3 mV.
+
+## Assist repairs: a faster plate-A fall made the stress worse
+- Symptom: with a 6 um plate-A pull-down, B had a transient minimum 0.7 ns into WLA at ff_hot 1.32 V
+  (stress 1.566 against 1.558 V), and the cell ground early in WLA was no deeper.
+- Fix: the 4 um pull-down stays (plate A 90-10 % in 0.3 ns at ff_hot 1.32 V, 1.2 ns at ss_cold 0.9 V).
+
+## Access bench: "wordline ahead of SAE" printed its initial value
+- Symptom: the info line printed 1 ns at tt and ss_cold. Cause: the vector was initialised to 1,
+  below every real value, before a max. Fix: initialised to 1e3; it now prints 5.17 ns at ss_cold.
+
+## A plain ngspice run of a project deck could not load the PSP models
+- Symptom: "Unknown model type psp103va", then every .ic node missing and ".ic syntax error".
+- Cause: no kit .spiceinit (the OSDI loads) in the run folder, and PDK=sky130A in the environment.
+- Fix: copy $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit into the run folder and set
+  PDK=ihp-sg13g2 (the Makefile's column target does so).
+
+## Dynamic-gain bench overstated what the assist buys
+- Symptom: benches/dyngain.sp first gave +25.5 mV (fs_hot) and +14.7 mV (ff_hot) of pull-down
+  threshold that a cell survives with the assist.
+- Cause: the bench lowered the cell ground together with the wordline; in the macro the wordline
+  leads the boost, and the row's cell ground reaches its level about 1 ns after the wordline's
+  mid-swing (rowread's waveforms at fs_hot, 0.9 V), while the bitline is down within 0.7 ns.
+- Fix: the bench's cell ground falls over tcv = 1 ns behind 1.6 kohm (the row switch's share of 16
+  read currents), checked against rowread's waveform: +8.8 mV (fs_hot) and +3.3 mV (ff_hot)
+  (doc/runs/dynamic_gain.txt). The 0.2 ns case is kept in the record for comparison.
+
+## Dynamic-gain bench: a measure at the stop time
+- Symptom: `meas find at=tstop` reported "out of interval" on a variant; a failed meas keeps its old
+  value and would have steered the bisection silently.
+- Fix: tools/dyngain.py reads the last point of each run and counts runs that stop short; any bad
+  run prints no figure.
+
+## Crossings record cut a file name
+- Symptom: the first changed file showed as "etlist/...". Cause: stripping git's output removed the
+  leading space of its status line. Fix: strip trailing newlines only; each file pinned by its blob.
