@@ -389,7 +389,9 @@ def sim_netlists(folder):
     views = sorted(os.listdir(nets)) if os.path.isdir(nets) else []
     views = [v for v in views if v.endswith(".spice")]
     what = ", ".join(sorted(kinds)) if kinds else "no row judged here"
-    return f"{what} (signoff's values.csv); cells {', '.join(v[:-6] for v in views) or 'none'}"
+    cells = [v[:-6] if v.endswith(".schematic.spice") else f"{v[:-6]} (extracted layout)"
+             for v in views]
+    return f"{what} (signoff's values.csv); cells {', '.join(cells) or 'none'}"
 
 
 def signoff_table(folder):
