@@ -1,11 +1,13 @@
 Design review: findings and their status
 ========================================
 
-The plan was reviewed before any design work (findings D1 to D7, taken over from the project's
-design-review record), and a second review of the plan added the cases R4.1 to R4.4 (issue 4, found
-by reading, nothing simulated). Each row: the failing case, its severity, the fix or the reason for
+The plan was reviewed before any design work (findings D1 to D7), a second reading of the plan added
+the cases R4.1 to R4.4 (found by reading, nothing simulated), the first cut's netlists and waveforms
+were reviewed (F1 to F8), and the changed plan was read again (P1 to P7); all are taken over from the
+project's design-review record. Each row: the failing case, its severity, the fix or the reason for
 none, the test or run that covers it, and its status now. A status names the run that shows it;
-"open" means no run shows it yet.
+"open" means no run shows it yet. "CI" is `signoff run signoff/sram16x16.toml` on the extracted
+array (doc/runs/ci_time.txt names the run).
 
 .. list-table::
    :header-rows: 1
@@ -22,13 +24,15 @@ none, the test or run that covers it, and its status now. A status names the run
        fixed order: WL ahead of the switch gives levels over 300 mV; late precharge feeds VDD into B
      - serious
      - Order by construction (sram_assist, sram_rowdrv): the read row's CVSS joins B in PCH while B
-       is held at VSS; at WLA the reset's gate must be below VSS's threshold (RSOFF) and precharge
-       off (PCHB) before plate A falls; WL's enable waits for plate A below about 0.3 V (ALOW)
+       is held at VSS; at WLA the wordline enable waits for precharge off (PCHB) and, in a read,
+       for the reset's gate below VSS's threshold (RSOFF); plate A's slewed fall starts one gate
+       after the enable, so the wordline leads the boost (F1)
      - rowread in CI (cell_ground, every corner, 0.9 and 1.32 V); recorded skew sweep
        doc/runs/d1_skew.txt
-     - fixed: level at SAE flat within 1 mV (ff_hot 0.9 V) and 12 mV (1.32 V) over -300..+300 ps,
-       all in 120..300 mV; at the WL 50 % crossing 216..346 mV (doc/runs/d1_skew.txt); the first
-       cut failed it (RDA from WLA or SAE) and was mended
+     - fixed: the level at SAE in 120..300 mV at every skew (129.0 to 252.2 mV, extracted array,
+       doc/runs/d1_skew.txt); flat within 1.1 mV for a late WLA line, but an early one (-300 ps)
+       lowers it by 16 mV at ff_hot 0.9 V and 38 mV at 1.32 V (the wordline's fall charge reaches B
+       before SAE); cell_ground in CI 145.4 to 252.2 mV
    * - D2
      - A sub-ground bitline turns on every NMOS whose gate sits at VSS (240 unselected access
        devices, write drivers, switch drivers): 10 to 60 mV of erosion
@@ -46,7 +50,8 @@ none, the test or run that covers it, and its status now. A status names the run
      - serious
      - Only the phase generator runs on CLK4; inputs captured once per access
      - avgcur with the sequencer (i_seq_ua); OpenROAD report_power
-     - open: waits for the sequencer (third issue); avg_current is pending
+     - open: waits for the sequencer; avg_current is met by the core alone (the sequencer part is
+       in signoff/pending)
    * - D4
      - RST_N asynchronous to CLK4: a ring stuck at 0000 or with two phases; reset in a write moves
        the address while WL is high
@@ -54,7 +59,7 @@ none, the test or run that covers it, and its status now. A status names the run
      - Self-correcting ring or Gray counter with registered decode; reset forces PCH; release
        synchronised by two flip-flops
      - Icarus ring-state and reset tests; transistor reset-in-write run
-     - open: waits for the sequencer (third issue)
+     - open: waits for the sequencer
    * - D5
      - A sense amplifier that resets on SAE's fall feeds a latch that closes on the same edge:
        DOUT takes the reset value at fast corners
@@ -78,7 +83,8 @@ none, the test or run that covers it, and its status now. A status names the run
      - minor
      - MIM over the periphery and array; area from the drawn parts
      - datasheet area by a script
-     - open: waits for the drawn array and the datasheet
+     - open: the array is drawn (2,614 um2 with its ties and dummies, layout/sram_array.py); the
+       MIM and the periphery are not, and the datasheet waits for the sequencer
    * - R4.1
      - Reset during an access: precharge and B's reset start while WL is still falling; the input
        latches open and the decoder moves under a high WL
@@ -110,14 +116,140 @@ none, the test or run that covers it, and its status now. A status names the run
      - rowread prints both readings under lowering_mv; every value printed under a figure's name
        is judged, so each reading is held to both limits (120 and 300 mV)
      - rowread, CI
-     - fixed (first issue)
+     - fixed
    * - R2.1
-     - (found in this issue's recorded sweep) The locked read-margin rows hold the margin at 120 mV
-       as a lower bound, on the premise that a deeper cell ground only widens it; here it is flat
-       at tt and falls by 19 mV from 0 to 300 mV at fs_hot (NMOS bulks at VSS)
+     - (found in the recorded sweep of the read margin against the lowering) The locked
+       read-margin rows held the margin at 120 mV as a lower bound, on the premise that a deeper
+       cell ground only widens it; here it is flat at tt and falls by 19 mV from 0 to 300 mV at
+       fs_hot (NMOS bulks at VSS)
      - moderate
-     - No limit changed; the project's own rows read_snm_deep_ff_hot and read_snm_deep_fs_hot
-       hold the same bar (mean - 4 sigma >= 20 mV) at 300 mV, the deepest level the row
-       cell_ground allows. Reported to the steering side
-     - doc/runs/snm_vs_lowering.txt; rows read_snm_deep_* in CI
-     - open for the steering side (the locked rows' premise)
+     - The locked file now holds the margin at 300 mV too, at every corner (read_snm_deepest_*,
+       goals read_margin_deepest_*); the project's own rows at 300 mV were dropped
+     - doc/runs/snm_vs_lowering.txt; rows read_snm_deepest_* in CI
+     - fixed: the locked rows hold both ends of the window (CI)
+   * - F1
+     - Device stress: at 1.32 V VDD + abs(V_B) reached 1.69 V (ff_hot) and 1.72 V (ss_cold) 0.4 to
+       0.6 ns a read, before the wordline rose; lv MOS are rated at 1.65 V
+     - serious
+     - The wordline rises as soon as precharge and B's reset are off and leads plate A by one
+       gate; plate A falls slewed (4 um pull-down, 0.3 to 1.2 ns), so the bitline charge reaches
+       B while the boost pulls it down (sram_assist, sram_rowdrv)
+     - rowread prints stress_v (VDD minus the lowest of VNEG, all CVSS lines and all bitlines of
+       both cores); own row stress, max 1.65 V, every corner, 0.9 and 1.32 V (CI)
+     - fixed: at most 1.589 V (ss_cold 1.32 V; 1.056 V at 0.9 V), CI on the extracted array; at
+       most 1.607 V over the D1 skew sweep and 1.591 V over the crossings
+   * - F2
+     - Boost-to-wordline chain: the read wordline at 50 % 3.78 ns into WLA at ss_cold 0.9 V
+       (4.87 ns at 0.85 V; after SAE at 0.8 V)
+     - serious
+     - The wordline waits only for WLA, precharge off and B's reset off (one o21ai, inv_2,
+       inv_8); one NOR2 stage from the enable to WL in the row driver
+     - access prints t_wl_read_ns; own row read_wl_delay, max 2.5 ns at ss_cold 0.9 V (CI);
+       recorded run at 0.8, 0.85, 0.9 V, doc/runs/wl_delay.txt
+     - fixed: 1.95 ns at ss_cold 0.9 V (CI, extracted); the wordline leads SAE at 0.8 V (run at
+       0.8 / 0.85 / 0.9 V in doc/runs/wl_delay.txt)
+   * - F3
+     - OUT: the plate-A recharge lifted B 92 mV above VSS at ff_hot (2 mA through about 60 ohm);
+       the unselected wordlines followed while the bitlines sat below VSS
+     - moderate
+     - Plate A recharged by a long PMOS (3.4/0.5 um, about 0.25 mA at ff_hot 1.32 V) only once a
+       replica of the read row's switch driver (sram_phasebuf) is off and B's reset is on, with a
+       1 um top-up in PCH; B's reset 48 um (about 13 ohm), since on the extracted array the PCH
+       edge (32 bitlines rising by up to 1.6 V, coupled into the wordlines and CVSS lines on B)
+       gave the largest lift: 28 mV at ff_hot 1.32 V with a 16 um reset
+     - rowread prints b_over_mv (VNEG above VSS from OUT to the end of the next PCH); own row
+       b_overshoot, max 20 mV, every corner, 0.9 and 1.32 V (CI)
+     - fixed: at most 10.7 mV (ff_hot 1.32 V), CI on the extracted array; at most 11.1 mV over the
+       crossings
+   * - F4
+     - The cell ground is shallowest while WL is high (IR drop of 16 read currents in the switch)
+     - moderate
+     - None needed by the row (judged at SAE). With the wordline leading the boost, the bitline
+       charge lifts the cell ground above VSS early in WLA: up to 39 mV at ff_hot 1.32 V on the
+       schematic; the read margin with the cell ground raised 40 mV is no lower than at 0 mV
+       (snm, ff_hot, 200 samples: 77.4 against 76.0 mV mean - 4 sigma at 0.9 V, 71.0 against
+       64.9 mV at 1.32 V; design run, not a CI row)
+     - rowread prints the shallowest cell ground while WL is above 90 % (info line)
+     - recorded: on the extracted array (CI) 11.8 to 61.4 mV below VSS while WL is above 90 %, at
+       every corner and supply (the drawn wordline rises more slowly); no row holds it
+   * - F5
+     - The assist adds no static read margin; the documents claimed read stability from it
+     - serious
+     - The documents say what it buys, measured: a one-cell transient bench (benches/dyngain.sp)
+       with the cell ground falling over 1 ns after the wordline, as rowread shows it
+     - make dyngain, doc/runs/dynamic_gain.txt; rows read_snm_deepest_* (locked)
+     - fixed in the documents (README, bitcell): the cell survives a pull-down threshold +3.1 mV
+       (ff_hot) and +8.6 mV (fs_hot) higher with the assist, 0.9 V; +14 / +25 mV if the cell ground
+       were at its level as the wordline rises, an order that F1 rules out at 1.32 V
+       (doc/runs/dynamic_gain.txt)
+   * - F6
+     - Supply peaks from an ideal source: 2.8 mA at ff_hot, about 1 pC a phase
+     - minor
+     - The peaks and charge per phase stated for the integrator
+     - doc/runs/supply_peaks.txt (access bench, tt 0.9 V and ff_hot 1.32 V); README
+     - recorded: up to 2.43 mA at ff_hot 1.32 V (SAE + 0.26 ns); a read 1.20 pC at tt 0.9 V and
+       2.06 pC at ff_hot 1.32 V, a write 0.72 / 0.90 pC (schematic array)
+   * - F7
+     - Style: comments told the design's history and referred to the review and the plan
+     - minor
+     - Every netlist opens with one line; reasons for sizes beside the devices; history in
+       doc/design-notes.md; files name the part or the step, not the work item that made it
+     - reading
+     - fixed
+   * - F8
+     - Cb's bottom plate over the array couples about 88 mV into a bitline at 1.32 V
+     - minor
+     - A VSS shield under Cb where it sits over signal lines
+     - when the assist is drawn
+     - open: the assist is not drawn
+   * - P1
+     - A clock gate enabled by the sampled CS first clocks at the WLA edge: WE, A and DIN reach
+       the core with WLA, not T/2 before it
+     - serious
+     - The CS flip-flop, the clock gate and the capture registers run on inverted CLK4, the gate
+       enabled by CS and the ring's PCH state
+     - logic bench from the pins; access with the sequencer at ss_cold 0.9 V
+     - open: waits for the sequencer
+   * - P2
+     - Capture registers without reset leave WE, A, DIN unknown after reset
+     - serious
+     - Cleared through the gate by RST_N sampled at a CLK4 rising edge, at least T/2 after the
+       ring is forced to PCH
+     - seq_reset
+     - open: waits for the sequencer
+   * - P3
+     - Rows mirrored in pairs put like edges together: a shared CVSS line joins CVSS[r] to row
+       r+1's footer and drains B in about 1.3 ns
+     - serious
+     - Rows share VDD lines and ties only; each row has its own two CVSS lines (top and bottom
+       edge, joined at both ends of the row), 0.18 um from the next row's (layout/sram_array.py)
+     - LVS of the array (signoff/sram_array.toml); the fault cvss_strap_short (a strap landing on
+       the next row's line) caught by LVS; rowread on the extracted array (CI)
+     - fixed: LVS matched, fault caught, cell_ground met on the extracted array (CI)
+   * - P4
+     - CPU: the sequencer's 1,100 MOS take a pattern run to about 1,700 s; benches waiting for
+       the flow put CI past 2,300 s
+     - moderate
+     - The gate netlist committed as a generated file; CI budgeted from measured runs
+     - .ci/run wall time; doc/runs/ci_time.txt
+     - open for the sequencer; the extracted array alone made a pattern run about 2.5 times
+       longer (ss_cold, 2,719 s of analysis), met by KLU and reltol 1e-3 (doc/runs/reltol.txt)
+   * - P5
+     - The OUT order alone does not remove B's lift (recharge current through the reset switch)
+     - minor
+     - Limit the recharge current
+     - F3's row
+     - fixed with F3
+   * - P6
+     - Area: 12 um2 cells give 3,468 to 3,888 um2 before LU.b ties
+     - minor
+     - Bitcell at most 10.5 um2, array at most 4,000 um2
+     - the areas printed by layout/sram_array.py
+     - fixed: bitcell 7.70 um2 (3.32 x 2.32 um), array 2,614 um2 with ties, dummy columns and
+       dummy bands (62.06 x 42.12 um)
+   * - P7
+     - Sequencer power: 7 to 9 flip-flops on CLK4 and 21 gated capture flip-flops exceed 50 uA
+     - minor
+     - Re-budgeted at 85 uA; R7's sum about 165 uA of 200
+     - avgcur with the sequencer
+     - open: waits for the sequencer

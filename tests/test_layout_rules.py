@@ -50,33 +50,21 @@ def test_lu_b_near_area_passes_with_its_distance(cases):
     assert worst(out, "LU.b") == pytest.approx(19.5, abs=0.05)
 
 
-def test_metal1_wide_space(cases):
-    rc, out = run(cases / "m1_wide.gds")
+@pytest.mark.parametrize("case,rule,other,space", [
+    # Metal1: the 0.30 um line and the 0.9 um run beside the 0.4 um line are legal
+    ("m1_wide", "M1.e", None, 0.20),
+    ("m3_wide", "M3.e", None, 0.22),
+    # the 10 um tier: its own rule, not the ordinary wide-line one
+    ("m2_10um", "M2.f", "M2.e", 0.50),
+    ("tm2_wide", "TM2.bR", None, 4.0),
+])
+def test_wide_metal_space(cases, case, rule, other, space):
+    rc, out = run(cases / f"{case}.gds")
     assert rc == 1, out
-    # one violation: the 0.30 um line and the 0.9 um run beside the 0.4 um line are legal
-    assert "M1.e: VIOLATION: 1 spaces" in out
-    assert worst(out, "M1.e") == pytest.approx(0.20, abs=0.001)
-
-
-def test_metal3_wide_space(cases):
-    rc, out = run(cases / "m3_wide.gds")
-    assert rc == 1, out
-    assert "M3.e: VIOLATION: 1 spaces" in out
-    assert worst(out, "M3.e") == pytest.approx(0.22, abs=0.001)
-
-
-def test_metal2_ten_micron_space(cases):
-    rc, out = run(cases / "m2_10um.gds")
-    assert rc == 1, out
-    assert "M2.f: VIOLATION: 1 spaces" in out and "M2.e: VIOLATION" not in out
-    assert worst(out, "M2.f") == pytest.approx(0.50, abs=0.001)
-
-
-def test_topmetal2_wide_space(cases):
-    rc, out = run(cases / "tm2_wide.gds")
-    assert rc == 1, out
-    assert "TM2.bR: VIOLATION: 1 spaces" in out
-    assert worst(out, "TM2.bR") == pytest.approx(4.0, abs=0.001)
+    assert f"{rule}: VIOLATION: 1 spaces" in out
+    if other:
+        assert f"{other}: VIOLATION" not in out
+    assert worst(out, rule) == pytest.approx(space, abs=0.001)
 
 
 def test_clean_layout_at_every_limit(cases):

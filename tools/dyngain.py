@@ -18,6 +18,8 @@ import shutil
 import subprocess
 import sys
 
+from crossings import git  # the same commit stamp as the crossings record
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "dyngain.sp")
 CELL = os.path.join(ROOT, "netlist", "sram_bitcell.sp")
@@ -159,14 +161,6 @@ def run_one(folder, name, text):
             if line.startswith("error:"):
                 errors.append(line.strip())
     return name, rc, figs, errors
-
-
-def git(*args):
-    try:
-        return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True,
-                              check=True).stdout.rstrip("\n")
-    except (OSError, subprocess.CalledProcessError):
-        return "(no git)"
 
 
 def main(argv):

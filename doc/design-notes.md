@@ -216,3 +216,40 @@ Each design failure met on the way: symptom, cause, fix. Figures name the run th
 ## Crossings record cut a file name
 - Symptom: the first changed file showed as "etlist/...". Cause: stripping git's output removed the
   leading space of its status line. Fix: strip trailing newlines only; each file pinned by its blob.
+
+## B's overshoot doubled on the extracted array
+- Symptom: with the array extracted, rowread gave b_over_mv = 28.3 mV at ff_hot 1.32 V and 19.3 mV at
+  ss_cold 1.32 V (row b_overshoot: at most 20), against 14.3 and 9.5 mV on the schematic array.
+- Cause: waveforms (a copy of the ff_hot deck writing VNEG, plate A, PCHB, RDA, ASEL_N, WL0 and
+  the bitlines) put the peak at the PCH edge, not in the recharge: 32 bitlines rise by up to 1.6 V in
+  about 0.2 ns and couple, through the drawn wordline-to-bitline and CVSS-to-bitline capacitance,
+  into the 15 unselected wordlines (held on B by their drivers; WL0 bounced to +61 mV) and into B;
+  the reset switch (16 um, about 40 ohm) turns that current into the lift.
+- Fix: B's reset 48 um (about 13 ohm) with its gate driver 6 um: 11.4 mV at ff_hot 1.32 V; the
+  level at ff_hot 0.9 V moves from 148.8 to 145.0 mV (more junction on B). 32 um gave 16.4 mV.
+
+## The extracted array made the whole-circuit benches 2 to 2.5 times slower
+- Symptom: the pattern at ss_cold took 2,719 s of analysis on the extracted array (old assist),
+  against 1,050 to 1,100 s on the schematic; access about 1.45 times longer.
+- Cause: 6,012 capacitors from Magic, 5,435 of them coupling two signal nodes (bitlines to every
+  row's CVSS and wordline, storage nodes to lines), which fill the sparse matrix.
+- Fix: KLU as the linear solver (the same waveforms, about 1.4 times faster) and reltol 1e-3 (the
+  same bit errors, t_dout within 0.4 %, the cell ground within 1.7 mV, 1.4 to 1.9 times faster)
+  after a recorded comparison (doc/runs/reltol.txt).
+
+## .ic presets did not reach the extracted cells
+- Symptom: access on the extracted array stopped with ".ic syntax error" on v(xcore.xarr.xr0c0.q).
+- Cause: the extracted array is flat (cell xr0c0's Q is the net xr0c0_q); signoff renames a probe
+  only where the deck instantiates the listed cell itself, not inside sram_core.
+- Fix: tools/stimgen.py names the extracted nets (xcore.xarr.xr0c0_q); the whole-circuit benches
+  then run only on the extracted array (with --schematic the presets name no node, and the run
+  fails loudly).
+
+## An early WLA line lowers the level at SAE
+- Symptom: the D1 skew sweep on the final assist (doc/runs/d1_skew.txt): with the WLA line 300 ps
+  early the level at SAE falls by 16 mV at ff_hot 0.9 V (129.0 mV) and 38 mV at ff_hot 1.32 V; a late
+  line changes it by at most 1.1 mV.
+- Cause: the wordline then falls before SAE and its charge (from VDD to VNEG) reaches B before
+  the sense amplifiers fire.
+- Status: in the window at every skew (129.0 to 252.2 mV); no change, since the sequencer will
+  take WLA's fall and SAE's rise from one clock edge. Kept in the record.
