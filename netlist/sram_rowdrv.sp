@@ -12,8 +12,8 @@ xn2 rs   PB_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xp3 rs_n rs   VDD VDD sg13_lv_pmos w=0.84u l=0.13u
 xn3 rs_n rs   VSS VSS sg13_lv_nmos w=0.42u l=0.13u
 * wordline WL = NOR2(rs_n, WLEN_N), VDD / VNEG
-* pull-up: 16 cells x 2 access gates (about 10 fF) and 9 fF of wire; the WLEN_N device
-* nearest WL: WL at 50 % 0.24 ns after WLEN_N at ss, -40 C, 0.9 V
+* pull-up: 16 cells x 2 access gates (about 10 fF) and 25 fF of drawn wire (extracted); the
+* WLEN_N device nearest WL, so the enable's edge starts WL without a stack to charge first
 xp4  n4 rs_n   VDD  VDD sg13_lv_pmos w=2.4u l=0.13u ng=2
 xp5  WL WLEN_N n4   VDD sg13_lv_pmos w=2.4u l=0.13u ng=2
 * pull-down by the enable: WL down (90 to 10 %) in 0.12 to 0.25 ns at the start of SAE
