@@ -10,9 +10,9 @@ cell-ground line. What it buys is small and is stated below, measured ("What the
 
 Status: the analog core is built and every row of it is met on transistors, with the 16 x 16 array
 drawn (layout/sram_array.py, KLayout Python from the kit's PCells) and extracted: every
-whole-circuit bench runs the extracted array. The verdict is SIGNOFF OPEN, not a sign-off. The periphery, the assist's capacitors and the sequencer are not
-drawn; the sequencer, the real-number model and the datasheet are not built yet: they stand in
-`signoff/pending`.
+whole-circuit bench runs the extracted array. The verdict is SIGNOFF OPEN, not a sign-off. The
+periphery and the assist's capacitors are not drawn; the sequencer, the real-number model and the
+datasheet are not built yet: they stand in `signoff/pending`.
 
 ## Block diagram
 
