@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all deps netlists stim generated unit test signoff column clean
 .PHONY: crossings crossings-column crossings-bitcell crossings-rowread dyngain
-.PHONY: layout rules layout-png
+.PHONY: layout rules layout-png model logic flow seq-netlist ffbank plots area idle
 
 all: netlists stim
 
@@ -23,7 +23,9 @@ stim:
 
 # the committed generated files must equal what their generators type out now
 generated: all
-	git diff --exit-code -- netlist/sram_array.sp netlist/sram_core.sp benches/stim
+	$(PYTHON) tools/ffbank.py netlist
+	git diff --exit-code -- netlist/sram_array.sp netlist/sram_core.sp netlist/sram16x16.sp \
+	  benches/sram16x16_split.inc benches/stim benches/ffbank
 
 unit: deps generated
 	$(PYTHON) -m pytest -q tests
@@ -97,3 +99,42 @@ layout-png: layout
 
 clean:
 	rm -rf build
+
+# model: the real-number model's bench at the five corners, outside the sign-off
+# (tools/model_bench.py: block simulations, the model in Icarus, the extracted core; about 90 s a corner)
+model: deps layout
+	signoff sim signoff/sram16x16.toml model --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2 --out build/model
+
+# logic: sram_seq's Icarus benches (the self-checking bench around the core model; the reset test)
+logic:
+	bash tests/logic/run.sh build/logic
+# flow: sram_seq through the stock ORFS flow into build/flow; fails if netlist/sram_seq.sp differs
+flow:
+	bash flow/run.sh build/flow netlist/sram_seq.sp
+# seq-netlist: netlist/sram_seq.sp from the last `make flow`
+seq-netlist:
+	$(PYTHON) tools/seq_spice.py build/flow/results/ihp-sg13g2/sram_seq/base/6_final.v \
+	  build/flow/results/ihp-sg13g2/sram_seq/base/6_final.spef netlist/sram_seq.sp
+
+# ffbank: the flip-flop bank that the macro replaces (recorded, not CI; about 40 min at 2 jobs):
+# doc/runs/ffbank.txt
+FFOUT ?= build/ffbank
+ffbank:
+	$(PYTHON) tools/ffbank.py netlist
+	$(PYTHON) tools/ffbank.py selftest
+	$(PYTHON) tools/ffbank.py run $(FFOUT) -j 2
+# plots: the datasheet's plots (doc/img) from their runs
+PLOTOUT ?= build/plots
+plots:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --user --quiet matplotlib
+	signoff sim signoff/sram16x16.toml snm --corner ff_hot --at vdd=0.9 --at lowering=0,0.1454,0.3 --samples 0 -j 1 --out $(PLOTOUT)/snm
+	signoff sim signoff/sram16x16.toml wtv --corner sf_cold --at vdd=0.9 --samples 0 -j 1 --out $(PLOTOUT)/wtv
+	signoff sim benches/plots/plots.toml rowread_wave --corner tt --at vdd=0.9 -j 1 --out $(PLOTOUT)/rowread_wave
+	signoff sim benches/plots/plots.toml access_wave --corner tt --at vdd=0.9 -j 1 --out $(PLOTOUT)/access_wave
+	$(PYTHON) tools/plots.py all $(PLOTOUT)
+# area: the area table into doc/datasheet.md (the sequencer from the routed DEF of `make flow`)
+area: layout
+	$(PYTHON_EXE) tools/area.py --doc doc/datasheet.md --seq-def build/flow/results/ihp-sg13g2/sram_seq/base/6_final.def
+# idle: the whole macro's idle supply current, CLK4 running and stopped (recorded, for the datasheet)
+idle:
+	signoff sim benches/records.toml idle --corner tt,ff_hot --at vdd=1.2,1.32 -j 2 --out build/idle

@@ -1,29 +1,41 @@
-* access: the whole core writes two words and their inverse and reads them back, 40 MHz phases
-* (T = 6.25 ns), phases supplied by the bench until the sequencer exists. Rows func_typical,
-* func_corners (access.bit_errors) and dout_delay (access.t_dout_ns), via tools/readcheck.py:
-* t_dout is from the 50 % crossing of the bench's WLA input to the last DOUT bit within 10 % of
-* its rail, worst over the four reads (each read flips all 16 bits against the one before).
-* The deck prints t_wl_read_ns: from that WLA crossing to the read row's WL at 50 %, worst over
-* the four reads, and as info the sense-enable time and the supply charge and peak per phase.
-* Stimulus benches/stim/access.inc (tools/stimgen.py). All cells start holding 0 (.ic).
-* Started with uic: every cell is preset by .ic and the bench idles in PCH first.
-.include $ROOT/benches/core_tb.inc
+* access: the macro (sequencer and core) writes two words and their inverse and reads them back,
+* CLK4 at 160 MHz (T = 6.25 ns, an access every 4 T = 40 MHz). Rows func_typical, func_corners
+* (access.bit_errors) and dout_delay (access.t_dout_ns), via tools/readcheck.py: t_dout is from the
+* 50 % crossing of the CLK4 rising edge that starts the read's WLA to the last DOUT bit within
+* 10 % of its rail, worst over the four reads (each read flips all 16 bits against the one before).
+* The deck prints t_wl_read_ns: from the sequencer's WLA output at 50 % to the read row's WL at
+* 50 %, worst over the four reads (the core's boost-to-wordline chain), and as info the CLK4-to-WLA
+* delay, the sense-enable time and the supply charge and peak per phase.
+* Stimulus benches/stim/access.inc (tools/stimgen.py): reset first, then access k's PCH from
+* 25 ns + 25 ns k, its WLA from the CLK4 edge 6.25 ns later. All cells start holding 0 (.ic).
+* Started with uic: every cell is preset by .ic and the bench idles in reset and PCH first.
+.include $ROOT/benches/macro_tb.inc
+xmac vdd 0 clk4 rst_n cs we a0 a1 a2 a3
++ din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
++ sram16x16
 .include $ROOT/benches/stim/access.inc
 .include $ROOT/benches/stim/ic_zero.inc
 .control
 set num_threads=1
 option noinit
-save vdd#branch xcore.wl0 xcore.wl15 xcore.saen
-save vdd wla dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
-tran 0.5n 225n 0 0.1n uic
+save vdd#branch xmac.wla xmac.xcore.wl0 xmac.xcore.wl15 xmac.xcore.saen
+save vdd clk4 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
+tran 0.5n 237.5n 0 0.1n uic
 let half = v(vdd)[0] / 2
-* reads of benches/stim/access.txt: accesses 2, 3, 6, 7 (rows 0, 15, 15, 0), access k from
-* 12.5 ns + 25 ns k, its WLA phase 6.25 ns later
+* reads of benches/stim/access.txt: accesses 2, 3, 6, 7 (rows 0, 15, 15, 0), access k's PCH
+* from 25 ns + 25 ns k, its WLA 6.25 ns later
 let t_wl = 0
 let sae_after_wl = 1e3
-meas tran twa when v(wla)=$&half rise=1 from=65n to=75n
-meas tran twl when v(xcore.wl0)=$&half rise=1 from=65n to=75n
-meas tran tsa when v(xcore.saen)=$&half rise=1 from=65n to=82n
+let t_cw = 0
+meas tran tck when v(clk4)=$&half rise=1 from=77.5n to=87.5n
+meas tran twa when v(xmac.wla)=$&half rise=1 from=77.5n to=87.5n
+let c = 1e9 * (twa - tck)
+if c gt t_cw
+  let t_cw = c
+end
+meas tran twl when v(xmac.xcore.wl0)=$&half rise=1 from=77.5n to=87.5n
+meas tran tsa when v(xmac.xcore.saen)=$&half rise=1 from=77.5n to=94.5n
 let d = 1e9 * (twl - twa)
 let g = 1e9 * (tsa - twl)
 if d gt t_wl
@@ -33,9 +45,14 @@ if g lt sae_after_wl
   let sae_after_wl = g
 end
 let t_sae = 1e9 * (tsa - twa)
-meas tran twa when v(wla)=$&half rise=1 from=90n to=100n
-meas tran twl when v(xcore.wl15)=$&half rise=1 from=90n to=100n
-meas tran tsa when v(xcore.saen)=$&half rise=1 from=90n to=107n
+meas tran tck when v(clk4)=$&half rise=1 from=102.5n to=112.5n
+meas tran twa when v(xmac.wla)=$&half rise=1 from=102.5n to=112.5n
+let c = 1e9 * (twa - tck)
+if c gt t_cw
+  let t_cw = c
+end
+meas tran twl when v(xmac.xcore.wl15)=$&half rise=1 from=102.5n to=112.5n
+meas tran tsa when v(xmac.xcore.saen)=$&half rise=1 from=102.5n to=119.5n
 let d = 1e9 * (twl - twa)
 let g = 1e9 * (tsa - twl)
 if d gt t_wl
@@ -44,9 +61,14 @@ end
 if g lt sae_after_wl
   let sae_after_wl = g
 end
-meas tran twa when v(wla)=$&half rise=1 from=165n to=175n
-meas tran twl when v(xcore.wl15)=$&half rise=1 from=165n to=175n
-meas tran tsa when v(xcore.saen)=$&half rise=1 from=165n to=182n
+meas tran tck when v(clk4)=$&half rise=1 from=177.5n to=187.5n
+meas tran twa when v(xmac.wla)=$&half rise=1 from=177.5n to=187.5n
+let c = 1e9 * (twa - tck)
+if c gt t_cw
+  let t_cw = c
+end
+meas tran twl when v(xmac.xcore.wl15)=$&half rise=1 from=177.5n to=187.5n
+meas tran tsa when v(xmac.xcore.saen)=$&half rise=1 from=177.5n to=194.5n
 let d = 1e9 * (twl - twa)
 let g = 1e9 * (tsa - twl)
 if d gt t_wl
@@ -55,9 +77,14 @@ end
 if g lt sae_after_wl
   let sae_after_wl = g
 end
-meas tran twa when v(wla)=$&half rise=1 from=190n to=200n
-meas tran twl when v(xcore.wl0)=$&half rise=1 from=190n to=200n
-meas tran tsa when v(xcore.saen)=$&half rise=1 from=190n to=207n
+meas tran tck when v(clk4)=$&half rise=1 from=202.5n to=212.5n
+meas tran twa when v(xmac.wla)=$&half rise=1 from=202.5n to=212.5n
+let c = 1e9 * (twa - tck)
+if c gt t_cw
+  let t_cw = c
+end
+meas tran twl when v(xmac.xcore.wl0)=$&half rise=1 from=202.5n to=212.5n
+meas tran tsa when v(xmac.xcore.saen)=$&half rise=1 from=202.5n to=219.5n
 let d = 1e9 * (twl - twa)
 let g = 1e9 * (tsa - twl)
 if d gt t_wl
@@ -67,18 +94,19 @@ if g lt sae_after_wl
   let sae_after_wl = g
 end
 echo "t_wl_read_ns = $&t_wl"
+echo "info: sequencer CLK4 edge to WLA at 50 %, worst read [ns]: $&t_cw"
 echo "info: sense enable 50 % after the WLA crossing (read 2) [ns]: $&t_sae"
 echo "info: read WL at 50 % ahead of sense enable, least over the reads [ns]: $&sae_after_wl"
-* supply charge [pC] and peak current [mA] by phase, read 2 (from 62.5 ns) and write 4 (from 112.5 ns)
+* supply charge [pC] and peak current [mA] by CLK4 period, read 2 (from 75 ns) and write 4 (from 125 ns)
 let ineg = -vdd#branch
-meas tran q1 integ ineg from=62.5n to=68.75n
-meas tran q2 integ ineg from=68.75n to=75n
-meas tran q3 integ ineg from=75n to=81.25n
-meas tran q4 integ ineg from=81.25n to=87.5n
-meas tran p1 max ineg from=62.5n to=68.75n
-meas tran p2 max ineg from=68.75n to=75n
-meas tran p3 max ineg from=75n to=81.25n
-meas tran p4 max ineg from=81.25n to=87.5n
+meas tran q1 integ ineg from=75n to=81.25n
+meas tran q2 integ ineg from=81.25n to=87.5n
+meas tran q3 integ ineg from=87.5n to=93.75n
+meas tran q4 integ ineg from=93.75n to=100n
+meas tran p1 max ineg from=75n to=81.25n
+meas tran p2 max ineg from=81.25n to=87.5n
+meas tran p3 max ineg from=87.5n to=93.75n
+meas tran p4 max ineg from=93.75n to=100n
 let qa = 1e12 * q1
 let qb = 1e12 * q2
 let qc = 1e12 * q3
@@ -89,14 +117,14 @@ let pc = 1e3 * p3
 let pd = 1e3 * p4
 echo "info: read, supply charge PCH WLA SAE OUT [pC]: $&qa $&qb $&qc $&qd"
 echo "info: read, supply peak PCH WLA SAE OUT [mA]: $&pa $&pb $&pc $&pd"
-meas tran q1 integ ineg from=112.5n to=118.75n
-meas tran q2 integ ineg from=118.75n to=125n
-meas tran q3 integ ineg from=125n to=131.25n
-meas tran q4 integ ineg from=131.25n to=137.5n
-meas tran p1 max ineg from=112.5n to=118.75n
-meas tran p2 max ineg from=118.75n to=125n
-meas tran p3 max ineg from=125n to=131.25n
-meas tran p4 max ineg from=131.25n to=137.5n
+meas tran q1 integ ineg from=125n to=131.25n
+meas tran q2 integ ineg from=131.25n to=137.5n
+meas tran q3 integ ineg from=137.5n to=143.75n
+meas tran q4 integ ineg from=143.75n to=150n
+meas tran p1 max ineg from=125n to=131.25n
+meas tran p2 max ineg from=131.25n to=137.5n
+meas tran p3 max ineg from=137.5n to=143.75n
+meas tran p4 max ineg from=143.75n to=150n
 let qa = 1e12 * q1
 let qb = 1e12 * q2
 let qc = 1e12 * q3
@@ -107,7 +135,7 @@ let pc = 1e3 * p3
 let pd = 1e3 * p4
 echo "info: write, supply charge PCH WLA SAE OUT [pC]: $&qa $&qb $&qc $&qd"
 echo "info: write, supply peak PCH WLA SAE OUT [mA]: $&pa $&pb $&pc $&pd"
-wrdata access_dout.txt v(vdd) v(wla) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+wrdata access_dout.txt v(vdd) v(clk4) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 rusage time
 .endc
 .end

@@ -5,7 +5,8 @@
 xntail TAIL SAE VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1
 * input pair (gates only on the bitlines; a sub-ground input is just further off)
 * L 0.20 um for less offset than a minimum device; offset sigma about 45 to 50 mV with the kit's
-* mismatch, against a bitline differential of 1.09 V or more at SAE (benches/column.sp)
+* mismatch, against a bitline differential of 0.83 V or more at SAE at 0.9 V on the extracted
+* array (the model bench's core read, every corner; 1.09 V in the one-column bench)
 xnin1 XB BL  TAIL VSS sg13_lv_nmos w=0.50u l=0.20u ng=1
 xnin2 XA BLB TAIL VSS sg13_lv_nmos w=0.50u l=0.20u ng=1
 * cross-coupled NMOS

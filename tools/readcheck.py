@@ -1,18 +1,21 @@
 #!/usr/bin/env python3
 """Bit errors and data-out delay of a whole-circuit bench (access, pattern).
 
-Reads the waveform table that the deck writes with wrdata (columns: time, v(vdd), v(wla), then
+Reads the waveform table that the deck writes with wrdata (columns: time, v(vdd), v(clk4), then
 v(dout0)..v(dout15), each value preceded by its own time column as wrdata writes it) and the
-expected accesses (benches/stim/NAME.txt, from tools/stimgen.py). For every read k:
+expected accesses (benches/stim/NAME.txt, from tools/stimgen.py: access k's PCH period starts at
+tk = t0 + 4 k T; a slot is R or W, I for an idle slot or XR / XW for an access that a reset
+interrupts, which are not checked). For every read k:
   - bit errors: each DOUT<i> sampled 0.2 ns before the end of the read's OUT phase, taken as 1
     above vdd/2, compared with bit i of the expected word;
-  - t_dout: from the WLA input's 50 % crossing in that read to the last instant at which any DOUT
+  - t_dout: from the 50 % crossing of the CLK4 rising edge that starts the read's WLA (the one
+    rising crossing between tk + T/2 and tk + 3T/2) to the last instant at which any DOUT
     bit is still outside 10 % of vdd from its final rail (the rail that the expected bit names),
     up to the sample point. A bit that is never outside counts 0.
 Prints `bit_errors = N` (with --info as an info line instead) and, with --delay,
 `t_dout_ns = X` (worst read). Exits non-zero, printing
 no figure, when an input is missing or garbled, when the table does not reach every read's sample
-point, or when a WLA edge is not found (a figure that cannot be measured is never printed)."""
+point, or when that CLK4 edge is not found (a figure that cannot be measured is never printed)."""
 import argparse
 import os
 import pathlib
@@ -42,7 +45,7 @@ def read_expect(path):
                 raise MeasureError(f"garbled line in {path}: {line!r}")
             meta[f[0]] = float(f[1])
             continue
-        if len(f) != 4 or f[1] not in ("R", "W"):
+        if len(f) != 4 or f[1] not in ("R", "W", "I", "XR", "XW"):
             raise MeasureError(f"garbled line in {path}: {line!r}")
         idx, op, addr, word = int(f[0]), f[1], int(f[2]), int(f[3], 16)
         if idx != len(accesses) or not 0 <= addr < 16 or not 0 <= word < 1 << NBITS:
@@ -59,7 +62,7 @@ def read_expect(path):
 
 
 def read_table(path):
-    """wrdata: pairs (time, value) per vector; returns t, vdd, wla, dout[NBITS, n]."""
+    """wrdata: pairs (time, value) per vector; returns t, vdd, clk4, dout[NBITS, n]."""
     try:
         raw = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as exc:
@@ -75,7 +78,7 @@ def read_table(path):
     return t, raw[:, 1], raw[:, 3], raw[:, 5::2].T
 
 
-def measure(t, vdd, wla, dout, period, t0, accesses):
+def measure(t, vdd, clk, dout, period, t0, accesses):
     errors = 0
     worst = None
     v = float(np.median(vdd))
@@ -86,22 +89,22 @@ def measure(t, vdd, wla, dout, period, t0, accesses):
         t_sample = tk + 4 * period - SAMPLE_BEFORE_END
         if t_sample > t[-1]:
             raise MeasureError(f"read {k}: the waveform ends at {t[-1]:.3e} s, before its sample point")
-        # WLA edge: first rising 50 % crossing within this access's WLA phase (+- half a phase)
+        # the CLK4 edge that starts WLA: first rising 50 % crossing within tk + T (+- half a period)
         lo, hi = tk + 0.5 * period, tk + 1.5 * period
         m = (t >= lo) & (t <= hi)
-        tw, vw = t[m], wla[m]
+        tw, vw = t[m], clk[m]
         up = np.nonzero((vw[:-1] < v / 2) & (vw[1:] >= v / 2))[0]
         if len(up) == 0:
-            raise MeasureError(f"read {k}: no rising WLA edge between {lo:.3e} and {hi:.3e} s")
+            raise MeasureError(f"read {k}: no rising CLK4 edge between {lo:.3e} and {hi:.3e} s")
         i = up[0]
-        t_wla = tw[i] + (v / 2 - vw[i]) * (tw[i + 1] - tw[i]) / (vw[i + 1] - vw[i])
-        last_out = t_wla
+        t_edge = tw[i] + (v / 2 - vw[i]) * (tw[i + 1] - tw[i]) / (vw[i + 1] - vw[i])
+        last_out = t_edge
         for b in range(NBITS):
             want = (word >> b) & 1
             got = 1 if np.interp(t_sample, t, dout[b]) > v / 2 else 0
             errors += got != want
             rail = v if want else 0.0
-            mb = (t >= t_wla) & (t <= t_sample)
+            mb = (t >= t_edge) & (t <= t_sample)
             outside = np.abs(dout[b][mb] - rail) > BAND * v
             if np.any(outside):
                 j = np.nonzero(outside)[0][-1]
@@ -114,7 +117,7 @@ def measure(t, vdd, wla, dout, period, t0, accesses):
                 else:
                     tin = t_sample      # still outside at the sample point
                 last_out = max(last_out, tin)
-        delay = last_out - t_wla
+        delay = last_out - t_edge
         worst = delay if worst is None else max(worst, delay)
     return errors, worst
 
@@ -137,8 +140,8 @@ def main(argv=None):
             table = os.path.join(d, f"{a.name}_dout.txt")
         expect = a.expect or os.path.join("benches", "stim", f"{a.name}.txt")
         period, t0, accesses = read_expect(expect)
-        t, vdd, wla, dout = read_table(table)
-        errors, worst = measure(t, vdd, wla, dout, period, t0, accesses)
+        t, vdd, clk, dout = read_table(table)
+        errors, worst = measure(t, vdd, clk, dout, period, t0, accesses)
     except MeasureError as exc:
         print(f"readcheck: {exc}", file=sys.stderr)
         return 2

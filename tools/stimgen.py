@@ -1,15 +1,12 @@
 #!/usr/bin/env python3
-"""Stimulus for the whole-circuit benches: the bench side of sram_core's inputs.
+"""Stimulus for the whole-circuit benches: the bench side of the macro's pins.
 
-For each sequence it types out benches/stim/<name>.inc (PWL sources behind 1 kohm with 100 ps
-edges for the phases PCH WLA SAE OUT, WE, A3..A0 and DIN15..DIN0, each source scaled by the
-deck's {vdd}) and benches/stim/<name>.txt (the accesses and the data that each read must give,
-read by tools/readcheck.py). Until the sequencer exists the bench supplies the phases.
-
-Timing: T is one phase; access k starts at t0 + 4 k T with PCH, then WLA, SAE, OUT. WE, A and
-DIN change at mid-OUT of the access before (T/2 ahead of PCH), so they are steady through the
-whole PCH, where the read row's cell ground is moved onto node B. Before the first access and
-after the last the core idles in PCH. Run: python3 tools/stimgen.py (the Makefile's `stim`)."""
+For each sequence of the macro benches (access, pattern, avgcur) it types out
+benches/stim/<name>.inc (PWL sources behind 1 kohm with 100 ps edges for CLK4, RST_N, CS, WE,
+A3..A0 and DIN15..DIN0, each scaled by the deck's {vdd}) and benches/stim/<name>.txt (the
+accesses and the data that each read must give, read by tools/readcheck.py); the timing is in
+build(). rowread drives sram_core's phase inputs itself (rowread_stim()); the .ic presets of the
+array are ics(). Run: python3 tools/stimgen.py (the Makefile's `stim`)."""
 import pathlib
 import sys
 
@@ -50,7 +47,31 @@ def avgcur_seq():
     return seq
 
 
-SEQS = {"access": (access_seq, 6.25), "pattern": (pattern_seq, 6.25), "avgcur": (avgcur_seq, 5.0)}
+# reset: every row preset to its own word; RST_N is asserted inside the WLA of a write to word 15
+# and of a read of word 5 (slots "XW", "XR": interrupted, not checked), each followed by an idle slot
+# ("I": CS low) while the release goes through its two flip-flops; reads then show the retained
+# words, and the deck's check compares every cell outside row 15 with its preset at the end.
+RESET_WORDS = [((r + 1) * 0x9E37 + 0x1234) & 0xFFFF for r in range(16)]   # 16 distinct mixed words
+RESET_NEW15 = RESET_WORDS[15] ^ 0xFFFF
+
+
+def reset_seq():
+    """(op, address, word, reset): reset = when RST_N falls, in periods after the slot's start
+    (the slot's WLA period is 1..2), and it rises 0.75 T later; None for no reset."""
+    w = RESET_WORDS
+    return [("R", 0, w[0], None), ("XW", 15, RESET_NEW15, 1.5), ("I", 0, 0, None),
+            ("R", 0, w[0], None), ("XR", 5, w[5], 1.2), ("I", 0, 0, None),
+            ("R", 5, w[5], None), ("R", 0, w[0], None), ("R", 6, w[6], None)]
+
+
+def wave_seq():
+    """The datasheet's timing plot (benches/plots/access_wave.sp): word 0 read (all cells hold 0),
+    written with A5C3, read again, so DOUT0 moves."""
+    return [("R", 0, 0x0000), ("W", 0, 0xA5C3), ("R", 0, 0xA5C3)]
+
+
+SEQS = {"access": (access_seq, 6.25), "pattern": (pattern_seq, 6.25), "avgcur": (avgcur_seq, 5.0),
+        "reset": (reset_seq, 6.25), "wave": (wave_seq, 6.25)}
 
 
 def pwl(points):
@@ -67,42 +88,49 @@ def pwl(points):
 
 
 def build(name):
+    """The macro's pins: CLK4 (period T, high in the first half of each period, so each period
+    starts with a rising edge), RST_N, CS, WE, A3..A0, DIN15..DIN0.
+
+    RST_N is low from 0 to 1.25 T: the rising edge at T samples it (the capture registers clear at
+    the falling edge 1.5 T), and the two-flop release ends by 3 T. Access k's PCH is the period
+    from tk = t0 + 4 k T (t0 = 4 T), so the sequencer samples CS at the falling edge tk + T/2 and
+    starts WLA at the rising edge tk + T. WE, A and DIN change at tk, as a user's flip-flops
+    launched by that rising edge would: setup T/2 to the sampling edge, hold 3.5 T after it. CS is
+    high from the first access's tk to the last access's end, then low: the sequencer parks in PCH."""
     seqf, period = SEQS[name]
-    seq = seqf()
-    t0 = 2 * period            # two phases of idle PCH first
+    seq = [s if len(s) == 4 else s + (None,) for s in seqf()]
+    t0 = 4 * period
     n = len(seq)
     tend = t0 + 4 * n * period + 2 * period
-    phase = {p: [(0.0, 1 if p == "PCH" else 0)] for p in ("PCH", "WLA", "SAE", "OUT")}
-    for k in range(n):
-        tk = t0 + 4 * k * period
-        for i, p in enumerate(("PCH", "WLA", "SAE", "OUT")):
-            phase[p].append((tk + i * period, 1))
-            phase[p].append((tk + (i + 1) * period, 0))
-    phase["PCH"].append((t0 + 4 * n * period, 1))
-    for p in phase:   # merge: a fall and a rise at the same instant cancel (PCH stays high)
-        pts = []
-        for t, v in sorted(phase[p], key=lambda x: (x[0], -x[1])):
-            if pts and abs(pts[-1][0] - t) < 1e-9 and pts[-1][1] != v:
-                pts.pop()
-                continue
-            pts.append((t, v))
-        phase[p] = pts
-    data = {"WE": [(0.0, 0)]}
+    nper = int(round(tend / period))
+    clk = [(0.0, 1)]
+    for p in range(nper + 1):
+        if p > 0:
+            clk.append((p * period, 1))
+        clk.append((p * period + period / 2, 0))
+    data = {"CLK4": clk, "RST_N": [(0.0, 0), (1.25 * period, 1)], "CS": [(0.0, 0)], "WE": [(0.0, 0)]}
     data.update({f"A{i}": [(0.0, 0)] for i in range(4)})
     data.update({f"DIN{i}": [(0.0, 0)] for i in range(WORD_BITS)})
-    for k, (op, addr, word) in enumerate(seq):
-        tc = t0 + 4 * k * period - period / 2
+    for k, (op, addr, word, rst) in enumerate(seq):
+        tc = t0 + 4 * k * period
+        data["CS"].append((tc, 0 if op == "I" else 1))
+        if rst is not None:
+            data["RST_N"] += [(tc + rst * period, 0), (tc + (rst + 0.75) * period, 1)]
+        if op == "I":
+            continue
+        op = op[-1]      # an interrupted access drives the pins as its kind does
         data["WE"].append((tc, 1 if op == "W" else 0))
         for i in range(4):
             data[f"A{i}"].append((tc, (addr >> i) & 1))
         if op == "W":
             for i in range(WORD_BITS):
                 data[f"DIN{i}"].append((tc, (word >> i) & 1))
-    lines = [f"* stimulus '{name}' for sram_core: GENERATED by tools/stimgen.py; do not edit by hand.",
-             f"* {n} accesses, phase T = {period} ns, first access at {t0} ns, end {tend} ns.",
-             "* Each input: PWL source behind 1 kohm with 100 ps edges; node names are the core's pins.",
+    data["CS"].append((t0 + 4 * n * period, 0))
+    lines = [f"* stimulus '{name}' for sram16x16: GENERATED by tools/stimgen.py; do not edit by hand.",
+             f"* {n} accesses, CLK4 period T = {period} ns, first access's PCH at {t0} ns, end {tend} ns.",
+             "* Each input: PWL source behind 1 kohm with 100 ps edges; node names are the macro's pins.",
              f".param tstop={tend}n tphase={period}n"]
-    for sig, pts in list(phase.items()) + list(data.items()):
+    for sig, pts in data.items():
         net = sig.lower()
         lines.append(f"vs_{net} s_{net} 0 pwl({pwl(pts)})")
         lines.append(f"rs_{net} s_{net} {net} {RSRC}")
@@ -110,7 +138,7 @@ def build(name):
     txt = [f"# expected reads of '{name}': GENERATED by tools/stimgen.py; do not edit by hand.",
            f"period_ns {period}", f"t0_ns {t0}", f"accesses {n}",
            "# index op address data(hex, bit i = DOUT<i>)"]
-    txt += [f"{k} {op} {addr} {word:04X}" for k, (op, addr, word) in enumerate(seq)]
+    txt += [f"{k} {op} {addr} {word:04X}" for k, (op, addr, word, _r) in enumerate(seq)]
     return inc, "\n".join(txt) + "\n"
 
 
@@ -135,7 +163,7 @@ ROWREAD_WORD = 0xA5C3
 
 def ics():
     head = "* GENERATED by tools/stimgen.py; do not edit by hand."
-    zero = [f"* every cell of xcore holds Q = 0. {head}"] + ic_lines("xcore.xarr", [0] * 16)
+    zero = [f"* every cell of the macro xmac holds Q = 0. {head}"] + ic_lines("xmac.xcore.xarr", [0] * 16)
     cmp_words = [ROWREAD_WORD ^ 0xFFFF] * 16
     cmp_words[ROWREAD_ROW] = ROWREAD_WORD
     rr = [f"* rowread backgrounds: row {ROWREAD_ROW} holds {ROWREAD_WORD:04X} in both cores; xcmp's other"
@@ -143,7 +171,27 @@ def ics():
     rr += ic_lines("xcmp.xarr", cmp_words) + ic_lines("xeq.xarr", [ROWREAD_WORD] * 16)
     sb = [f"* standby: the array (instance xarr) holds a checkerboard. {head}"]
     sb += ic_lines("xarr", [0xAAAA if r % 2 == 0 else 0x5555 for r in range(16)])
-    return {"ic_zero.inc": zero, "ic_rowread.inc": rr, "ic_standby.inc": sb}
+    rs = [f"* reset: row r of the macro xmac holds RESET_WORDS[r]. {head}"]
+    rs += ic_lines("xmac.xcore.xarr", RESET_WORDS)
+    return {"ic_zero.inc": zero, "ic_rowread.inc": rr, "ic_standby.inc": sb, "ic_reset.inc": rs}
+
+
+def reset_check(t_end_ns):
+    """A control block for the reset bench: every cell outside row 15 (the word being written when
+    the reset came) against its preset at t_end; prints reset_word_errors (cells changed)."""
+    lines = [f"* reset bench's check: GENERATED by tools/stimgen.py; do not edit by hand.",
+             f"* each cell's Q at {t_end_ns} ns, rows 0 to 14, against its preset (1 above vdd/2).",
+             "* the cells' Q nodes are saved here, beside the deck's own save list"]
+    for r in range(15):
+        lines.append(".save " + " ".join(f"v(xmac.xcore.xarr.xr{r}c{c}_q)" for c in range(WORD_BITS)))
+    lines += [".control", "let rwe = 0", "let hv = v(vdd)[0] / 2"]
+    for r in range(15):
+        for c in range(WORD_BITS):
+            q = (RESET_WORDS[r] >> c) & 1
+            lines.append(f"meas tran qe find v(xmac.xcore.xarr.xr{r}c{c}_q) at={t_end_ns}n")
+            lines.append(f"let rwe = rwe + ((qe gt hv) ne {q})")
+    lines += ['echo "reset_word_errors = $&rwe"', ".endc"]
+    return "\n".join(lines) + "\n"
 
 
 def rowread_stim():
@@ -178,6 +226,28 @@ def rowread_stim():
     return "\n".join(lines) + "\n"
 
 
+IDLE_PERIOD = 5.0     # ns, CLK4 at 200 MHz
+IDLE_RUNNING = 80     # periods of CLK4 before it stops
+
+
+def idle_stim():
+    """idle: reset, then CS low with CLK4 running for IDLE_RUNNING periods, then CLK4 stopped low."""
+    T = IDLE_PERIOD
+    clk = [(0.0, 1)]
+    for p in range(IDLE_RUNNING):
+        if p > 0:
+            clk.append((p * T, 1))
+        clk.append((p * T + T / 2, 0))
+    lines = ["* stimulus 'idle' for sram16x16: GENERATED by tools/stimgen.py; do not edit by hand.",
+             f"* reset until {1.25 * T} ns, CS low; CLK4 (T = {T} ns) runs until {IDLE_RUNNING * T - T / 2} ns, then stays low.",
+             f"vs_clk4 s_clk4 0 pwl({pwl(clk)})", f"rs_clk4 s_clk4 clk4 {RSRC}",
+             f"vs_rst_n s_rst_n 0 pwl({pwl([(0.0, 0), (1.25 * T, 1)])})", f"rs_rst_n s_rst_n rst_n {RSRC}",
+             "* CS, WE, A and DIN low"]
+    for net in ["cs", "we"] + [f"a{i}" for i in range(4)] + [f"din{i}" for i in range(WORD_BITS)]:
+        lines.append(f"rs_{net} 0 {net} {RSRC}")
+    return "\n".join(lines) + "\n"
+
+
 def main(names):
     outdir = ROOT / "benches" / "stim"
     outdir.mkdir(exist_ok=True)
@@ -188,6 +258,8 @@ def main(names):
     for fname, lines in ics().items():
         (outdir / fname).write_text("\n".join(lines) + "\n")
     (outdir / "rowread.inc").write_text(rowread_stim())
+    (outdir / "idle.inc").write_text(idle_stim())
+    (outdir / "reset_check.inc").write_text(reset_check(4 * 6.25 + 4 * len(reset_seq()) * 6.25 + 6.25))
     return 0
 
 

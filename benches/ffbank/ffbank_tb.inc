@@ -1,17 +1,14 @@
-* core_tb.inc: the whole core as the whole-circuit benches (access, pattern, avgcur) use it.
-* Hand-written. The supply is the source vdd (its current is the macro's); every input comes from
-* the deck's stimulus (PWL behind 1 kohm); each DOUT drives a kit sg13g2_buf_1, its next stage,
-* through an estimated 20 fF of wire (about 130 um of Metal2 at 0.15 fF/um to the user's logic).
-.include $ROOT/netlist/sram_array.sp
-.include $ROOT/netlist/sram_col.sp
-.include $ROOT/netlist/sram_core.sp
+* ffbank_tb.inc: the flip-flop bank as its benches use it.
+* The supply vdd is the bank's alone; each DOUT drives a kit sg13g2_buf_1 (its next stage) on a supply
+* of its own through an estimated 20 fF of wire, as the macro's DOUT in its whole-circuit benches.
+* The repeated instance lines were typed out by a short script while writing; maintained by hand.
+.include $ROOT/benches/ffbank/ffbank.sp
 vdd vdd 0 {vdd}
-* the DOUT loads (the user's logic) have a supply of their own, so I(vdd) is the macro's alone
 vddl vddl 0 {vdd}
-xcore vdd 0 pch wla sae out we a0 a1 a2 a3
+xbank vdd 0 clk rst_n we a0 a1 a2 a3
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
-+ sram_core
++ ffbank
 xl0 dl0 dout0 vddl 0 sg13g2_buf_1
 xl1 dl1 dout1 vddl 0 sg13g2_buf_1
 xl2 dl2 dout2 vddl 0 sg13g2_buf_1

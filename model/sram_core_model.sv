@@ -1,0 +1,236 @@
+// sram_core_model: real-number model of the analog core of sram16x16.
+//
+// sram_core's pins, phases active high; one access is PCH, WLA, SAE, OUT, one phase each. Node B
+// is the assist's boost node (VNEG), plate A the boost capacitor's driven plate, CVSS the read
+// row's cell ground. In a read:
+//   PCH   bitlines at VDD, plate A at VDD, B at VSS (reset on), the read row's CVSS on B
+//   WLA   the precharge lets go: every bitline steps to VDD + V_PK, B to V_BR; the wordline comes
+//         on T_WL after the edge; plate A falls linearly over T_FALL, centred T_PA after the edge;
+//         in each column the cell holding 0 pulls one bitline down:
+//           cell     i_c = I_RD (1 + K_CG (-v_cvss)) (1 - exp(-(v_c - v_cvss) / V_K))
+//           bitline  C_BL dv/dt = -i + I_LEAK / 16 + C_BL (K_IN dv_p/dt + K_NB dv_n/dt + K_BW dv_b/dt)
+//                    p: the other line of the column; n: the facing line of the next column (the
+//                    columns are mirrored: BL0 BLB0 | BLB1 BL1 | BL2 BLB2 | ...); K_BW: the
+//                    line's coupling to the unselected wordlines, which sit on B
+//           switch   v_cvss = v_b + R_SW sum_c i_c
+//           node B   (C_B + C_X) dv_b/dt = C_B dv_a/dt + sum_c i_c + K_BW C_BL sum_lines dv/dt
+//                    C_X: all else on B, the wordlines' coupling to the 32 lines included
+//         the wordline's rise and fall step every bitline by K_WL times its swing (VDD from VSS,
+//         then VDD - v_b); it goes off T_WLOFF after the falling WLA edge
+//   SAE   T_SAEN after the edge the 16 latches decide on d_c = v(BL_c) - v(BLB_c)
+//   OUT   DOUT held (until the next read's decision); B's reset on, plate A recharged
+// With the 16 discharging bitlines down at the cell ground, the cell and node-B equations
+// integrate to the charge balance (the couplings between lines and the steps aside)
+//   |v_b| = [VDD (C_B - S) - Q_leak] / (C_B + C_X + S),  Q_leak = I_LEAK x time since the wordline rose
+// with S = 16 C_BL (1 - K_BW) (the share of a line coupled to B moves no charge into it), which
+// the model prints beside its integrated level. A write (WE high) stores DIN in word A at the
+// wordline's rise; plate A stays high and B at VSS. The model takes PCH as long enough to
+// precharge the bitlines and recharge plate A, and the latches as free of offset. A read whose A
+// or WE is unknown at the WLA edge, or of a bit stored unknown, gives x on DOUT; a write stores
+// DIN as it is (x included); an access with WE unknown leaves word A unknown, a write with A
+// unknown every word.
+// Parameters: the defaults are the block simulations' figures at tt, 0.9 V, 27 C;
+// tools/model_bench.py derives them at each corner and sets them by defparam. The memory starts
+// at 0; +MEM=<file> loads it ($readmemh, word 0 first). +MODEL_TRACE prints each read's bitline
+// differentials at the latches' decision.
+`timescale 1ns/1ps
+module sram_core_model (input logic PCH, WLA, SAE, OUT, WE, input logic [3:0] A,
+                        input logic [15:0] DIN, output logic [15:0] DOUT);
+  // supply
+  parameter real VDD     = 0.9;        // V
+  // timing from the phase edges, ns
+  parameter real T_WL    = 1.552;      // WLA edge to the read wordline at 50 %
+  parameter real T_PA    = 1.889;      // WLA edge to plate A at 50 %
+  parameter real T_FALL  = 0.9094;     // plate A fall, 100 to 0 % (linear)
+  parameter real T_WLOFF = 0.9274;     // falling WLA edge to the wordline off
+  parameter real T_SAEN  = 0.3085;     // SAE edge to the latches' enable at 50 %
+  // cell read current
+  parameter real I_RD    = 1.6871e-5;  // A, bitline at VDD, cell ground at VSS
+  parameter real K_CG    = 6.386;      // 1/V, relative rise of the read current per volt of lowering
+  parameter real V_K     = 0.217;      // V, drain-voltage scale of the cell's linear region
+  // bitlines
+  parameter real C_BL    = 1.9475e-14; // F, one bitline with its column, all couplings included
+  parameter real K_IN    = 7.184e-4;   // coupling to the other line of the column, share of C_BL
+  parameter real K_NB    = 0.1918;     // coupling to the facing line of the next column, share of C_BL
+  parameter real K_BW    = 0.3083;     // coupling to the 15 unselected wordlines (on B), share of C_BL
+  parameter real K_WL    = 0.02015;    // coupling to the read row's wordline, share of C_BL
+  parameter real V_PK    = 0.01856;    // V, step of every bitline as the precharge lets go
+  // assist
+  parameter real C_B     = 7.1175e-13; // F, boost capacitor, plate A to B
+  parameter real C_X     = 2.0923e-12; // F, everything else on B
+  parameter real V_BR    = 0.01525;    // V, step of B as its reset lets go
+  parameter real R_SW    = 130.1;      // ohm, the read row's assist switch
+  parameter real I_LEAK  = 2.1781e-7;  // A, leakage into the 16 discharging bitlines during a read
+  // integration step, ns: a step moves a bitline by at most a quarter of its distance to the
+  // cell ground (ff_hot, 1.32 V)
+  parameter real T_STEP  = 0.02;
+
+  localparam int W = 16;
+  localparam int NL = 2 * W;          // bitlines, numbered in the array's order
+
+  logic [15:0] mem [0:15];
+  real v [0:NL-1];       // bitline voltages, layout order, V
+  real dv [0:NL-1];      // their change in the present step
+  real own [0:NL-1];     // each line's own change in the step (wordline step, cell current, leakage)
+  int pt [0:NL-1];       // partner(i) and facing(i), tabulated
+  int fc [0:NL-1];
+  int lo [0:W-1];        // the line that column c's cell pulls in this read
+  real t, dt, va_new, isum, ic, dvb, sdv;  // the step's working values
+  int j;
+  logic wl;
+  real v_a, v_b, v_cvss; // plate A, node B, the read row's cell ground, V
+  real t_edge;           // last rising WLA edge, ns
+  real t_wl_on;          // the wordline is on from t_wl_on to t_wl_off, ns
+  real t_wl_off;
+  logic rd;              // the access in progress is a read
+  logic wl_was;          // the read wordline was on in the last step
+  logic sensed;          // the latches have decided: the bitlines are no longer followed
+  logic unknown;         // A or WE was unknown at the WLA edge
+  logic [3:0] row;
+  logic [15:0] word;     // the word being read
+  string memfile;
+
+  // layout order: even columns BL then BLB, odd columns BLB then BL (columns mirrored in x)
+  function automatic int line_bl(input int c);
+    return (c % 2 == 0) ? 2 * c : 2 * c + 1;
+  endfunction
+  function automatic int line_blb(input int c);
+    return (c % 2 == 0) ? 2 * c + 1 : 2 * c;
+  endfunction
+  // the other line of the same column, and the facing line of the neighbouring column (-1: none)
+  function automatic int partner(input int i);
+    return (i % 2 == 0) ? i + 1 : i - 1;
+  endfunction
+  function automatic int facing(input int i);
+    int j;
+    j = (i % 2 == 0) ? i - 1 : i + 1;
+    return (j < 0 || j >= NL) ? -1 : j;
+  endfunction
+
+  function automatic real cell_current(input real v_bitline, input real v_ground);
+    real vds;
+    vds = v_bitline - v_ground;
+    if (vds <= 0.0) return 0.0;
+    return I_RD * (1.0 + K_CG * (-v_ground)) * (1.0 - $exp(-vds / V_K));
+  endfunction
+
+  function automatic real plate_a(input real t);
+    real x;
+    x = (t - (t_edge + T_PA)) / T_FALL + 0.5;
+    if (x <= 0.0) return VDD;
+    if (x >= 1.0) return 0.0;
+    return VDD * (1.0 - x);
+  endfunction
+
+  function automatic real balance(input real q_leak);
+    real s;
+    s = W * C_BL * (1.0 - K_BW);
+    return (VDD * (C_B - s) - q_leak) / (C_B + C_X + s);
+  endfunction
+
+  initial begin
+    for (int r = 0; r < 16; r++) mem[r] = '0;
+    if ($value$plusargs("MEM=%s", memfile)) $readmemh(memfile, mem);
+    for (int i = 0; i < NL; i++) v[i] = VDD;
+    v_a = VDD; v_b = 0.0; v_cvss = 0.0;
+    t_edge = 0.0; t_wl_on = 1.0e30; t_wl_off = 1.0e30;
+    rd = 1'b0; wl_was = 1'b0; sensed = 1'b0; unknown = 1'b0; row = '0; word = '0;
+    DOUT = '0;
+  end
+
+  // PCH: precharge, plate A up, B and the cell ground at VSS
+  always @(posedge PCH) begin
+    for (int i = 0; i < NL; i++) v[i] = VDD;
+    v_a = VDD; v_b = 0.0; v_cvss = 0.0;
+    t_wl_on = 1.0e30; t_wl_off = 1.0e30;
+  end
+
+  // WLA: precharge and B's reset let go; wordline after T_WL; a read starts the boost, a write
+  // stores DIN
+  always @(posedge WLA) begin
+    t_edge = $realtime;
+    t_wl_on = t_edge + T_WL;
+    t_wl_off = 1.0e30;
+    rd = (WE !== 1'b1);
+    unknown = $isunknown(A) || $isunknown(WE);
+    row = A;
+    for (int i = 0; i < NL; i++) v[i] = VDD + V_PK;
+    if (rd) begin
+      word = mem[A];
+      // the cell holding 0 on a side (word bit 0: the BL side) pulls that line (an unknown bit: BL)
+      for (int c = 0; c < W; c++) lo[c] = (word[c] === 1'b1) ? line_blb(c) : line_bl(c);
+      wl_was = 1'b0; sensed = 1'b0;
+      v_b = V_BR; v_cvss = V_BR;
+    end else begin
+      mem[A] <= #(T_WL) DIN;
+      for (int c = 0; c < W; c++) if (DIN[c]) v[line_blb(c)] = 0.0; else v[line_bl(c)] = 0.0;
+    end
+    // an access that may have been a write, or a write to an unknown word: those words unknown
+    if ($isunknown(WE) || (WE === 1'b1 && $isunknown(A)))
+      for (int r = 0; r < 16; r++) if ($isunknown(A) || A == r) mem[r] <= #(T_WL) 'x;
+  end
+
+  always @(negedge WLA) if (t_wl_on < 1.0e29) t_wl_off = $realtime + T_WLOFF;
+
+  // SAE: the latches decide on the bitline differential; DOUT holds it
+  always @(posedge SAE) if (rd) begin
+    #(T_SAEN);
+    for (int c = 0; c < W; c++)
+      DOUT[c] <= (unknown || $isunknown(word[c])) ? 1'bx : (v[line_bl(c)] > v[line_blb(c)]);
+    sensed = 1'b1;
+    if ($test$plusargs("MODEL_TRACE")) begin
+      $display("model: read %0d %.3f", row, $realtime);
+      $display("model: cvss_mv %.3f", 1000.0 * v_cvss);
+      $display("model: balance_mv %.3f", -1000.0 * balance(I_LEAK * 1.0e-9 * ($realtime - t_wl_on)));
+      for (int c = 0; c < W; c++)
+        $display("model: bl_diff_mv %0d %.3f", c, 1000.0 * (v[line_bl(c)] - v[line_blb(c)]));
+    end
+  end
+
+  // OUT: B's reset on, the cell ground back on its footer, plate A recharged
+  always @(posedge OUT) if (rd) begin
+    v_b = 0.0; v_cvss = 0.0; v_a = VDD; rd = 1'b0;
+  end
+
+  // the analog state of a read, integrated with a fixed step (forward Euler; the bitline
+  // couplings solved by a few Jacobi sweeps within the step)
+  initial for (int i = 0; i < NL; i++) begin pt[i] = partner(i); fc[i] = facing(i); end
+  always begin
+    wait (rd === 1'b1 && sensed !== 1'b1);
+    #(T_STEP);
+    if (rd === 1'b1 && sensed !== 1'b1 && PCH !== 1'b1) step();
+  end
+
+  task step;
+    t = $realtime;
+    dt = T_STEP * 1.0e-9;
+    isum = 0.0;
+    for (int i = 0; i < NL; i++) own[i] = 0.0;
+    wl = (t >= t_wl_on) && (t < t_wl_off);
+    if (wl && !wl_was) for (int i = 0; i < NL; i++) own[i] = K_WL * VDD;
+    if (!wl && wl_was) for (int i = 0; i < NL; i++) own[i] = -K_WL * (VDD - v_b);
+    wl_was = wl;
+    if (wl) for (int c = 0; c < W; c++) begin
+      j = lo[c];
+      ic = cell_current(v[j], v_cvss);
+      own[j] = own[j] + dt * (I_LEAK / W - ic) / C_BL;
+      isum = isum + ic;
+    end
+    va_new = plate_a(t);
+    for (int i = 0; i < NL; i++) dv[i] = own[i];
+    dvb = 0.0;
+    repeat (5) begin
+      sdv = 0.0;
+      for (int i = 0; i < NL; i++) sdv = sdv + dv[i];
+      dvb = (C_B * (va_new - v_a) + dt * isum + K_BW * C_BL * sdv) / (C_B + C_X);
+      for (int i = 0; i < NL; i++) begin
+        dv[i] = own[i] + K_IN * dv[pt[i]] + K_BW * dvb;
+        if (fc[i] >= 0) dv[i] = dv[i] + K_NB * dv[fc[i]];
+      end
+    end
+    for (int i = 0; i < NL; i++) v[i] = v[i] + dv[i];
+    v_b = v_b + dvb;
+    v_a = va_new;
+    v_cvss = v_b + R_SW * isum;
+  endtask
+endmodule

@@ -253,3 +253,93 @@ Each design failure met on the way: symptom, cause, fix. Figures name the run th
   the sense amplifiers fire.
 - Status: in the window at every skew (129.0 to 252.2 mV); no change, since the sequencer will
   take WLA's fall and SAE's rise from one clock edge. Kept in the record.
+
+## Reset interlock: precharge on while the written row's wordline was still high
+- Symptom: the reset bench (benches/reset.sp, tt, 0.9 V, first interlock): with RST_N asserted in
+  the WLA of a write to word 15, PCHB reached 50 % going down 0.17 ns before WL15 was down to 50 %
+  (in the read case 0.14 ns after it). No bit changed, but the order held by a gate delay only.
+- Cause: the interlock took the wordline enable (WLEN_N) as "wordline off"; the row driver's
+  pull-down stack then still needs 0.1 to 0.3 ns to bring the wordline down, while the precharge
+  path (AND2 and the PCHB inverter) is as fast.
+- Fix: sram_wloff, a detector on the sixteen wordlines themselves (four NOR4, a NAND4, an
+  inverter; the four-PMOS stacks switch near a quarter of VDD), whose WLOFF gates precharge, B's
+  reset and the CVSS return in sram_phasebuf.
+
+## The sequencer's clock tree balanced CLK4 against the gated branch
+- Symptom: the routed sram_seq had 10 delay buffers on CLK4, each switching every period (flow runs
+  under build/w_seq, first two).
+- Cause: the clock-tree builder balances the latency of the gated capture clock against the ring's
+  clock; `-delay_buffer_derate 0` is accepted but not used by this OpenROAD build.
+- Fix: CTS_ARGS with `-no_insertion_delay -dont_use_dummy_load` (flow/config.mk): no delay buffers.
+
+## The sequencer's captured outputs missed setup at the slow corner
+- Symptom: -0.39 ns setup slack on DINQ at the slow Liberty corner.
+- Cause: the outputs were required 1.0 ns after the falling edge; the inverter, the clock gate,
+  two tree levels and clock-to-Q take about 1.3 ns at 1.08 V.
+- Fix: required 1.5 ns after the falling edge (flow/sram_seq.sdc); the core keeps the rest of the
+  half period before WLA (decoder and CVSS handover, shown by access at ss_cold 0.9 V).
+
+## The sequencer's die came out at 10,448 um2
+- Symptom: 10,448 um2 for about 100 cells.
+- Cause: the platform's TopMetal core ring needs a 17.5 um margin.
+- Fix: flow/pdn.tcl with Metal1 rails and TopMetal1 stripes and no ring, 60 % utilisation:
+  3,473 um2. 55 % with a buffer on every port failed detailed placement (DPL-0036); the ports are
+  left unbuffered (the core's inputs are gates close by).
+
+## Kit Verilog models in Icarus
+- Symptom: the kit's Verilog cell models do not compile in Icarus 13 ("ifnone with an
+  edge-sensitive path").
+- Fix: functional models of the two kit cells that the RTL instantiates (tests/logic/sg13g2_cells.sv)
+  for the RTL benches; the routed netlist was run once against the kit's models with their timing
+  blocks removed (0 failures; the forced ring states name RTL registers and were left out there).
+
+## A short reset pulse could release the ring asynchronously
+- Symptom: found by reading: with only the second synchroniser stage cleared by RST_N, a pulse
+  shorter than a period could leave the first stage high and release the ring at once.
+- Fix: both stages cleared by RST_N; the clear request in a flip-flop of its own, clocked through the
+  reset clock gate.
+
+## Model: the bitline couplings of the drawn array
+- Symptom: the model's cell ground was -112 mV against the extracted core's -160 mV at tt (4.4 %
+  error in the bitline differential); the core's high bitlines sat at 0.67 to 0.88 V, the model's at
+  0.92 V.
+- Cause: in the drawn array each line couples 3.6 fF (of 19.5 fF) to the facing line of the next
+  column and about 6 fF to the 15 unselected wordlines, which sit on B: that share moves no charge
+  into B and drags the floating high lines down.
+- Fix: the model's K_NB and K_BW, measured by benches/model/bitlines.sp (2.3 %); K_WL, the read
+  wordline's coupling, brought it to 0.34 %.
+
+## Model: the periphery's leakage came out negative
+- Symptom: -3.9 uA of periphery leakage in the block run, pushing the model's low lines below the
+  cell ground.
+- Cause: plate A is held low only by its 0.15 um holder; after the injected charge it relaxes over
+  about 1 ns and moves B.
+- Fix: B read 1.1 ns after the injection, plate A's movement times Cb / (Cb + Cx) taken out.
+
+## Model: Icarus took seconds for one read
+- Symptom: 3.6 to 8.7 s for one read.
+- Cause: automatic function calls for every line at every step of a few picoseconds.
+- Fix: tabulated neighbours, a static step task, a stop at the latches' decision, a 20 ps step:
+  0.3 s, within 0.001 mV of a 5 ps step.
+
+## Flip-flop bank: address buffers shorted by a name
+- Symptom: A0 reached only 0.26 V in the bank's first run.
+- Cause: the buffered address nets were named a0..a3 inside the bank, the pins A0..A3; ngspice
+  ignores case, so each buffer's output was tied to its input.
+- Fix: inner nets ab0..ab3.
+
+## Flip-flop bank: the long standby run timed out
+- Symptom: 5.2 us at a 1 ns maximum step on about 10,600 MOS passed signoff's 30 minutes.
+- Fix: a 4 ns maximum step; the bank's read-back after the window checks the stored state, and the
+  current agrees with the 1 ns short run within 0.07 %.
+
+## Reset interlock: a wordline that the enable had just turned on
+- Symptom: the reset bench at ss_cold, 0.9 V (wordline-off detector on the lines alone): with RST_N
+  asserted 0.2 T into the WLA of a read, PCHB fell 0.96 ns before WL5 came down through 50 %, and
+  WL5 rose to 0.76 V while the precharge was on; no bit changed.
+- Cause: the sequencer's WLA fell 1.8 ns after RST_N (two reset-to-output delays of the kit's
+  flip-flop, 0.7 ns each at ss, -40 C, 0.9 V, plus loading), just as B's reset let go, so the
+  wordline enable came on as WLA went; PCH arrived while that wordline was still below the
+  detector's threshold, so the precharge started and the wordline then rose under it.
+- Fix: WLOFF also waits for the wordline enable itself (WLEN_N high): precharge, B's reset and the
+  CVSS return cannot start while the enable is on, whatever the line has reached yet.

@@ -1,0 +1,253 @@
+# sram16x16: datasheet (draft)
+
+A 256-bit single-port SRAM macro, 16 words of 16 bits, in IHP SG13G2 (sg13_lv devices only), for
+the 0.9 V always-on rail of a power-management chip. It holds sequencing and trim state in place
+of a flip-flop bank built from sg13g2_stdcell. A ground-lowering read assist pulls the read row's
+cell ground below VSS during each read; what that buys and costs is measured below.
+
+Every figure names the run that made it. "CI" is the last sign-off run recorded in README.md (`signoff
+run` on signoff/sram16x16.toml and signoff/sram_array.toml in a clean clone, doc/runs/ci_time.txt),
+which drove the core's phases from the bench: the sequencer was not built then. "extracted" = the
+drawn array extracted (capacitance only) with the periphery as schematic transistors with junction
+areas and estimated wire loads; "schematic" = schematic transistors. An entry marked **pending**
+names the run that will fill it; none is estimated in its place.
+
+| | |
+|---|---|
+| organisation | 16 words x 16 bits, one port, one access every four CLK4 periods |
+| supply | VDD 0.9 to 1.32 V, one supply; VSS |
+| temperature | -40 to 85 C |
+| access rate | 40 MHz at 0.9 V (CLK4 160 MHz, T = 6.25 ns); 50 MHz at 1.2 V (CLK4 200 MHz, T = 5 ns) |
+| devices | sg13_lv MOS, cap_cmim, sg13g2_stdcell gates in the periphery and the sequencer |
+| cell | 6T, cell ratio 1, 3.32 x 2.32 um (7.70 um2), drawn from the kit's PCells under its logic rules |
+| read assist | the read row's cell ground 145 to 252 mV below VSS at sense enable (CI, row cell_ground) |
+
+## Pins
+
+| pin | direction | function | timing reference |
+|---|---|---|---|
+| VDD | supply | 0.9 to 1.32 V | |
+| VSS | supply | ground | |
+| CLK4 | in | clock at four times the access rate; the phase ring steps on its rising edges | |
+| RST_N | in, active low, asynchronous | low: the phase ring goes to PCH at once (WLA and SAE dropped, bitlines precharged) and the captured WE, A, DIN are cleared; release synchronised to CLK4 by two flip-flops | assertion: none (asynchronous); release: any time; the first request taken after it: **pending** (the sequencer's reset test) |
+| CS | in | request: high at the sampling edge starts one access | sampled at the CLK4 falling edge inside PCH |
+| WE | in | 1 write, 0 read | sampled with CS |
+| A[3:0] | in | word address | sampled with CS |
+| DIN[15:0] | in | write data | sampled with CS |
+| DOUT[15:0] | out | read data, held by an SR latch until the next read's SAE phase (a write leaves it; unknown after power-up until the first read) | valid dout_delay after the CLK4 rising edge that starts the read's WLA |
+
+## Timing
+
+One access is four CLK4 periods T, one phase each: PCH (bitlines precharged; for a read the row's
+cell ground joins node B, held at VSS), WLA (precharge and B's reset off, the wordline rises and
+plate A of the boost capacitor falls, so the cell ground goes below VSS while the cells discharge one
+bitline of each column; for a write the drivers pull one bitline), SAE (wordline off, sense
+amplifiers fire into the output latches), OUT (DOUT held; the row's cell ground returns to VSS and
+plate A recharges). With no request the ring parks in PCH.
+
+- The sequencer samples CS, and with it WE, A and DIN, at the CLK4 falling edge inside PCH: half a
+  period before the rising edge that starts WLA. The inputs must be set up before that falling edge
+  and held after it by the times of the table below.
+- A request is taken every four periods at most: back to back, the next falling edge inside PCH
+  comes four periods after the last.
+- RST_N low forces PCH (WLA and SAE drop at once) and clears the captured WE, A and DIN through the
+  clock gate; its release is synchronised by two flip-flops, so it may come at any time. An access
+  cut by a reset is not completed and the word it was writing is not defined; that every other word
+  keeps its data is **pending** (the transistor reset bench with sram_seq).
+
+| parameter | value | corner | run |
+|---|---|---|---|
+| DOUT valid after the CLK4 edge that starts WLA (dout_delay, R1) | 8.41 ns (limit 15 ns) | ss_cold, 0.9 V, 40 MHz | CI access, extracted, phases from the bench: from the bench's WLA input. **pending**: the access bench with sram_seq (from the CLK4 pin) |
+| read wordline at 50 % after the WLA edge | 1.95 ns (limit 2.5 ns) | ss_cold, 0.9 V | CI access, extracted |
+| setup and hold of CS, WE, A, DIN to the CLK4 falling edge | **pending** | slow and fast Liberty corners; ss_cold 0.9 V | the routed sram_seq (flow/run.sh) and the access bench with sram_seq |
+| CLK4 rising edge to the phase outputs | **pending** | ss_cold, 0.9 V | the access bench with sram_seq |
+
+![one write and one read](img/access_write_read.png)
+
+The plot: word 0 is read (DOUT0 goes to 0), written with A5C3, and read again (DOUT0 goes to 1; bit
+0 shown), tt, 0.9 V, T = 6.25 ns, extracted array, phases from the bench (the shaded bands).
+Made by `signoff sim benches/plots/plots.toml access_wave --corner tt --at vdd=0.9 --out
+build/w_ds/plots/access_wave -j 1` (benches/plots/access_wave.sp; the working tree's netlists of
+25 December 15:10 UTC, uncommitted: sram_phasebuf with its wordline-enable interlock and
+sram_wloff), then `python3 tools/plots.py all build/w_ds/plots`. The plots are to be made again
+from the committed netlists (`make plots`).
+**pending**: the same plot from the access bench with sram_seq (CLK4 at the top), which
+tools/plots.py reads by its column names.
+
+## Results
+
+From the CI run recorded in README.md (the core with its phases from the bench; every row met).
+
+| req | row | worst figure | limit | where | bench | netlist |
+|---|---|---|---|---|---|---|
+| main | func_typical | 0 bit errors | 0 | tt, 0.9 V | access | extracted |
+| main | func_corners | 0 bit errors | 0 | all five corners at their own supply | access | extracted |
+| R1 | dout_delay | 8.41 ns | <= 15 ns | ss_cold, 0.9 V, 40 MHz (7.19 at the fastest) | access | extracted |
+| R4 | pattern_errors | 0 bit errors | 0 | all five corners, 0.9 V, 40 MHz | pattern | extracted |
+| R5 | cell_ground | 145.4 .. 252.2 mV | 120 .. 300 mV | ff_hot 0.9 V .. ss_cold 1.32 V, both backgrounds | rowread | extracted |
+| R6 | standby (array) | 0.336 uA | <= 2 uA | ff_hot, 1.32 V, 85 C | standby | extracted |
+| R7 | avg_current | 73.7 uA, core alone | <= 200 uA | tt, 1.2 V, 50 MHz alternating | avgcur | extracted |
+| R2 | read margin, mean - 4 sigma | 67.3 mV | >= 20 mV | ff_hot, 0.9 V, cell ground 120 mV, 200 samples | snm | schematic |
+| R2 | read margin at 300 mV, mean - 4 sigma | 41.4 mV | >= 20 mV | ff_hot, 0.9 V, 200 samples | snm | schematic |
+| R3 | write margin, mean - 4 sigma | 109.0 mV | >= 80 mV | sf_cold, 0.9 V, 200 samples | wtv | schematic |
+| S1 | read margin at 0.8 V (stretch) | 67.7 mV | > 0 | fs_hot, 0.8 V, cell ground 107 mV | snm | schematic |
+| own | stress | 1.589 V | <= 1.65 V | ss_cold, 1.32 V | rowread | extracted |
+| own | read_wl_delay | 1.95 ns | <= 2.5 ns | ss_cold, 0.9 V | access | extracted |
+| own | b_overshoot | 10.7 mV | <= 20 mV | ff_hot, 1.32 V | rowread | extracted |
+| array | bl_read_time | 301 ps | <= 330 ps | ss_cold, 0.9 V | array_read | extracted array alone |
+| R7 | avg_current with sram_seq | **pending** | <= 200 uA | tt, 1.2 V | avgcur with sram_seq | extracted |
+| M1 | model_agreement | **pending** | <= 15 % | each corner | model | model against extracted |
+| seq | seq_* (bench, reset, route, slack) | **pending** | | | logic, flow | |
+
+![cell ground in one read](img/cell_ground_read.png)
+
+The cell ground of the read row against time in one read of row 9 while the other rows hold its
+complement (the background that erodes the level most), with node B, plate A, the wordline and the
+buffered sense enable: tt, 0.9 V, extracted array. Made by `signoff sim benches/plots/plots.toml
+rowread_wave --corner tt --at vdd=0.9 --out build/w_ds/plots/rowread_wave -j 1`
+(benches/plots/rowread_wave.sp: the rowread bench with wrdata; the same working tree as the plot
+above; it printed lowering_mv = 159.39).
+
+![read butterfly](img/butterfly_ff_hot.png) ![write trip](img/write_trip_sf_cold.png)
+
+Left: the read butterfly of one nominal cell at ff_hot, 0.9 V, the corner of the smallest read
+margin, with the cell ground at 0 (the assist off), at 145 mV (the level that the macro produces
+there: doc/runs/crossings.txt, ff_85_capbcs) and at 300 mV: `signoff sim signoff/sram16x16.toml
+snm --corner ff_hot --at vdd=0.9 --at lowering=0,0.1454,0.3 --samples 0 --out build/w_ds/plots/snm
+-j 1` (143.68, 134.16 and 114.0 mV). Right: the write-trip sweep of one nominal cell at sf_cold, 0.9
+V, the corner of the smallest write margin: `signoff sim signoff/sram16x16.toml wtv --corner sf_cold
+--at vdd=0.9 --samples 0 --out build/w_ds/plots/wtv -j 1` (201.59 mV). One nominal sample each, not
+the 200-sample statistic of the rows. Both plots by `python3 tools/plots.py all build/w_ds/plots`.
+
+## Area
+
+From `$PYTHON_EXE tools/area.py` (the drawn array's bounding box from build/gds/sram_array.gds; the
+MIM from netlist/sram_assist.sp; the periphery estimated from its devices; the table below is its
+output, pasted by `tools/area.py --doc doc/datasheet.md`). Figures marked est. are estimates.
+
+<!-- area:begin -->
+| part | area (um2) | how |
+|---|---:|---|
+| sram_array (drawn, with ties and dummies) | 2,614 | 62.06 x 42.12 um, bounding box of sram_array in build/gds/sram_array.gds |
+| phase buffers (sram_phasebuf x 1) est. | 143 | 19 MOS at 57 um2 est., 11 kit cells at 85 um2 |
+| assist (its devices; Cb, Cx below) (sram_assist x 1) est. | 138 | 9 MOS at 79 um2 est., 6 kit cells at 58 um2 |
+| wordline-off detector (sram_wloff x 1) est. | 65 | 0 MOS at 0 um2 est., 6 kit cells at 65 um2 |
+| predecoder (sram_predec x 1) est. | 109 | 0 MOS at 0 um2 est., 12 kit cells at 109 um2 |
+| row drivers (sram_rowdrv x 16) est. | 707 | 416 MOS at 707 um2 est., 0 kit cells at 0 um2 |
+| columns (sram_col x 16) est. | 615 | 480 MOS at 615 um2 est., 0 kit cells at 0 um2 |
+| periphery, sum est. | 1,776 | cells and devices only, no routing |
+| periphery placed at 70 % est. | 2,538 | the sum over 0.7, as a placed block |
+| MIM, Cb and Cx (10 cap_cmim) | 1,450 | Metal5 footprint of the kit's PCell (1,175 um2 of MIM plate) |
+| sram_seq (routed die) | pending | pending: flow/run.sh's routed sram_seq (6_final.def) |
+| macro, MIM over the periphery and array est. | 5,152 | array + periphery placed + sequencer, sequencer pending |
+| macro, MIM beside the blocks est. | 6,602 | the above + MIM footprint, sequencer pending |
+
+Device estimate (est.): a MOS takes 1.59 x ng x (L + 0.35 um) x (W/ng + 0.5 um) + 0.60 um2, fitted on 14 kit cells, whose LEF areas it gives within -38 % to +15 %. The 70 % row stands in for placement and routing inside the periphery; the wiring between the periphery and the array is in no figure here.
+<!-- area:end -->
+
+The MIM capacitors (Cb and Cx of the assist) can sit on Metal5 to TopMetal1 over the periphery and
+the array (with a VSS shield under plate A where it crosses signal lines); the table gives the
+macro both ways. The periphery is not drawn: its figure is cell area from a per-device estimate,
+over 0.7 as a placed block, and stands until the periphery is drawn.
+
+![array](img/sram_array.png) ![bitcell](img/sram_bitcell.png)
+
+The drawn array (62.06 x 42.12 um with ties and dummies) and its cell (`make layout-png`).
+
+## Power
+
+| figure | value | corner | run |
+|---|---|---|---|
+| average supply current, alternating writes and reads, 50 M accesses/s | 73.7 uA, core alone | tt, 1.2 V, 27 C | CI avgcur, extracted |
+| the same with sram_seq | **pending** | tt, 1.2 V | avgcur with sram_seq |
+| standby, array (clock stopped, checkerboard) | 0.336 uA | ff_hot, 1.32 V, 85 C | CI standby, extracted |
+| standby, whole macro | **pending** | ff_hot, 1.32 V, 85 C | a standby bench of sram16x16 with CLK4 stopped |
+| supply charge, one read | 1.20 pC / 2.06 pC | tt 0.9 V / ff_hot 1.32 V | doc/runs/supply_peaks.txt (access, schematic array) |
+| supply charge, one write | 0.72 pC / 0.90 pC | tt 0.9 V / ff_hot 1.32 V | doc/runs/supply_peaks.txt |
+| peak supply current | 0.5 to 0.6 mA / up to 2.43 mA (SAE + 0.26 ns) | tt 0.9 V / ff_hot 1.32 V | doc/runs/supply_peaks.txt |
+
+Charge and peak by phase (doc/runs/supply_peaks.txt: access bench, schematic array, ideal supply;
+peaks on the simulator's time points at a 0.1 ns maximum step):
+
+| corner | access | PCH | WLA | SAE | OUT |
+|---|---|---|---|---|---|
+| tt 0.9 V | read, pC (peak mA) | 0.260 (0.52) | 0.188 (0.40) | 0.207 (0.51) | 0.546 (0.63) |
+| tt 0.9 V | write | 0.383 (0.55) | 0.176 (0.38) | 0.096 (0.38) | 0.063 (0.56) |
+| ff_hot 1.32 V | read | 0.396 (2.20) | 0.309 (1.21) | 0.337 (2.43) | 1.018 (2.32) |
+| ff_hot 1.32 V | write | 0.338 (1.92) | 0.279 (1.15) | 0.160 (1.54) | 0.119 (2.20) |
+
+The read's OUT charge is mostly plate A's recharge (Cb VDD, about 0.6 pC at 0.9 V). The supply's
+integrator should hold its droop under these steps.
+
+## What the assist buys, and what it costs
+
+Read static margin against the cell-ground lowering, schematic cell, 0.9 V:
+
+| lowering | ff_hot, mean - 4 sigma, 200 samples | ff_hot, one nominal cell | run |
+|---|---|---|---|
+| 0 mV (assist off) | 76.0 mV | 143.68 mV | README (the review's decks); plot run above |
+| 120 mV (the row's lower end) | 67.2 mV (CI row: 67.3) | 136.48 mV | CI snm; `signoff sim ... snm --corner ff_hot --at vdd=0.9 --at lowering=0,0.12,0.3 --samples 0` |
+| 145 mV (the macro's level at ff_hot) | 64.5 mV (mean 119.37, sigma 13.71) | 134.16 mV | `signoff sim signoff/sram16x16.toml snm --corner ff_hot --at vdd=0.9 --at lowering=0.1454 --samples 200 --out build/w_ds/snm_level_ff -j 1`; nominal: plot run above |
+| 300 mV (the row's upper end) | 41.5 mV (CI row: 41.4) | 114.0 mV | CI snm; doc/runs/snm_vs_lowering.txt |
+
+At the level that the macro produces at each corner (R2's own wording), 0.9 V, 200 mismatch samples
+with the project's fixed seeds, schematic cell; the levels are rowread's at sense enable over the
+complement background (doc/runs/crossings.txt for the four corners named there, with the netlists
+that it names; the tt level from the rowread_wave run above, with the working tree's): `signoff sim signoff/sram16x16.toml snm --corner C --at vdd=0.9 --at
+lowering=L --samples 200 --out build/w_ds/snm_level_C -j 1`
+
+| corner | level L (source) | mean | sigma | mean - 4 sigma |
+|---|---|---|---|---|
+| tt | 160.2 mV (rowread_wave, tt, before sram_wloff; 159.4 mV with it) | 173.3 mV | 13.3 mV | 119.9 mV |
+| ss_cold | 171.8 mV (crossings ss_m40_capwcs) | 218.3 mV | 13.1 mV | 166.0 mV |
+| ff_hot | 145.4 mV (crossings ff_85_capbcs) | 119.4 mV | 13.7 mV | 64.5 mV |
+| sf_cold | 160.1 mV (crossings sf_m40) | 219.7 mV | 13.3 mV | 166.7 mV |
+| fs_hot | 159.3 mV (crossings fs_85) | 121.8 mV | 13.6 mV | 67.6 mV |
+
+- Static read margin: none. The cell's NMOS bulks stay on VSS, so lowering the cell ground
+  forward-biases the pull-downs and the access devices alike and the butterfly margin falls as the
+  ground goes deeper (doc/runs/snm_vs_lowering.txt: flat within 6 mV at tt, 19 mV lower at 300 mV
+  at fs_hot, nominal).
+- Dynamic read-disturb margin: a little. One cell read for one WLA phase with its bitline
+  precharged (13.1 fF) survives a pull-down threshold 3.1 mV higher at ff_hot (145 mV of lowering)
+  and 8.6 mV higher at fs_hot (159 mV), 0.9 V, with the cell ground falling as in the macro (over
+  about 1 ns after the wordline); with the ground at its level as the wordline rises it would be 14
+  and 25 mV (doc/runs/dynamic_gain.txt, `make dyngain`). The wordline leads the boost because that
+  order keeps every device within its rating at 1.32 V.
+- Read current: the bitline of that one-cell bench falls 100 mV in 83.8 against 87.7 ps at ff_hot
+  (doc/runs/dynamic_gain.txt): about 5 % faster.
+- Costs: Cb and Cx, 10 cap_cmim (1,175 um2 of MIM plate, 1,450 um2 with the PCell's Metal5; see
+  Area); the plate-A charge of each read (about 0.6 pC at 0.9 V); and device stress: VDD plus the
+  depth of B and the bitlines reaches 1.589 V at ss_cold, 1.32 V, 61 mV under the lv MOS rating of
+  1.65 V (CI, own row stress; 1.056 V at 0.9 V).
+
+## Against the flip-flop bank it replaces
+
+The bank: 256 sg13g2_dfrbpq_1, 16 sg13g2_lgcp_1 word clock gates, 80 sg13g2_mux4_1 (a 16:1 read
+multiplexer per bit), a write decoder and buffers of the kit, simulated in the same kit with the
+same input drive (1 kohm, 100 ps edges) and DOUT load; doc/runs/ffbank.txt (tools/ffbank.py,
+benches/ffbank/) says how each figure is defined and the commands. A recorded run, not a CI row:
+nominal devices, one run at each corner, `python3 tools/ffbank.py run build/w_ds/ffbank -j 2`
+(ff_standby_long rerun at a 4 ns maximum step), then `python3 tools/ffbank.py report build/w_ds/ffbank`.
+
+<!-- ffbank:begin -->
+| figure | flip-flop bank | sram16x16 | corner |
+|---|---|---|---|
+| area | 16,382 um2 of cells (16,025 in the flip-flops, clock gates and muxes, 357 in the decoder and buffers; about 23,400 placed at 70 %), from the kit's LEF | 2,614 um2 drawn array + 1,776 um2 est. of periphery cells (2,538 est. placed at 70 %) + sequencer **pending**; the MIM (1,450 um2) over these or beside (see Area) | |
+| standby supply current, clock stopped | 8.26 uA, the whole bank (settled: 8.258 uA at 0.7 to 1.2 us, 8.264 uA at 4.5 to 5 us) | 0.336 uA, array alone (CI standby); whole macro **pending** | ff_hot, 1.32 V, 85 C |
+| clock to DOUT | 3.97 ns, CLK pin to DOUT of a write to the selected word | 8.41 ns, the CLK4 edge that starts WLA to DOUT (CI dout_delay, from the bench's WLA input), the request sampled T/2 = 3.1 ns before it | ss_cold, 0.9 V |
+| address to DOUT | 2.45 ns (the bank reads without a clock) | no such path: a read is a clocked access | ss_cold, 0.9 V |
+| average supply current, alternating writes and reads, 50 M accesses/s | 102.3 uA (50 MHz clock) | 73.7 uA, core alone (CI avgcur); with sram_seq and its 200 MHz CLK4 **pending** | tt, 1.2 V |
+<!-- ffbank:end -->
+
+## Plots and their runs
+
+| plot | run |
+|---|---|
+| img/access_write_read.png | benches/plots/access_wave.sp at tt 0.9 V (phases from the bench) |
+| img/cell_ground_read.png | benches/plots/rowread_wave.sp at tt 0.9 V |
+| img/butterfly_ff_hot.png | benches/snm.sp at ff_hot 0.9 V, lowering 0, 0.1454, 0.3 V, one nominal sample |
+| img/write_trip_sf_cold.png | benches/wtv.sp at sf_cold 0.9 V, one nominal sample |
+| img/sram_array.png, img/sram_bitcell.png | `make layout-png` |
+
+`python3 tools/plots.py all build/w_ds/plots` makes the first four from the run folders named above.
