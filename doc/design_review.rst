@@ -49,9 +49,13 @@ array (doc/runs/ci_time.txt names the run).
      - 26 flip-flops at CLK4 = 200 MHz cost about 150 uA and break R7
      - serious
      - Only the phase generator runs on CLK4; inputs captured once per access
-     - avgcur with the sequencer (i_seq_ua); OpenROAD report_power
-     - open: waits for the sequencer; avg_current is met by the core alone (the sequencer part is
-       in signoff/pending)
+     - avgcur with the sequencer (its share on a supply of its own, printed); OpenROAD report_power
+     - fixed: only the four ring flip-flops and the request flip-flop see every CLK4 edge; the
+       reset synchroniser is clocked through a gate of its own from a reset to its release; WE and
+       A are captured once an access through one kit clock gate, DIN through a second gate behind
+       it on writes only. avgcur (tt, 1.2 V, 50 MHz, extracted array): 170.2 uA with the
+       sequencer's 89.1 uA (recorded run build/w_fin/avgcur; CI figure in README); the flow's
+       report_power 199 uW at 200 MHz (typical Liberty)
    * - D4
      - RST_N asynchronous to CLK4: a ring stuck at 0000 or with two phases; reset in a write moves
        the address while WL is high
@@ -59,7 +63,12 @@ array (doc/runs/ci_time.txt names the run).
      - Self-correcting ring or Gray counter with registered decode; reset forces PCH; release
        synchronised by two flip-flops
      - Icarus ring-state and reset tests; transistor reset-in-write run
-     - open: waits for the sequencer
+     - fixed: the logic bench forces the 16 ring states (one-hot within four edges) and asserts
+       reset in every phase, released at every phase (seq_bench 0 failures); the reset test
+       (seq_reset 0 unknowns); benches/reset.sp resets the macro in the WLA of a write to word 15
+       and of a read of word 5: 0 cells of rows 0 to 14 changed and 0 read errors at tt, ss_cold and
+       ff_hot (doc/runs/reset.txt); RST_N release swept around a CLK4 edge on the sequencer's gate
+       netlist (benches/seq_release.sp, doc/runs/reset.txt)
    * - D5
      - A sense amplifier that resets on SAE's fall feeds a latch that closes on the same edge:
        DOUT takes the reset value at fast corners
@@ -83,16 +92,23 @@ array (doc/runs/ci_time.txt names the run).
      - minor
      - MIM over the periphery and array; area from the drawn parts
      - datasheet area by a script
-     - open: the array is drawn (2,614 um2 with its ties and dummies, layout/sram_array.py); the
-       MIM and the periphery are not, and the datasheet waits for the sequencer
+     - fixed for what is drawn or routed: tools/area.py gives the drawn array (2,614 um2), the
+       routed sequencer's die (3,587 um2), the MIM's Metal5 footprint (1,450 um2) and the
+       periphery estimated from its devices, marked est. (doc/datasheet.md, Area); the periphery
+       and the MIM are not drawn
    * - R4.1
      - Reset during an access: precharge and B's reset start while WL is still falling; the input
        latches open and the decoder moves under a high WL
      - serious
      - For the sequencer and core: precharge, B's reset, CVSS return and latch opening start only
        after the wordline enable is low; a transistor run resets during a read and during a write
-     - not built yet: listed in signoff/pending (sequencer)
-     - open
+     - benches/reset.sp (recorded, doc/runs/reset.txt)
+     - fixed: sram_wloff gives WLOFF, high once the wordline enable is off and every wordline is
+       below about a quarter of VDD; it gates PCHB, B's reset (RDA) and the CVSS return in
+       sram_phasebuf. The capture registers change at least T/2 after a reset forces PCH (the
+       clear is taken at a rising edge, applied at the next falling one). Reset inside WLA at
+       ss_cold 0.9 V: the precharge comes on 2.10 ns (write) and 1.74 ns (read) after the
+       wordline is down through 50 %; no cell outside the word being written changes
    * - R4.2
      - Inputs captured at the end of PCH reach the decoder after the edge that starts WLA, while
        the read row's CVSS must already be on B
@@ -100,17 +116,18 @@ array (doc/runs/ci_time.txt names the run).
      - The core takes A, WE and DIN steady from mid-OUT of the access before (the bench does so
        now); the sequencer's capture must close half a CLK4 period before PCH ends, and the
        decode and CVSS handover be shown within that half period at 0.9 V, ss_cold
-     - benches drive the inputs at mid-OUT (tools/stimgen.py); the sequencer's part is listed in
-       signoff/pending
-     - open for the sequencer
+     - access with the sequencer at ss_cold 0.9 V (CI); the sequencer's delays on its own deck
+     - fixed: the sequencer captures at the CLK4 falling edge inside PCH (AQ and WEQ 1.31 ns after
+       it, DINQ 2.13 ns, at ss, -40 C, 0.9 V); access at ss_cold 0.9 V reads every word right
+       with the decode and the CVSS handover inside the remaining half period
    * - R4.3
      - The user cannot tell which CLK4 edge captures a request
      - serious
      - The sequencer parks in PCH while CS is low; the first CLK4 edge with CS set up starts WLA;
        captures repeat every four periods; the logic bench drives pins only
-     - not built yet: listed in signoff/pending (sequencer)
-     - open
-   * - R4.4
+     - seq_bench (the logic bench drives the pins only: CS raised in each period of an access,
+       back-to-back requests, idle)
+     - fixed: a request is taken at the falling edge inside PCH, the next four periods later
      - rowread takes two readings but the row judges one undefined figure
      - minor
      - rowread prints both readings under lowering_mv; every value printed under a figure's name
@@ -209,14 +226,15 @@ array (doc/runs/ci_time.txt names the run).
      - The CS flip-flop, the clock gate and the capture registers run on inverted CLK4, the gate
        enabled by CS and the ring's PCH state
      - logic bench from the pins; access with the sequencer at ss_cold 0.9 V
-     - open: waits for the sequencer
+     - fixed: rtl/sram_seq.sv (the request flip-flop and the gate on inverted CLK4, enabled by CS
+       and the ring's PCH state); seq_bench 0 failures; access at ss_cold 0.9 V, CI
    * - P2
      - Capture registers without reset leave WE, A, DIN unknown after reset
      - serious
      - Cleared through the gate by RST_N sampled at a CLK4 rising edge, at least T/2 after the
        ring is forced to PCH
      - seq_reset
-     - open: waits for the sequencer
+     - fixed: 0 unknown outputs after reset (Icarus)
    * - P3
      - Rows mirrored in pairs put like edges together: a shared CVSS line joins CVSS[r] to row
        r+1's footer and drains B in about 1.3 ns
@@ -252,4 +270,7 @@ array (doc/runs/ci_time.txt names the run).
      - minor
      - Re-budgeted at 85 uA; R7's sum about 165 uA of 200
      - avgcur with the sequencer
-     - open: waits for the sequencer
+     - open by 4 uA: the sequencer draws 89.1 uA in avgcur (tt, 1.2 V; recorded run
+       build/w_fin/avgcur), 4.8 % over its 85 uA; R7 is met (170.2 uA of 200). What is left: the
+       five flip-flops, two clock gates and two clock inverters that switch every CLK4 period
+       (32 uA idle)

@@ -131,16 +131,16 @@ output, pasted by `tools/area.py --doc doc/datasheet.md`). Figures marked est. a
 | sram_array (drawn, with ties and dummies) | 2,614 | 62.06 x 42.12 um, bounding box of sram_array in build/gds/sram_array.gds |
 | phase buffers (sram_phasebuf x 1) est. | 143 | 19 MOS at 57 um2 est., 11 kit cells at 85 um2 |
 | assist (its devices; Cb, Cx below) (sram_assist x 1) est. | 138 | 9 MOS at 79 um2 est., 6 kit cells at 58 um2 |
-| wordline-off detector (sram_wloff x 1) est. | 65 | 0 MOS at 0 um2 est., 6 kit cells at 65 um2 |
+| wordline-off detector (sram_wloff x 1) est. | 71 | 0 MOS at 0 um2 est., 7 kit cells at 71 um2 |
 | predecoder (sram_predec x 1) est. | 109 | 0 MOS at 0 um2 est., 12 kit cells at 109 um2 |
 | row drivers (sram_rowdrv x 16) est. | 707 | 416 MOS at 707 um2 est., 0 kit cells at 0 um2 |
 | columns (sram_col x 16) est. | 615 | 480 MOS at 615 um2 est., 0 kit cells at 0 um2 |
-| periphery, sum est. | 1,776 | cells and devices only, no routing |
-| periphery placed at 70 % est. | 2,538 | the sum over 0.7, as a placed block |
+| periphery, sum est. | 1,782 | cells and devices only, no routing |
+| periphery placed at 70 % est. | 2,545 | the sum over 0.7, as a placed block |
 | MIM, Cb and Cx (10 cap_cmim) | 1,450 | Metal5 footprint of the kit's PCell (1,175 um2 of MIM plate) |
-| sram_seq (routed die) | pending | pending: flow/run.sh's routed sram_seq (6_final.def) |
-| macro, MIM over the periphery and array est. | 5,152 | array + periphery placed + sequencer, sequencer pending |
-| macro, MIM beside the blocks est. | 6,602 | the above + MIM footprint, sequencer pending |
+| sram_seq (routed die) | 3,587 | 59.89 x 59.89 um, DIEAREA of build/w_fin/seq/spec/flow/tt/flow/results/ihp-sg13g2/sram_seq/base/6_final.def |
+| macro, MIM over the periphery and array est. | 8,746 | array + periphery placed + sequencer |
+| macro, MIM beside the blocks est. | 10,196 | the above + MIM footprint |
 
 Device estimate (est.): a MOS takes 1.59 x ng x (L + 0.35 um) x (W/ng + 0.5 um) + 0.60 um2, fitted on 14 kit cells, whose LEF areas it gives within -38 % to +15 %. The 70 % row stands in for placement and routing inside the periphery; the wiring between the periphery and the array is in no figure here.
 <!-- area:end -->
