@@ -28,12 +28,15 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import readcheck  # noqa: E402  (the wrdata reader)
+import stimgen    # noqa: E402  (the PWL writer of every bench source)
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCHDIR = ROOT / "benches" / "ffbank"
 CONFIG = "benches/ffbank/ffbank.toml"
 KIT_SC = "ihp-sg13g2/libs.ref/sg13g2_stdcell"
 NW, NB = 16, 16
-EDGE = 0.1     # ns, every bench source's edge
 RSRC = "1k"
 BAND = 0.10    # settled: within 10 % of vdd of the final rail (as tools/readcheck.py)
 
@@ -159,15 +162,8 @@ def area_table():
 
 # ---------------------------------------------------------------- stimulus
 def pwl(points):
-    """points: (t_ns, level 0/1) in time order; PWL body with EDGE edges, scaled by vdd."""
-    body, last = [], None
-    for t, v in points:
-        if last is None:
-            body.append(f"0 {{{v}*vdd}}")
-        elif v != last:
-            body.append(f"{t:.4f}n {{{last}*vdd}} {t + EDGE:.4f}n {{{v}*vdd}}")
-        last = v
-    return " ".join(body)
+    """points: (t_ns, level 0/1) in time order; PWL body with 100 ps edges, scaled by vdd."""
+    return stimgen.pwl(points)
 
 
 # Each sequence: accesses (op, address, word); the clock period; the time of the first input
@@ -322,19 +318,11 @@ def read_expect(path):
 
 
 def read_table(path, ncols):
-    import numpy as np
+    """wrdata of ncols vectors (tools/readcheck.py's reader): t, values[ncols, n]."""
     try:
-        raw = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as exc:
-        raise MeasureError(f"cannot read {path}: {exc}") from exc
-    if raw.shape[1] != 2 * ncols or raw.shape[0] < 10:
-        raise MeasureError(f"{path}: expected {2 * ncols} columns and a waveform, got {raw.shape}")
-    if not np.all(np.isfinite(raw)):
-        raise MeasureError(f"{path}: non-finite values")
-    t = raw[:, 0]
-    if np.any(np.diff(t) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
-    return t, raw[:, 1::2].T
+        return readcheck.read_wrdata(path, ncols)
+    except readcheck.MeasureError as exc:
+        raise MeasureError(str(exc)) from exc
 
 
 def crossing(t, v, level, t_lo, t_hi):
@@ -490,14 +478,14 @@ def run_logs(out, bench):
     return logs, figs, infos, runtime
 
 
-# the macro's figures from the last CI run recorded in README.md (core alone, phases from the
-# bench); refreshed when the sequencer is in the benches
+# the macro's figures (README.md's CI run of commit 9965424, the recorded idle run, tools/area.py)
 MACRO = {
-    "area": "2,614 um2 drawn array (layout) + periphery est. (tools/area.py; doc/datasheet.md)",
-    "standby": "0.336 uA, array alone (standby, extracted array, ff_hot 1.32 V 85 C)",
-    "delay": "8.41 ns from the CLK4 edge that starts WLA (access, extracted, ss_cold 0.9 V); "
+    "area": "8,746 um2 est. with the MIM over the blocks: 2,614 drawn array, 3,587 routed sequencer, "
+            "2,545 periphery est. (tools/area.py; doc/datasheet.md)",
+    "standby": "1.99 uA, whole macro, CLK4 stopped (benches/idle.sp, recorded); 0.336 uA the array (CI)",
+    "delay": "9.28 ns from the CLK4 edge that starts WLA (CI access, macro, ss_cold 0.9 V); "
              "the inputs are set up T/2 = 3.1 ns before it",
-    "avgcur": "73.7 uA, core alone (avgcur, extracted, tt 1.2 V, 50 M accesses/s)",
+    "avgcur": "170.2 uA, the sequencer 89.1 uA of it (CI avgcur, macro, tt 1.2 V, 50 M accesses/s)",
 }
 
 

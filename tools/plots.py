@@ -337,7 +337,7 @@ def main(argv):
         elif cmd == "rowread":
             plot_rowread(rest[0], rest[1], "Cell ground in one read", 15, 40)
         elif cmd == "access":
-            plot_access(rest[0], rest[1], "One write and one read", 20, 105)
+            plot_access(rest[0], rest[1], "Word 0 read, written with A5C3, read again (bit 0 shown), tt 0.9 V, extracted array", 20, 105)
         elif cmd == "all":
             cmd_all(rest[0])
         else:

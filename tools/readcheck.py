@@ -61,21 +61,27 @@ def read_expect(path):
     return meta["period_ns"] * 1e-9, meta["t0_ns"] * 1e-9, accesses
 
 
-def read_table(path):
-    """wrdata: pairs (time, value) per vector; returns t, vdd, clk4, dout[NBITS, n]."""
+def read_wrdata(path, nvec):
+    """wrdata of nvec vectors, each value after its own time column: returns t, values[nvec, n].
+    Raises MeasureError on a missing, garbled, short or non-finite table, or time not increasing."""
     try:
         raw = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as exc:
         raise MeasureError(f"cannot read {path}: {exc}") from exc
-    ncol = 2 * (2 + NBITS)
-    if raw.shape[1] != ncol or raw.shape[0] < 10:
-        raise MeasureError(f"{path}: expected {ncol} columns and a waveform, got shape {raw.shape}")
+    if raw.shape[1] != 2 * nvec or raw.shape[0] < 10:
+        raise MeasureError(f"{path}: expected {2 * nvec} columns and a waveform, got shape {raw.shape}")
     if not np.all(np.isfinite(raw)):
         raise MeasureError(f"{path}: non-finite values")
     t = raw[:, 0]
     if np.any(np.diff(t) <= 0):
         raise MeasureError(f"{path}: time does not increase")
-    return t, raw[:, 1], raw[:, 3], raw[:, 5::2].T
+    return t, raw[:, 1::2].T
+
+
+def read_table(path):
+    """The deck's table: returns t, vdd, clk4, dout[NBITS, n]."""
+    t, v = read_wrdata(path, 2 + NBITS)
+    return t, v[0], v[1], v[2:]
 
 
 def measure(t, vdd, clk, dout, period, t0, accesses):

@@ -3,80 +3,155 @@
 A 256-bit single-port SRAM macro, 16 words of 16 bits, in IHP SG13G2 (sg13_lv devices only), for
 the 0.9 V always-on rail of a power-management chip: it holds sequencing and trim state and replaces
 flip-flop banks built from sg13g2_stdcell. It reads and writes from 0.9 to 1.32 V and from -40 to
-85 C, at 40 MHz at 0.9 V. The 6T cell is sized for write (cell ratio 1, weak pull-up). A
-ground-lowering read assist pulls the read row's cell ground 145 to 252 mV below ground by sense
-enable: a shared cap_cmim boost capacitor is charged, then pulsed negative onto the selected row's
-cell-ground line. What it buys is small and is stated below, measured ("What the assist buys").
+85 C, at 40 MHz at 0.9 V, one access every four periods of its clock CLK4. The 6T cell is sized for
+write (cell ratio 1, weak pull-up). A ground-lowering read assist pulls the read row's cell ground
+145 to 252 mV below ground by sense enable: a shared cap_cmim boost capacitor is charged, then
+pulsed negative onto the selected row's cell-ground line. What it buys is small and is stated below,
+measured ("What the assist buys"). The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
-Status: the analog core is built and every row of it is met on transistors, with the 16 x 16 array
-drawn (layout/sram_array.py, KLayout Python from the kit's PCells) and extracted: every
-whole-circuit bench runs the extracted array. The verdict is SIGNOFF OPEN, not a sign-off. The
-periphery and the assist's capacitors are not drawn; the sequencer, the real-number model and the
-datasheet are not built yet: they stand in `signoff/pending`.
+Status: every part of the specification is built: the analog core on transistors with the 16 x 16
+array drawn (layout/sram_array.py, KLayout Python from the kit's PCells) and extracted, the
+sequencer sram_seq (SystemVerilog, through the stock OpenROAD flow; its routed gate netlist runs as
+SPICE in the whole-circuit benches), the real-number model and the datasheet. @@VERDICT@@ The
+periphery and the assist's capacitors are not drawn (their area is estimated, and marked so).
 
 ## Block diagram
 
 ```
- PCH WLA SAE OUT WE A[3:0] DIN[15:0]      (phases from the bench until sram_seq exists)
+ CLK4 RST_N CS WE A[3:0] DIN[15:0]
    |
- +-v------------+ PCHB SAEN WEN(VDD/VNEG) WLAQ WEQ RDA ASEL_N
- | sram_phasebuf|----------------------------------------------------------+
- +--------------+                                                          |
-      | RDA PCHB WLAQ WEQ                                                   |
- +----v--------+  WLEN_N   +-------------------+  WL[15:0]   +--------------v-----------+
+ +-v--------+  PCH WLA SAE OUT (one CLK4 period each), WEQ, AQ[3:0], DINQ[15:0]
+ | sram_seq |-------------------------------------------------------------+
+ +----------+                                                             |
+ +--------------+ PCHB SAEN WEN(VDD/VNEG) WLAQ WEQ RDA ASEL_N              |
+ | sram_phasebuf|<---------------------------------------------------------+
+ +--------------+<--- WLOFF ---+ sram_wloff (every wordline and the enable off)
+      | RDA PCHB WLAQ WEQ      |
+ +----v--------+  WLEN_N   +---+---------------+  WL[15:0]   +--------------------------+
  | sram_assist |---------->| sram_rowdrv x16   |------------>| sram_array 16 x 16       |
  | Cb, Cx,     |   VNEG    | NOR2 WL stage,    |  CVSS[15:0] | sram_bitcell, one CVSS   |
  | plate A,    |==========>| CVSS footer and   |------------>| line per row             |
  | B's reset   |  (node B) | assist switch     |             +----+---------------+-----+
  +-------------+           +---------^---------+          BL[15:0]|               |BLB[15:0]
  +-------------+  PA_N PB_N          |                      +-----v---------------v-----+
- | sram_predec |---------------------+                      | sram_col x16: precharge,  |
+ | sram_predec |---------------------+  (AQ from sram_seq)  | sram_col x16: precharge,  |
  +-------------+                                            | wdrv, senseamp, dout (SR) |-> DOUT[15:0]
                                                             +---------------------------+
 ```
 
-One access is four phases of T (6.25 ns at 40 MHz): PCH (bitlines precharged; for a read the row's
-cell ground joins node B, held at VSS), WLA (precharge and B's reset off, then the wordline rises
-and, one gate later, plate A falls over 0.3 to 1.2 ns, so B goes 145..252 mV below VSS while the
-cells discharge one bitline of each column into it; for a write the drivers pull one bitline), SAE
-(wordline off, sense amplifiers fire into SR latches), OUT (DOUT held; the row's switch opens, then
-B's reset comes on and plate A is recharged by a current-limited pull-up). The order is built into
-the circuit (doc/design_review.rst, D1, F1 to F3).
+One access is four periods T of CLK4 (6.25 ns at 40 MHz): PCH (bitlines precharged; for a read the
+row's cell ground joins node B, held at VSS), WLA (precharge and B's reset off, then the wordline
+rises and, one gate later, plate A falls over 0.3 to 1.2 ns, so B goes 145..252 mV below VSS while
+the cells discharge one bitline of each column into it; for a write the drivers pull one bitline),
+SAE (wordline off, sense amplifiers fire into SR latches), OUT (DOUT held; the row's switch opens,
+then B's reset comes on and plate A is recharged by a current-limited pull-up). The order is built
+into the circuit (doc/design_review.rst, D1, F1 to F3). The sequencer takes a request (CS with WE,
+A, DIN) at the CLK4 falling edge inside PCH, half a period before the rising edge that starts WLA,
+and parks in PCH with none. RST_N low forces PCH at once; precharge, B's reset and the cell
+ground's return then wait for sram_wloff, which reports the wordline enable off and every wordline
+down, so a reset never precharges under a high wordline (R4.1).
 
 ## Results
 
-Figures from the CI run of commit "D1 skew sweep and the dynamic gain rerun on the extracted
-array with the final assist" in a clean clone (`.ci/run`, i.e. `signoff run` on
-signoff/sram16x16.toml and signoff/sram_array.toml; 2,347 s wall on 8 cores, doc/runs/ci_time.txt).
+Figures from the CI run of commit 9965424 in a clean clone (`.ci/run`, i.e. `signoff run` on
+signoff/sram16x16.toml and signoff/sram_array.toml; 4,241 s wall on 8 cores, doc/runs/ci_time.txt).
 "extracted" = the drawn array extracted (capacitance only) with the periphery as schematic
-transistors with junction areas and estimated wire loads; "schematic" = the bitcell alone. signoff
-labels every sram16x16 row "met on the schematic", since the periphery is not drawn.
+transistors with junction areas and estimated wire loads; "macro" = that core with the sequencer's
+routed gate netlist (netlist/sram_seq.sp, with its extracted net capacitance); "schematic" = the
+bitcell alone. signoff labels every sram16x16 row "met on the schematic", since the periphery is
+not drawn. Every row was met in that run; its faults group did not count the planted assist fault
+as caught (see below), so that run's verdict was SIGNOFF FAIL.
 
 | req | row | worst figure | limit | where (corner, conditions) | bench | netlist | status |
 |---|---|---|---|---|---|---|---|
-| main | func_typical | 0 bit errors | 0 | tt, 0.9 V | access | extracted | met |
-| main | func_corners | 0 bit errors | 0 | all five corners at their own supply | access | extracted | met |
-| R1 | dout_delay | 8.41 ns | <= 15 ns | ss_cold (7.19 at the fastest), 0.9 V, 40 MHz, from the bench's WLA edge | access | extracted | met |
-| R4 | pattern_errors | 0 bit errors | 0 | all five corners, 0.9 V, 40 MHz | pattern | extracted | met |
-| R5 | cell_ground | 145.4 .. 252.2 mV | 120 .. 300 mV | ff_hot 0.9 V .. ss_cold 1.32 V; both backgrounds | rowread | extracted | met |
-| R6 | standby | 0.336 uA | <= 2 uA | ff_hot, 1.32 V, 85 C | standby | extracted | met |
-| R7 | avg_current | 73.7 uA | <= 200 uA | tt, 1.2 V, 50 MHz alternating | avgcur | extracted, core alone | met by the core alone; the sequencer is not built |
+| main | func_typical | 0 bit errors | 0 | tt, 0.9 V | access | macro, extracted | met |
+| main | func_corners | 0 bit errors | 0 | all five corners at their own supply | access | macro, extracted | met |
+| R1 | dout_delay | 9.28 ns | <= 15 ns | ss_cold (7.65 at the fastest), 0.9 V, 40 MHz, from the CLK4 rising edge that starts WLA | access | macro, extracted | met |
+| R4 | pattern_errors | 0 bit errors | 0 | all five corners, 0.9 V, 40 MHz | pattern | macro, extracted | met |
+| R5 | cell_ground | 144.2 .. 250.5 mV | 120 .. 300 mV | ff_hot 0.9 V .. ss_cold 1.32 V; both backgrounds | rowread | core, extracted | met |
+| R6 | standby | 0.336 uA | <= 2 uA | ff_hot, 1.32 V, 85 C, the array | standby | extracted | met |
+| R7 | avg_current | 170.2 uA | <= 200 uA | tt, 1.2 V, 50 MHz alternating; the sequencer's share 89.1 uA | avgcur | macro, extracted | met |
+| M1 | model_agreement | 1.03 % | <= 15 % | ff_hot (0.23 at the best corner), bitline differential at sense enable | model | model against the extracted core | met |
+| seq | seq_bench, seq_reset | 0 failures, 0 unknowns | 0 | Icarus, from the pins | logic | RTL with the model | met |
+| seq | seq_route | 0 violations | 0 | routed | flow | ORFS | met |
+| seq | seq_setup_slow / fast | 0.254 / 0.905 ns | >= 0 | slow / fast Liberty, 200 MHz, 5 % derate | flow | routed | met |
+| seq | seq_hold_slow / fast | 0.257 / 0.079 ns | >= 0 | slow / fast Liberty | flow | routed | met |
 | R2 | read_margin_* (goal) | 67.3 mV mean - 4 sigma | >= 20 mV | ff_hot (worst), 0.9 V, cell ground 120 mV, 200 samples | snm | schematic | met at every corner |
 | R2 | read_margin_deepest_* (goal) | 41.4 mV mean - 4 sigma | >= 20 mV | ff_hot (worst; fs_hot 50.8), 0.9 V, cell ground 300 mV, 200 samples | snm | schematic | met at every corner |
 | R3 | write_margin_* (goal) | 109.0 mV mean - 4 sigma | >= 80 mV | sf_cold (worst), 0.9 V, 200 samples | wtv | schematic | met at every corner |
 | S1 | read_margin_lv_* (stretch) | 67.7 mV mean - 4 sigma | > 0 (stretch) | fs_hot (worst), 0.8 V, cell ground 107 mV | snm | schematic | above zero at every corner (printed, gates nothing) |
-| own | stress | 1.589 V | <= 1.65 V (lv MOS rating) | ss_cold 1.32 V (1.056 at 0.9 V) | rowread | extracted | met at every corner, 0.9 and 1.32 V |
-| own | read_wl_delay | 1.95 ns | <= 2.5 ns | ss_cold 0.9 V, from the WLA edge | access | extracted | met |
-| own | b_overshoot | 10.7 mV | <= 20 mV | ff_hot 1.32 V | rowread | extracted | met at every corner, 0.9 and 1.32 V |
+| own | stress | 1.585 V | <= 1.65 V (lv MOS rating) | ss_cold 1.32 V (1.055 at 0.9 V) | rowread | core, extracted | met at every corner, 0.9 and 1.32 V |
+| own | read_wl_delay | 2.21 ns | <= 2.5 ns | ss_cold 0.9 V, from the sequencer's WLA output | access | macro, extracted | met |
+| own | b_overshoot | 11.5 mV | <= 20 mV | ff_hot 1.32 V | rowread | core, extracted | met at every corner, 0.9 and 1.32 V |
 | array | bl_read_time | 301 ps | <= 330 ps | ss_cold 0.9 V (147 at ff_hot) | array_read | extracted array alone | met (signoff/sram_array.toml: SIGNOFF PASS) |
-| M1 | model_agreement | not measured | <= 15 % | | model | model against extracted layout | pending: not built |
-| seq | seq_* | not measured | | | logic, flow | | pending: not built |
 
-Planted faults caught in that run: assist_wrong_phase (cell_ground) and cvss_strap_short (LVS of
-the array). Recorded runs in doc/runs/, each with its command: the crossings (every process at
--40 and 85 C, 0.9 and 1.32 V, and cap_cmim wcs/bcs against ss and ff MOS: no miss), the D1 skew
-sweep, the read wordline delay against the supply, the supply current by phase, the dynamic gain of
-the assist, reltol and solver, erosion, the read margin against the cell-ground level, D5 and D6.
+Planted faults: precharge_on_sense_enable (model_agreement) and seq_phase_slip (seq_bench) were
+caught in that run, cvss_strap_short by the array's LVS. assist_wrong_phase, as it stood there
+(B's reset gate taking WLA for PCH), brought the cell ground to -1 to -3 mV at every condition
+that finished, but its sf_cold 1.32 V run stopped on "timestep too small", and signoff counts a
+run that gives no value as not caught. The fault now slips the plate-A pulse driver's input to the
+WLA line instead (the architecture's own example of this fault); @@FAULTRERUN@@
+
+Recorded runs (doc/runs/, each with its command): reset inside an access (reset.txt: no other word
+changes, ss_cold, tt, ff_hot), the RST_N release swept around a CLK4 edge, the flip-flop bank
+(ffbank.txt), the crossings (every process at -40 and 85 C, 0.9 and 1.32 V, and cap_cmim wcs/bcs
+against ss and ff MOS, before the sequencer: no miss), the D1 skew sweep, the read wordline delay
+against the supply, the supply current by phase, the dynamic gain of the assist, reltol and solver,
+erosion, the read margin against the cell-ground level, D5 and D6.
+
+## The sequencer
+
+rtl/sram_seq.sv: a one-hot ring of four registers (PCH, WLA, SAE, OUT) that repairs any state at
+the next edge and parks in PCH; a request flip-flop, a kit clock gate (sg13g2_lgcp_1) and the
+capture registers on inverted CLK4, the gate enabled by CS and the ring's PCH state, so one falling
+edge samples CS and captures WE and A; DIN goes through a second gate behind the first, on writes
+only. The capture registers have no asynchronous reset: RST_N, as sampled at a rising edge, opens
+the gates with zeros at the next falling edge. RST_N low clears the ring at once; its release
+passes two flip-flops, and requests are taken from the falling edge after the third rising edge
+that sees RST_N high. Only the ring and the request flip-flop see every CLK4 edge.
+
+flow/run.sh runs the stock ORFS flow for ihp-sg13g2 (CLK4 200 MHz, slow and fast Liberty corners,
+5 % derate, flow/sram_seq.sdc), prints the violations and the worst slacks, and writes the routed
+block as SPICE of sg13g2 cells with each net's extracted capacitance (tools/seq_spice.py); the
+result must equal the committed netlist/sram_seq.sp (generated, with its generator), which the
+whole-circuit benches access, pattern, avgcur and reset run as netlist/sram16x16.sp (sequencer and
+core, tools/gen_netlists.py). The Liberty stops at 1.08 V; at 0.9 V only those transistor benches
+time it. The logic bench (tests/logic/) runs the RTL around the real-number model from the pins:
+idle, single and back-to-back reads and writes, CS raised in every period of an access, reset
+asserted in each phase and released at each phase and around the edges, the specification's
+pattern, and the 16 forced ring states; the reset test fails on any unknown output.
+
+## The model
+
+model/sram_core_model.sv: one real-number module with sram_core's pins (Icarus), which reads like
+its equations: the phases; the cell's read current, rising with the cell-ground lowering, into
+each bitline's capacitance down to the cell ground; the couplings of the drawn array (the facing
+line of the next column, the unselected wordlines that sit on B, the read wordline); the switch's
+IR drop; node B from Cb, Cx and the bitline charge with its leakage term, which at the end reduces to
+the charge balance |V_B| = [VDD (Cb - S) - Q_leak] / (Cb + Cx + S); the sense decision and DOUT.
+tools/model_bench.py (bench `model`) takes every parameter at the bench's corner from block
+simulations through signoff (the bitcell; the extracted array with its columns; the core's
+periphery with an injected charge), runs the model and the extracted core for one read of row 9
+over the complement background, and prints the error of the model's bitline differential at sense
+enable (row model_agreement). Each parameter line says whether it comes from the schematic or the
+extracted layout.
+
+## Against the flip-flop bank it replaces
+
+A bench of the project's own in the same kit (benches/ffbank/, tools/ffbank.py; doc/runs/ffbank.txt):
+256 sg13g2_dfrbpq_1, 16 sg13g2_lgcp_1 word clock gates, 80 sg13g2_mux4_1 as the read multiplexer,
+with a write decoder and buffers, the same input drive and DOUT load. A recorded run, not a row.
+
+| figure | flip-flop bank | sram16x16 | corner |
+|---|---|---|---|
+| area | 16,382 um2 of cells (about 23,400 placed at 70 %), from the kit's LEF | 8,746 um2 est. with the MIM over the blocks (10,196 beside): drawn array 2,614, routed sequencer 3,587, periphery 2,545 est. (doc/datasheet.md, Area) | |
+| standby supply current, clock stopped | 8.26 uA, the whole bank | 1.99 uA, the whole macro (benches/idle.sp, recorded); 0.336 uA the array (CI standby) | ff_hot, 1.32 V, 85 C |
+| clock to DOUT | 3.97 ns, CLK pin to DOUT of a write to the selected word | 9.28 ns, the CLK4 edge that starts WLA to DOUT (CI dout_delay); the request is sampled T/2 = 3.1 ns before it | ss_cold, 0.9 V |
+| average supply current, alternating writes and reads, 50 M accesses/s | 102.3 uA (50 MHz clock) | 170.2 uA (CI avg_current), of which the sequencer 89.1 uA at its 200 MHz CLK4 | tt, 1.2 V |
+
+The macro beats the bank on area (about half, with the MIM over the blocks) and standby (4.2 times
+less), and loses on clock-to-output (the four-phase access) and on average current at this rate
+(1.7 times more: the sequencer's CLK4 at four times the access rate and the assist's plate-A charge).
 
 ## What the assist buys, and what it costs
 
@@ -100,15 +175,17 @@ Measured, not assumed (doc/design_review.rst, F5):
   run): about 5 % faster.
 - Costs: Cb and Cx are 4 + 6 cap_cmim units (about 0.67 + 1.1 pF, about 1,175 um2 of MIM, not drawn
   yet), the plate-A charge of each read (about 0.6 pC at 0.9 V), and the device stress: VDD plus the
-  depth of B and the bitlines reaches 1.589 V at ss_cold 1.32 V, 61 mV under the 1.65 V rating (own
+  depth of B and the bitlines reaches 1.585 V at ss_cold 1.32 V, 65 mV under the 1.65 V rating (own
   row stress, CI).
 
 ## Supply current by phase
 
-From an ideal source (doc/runs/supply_peaks.txt, access bench, schematic array): peaks of 0.5 to
-0.6 mA at tt 0.9 V and up to 2.43 mA at ff_hot 1.32 V (SAE + 0.26 ns, the 16 sense amplifiers
-and output latches); a read draws 1.20 pC at tt 0.9 V and 2.06 pC at ff_hot 1.32 V, a write 0.72
-and 0.90 pC. The supply's integrator should hold its droop under these steps.
+From an ideal source, the macro with its sequencer (CI access runs, info lines; by CLK4 period, a
+read of word 0 and the write of word 0 after it; peaks on the simulator's time points): a read
+draws 2.36 pC at tt 0.9 V and 4.08 pC at ff_hot 1.32 V, a write 2.55 and 3.88 pC; the largest
+peaks are 1.02 mA at tt 0.9 V and 4.71 mA at ff_hot 1.32 V, both in the PCH period of a write (the
+sequencer capturing the word to write, and the precharge after the read before it).
+The supply's integrator should hold its droop under these steps; doc/datasheet.md has the table.
 
 ## The drawn array
 
@@ -129,13 +206,16 @@ measures LU.b (worst 19.78 um) and the wide-metal spacing on the GDS in CI.
 
 | folder | what |
 |---|---|
-| netlist/ | one block a file, hand-written SPICE (sram_array and sram_core are typed out by tools/gen_netlists.py) |
+| netlist/ | one block a file, hand-written SPICE; sram_array, sram_core and sram16x16 are typed out by tools/gen_netlists.py, sram_seq (the routed sequencer) by tools/seq_spice.py |
+| rtl/ | sram_seq.sv, the sequencer (synthesisable SystemVerilog) |
+| flow/ | the stock ORFS flow for sram_seq: config.mk, the SDC, run.sh and its hook scripts |
+| model/ | sram_core_model.sv, the real-number model of the core |
 | layout/ | sram_array.py (the drawn array, KLayout Python from the kit's PCells), png.py (the layout pictures) |
-| benches/ | plain ngspice decks: access, pattern, rowread, standby, avgcur, snm, wtv, array_read; column and dyngain (design benches); crossings.toml (the crossings' corners); stim/ (generated by tools/stimgen.py) |
-| tools/ | measurement code (butterfly margin, write trip, read check, layout rules), the generators, the crossings and dynamic-gain runners, the CPU-time summary |
-| tests/ | pytest tests of the measurement code; tests/faults/ the planted faults; tests/cases/ inputs |
+| benches/ | plain ngspice decks: access, pattern, avgcur, reset (the macro), rowread, standby, snm, wtv, array_read; column and dyngain (design benches); model/ (the model bench's decks), ffbank/ (the flip-flop bank), plots/ (the datasheet's waveform decks); idle and seq_release (recorded runs, records.toml); crossings.toml; stim/ (generated by tools/stimgen.py) |
+| tools/ | measurement code (butterfly margin, write trip, read check, layout rules), the model bench, the generators, the flip-flop bank, plots and area scripts, the crossings and dynamic-gain runners, the CPU-time summary |
+| tests/ | pytest tests of the measurement code; logic/ (the sequencer's Icarus benches); faults/ the planted faults; cases/ inputs |
 | signoff/ | sram16x16.toml (the project's part), sram16x16.limits.toml (locked copy), sram_array.toml (the drawn array), pending |
-| doc/ | design_review.rst, design-notes.md, runs/ (recorded runs, each with its command), img/ (layout pictures) |
+| doc/ | datasheet.md, design_review.rst, design-notes.md, runs/ (recorded runs, each with its command), img/ (the datasheet's plots and the layout pictures) |
 
 ## Commands
 
@@ -143,16 +223,23 @@ measures LU.b (worst 19.78 um) and the wide-metal spacing on the GDS in CI.
   the test command; `.ci/run` calls it and then prints the analysis time by bench, `signoff/pending`
   and its wall time.
 - `make signoff`: the sign-off alone (it draws the array first: `make layout rules`).
+- `make logic`: the sequencer's Icarus benches; `make flow`: the sequencer through ORFS, failing if
+  netlist/sram_seq.sp differs; `make seq-netlist`: that netlist from the last `make flow`.
+- `make model`: the model bench at the five corners.
 - `make layout`: build/gds/sram_array.gds; `make rules`: the project's own LU.b and wide-metal
-  spacing measurement on it; `make layout-png`: doc/img/.
+  spacing measurement on it; `make layout-png`: the layout pictures.
+- `make ffbank`: the flip-flop bank's recorded run (doc/runs/ffbank.txt, about 40 minutes);
+  `make plots`: the datasheet's plots (matplotlib); `make area`: the area table into the datasheet;
+  `make idle`: the whole macro's idle current, CLK4 running and stopped.
 - `make crossings` (or `crossings-column`, `crossings-bitcell`, `crossings-rowread`): each block's
   shortest bench at the crossings of the specification's ranges, into doc/runs/crossings.txt (about
   40 minutes at XJOBS=3); `make dyngain`: doc/runs/dynamic_gain.txt. Not part of CI.
 - `make column`: the column bench at five corners (a design bench, not part of the sign-off).
 - `make netlists stim`: retype the generated netlists and stimulus.
 
-Each installs what it uses (numpy and pytest for the Python tools). The project needs `signoff`,
-the project's sign-off tool, on PATH, with ngspice 45, KLayout (with its Python module in
-$PYTHON_EXE), Magic and Netgen, and the IHP SG13G2 kit under $PDK_ROOT. Its
-last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed is on the pending list (`signoff/pending`), which CI prints.
+Each installs what it uses (numpy and pytest for the Python tools; matplotlib for the plots). The
+project needs `signoff`, the project's sign-off tool, on PATH, with ngspice 45, KLayout (with its
+Python module in $PYTHON_EXE), Magic and Netgen, Icarus Verilog, Yosys and OpenROAD with ORFS in
+$FLOW_HOME, and the IHP SG13G2 kit under $PDK_ROOT. Its last line is the verdict: only SIGNOFF PASS
+is signed off. SIGNOFF OPEN means that everything that failed is on the pending list
+(`signoff/pending`), which CI prints.

@@ -1,16 +1,16 @@
-# sram16x16: datasheet (draft)
+# sram16x16: datasheet
 
 A 256-bit single-port SRAM macro, 16 words of 16 bits, in IHP SG13G2 (sg13_lv devices only), for
 the 0.9 V always-on rail of a power-management chip. It holds sequencing and trim state in place
 of a flip-flop bank built from sg13g2_stdcell. A ground-lowering read assist pulls the read row's
 cell ground below VSS during each read; what that buys and costs is measured below.
 
-Every figure names the run that made it. "CI" is the last sign-off run recorded in README.md (`signoff
-run` on signoff/sram16x16.toml and signoff/sram_array.toml in a clean clone, doc/runs/ci_time.txt),
-which drove the core's phases from the bench: the sequencer was not built then. "extracted" = the
-drawn array extracted (capacitance only) with the periphery as schematic transistors with junction
-areas and estimated wire loads; "schematic" = schematic transistors. An entry marked **pending**
-names the run that will fill it; none is estimated in its place.
+Every figure names the run that made it. "CI" is the sign-off run recorded in README.md (`.ci/run`:
+`signoff run` on signoff/sram16x16.toml and signoff/sram_array.toml in a clean clone of commit
+9965424, doc/runs/ci_time.txt). "extracted" = the drawn array extracted (capacitance only) with the
+periphery as schematic transistors with junction areas and estimated wire loads; "macro" = that
+core driven by the sequencer's routed gate netlist (netlist/sram_seq.sp) from the pins;
+"schematic" = schematic transistors.
 
 | | |
 |---|---|
@@ -29,7 +29,7 @@ names the run that will fill it; none is estimated in its place.
 | VDD | supply | 0.9 to 1.32 V | |
 | VSS | supply | ground | |
 | CLK4 | in | clock at four times the access rate; the phase ring steps on its rising edges | |
-| RST_N | in, active low, asynchronous | low: the phase ring goes to PCH at once (WLA and SAE dropped, bitlines precharged) and the captured WE, A, DIN are cleared; release synchronised to CLK4 by two flip-flops | assertion: none (asynchronous); release: any time; the first request taken after it: **pending** (the sequencer's reset test) |
+| RST_N | in, active low, asynchronous | low: the phase ring goes to PCH at once (WLA and SAE dropped, bitlines precharged once every wordline is down) and the captured WE, A, DIN are cleared at the next falling edge after a rising edge sees it low; release synchronised to CLK4 by two flip-flops | assertion: any time (WLA falls 1.8 ns after it at ss, -40 C, 0.9 V: two reset-to-output delays); release: any time; requests are taken from the falling edge after the third rising edge that sees RST_N high |
 | CS | in | request: high at the sampling edge starts one access | sampled at the CLK4 falling edge inside PCH |
 | WE | in | 1 write, 0 read | sampled with CS |
 | A[3:0] | in | word address | sampled with CS |
@@ -52,61 +52,67 @@ plate A recharges). With no request the ring parks in PCH.
   comes four periods after the last.
 - RST_N low forces PCH (WLA and SAE drop at once) and clears the captured WE, A and DIN through the
   clock gate; its release is synchronised by two flip-flops, so it may come at any time. An access
-  cut by a reset is not completed and the word it was writing is not defined; that every other word
-  keeps its data is **pending** (the transistor reset bench with sram_seq).
+  cut by a reset is not completed and the word it was writing is not defined; every other word keeps
+  its data: benches/reset.sp resets the macro inside the WLA of a write and of a read at ss_cold
+  0.9 V, tt 0.9 V and ff_hot 1.32 V, and no cell of the other 15 words changes, the words read back
+  right, and the precharge comes on 0.4 to 2.1 ns after the wordline is down (doc/runs/reset.txt).
+  The release was swept from -0.5 to +1.4 ns around a CLK4 rising edge on the sequencer's gate
+  netlist at ss_cold 0.9 V: the ring runs one phase at a time in order every time (same record).
 
 | parameter | value | corner | run |
 |---|---|---|---|
-| DOUT valid after the CLK4 edge that starts WLA (dout_delay, R1) | 8.41 ns (limit 15 ns) | ss_cold, 0.9 V, 40 MHz | CI access, extracted, phases from the bench: from the bench's WLA input. **pending**: the access bench with sram_seq (from the CLK4 pin) |
-| read wordline at 50 % after the WLA edge | 1.95 ns (limit 2.5 ns) | ss_cold, 0.9 V | CI access, extracted |
-| setup and hold of CS, WE, A, DIN to the CLK4 falling edge | **pending** | slow and fast Liberty corners; ss_cold 0.9 V | the routed sram_seq (flow/run.sh) and the access bench with sram_seq |
-| CLK4 rising edge to the phase outputs | **pending** | ss_cold, 0.9 V | the access bench with sram_seq |
+| DOUT valid after the CLK4 edge that starts WLA (dout_delay, R1) | 9.28 ns (limit 15 ns; 7.65 ns at the fastest corner) | ss_cold, 0.9 V, 40 MHz | CI access, macro, extracted |
+| read wordline at 50 % after the sequencer's WLA edge | 2.21 ns (own limit 2.5 ns) | ss_cold, 0.9 V | CI access, macro, extracted |
+| setup and hold of CS, WE, A, DIN to the CLK4 falling edge | setup 1.5 ns, hold 1.0 ns (flow constraints, met with 0.25 ns setup and 0.08 ns hold slack at the worst corner) | slow and fast Liberty corners (1.08 V and up), 200 MHz, 5 % derate | the routed sram_seq (flow bench, CI) |
+| the same at 0.9 V | inputs changed at the CLK4 rising edge that starts PCH: setup T/2 = 3.125 ns, hold 3.5 T; not characterised closer | every corner, 0.9 V | access and pattern (CI) |
+| CLK4 rising edge to WLA at 50 % | 0.67 ns | ss_cold, 0.9 V, worst read | access (CI, info line) |
+| CLK4 falling edge to AQ, WEQ / DINQ | 1.31 ns / 2.13 ns; the decoder and the read row's cell-ground handover have the rest of the half period | ss, -40 C, 0.9 V | netlist/sram_seq.sp alone on a working deck that is not in the project (build/w_seq2/tspice/t_B_ss.sp: CLK4 through 1 kohm, 100 ps edges, outputs loaded as in flow/sram_seq.sdc) |
 
 ![one write and one read](img/access_write_read.png)
 
 The plot: word 0 is read (DOUT0 goes to 0), written with A5C3, and read again (DOUT0 goes to 1; bit
-0 shown), tt, 0.9 V, T = 6.25 ns, extracted array, phases from the bench (the shaded bands).
-Made by `signoff sim benches/plots/plots.toml access_wave --corner tt --at vdd=0.9 --out
-build/w_ds/plots/access_wave -j 1` (benches/plots/access_wave.sp; the working tree's netlists of
-25 December 15:10 UTC, uncommitted: sram_phasebuf with its wordline-enable interlock and
-sram_wloff), then `python3 tools/plots.py all build/w_ds/plots`. The plots are to be made again
-from the committed netlists (`make plots`).
-**pending**: the same plot from the access bench with sram_seq (CLK4 at the top), which
-tools/plots.py reads by its column names.
+0 shown), tt, 0.9 V, CLK4 at 160 MHz (T = 6.25 ns), the macro with the extracted array; the shaded
+bands are the sequencer's phase outputs. Made by `signoff sim benches/plots/plots.toml access_wave
+--corner tt --at vdd=0.9 -j 1 --out build/plots/access_wave` (benches/plots/access_wave.sp, the
+tree of commit 9965424), then `python3 tools/plots.py access doc/img/access_write_read.png
+build/plots/access_wave/spec/access_wave/tt_vdd_0.9/access_wave.txt`.
 
 ## Results
 
-From the CI run recorded in README.md (the core with its phases from the bench; every row met).
+From the CI run recorded in README.md (commit 9965424; every row met).
 
 | req | row | worst figure | limit | where | bench | netlist |
 |---|---|---|---|---|---|---|
-| main | func_typical | 0 bit errors | 0 | tt, 0.9 V | access | extracted |
-| main | func_corners | 0 bit errors | 0 | all five corners at their own supply | access | extracted |
-| R1 | dout_delay | 8.41 ns | <= 15 ns | ss_cold, 0.9 V, 40 MHz (7.19 at the fastest) | access | extracted |
-| R4 | pattern_errors | 0 bit errors | 0 | all five corners, 0.9 V, 40 MHz | pattern | extracted |
-| R5 | cell_ground | 145.4 .. 252.2 mV | 120 .. 300 mV | ff_hot 0.9 V .. ss_cold 1.32 V, both backgrounds | rowread | extracted |
+| main | func_typical | 0 bit errors | 0 | tt, 0.9 V | access | macro, extracted |
+| main | func_corners | 0 bit errors | 0 | all five corners at their own supply | access | macro, extracted |
+| R1 | dout_delay | 9.28 ns | <= 15 ns | ss_cold, 0.9 V, 40 MHz (7.65 at the fastest), from the CLK4 edge | access | macro, extracted |
+| R4 | pattern_errors | 0 bit errors | 0 | all five corners, 0.9 V, 40 MHz | pattern | macro, extracted |
+| R5 | cell_ground | 144.2 .. 250.5 mV | 120 .. 300 mV | ff_hot 0.9 V .. ss_cold 1.32 V, both backgrounds | rowread | core, extracted |
 | R6 | standby (array) | 0.336 uA | <= 2 uA | ff_hot, 1.32 V, 85 C | standby | extracted |
-| R7 | avg_current | 73.7 uA, core alone | <= 200 uA | tt, 1.2 V, 50 MHz alternating | avgcur | extracted |
+| R7 | avg_current | 170.2 uA, the sequencer 89.1 uA of it | <= 200 uA | tt, 1.2 V, 50 MHz alternating | avgcur | macro, extracted |
+| M1 | model_agreement | 1.03 % | <= 15 % | ff_hot (0.23 % at the best corner) | model | model against the extracted core |
+| seq | seq_bench / seq_reset | 0 / 0 | 0 | Icarus, from the pins | logic | RTL and the model |
+| seq | seq_route | 0 violations | 0 | routed | flow | ORFS |
+| seq | seq_setup slow / fast | 0.254 / 0.905 ns | >= 0 | Liberty corners, 200 MHz, 5 % derate | flow | routed |
+| seq | seq_hold slow / fast | 0.257 / 0.079 ns | >= 0 | Liberty corners | flow | routed |
 | R2 | read margin, mean - 4 sigma | 67.3 mV | >= 20 mV | ff_hot, 0.9 V, cell ground 120 mV, 200 samples | snm | schematic |
 | R2 | read margin at 300 mV, mean - 4 sigma | 41.4 mV | >= 20 mV | ff_hot, 0.9 V, 200 samples | snm | schematic |
 | R3 | write margin, mean - 4 sigma | 109.0 mV | >= 80 mV | sf_cold, 0.9 V, 200 samples | wtv | schematic |
 | S1 | read margin at 0.8 V (stretch) | 67.7 mV | > 0 | fs_hot, 0.8 V, cell ground 107 mV | snm | schematic |
-| own | stress | 1.589 V | <= 1.65 V | ss_cold, 1.32 V | rowread | extracted |
-| own | read_wl_delay | 1.95 ns | <= 2.5 ns | ss_cold, 0.9 V | access | extracted |
-| own | b_overshoot | 10.7 mV | <= 20 mV | ff_hot, 1.32 V | rowread | extracted |
+| own | stress | 1.585 V | <= 1.65 V | ss_cold, 1.32 V | rowread | core, extracted |
+| own | read_wl_delay | 2.21 ns | <= 2.5 ns | ss_cold, 0.9 V | access | macro, extracted |
+| own | b_overshoot | 11.5 mV | <= 20 mV | ff_hot, 1.32 V | rowread | core, extracted |
 | array | bl_read_time | 301 ps | <= 330 ps | ss_cold, 0.9 V | array_read | extracted array alone |
-| R7 | avg_current with sram_seq | **pending** | <= 200 uA | tt, 1.2 V | avgcur with sram_seq | extracted |
-| M1 | model_agreement | **pending** | <= 15 % | each corner | model | model against extracted |
-| seq | seq_* (bench, reset, route, slack) | **pending** | | | logic, flow | |
 
 ![cell ground in one read](img/cell_ground_read.png)
 
 The cell ground of the read row against time in one read of row 9 while the other rows hold its
 complement (the background that erodes the level most), with node B, plate A, the wordline and the
 buffered sense enable: tt, 0.9 V, extracted array. Made by `signoff sim benches/plots/plots.toml
-rowread_wave --corner tt --at vdd=0.9 --out build/w_ds/plots/rowread_wave -j 1`
-(benches/plots/rowread_wave.sp: the rowread bench with wrdata; the same working tree as the plot
-above; it printed lowering_mv = 159.39).
+rowread_wave --corner tt --at vdd=0.9 -j 1 --out build/plots/rowread_wave`
+(benches/plots/rowread_wave.sp: the rowread bench with wrdata; the netlists of commit 9965424; it
+printed lowering_mv = 158.98), then `python3 tools/plots.py rowread doc/img/cell_ground_read.png
+build/plots/rowread_wave/spec/rowread_wave/tt_vdd_0.9/rowread_wave.txt`.
 
 ![read butterfly](img/butterfly_ff_hot.png) ![write trip](img/write_trip_sf_cold.png)
 
@@ -158,25 +164,29 @@ The drawn array (62.06 x 42.12 um with ties and dummies) and its cell (`make lay
 
 | figure | value | corner | run |
 |---|---|---|---|
-| average supply current, alternating writes and reads, 50 M accesses/s | 73.7 uA, core alone | tt, 1.2 V, 27 C | CI avgcur, extracted |
-| the same with sram_seq | **pending** | tt, 1.2 V | avgcur with sram_seq |
+| average supply current, alternating writes and reads, 50 M accesses/s, the core with its phases from the bench (before the sequencer) | 73.7 uA | tt, 1.2 V, 27 C | the CI run of commit 19c5a98 (doc/runs/ci_time.txt), avgcur, extracted |
+| the same, with the sequencer (whole macro, row avg_current) | 170.2 uA, of which the sequencer 89.1 uA | tt, 1.2 V, 27 C | CI avgcur, extracted |
+| idle (CS low), CLK4 running at 200 MHz | 24.0 uA (the sequencer 24.0 uA, the core 0.03 uA) / 31.8 uA | tt 1.2 V / ff_hot 1.32 V | benches/idle.sp (`make idle`), recorded runs build/w_fin/idle_tt, idle_ff |
+| idle, CLK4 stopped low (settled: 1.4 to 1.6 us against 1.8 to 2.0 us after the stop) | 0.039 uA / 1.99 uA (core 1.03, sequencer 0.96) | tt 1.2 V / ff_hot 1.32 V | the same runs |
 | standby, array (clock stopped, checkerboard) | 0.336 uA | ff_hot, 1.32 V, 85 C | CI standby, extracted |
-| standby, whole macro | **pending** | ff_hot, 1.32 V, 85 C | a standby bench of sram16x16 with CLK4 stopped |
-| supply charge, one read | 1.20 pC / 2.06 pC | tt 0.9 V / ff_hot 1.32 V | doc/runs/supply_peaks.txt (access, schematic array) |
-| supply charge, one write | 0.72 pC / 0.90 pC | tt 0.9 V / ff_hot 1.32 V | doc/runs/supply_peaks.txt |
-| peak supply current | 0.5 to 0.6 mA / up to 2.43 mA (SAE + 0.26 ns) | tt 0.9 V / ff_hot 1.32 V | doc/runs/supply_peaks.txt |
+| supply charge, one read (four CLK4 periods) | 2.36 pC / 4.08 pC | tt 0.9 V / ff_hot 1.32 V | CI access, macro, extracted (info lines) |
+| supply charge, one write | 2.55 pC / 3.88 pC | tt 0.9 V / ff_hot 1.32 V | the same runs |
+| peak supply current | 1.02 mA / 4.71 mA, in the PCH period of a write | tt 0.9 V / ff_hot 1.32 V | the same runs |
 
-Charge and peak by phase (doc/runs/supply_peaks.txt: access bench, schematic array, ideal supply;
-peaks on the simulator's time points at a 0.1 ns maximum step):
+Charge and peak by CLK4 period, the macro with its sequencer (CI access runs: read 2 of word 0 and
+write 4 of word 0, the periods from the CLK4 rising edges, so each phase starts 0.2 to 0.7 ns into its
+period; ideal supply; peaks on the simulator's time points at a 0.1 ns maximum step):
 
 | corner | access | PCH | WLA | SAE | OUT |
 |---|---|---|---|---|---|
-| tt 0.9 V | read, pC (peak mA) | 0.260 (0.52) | 0.188 (0.40) | 0.207 (0.51) | 0.546 (0.63) |
-| tt 0.9 V | write | 0.383 (0.55) | 0.176 (0.38) | 0.096 (0.38) | 0.063 (0.56) |
-| ff_hot 1.32 V | read | 0.396 (2.20) | 0.309 (1.21) | 0.337 (2.43) | 1.018 (2.32) |
-| ff_hot 1.32 V | write | 0.338 (1.92) | 0.279 (1.15) | 0.160 (1.54) | 0.119 (2.20) |
+| tt 0.9 V | read, pC (peak mA) | 0.765 (0.45) | 0.570 (0.53) | 0.403 (0.44) | 0.620 (0.43) |
+| tt 0.9 V | write | 1.394 (1.02) | 0.697 (0.84) | 0.295 (0.34) | 0.159 (0.34) |
+| ff_hot 1.32 V | read | 1.252 (1.93) | 0.915 (2.60) | 0.681 (1.79) | 1.235 (1.64) |
+| ff_hot 1.32 V | write | 1.981 (4.71) | 1.126 (3.57) | 0.503 (1.26) | 0.274 (1.26) |
 
-The read's OUT charge is mostly plate A's recharge (Cb VDD, about 0.6 pC at 0.9 V). The supply's
+The read's OUT charge is mostly plate A's recharge (Cb VDD, about 0.6 pC at 0.9 V); a write's PCH
+period carries the sequencer's capture of the word to write. The core alone, with its phases from
+the bench, drew 1.20 and 0.72 pC (doc/runs/supply_peaks.txt, schematic array). The supply's
 integrator should hold its droop under these steps.
 
 ## What the assist buys, and what it costs
@@ -218,8 +228,8 @@ lowering=L --samples 200 --out build/w_ds/snm_level_C -j 1`
   (doc/runs/dynamic_gain.txt): about 5 % faster.
 - Costs: Cb and Cx, 10 cap_cmim (1,175 um2 of MIM plate, 1,450 um2 with the PCell's Metal5; see
   Area); the plate-A charge of each read (about 0.6 pC at 0.9 V); and device stress: VDD plus the
-  depth of B and the bitlines reaches 1.589 V at ss_cold, 1.32 V, 61 mV under the lv MOS rating of
-  1.65 V (CI, own row stress; 1.056 V at 0.9 V).
+  depth of B and the bitlines reaches 1.585 V at ss_cold, 1.32 V, 65 mV under the lv MOS rating of
+  1.65 V (CI, own row stress; 1.055 V at 0.9 V).
 
 ## Against the flip-flop bank it replaces
 
@@ -233,18 +243,18 @@ nominal devices, one run at each corner, `python3 tools/ffbank.py run build/w_ds
 <!-- ffbank:begin -->
 | figure | flip-flop bank | sram16x16 | corner |
 |---|---|---|---|
-| area | 16,382 um2 of cells (16,025 in the flip-flops, clock gates and muxes, 357 in the decoder and buffers; about 23,400 placed at 70 %), from the kit's LEF | 2,614 um2 drawn array + 1,776 um2 est. of periphery cells (2,538 est. placed at 70 %) + sequencer **pending**; the MIM (1,450 um2) over these or beside (see Area) | |
-| standby supply current, clock stopped | 8.26 uA, the whole bank (settled: 8.258 uA at 0.7 to 1.2 us, 8.264 uA at 4.5 to 5 us) | 0.336 uA, array alone (CI standby); whole macro **pending** | ff_hot, 1.32 V, 85 C |
-| clock to DOUT | 3.97 ns, CLK pin to DOUT of a write to the selected word | 8.41 ns, the CLK4 edge that starts WLA to DOUT (CI dout_delay, from the bench's WLA input), the request sampled T/2 = 3.1 ns before it | ss_cold, 0.9 V |
+| area | 16,382 um2 of cells (about 23,400 placed at 70 %), from the kit's LEF | 8,746 um2 est. with the MIM over the blocks (10,196 beside): drawn array 2,614, routed sequencer 3,587, periphery 2,545 est. (doc/datasheet.md, Area) | |
+| standby supply current, clock stopped | 8.26 uA, the whole bank | 1.99 uA, the whole macro (benches/idle.sp, recorded); 0.336 uA the array (CI standby) | ff_hot, 1.32 V, 85 C |
+| clock to DOUT | 3.97 ns, CLK pin to DOUT of a write to the selected word | 9.28 ns, the CLK4 edge that starts WLA to DOUT (CI dout_delay); the request is sampled T/2 = 3.1 ns before it | ss_cold, 0.9 V |
+| average supply current, alternating writes and reads, 50 M accesses/s | 102.3 uA (50 MHz clock) | 170.2 uA (CI avg_current), of which the sequencer 89.1 uA at its 200 MHz CLK4 | tt, 1.2 V |
 | address to DOUT | 2.45 ns (the bank reads without a clock) | no such path: a read is a clocked access | ss_cold, 0.9 V |
-| average supply current, alternating writes and reads, 50 M accesses/s | 102.3 uA (50 MHz clock) | 73.7 uA, core alone (CI avgcur); with sram_seq and its 200 MHz CLK4 **pending** | tt, 1.2 V |
 <!-- ffbank:end -->
 
 ## Plots and their runs
 
 | plot | run |
 |---|---|
-| img/access_write_read.png | benches/plots/access_wave.sp at tt 0.9 V (phases from the bench) |
+| img/access_write_read.png | benches/plots/access_wave.sp at tt 0.9 V (the macro, CLK4 from the bench) |
 | img/cell_ground_read.png | benches/plots/rowread_wave.sp at tt 0.9 V |
 | img/butterfly_ff_hot.png | benches/snm.sp at ff_hot 0.9 V, lowering 0, 0.1454, 0.3 V, one nominal sample |
 | img/write_trip_sf_cold.png | benches/wtv.sp at sf_cold 0.9 V, one nominal sample |
