@@ -12,7 +12,9 @@ measured ("What the assist buys"). The datasheet is [doc/datasheet.md](doc/datas
 Status: every part of the specification is built: the analog core on transistors with the 16 x 16
 array drawn (layout/sram_array.py, KLayout Python from the kit's PCells) and extracted, the
 sequencer sram_seq (SystemVerilog, through the stock OpenROAD flow; its routed gate netlist runs as
-SPICE in the whole-circuit benches), the real-number model and the datasheet. @@VERDICT@@ The
+SPICE in the whole-circuit benches), the real-number model and the datasheet. Every row of the
+locked specification is met (CI below), with nothing on `signoff/pending`; the full CI run of the
+last commit is still to be made (below), and it takes 71 minutes against the 45 aimed at. The
 periphery and the assist's capacitors are not drawn (their area is estimated, and marked so).
 
 ## Block diagram
@@ -90,7 +92,14 @@ caught in that run, cvss_strap_short by the array's LVS. assist_wrong_phase, as 
 (B's reset gate taking WLA for PCH), brought the cell ground to -1 to -3 mV at every condition
 that finished, but its sf_cold 1.32 V run stopped on "timestep too small", and signoff counts a
 run that gives no value as not caught. The fault now slips the plate-A pulse driver's input to the
-WLA line instead (the architecture's own example of this fault); @@FAULTRERUN@@
+WLA line instead (the architecture's own example of this fault). On a clean clone of 309b11b, the
+three faults of sram16x16 were run alone (`signoff run signoff/sram16x16.toml --only faults`): the
+new assist fault gives -71 to -56 mV at all ten conditions (cell_ground fails everywhere, no run
+stopped), precharge_on_sense_enable 1,390 to 6,586 % (model_agreement), seq_phase_slip 1,247
+failures (seq_bench). That command also starts a clean run of the whole specification to compare
+with, at two jobs; it was stopped after the faulted runs had finished, since the full run above had
+met every row on the same netlists. A full `.ci/run` of 309b11b or later was not made in this
+session.
 
 Recorded runs (doc/runs/, each with its command): reset inside an access (reset.txt: no other word
 changes, ss_cold, tt, ff_hot), the RST_N release swept around a CLK4 edge, the flip-flop bank

@@ -343,3 +343,25 @@ Each design failure met on the way: symptom, cause, fix. Figures name the run th
   detector's threshold, so the precharge started and the wordline then rose under it.
 - Fix: WLOFF also waits for the wordline enable itself (WLEN_N high): precharge, B's reset and the
   CVSS return cannot start while the enable is on, whatever the line has reached yet.
+
+## The planted assist fault stopped a run instead of failing it
+- Symptom: CI on 9965424: the fault assist_wrong_phase (B's reset gate, by then an a21oi of PCH,
+  WLOFF and the replica, taking WLA for PCH) brought the cell ground to -1 to -3 mV at nine
+  conditions, but its sf_cold 1.32 V run stopped on "timestep too small" 80 ps after SAE; signoff
+  counts a run without a value as not caught, so the faults group failed.
+- Cause: with the interlock, that slip closes a loop from WLOFF through B's reset, RSOFF and the
+  wordline enable back to WLOFF; at that corner the simulator could not step through it. The
+  product's loop has PCH in that place and did not stop at any condition.
+- Fix: the fault is now the architecture's own example, the plate-A pulse driver's input on the
+  wrong phase line (WLAQ for WLEN_N): -58 mV at tt 0.9 V, -68 mV at sf_cold 1.32 V on a patched
+  copy, no stop; its faults group rerun on a clean clone of 309b11b (doc/runs/ci_time.txt).
+
+## Sequencer power over its budget
+- Symptom: the sequencer drew about 115 uA on transistors at tt 1.2 V, 50 MHz accesses, against
+  its 85 uA budget (first routed netlist; avgcur then gave 201.6 uA for the macro, over R7's 200).
+- Cause: ten clock buffers on CLK4 and its gated branches, 21 capture flip-flops at the larger
+  drive, DIN captured on reads too.
+- Fix: clock buffers on the small clock nets removed after the tree is built, the smallest
+  flip-flops, DIN behind a second gate on writes only: 89.1 uA in avgcur, macro 170.2 uA (CI). Still
+  4.8 % over the budget: the five flip-flops, two gates and two clock inverters that switch every
+  period (24 uA idle). One attempt; the budget is the architecture's, not a row.
