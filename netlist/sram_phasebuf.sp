@@ -1,6 +1,6 @@
 * sram_phasebuf: buffers for the phase lines and their read/write qualifiers.
-* Hand-written; kit gates except the WEN driver, whose low rail is VNEG. Inputs active high,
-* one phase at a time; WE held through the access.
+* Hand-written; kit gates except PCHB's NAND, the switch-driver replica and the WEN driver (low
+* rail VNEG). Inputs active high, one phase at a time; WE held through the access.
 * Interlock: precharge, B's reset (RDA low) and the read row's CVSS return (ASEL_N high) start only
 * once the wordline enable is off and every wordline is down (WLOFF from sram_wloff), so a
 * WLA-to-PCH change with no SAE and OUT between (a reset) drops the wordline before the bitlines

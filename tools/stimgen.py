@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Stimulus for the whole-circuit benches: the bench side of the macro's pins.
 
-For each sequence of the macro benches (access, pattern, avgcur) it types out
+For each sequence of the macro benches (access, pattern, avgcur, reset, and wave for the
+datasheet's timing plot) it types out
 benches/stim/<name>.inc (PWL sources behind 1 kohm with 100 ps edges for CLK4, RST_N, CS, WE,
 A3..A0 and DIN15..DIN0, each scaled by the deck's {vdd}) and benches/stim/<name>.txt (the
 accesses and the data that each read must give, read by tools/readcheck.py); the timing is in
@@ -87,6 +88,13 @@ def pwl(points):
     return " ".join(body)
 
 
+def span(name):
+    """(t0, tend) of a macro sequence in ns: reset and idle for 4 T, 4 T an access, 2 T after."""
+    seqf, period = SEQS[name]
+    t0 = 4 * period
+    return t0, t0 + 4 * len(seqf()) * period + 2 * period
+
+
 def build(name):
     """The macro's pins: CLK4 (period T, high in the first half of each period, so each period
     starts with a rising edge), RST_N, CS, WE, A3..A0, DIN15..DIN0.
@@ -99,9 +107,8 @@ def build(name):
     high from the first access's tk to the last access's end, then low: the sequencer parks in PCH."""
     seqf, period = SEQS[name]
     seq = [s if len(s) == 4 else s + (None,) for s in seqf()]
-    t0 = 4 * period
+    t0, tend = span(name)
     n = len(seq)
-    tend = t0 + 4 * n * period + 2 * period
     nper = int(round(tend / period))
     clk = [(0.0, 1)]
     for p in range(nper + 1):
@@ -259,7 +266,8 @@ def main(names):
         (outdir / fname).write_text("\n".join(lines) + "\n")
     (outdir / "rowread.inc").write_text(rowread_stim())
     (outdir / "idle.inc").write_text(idle_stim())
-    (outdir / "reset_check.inc").write_text(reset_check(4 * 6.25 + 4 * len(reset_seq()) * 6.25 + 6.25))
+    _t0, tend = span("reset")
+    (outdir / "reset_check.inc").write_text(reset_check(tend - SEQS["reset"][1]))   # one T before the end
     return 0
 
 
