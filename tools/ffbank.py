@@ -176,14 +176,9 @@ def seq_delay():
 
 
 def seq_avgcur():
-    """As tools/stimgen.py avgcur_seq: alternating writes and reads, each read of the word just
-    written, data A5A5 / 5A5A to words 1, 4, 7, 10."""
-    seq = []
-    for k in range(4):
-        a = (3 * k + 1) % 16
-        d = 0xA5A5 if k % 2 == 0 else 0x5A5A
-        seq += [("W", a, d), ("R", a, None)]
-    return seq
+    """The macro's avgcur sequence (tools/stimgen.py avgcur_seq: alternating writes and reads, each
+    read of the word just written), the reads' expected words left out."""
+    return [(op, a, d if op == "W" else None) for op, a, d in stimgen.avgcur_seq()]
 
 
 def seq_standby():
