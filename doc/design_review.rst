@@ -54,7 +54,7 @@ array (doc/runs/ci_time.txt names the run).
        reset synchroniser is clocked through a gate of its own from a reset to its release; WE and
        A are captured once an access through one kit clock gate, DIN through a second gate behind
        it on writes only. avgcur (tt, 1.2 V, 50 MHz, extracted array): 170.2 uA with the
-       sequencer's 89.1 uA (CI, commit 9965424, the same as the recorded run); the flow's
+       sequencer's 89.1 uA (CI, commits 9965424 and 7310d1a, the same as the recorded run); the flow's
        report_power 199 uW at 200 MHz (typical Liberty)
    * - D4
      - RST_N asynchronous to CLK4: a ring stuck at 0000 or with two phases; reset in a write moves
@@ -250,11 +250,14 @@ array (doc/runs/ci_time.txt names the run).
      - moderate
      - The gate netlist committed as a generated file; CI budgeted from measured runs
      - .ci/run wall time; doc/runs/ci_time.txt
-     - open: CI took 4,241 s on a clean clone of 9965424, 26 minutes over the 45 aimed at. The
-       gate netlist is committed and the flow's bench only checks it; the extracted array and the
-       sequencer made a pattern run about 2,855 s of analysis (the critical path, starting 12.5
-       minutes in, after the ten access runs); a larger maximum step gives 2 %, trtol 20 about 9 %,
-       gear is slower; reltol is 1e-3 already (doc/runs/ci_time.txt)
+     - open: CI took 3,783 s on a clean clone of 7310d1a (SIGNOFF PASS), 18 minutes over the 45
+       aimed at. The gate netlist is committed and the flow's bench only checks it. Every Newton
+       iteration evaluates all 4,292 PSP transistors (87 % of the analysis time), so the runs add
+       up to about 23,000 CPU-seconds, over 47 minutes on 8 cores without a gap; the pattern runs
+       (about 2,500 s each) are the critical path, starting 9 minutes in after the first access
+       runs, and the faults add 9.7 minutes (signoff gives each fault 2 of the 8 cores). Step options: the one variant that saved 22 %
+       on a cut stopped on "timestep too small" in whole runs; reltol is 1e-3 already; three
+       attempts in doc/design-notes.md, figures in doc/runs/ci_time.txt
    * - P5
      - The OUT order alone does not remove B's lift (recharge current through the reset switch)
      - minor
@@ -273,7 +276,7 @@ array (doc/runs/ci_time.txt names the run).
      - minor
      - Re-budgeted at 85 uA; R7's sum about 165 uA of 200
      - avgcur with the sequencer
-     - open by 4 uA: the sequencer draws 89.1 uA in avgcur (tt, 1.2 V; CI, commit 9965424), 4.8 %
+     - open by 4 uA: the sequencer draws 89.1 uA in avgcur (tt, 1.2 V; CI, commit 7310d1a), 4.8 %
        over its 85 uA; R7 is met (170.2 uA of 200). What is left: the
        five flip-flops, two clock gates and two clock inverters that switch every CLK4 period
-       (32 uA idle)
+       (24.0 uA idle at tt, 1.2 V, benches/idle.sp, recorded)

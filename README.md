@@ -13,9 +13,10 @@ Status: every part of the specification is built: the analog core on transistors
 array drawn (layout/sram_array.py, KLayout Python from the kit's PCells) and extracted, the
 sequencer sram_seq (SystemVerilog, through the stock OpenROAD flow; its routed gate netlist runs as
 SPICE in the whole-circuit benches), the real-number model and the datasheet. Every row of the
-locked specification is met (CI below), with nothing on `signoff/pending`; the full CI run of the
-last commit is still to be made (below), and it takes 71 minutes against the 45 aimed at. The
-periphery and the assist's capacitors are not drawn (their area is estimated, and marked so).
+locked specification is met (CI below: SIGNOFF PASS for both configurations), with nothing on
+`signoff/pending`. CI takes 63 minutes on 8 cores against the 45 aimed at
+(doc/runs/ci_time.txt). The periphery and the assist's capacitors are not drawn (their area is
+estimated, and marked so).
 
 ## Block diagram
 
@@ -55,14 +56,14 @@ down, so a reset never precharges under a high wordline (R4.1).
 
 ## Results
 
-Figures from the CI run of commit 9965424 in a clean clone (`.ci/run`, i.e. `signoff run` on
-signoff/sram16x16.toml and signoff/sram_array.toml; 4,241 s wall on 8 cores, doc/runs/ci_time.txt).
+Figures from the CI run of commit 7310d1a in a clean clone (`.ci/run`, i.e. `signoff run` on
+signoff/sram16x16.toml and signoff/sram_array.toml; 3,783 s wall on 8 cores, exit 0, SIGNOFF PASS
+for both; doc/runs/ci_time.txt). Every figure is the same as in the earlier CI run of 9965424.
 "extracted" = the drawn array extracted (capacitance only) with the periphery as schematic
 transistors with junction areas and estimated wire loads; "macro" = that core with the sequencer's
 routed gate netlist (netlist/sram_seq.sp, with its extracted net capacitance); "schematic" = the
 bitcell alone. signoff labels every sram16x16 row "met on the schematic", since the periphery is
-not drawn. Every row was met in that run; its faults group did not count the planted assist fault
-as caught (see below), so that run's verdict was SIGNOFF FAIL.
+not drawn. Every row was met in that run, and every planted fault was caught (below).
 
 | req | row | worst figure | limit | where (corner, conditions) | bench | netlist | status |
 |---|---|---|---|---|---|---|---|
@@ -87,19 +88,13 @@ as caught (see below), so that run's verdict was SIGNOFF FAIL.
 | own | b_overshoot | 11.5 mV | <= 20 mV | ff_hot 1.32 V | rowread | core, extracted | met at every corner, 0.9 and 1.32 V |
 | array | bl_read_time | 301 ps | <= 330 ps | ss_cold 0.9 V (147 at ff_hot) | array_read | extracted array alone | met (signoff/sram_array.toml: SIGNOFF PASS) |
 
-Planted faults: precharge_on_sense_enable (model_agreement) and seq_phase_slip (seq_bench) were
-caught in that run, cvss_strap_short by the array's LVS. assist_wrong_phase, as it stood there
-(B's reset gate taking WLA for PCH), brought the cell ground to -1 to -3 mV at every condition
-that finished, but its sf_cold 1.32 V run stopped on "timestep too small", and signoff counts a
-run that gives no value as not caught. The fault now slips the plate-A pulse driver's input to the
-WLA line instead (the architecture's own example of this fault). On a clean clone of 309b11b, the
-three faults of sram16x16 were run alone (`signoff run signoff/sram16x16.toml --only faults`): the
-new assist fault gives -71 to -56 mV at all ten conditions (cell_ground fails everywhere, no run
-stopped), precharge_on_sense_enable 1,390 to 6,586 % (model_agreement), seq_phase_slip 1,247
-failures (seq_bench). That command also starts a clean run of the whole specification to compare
-with, at two jobs; it was stopped after the faulted runs had finished, since the full run above had
-met every row on the same netlists. A full `.ci/run` of 309b11b or later was not made in this
-session.
+Planted faults, each a patch that signoff applies to a copy (tests/faults/), all caught in that
+run: assist_wrong_phase (the plate-A pulse driver's input on the WLA line) takes the cell ground
+to -71 to -56 mV at all ten conditions of cell_ground (20 values, every one outside);
+precharge_on_sense_enable gives 1,390 to 6,586 % on model_agreement; seq_phase_slip, 1,247
+failures of seq_bench; cvss_strap_short is caught by the array's LVS (signoff/sram_array.toml).
+An earlier form of the assist fault (B's reset gate taking WLA for PCH) stopped one run on
+"timestep too small" in the CI run of 9965424 and was replaced (doc/design-notes.md).
 
 Recorded runs (doc/runs/, each with its command): reset inside an access (reset.txt: no other word
 changes, ss_cold, tt, ff_hot), the RST_N release swept around a CLK4 edge, the flip-flop bank

@@ -7,7 +7,8 @@ cell ground below VSS during each read; what that buys and costs is measured bel
 
 Every figure names the run that made it. "CI" is the sign-off run recorded in README.md (`.ci/run`:
 `signoff run` on signoff/sram16x16.toml and signoff/sram_array.toml in a clean clone of commit
-9965424, doc/runs/ci_time.txt). "extracted" = the drawn array extracted (capacitance only) with the
+7310d1a, SIGNOFF PASS for both, doc/runs/ci_time.txt; every figure the same as in the CI run of
+9965424). "extracted" = the drawn array extracted (capacitance only) with the
 periphery as schematic transistors with junction areas and estimated wire loads; "macro" = that
 core driven by the sequencer's routed gate netlist (netlist/sram_seq.sp) from the pins;
 "schematic" = schematic transistors.
@@ -79,7 +80,7 @@ build/plots/access_wave/spec/access_wave/tt_vdd_0.9/access_wave.txt`.
 
 ## Results
 
-From the CI run recorded in README.md (commit 9965424; every row met).
+From the CI run recorded in README.md (commit 7310d1a; every row met, every planted fault caught).
 
 | req | row | worst figure | limit | where | bench | netlist |
 |---|---|---|---|---|---|---|

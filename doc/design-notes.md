@@ -367,13 +367,15 @@ Each design failure met on the way: symptom, cause, fix. Figures name the run th
   period (24 uA idle). One attempt; the budget is the architecture's, not a row.
 
 ## CI over its 45 minutes
-- Symptom: `.ci/run` took 4,241 s on a clean clone of 9965424 (every row met), against the 45
-  minutes asked; the pattern runs (2,855 s each, 1,570 s before the sequencer) are the longest
-  path, and they start only after the first access runs end.
+- Symptom: `.ci/run` took 4,241 s on a clean clone of 9965424 and 3,783 s on one of 7310d1a
+  (SIGNOFF PASS), against the 45 minutes asked; the pattern runs (about 2,500 s each, 1,570 s
+  before the sequencer) are the longest path, and they start only after the first access runs
+  end; the faults then take 9.7 minutes, two cores each.
 - Cause: device evaluation. Every Newton iteration evaluates all 4,292 PSP transistors (31 ms,
   87 % of the analysis time), at 3 to 4 iterations a time point even where nothing switches; the
   sequencer's 1,316 transistors joined every iteration of the macro benches. The runs add up to
-  about 25,700 CPU-seconds, at least 54 minutes on 8 cores without a gap (doc/runs/ci_time.txt).
+  about 23,000 CPU-seconds (7310d1a; 25,700 in the run of 9965424, which shared the machine with
+  recorded runs), over 47 minutes on 8 cores without a gap (doc/runs/ci_time.txt).
 - Attempt 1 (doc/runs/ci_time.txt, the record of 9965424): step options one at a time on the whole
   access run at tt: maximum step 0.2 ns 2 % faster, trtol 20 9 %, gear 20 % slower. None taken.
 - Attempt 2 (doc/runs/ci_time.txt, the profile): thirteen step and tolerance variants on a 75 ns
@@ -381,6 +383,8 @@ Each design failure met on the way: symptom, cause, fix. Figures name the run th
   small" in the whole access run at tt and at ss_cold. Reverted; the decks keep 100 ps and trtol 7.
 - Attempt 3 (analysis only): fewer transistors. The capture registers as latches would remove
   about 9 % of the evaluations of the macro benches; with that and trtol 20 alone (9 % at tt,
-  untried at the other corners) the runs would still add up to about 22,000 CPU-seconds, 46
-  minutes packed without a gap. Not built (the architecture's capture registers are
-  flip-flops). The time stays over 45 minutes; reltol is 1e-3 already (doc/runs/reltol.txt).
+  untried at the other corners), the run of 7310d1a would come to about 19,800 CPU-seconds, but
+  in signoff's order the pattern runs would still end about 42 minutes in, and the faults' 9.7
+  minutes (rowread, two cores each) follow: about 53 minutes. Not built (the architecture's
+  capture registers are flip-flops). The time stays over 45 minutes; reltol is 1e-3 already
+  (doc/runs/reltol.txt).
