@@ -5,7 +5,9 @@
 * 10 % of its rail, worst over the four reads (each read flips all 16 bits against the one before).
 * The deck prints t_wl_read_ns: from the sequencer's WLA output at 50 % to the read row's WL at
 * 50 %, worst over the four reads (the core's boost-to-wordline chain), and as info the CLK4-to-WLA
-* delay, the sense-enable time and the supply charge and peak per phase.
+* delay, the sense-enable time, the supply charge and peak per phase, and the highest wordline of
+* the two rows accessed (0 and 15) in every PCH period after the first access, while the bitlines
+* recharge next to the row just read or written.
 * Stimulus benches/stim/access.inc (tools/stimgen.py): reset first, then access k's PCH from
 * 25 ns + 25 ns k, its WLA from the CLK4 edge 6.25 ns later. All cells start holding 0 (.ic).
 * Started with uic: every cell is preset by .ic and the bench idles in reset and PCH first.
@@ -96,6 +98,25 @@ end
 echo "t_wl_read_ns = $&t_wl"
 echo "info: sequencer CLK4 edge to WLA at 50 %, worst read [ns]: $&t_cw"
 echo "info: sense enable 50 % after the WLA crossing (read 2) [ns]: $&t_sae"
+* wordlines in PCH: access k's PCH is 25 ns + 25 ns k to 6.25 ns later; k = 1 .. 8 (8: the park after
+* the last access)
+let wl_pch = -1
+let k = 1
+while k le 8
+  let ta = 25e-9 + 25e-9 * k
+  let tb = ta + 6.25e-9
+  meas tran m0 max v(xmac.xcore.wl0) from=$&ta to=$&tb
+  meas tran m15 max v(xmac.xcore.wl15) from=$&ta to=$&tb
+  if m0 gt wl_pch
+    let wl_pch = m0
+  end
+  if m15 gt wl_pch
+    let wl_pch = m15
+  end
+  let k = k + 1
+end
+let wl_pch_mv = 1e3 * wl_pch
+echo "info: highest wordline (rows 0, 15) in PCH after an access [mV]: $&wl_pch_mv"
 echo "info: read WL at 50 % ahead of sense enable, least over the reads [ns]: $&sae_after_wl"
 * supply charge [pC] and peak current [mA] by CLK4 period, read 2 (from 75 ns) and write 4 (from 125 ns)
 let ineg = -vdd#branch

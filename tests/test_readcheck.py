@@ -128,3 +128,64 @@ def test_command_line_without_signoff_dir_fails():
     r = subprocess.run([sys.executable, str(ROOT / "tools" / "readcheck.py"), "access"], cwd=ROOT,
                        capture_output=True, text=True, env={"PATH": "/usr/bin:/bin"})
     assert r.returncode != 0 and "bit_errors" not in r.stdout
+
+
+def wl_table(tmp_path, accesses, wl_delays, rise=200e-12):
+    """v(wla) rising (100 ps) at tk + T + 50 ps in every access; the read row's wordline ramps
+    linearly over `rise`, crossing 50 % `wl_delays[k]` after the WLA crossing; other rows stay low."""
+    t = np.arange(0, T0 + 4 * len(accesses) * T + 2 * T, 10e-12)
+    wla = np.zeros_like(t)
+    wl = np.zeros((16, len(t)))
+    for k, (op, a, _w) in enumerate(accesses):
+        tk = T0 + 4 * k * T
+        on = (t >= tk + T) & (t < tk + 2 * T)
+        wla += VDD * np.clip((t - (tk + T)) / 100e-12, 0, 1) * on
+        if op == "R":
+            t50 = tk + T + 50e-12 + wl_delays[k]
+            wl[a] += VDD * np.clip((t - (t50 - rise / 2)) / rise, 0, 1) * on
+    cols = [t, wla]
+    for r in range(16):
+        cols += [t, wl[r]]
+    p = tmp_path / "wl.txt"
+    np.savetxt(p, np.column_stack(cols))
+    return p
+
+
+def run_wl(tmp_path, wl_delays):
+    e = expect_file(tmp_path, ACC)
+    tb = table(tmp_path, ACC, {1: 3e-9, 2: 3e-9})
+    w = wl_table(tmp_path, ACC, wl_delays)
+    return readcheck.main(["x", "--table", str(tb), "--expect", str(e), "--wl", "--wl-table", str(w)])
+
+
+def test_wl_delay_known(tmp_path, capsys):
+    assert run_wl(tmp_path, {1: 1.2e-9, 2: 1.2e-9}) == 0
+    t = float(capsys.readouterr().out.split("t_wl_read_ns =")[1])
+    assert abs(t - 1.2) < 0.01
+
+
+@pytest.mark.parametrize("d1,d2", [(0.8e-9, 2.1e-9), (2.1e-9, 0.8e-9)])
+def test_wl_delay_worst_either_order(tmp_path, capsys, d1, d2):
+    assert run_wl(tmp_path, {1: d1, 2: d2}) == 0
+    t = float(capsys.readouterr().out.split("t_wl_read_ns =")[1])
+    assert abs(t - 2.1) < 0.01
+
+
+def test_wl_delay_wrong_row_fails(tmp_path, capsys):
+    """A wordline that never rises in the read row (here row 15's column zeroed) gives no figure."""
+    e = expect_file(tmp_path, ACC)
+    tb = table(tmp_path, ACC, {1: 3e-9, 2: 3e-9})
+    w = wl_table(tmp_path, ACC, {1: 1e-9, 2: 1e-9})
+    raw = np.loadtxt(w)
+    raw[:, 2 + 2 * 15 + 1] = 0.0
+    np.savetxt(w, raw)
+    assert readcheck.main(["x", "--table", str(tb), "--expect", str(e), "--wl", "--wl-table", str(w)]) != 0
+    assert "t_wl_read_ns" not in capsys.readouterr().out
+
+
+def test_wl_missing_table_fails(tmp_path, capsys):
+    e = expect_file(tmp_path, ACC)
+    tb = table(tmp_path, ACC, {1: 3e-9, 2: 3e-9})
+    assert readcheck.main(["x", "--table", str(tb), "--expect", str(e), "--wl",
+                           "--wl-table", str(tmp_path / "none.txt")]) != 0
+    assert "t_wl_read_ns" not in capsys.readouterr().out

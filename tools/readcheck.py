@@ -12,8 +12,12 @@ interrupts, which are not checked). For every read k:
     rising crossing between tk + T/2 and tk + 3T/2) to the last instant at which any DOUT
     bit is still outside 10 % of vdd from its final rail (the rail that the expected bit names),
     up to the sample point. A bit that is never outside counts 0.
-Prints `bit_errors = N` (with --info as an info line instead) and, with --delay,
-`t_dout_ns = X` (worst read). Exits non-zero, printing
+With --wl, a second table ($SIGNOFF_DIR/NAME_wl.txt: v(wla), the sequencer's WLA output, then
+v(wl0)..v(wl15), each after its own time column) gives the read wordline delay: for every read k,
+from the first rising 50 % crossing of WLA between tk + T/2 and tk + 3T/2 to the first rising 50 %
+crossing of the read row's wordline after it, within the same WLA period.
+Prints `bit_errors = N` (with --info as an info line instead), with --delay `t_dout_ns = X`
+(worst read) and with --wl `t_wl_read_ns = X` (worst read). Exits non-zero, printing
 no figure, when an input is missing or garbled, when the table does not reach every read's sample
 point, or when that CLK4 edge is not found (a figure that cannot be measured is never printed)."""
 import argparse
@@ -84,6 +88,39 @@ def read_table(path):
     return t, v[0], v[1], v[2:]
 
 
+def rising(t, v, level, lo, hi):
+    """First rising crossing of `level` by v within [lo, hi], interpolated; None if there is none."""
+    m = (t >= lo) & (t <= hi)
+    tw, vw = t[m], v[m]
+    up = np.nonzero((vw[:-1] < level) & (vw[1:] >= level))[0]
+    if len(up) == 0:
+        return None
+    i = up[0]
+    return tw[i] + (level - vw[i]) * (tw[i + 1] - tw[i]) / (vw[i + 1] - vw[i])
+
+
+def measure_wl(t, wla, wl, v, period, t0, accesses):
+    """Worst delay over the reads from the WLA output's rising 50 % crossing to the read row's
+    wordline's, both inside the read's WLA period (see the module's docstring)."""
+    worst = None
+    for k, (op, addr, _word) in enumerate(accesses):
+        if op != "R":
+            continue
+        tk = t0 + 4 * k * period
+        if tk + 2 * period > t[-1]:
+            raise MeasureError(f"read {k}: the wordline table ends at {t[-1]:.3e} s, before its WLA period ends")
+        t_wla = rising(t, wla, v / 2, tk + 0.5 * period, tk + 1.5 * period)
+        if t_wla is None:
+            raise MeasureError(f"read {k}: WLA does not rise between {tk + 0.5 * period:.3e} and "
+                               f"{tk + 1.5 * period:.3e} s")
+        t_wl = rising(t, wl[addr], v / 2, t_wla, tk + 2 * period)
+        if t_wl is None:
+            raise MeasureError(f"read {k}: wordline {addr} does not rise in its WLA period")
+        delay = t_wl - t_wla
+        worst = delay if worst is None else max(worst, delay)
+    return worst
+
+
 def measure(t, vdd, clk, dout, period, t0, accesses):
     errors = 0
     worst = None
@@ -97,13 +134,9 @@ def measure(t, vdd, clk, dout, period, t0, accesses):
             raise MeasureError(f"read {k}: the waveform ends at {t[-1]:.3e} s, before its sample point")
         # the CLK4 edge that starts WLA: first rising 50 % crossing within tk + T (+- half a period)
         lo, hi = tk + 0.5 * period, tk + 1.5 * period
-        m = (t >= lo) & (t <= hi)
-        tw, vw = t[m], clk[m]
-        up = np.nonzero((vw[:-1] < v / 2) & (vw[1:] >= v / 2))[0]
-        if len(up) == 0:
+        t_edge = rising(t, clk, v / 2, lo, hi)
+        if t_edge is None:
             raise MeasureError(f"read {k}: no rising CLK4 edge between {lo:.3e} and {hi:.3e} s")
-        i = up[0]
-        t_edge = tw[i] + (v / 2 - vw[i]) * (tw[i + 1] - tw[i]) / (vw[i + 1] - vw[i])
         last_out = t_edge
         for b in range(NBITS):
             want = (word >> b) & 1
@@ -128,26 +161,33 @@ def measure(t, vdd, clk, dout, period, t0, accesses):
     return errors, worst
 
 
+def in_run_dir(name, option):
+    d = os.environ.get("SIGNOFF_DIR")
+    if not d:
+        raise MeasureError(f"SIGNOFF_DIR is not set and no {option} given")
+    return os.path.join(d, name)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("name", help="bench name: reads benches/stim/NAME.txt and $SIGNOFF_DIR/NAME_dout.txt")
     ap.add_argument("--delay", action="store_true", help="also print t_dout_ns")
     ap.add_argument("--info", action="store_true",
                     help="print the bit errors as an info line, not as a figure (benches with no such row)")
+    ap.add_argument("--wl", action="store_true", help="also print t_wl_read_ns (reads NAME_wl.txt)")
     ap.add_argument("--table", help="waveform table (default $SIGNOFF_DIR/NAME_dout.txt)")
+    ap.add_argument("--wl-table", help="WLA and wordline table (default $SIGNOFF_DIR/NAME_wl.txt)")
     ap.add_argument("--expect", help="expected accesses (default benches/stim/NAME.txt)")
     a = ap.parse_args(argv)
     try:
-        table = a.table
-        if table is None:
-            d = os.environ.get("SIGNOFF_DIR")
-            if not d:
-                raise MeasureError("SIGNOFF_DIR is not set and no --table given")
-            table = os.path.join(d, f"{a.name}_dout.txt")
+        table = a.table or in_run_dir(f"{a.name}_dout.txt", "--table")
         expect = a.expect or os.path.join("benches", "stim", f"{a.name}.txt")
         period, t0, accesses = read_expect(expect)
         t, vdd, clk, dout = read_table(table)
         errors, worst = measure(t, vdd, clk, dout, period, t0, accesses)
+        if a.wl:
+            tw, vw = read_wrdata(a.wl_table or in_run_dir(f"{a.name}_wl.txt", "--wl-table"), 1 + NBITS)
+            worst_wl = measure_wl(tw, vw[0], vw[1:], float(np.median(vdd)), period, t0, accesses)
     except MeasureError as exc:
         print(f"readcheck: {exc}", file=sys.stderr)
         return 2
@@ -157,6 +197,8 @@ def main(argv=None):
         print(f"bit_errors = {errors}")
     if a.delay:
         print(f"t_dout_ns = {worst * 1e9:.4f}")
+    if a.wl:
+        print(f"t_wl_read_ns = {worst_wl * 1e9:.4f}")
     return 0
 
 

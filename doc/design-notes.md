@@ -388,3 +388,19 @@ Each design failure met on the way: symptom, cause, fix. Figures name the run th
   minutes (rowread, two cores each) follow: about 53 minutes. Not built (the architecture's
   capture registers are flip-flops). The time stays over 45 minutes; reltol is 1e-3 already
   (doc/runs/reltol.txt).
+
+## Access bench: "timestep too small" at fs_hot, 1.32 V
+Symptom: the access run at fs_hot, 1.32 V stopped at 213.0 ns on "timestep too small" (timestep
+1.25e-22 s, node xl0.net1), 358 s into its analysis, while DOUT0 moved after the sense enable of
+the last read (`signoff sim signoff/sram16x16.toml access --corner fs_hot --at vdd=1.32`, 26
+December); tt, ss_cold and sf_cold at 1.32 V completed. A step variant had stopped at the same node
+on a 75 ns cut (doc/runs/ci_time.txt, correction).
+Cause: the bench's DOUT load was a kit buffer whose output drove nothing, so its inner node net1
+switched between two stiff, almost unloaded stages; Newton failed there on one time point. Any
+small change to that corner of the circuit moved the failure away (recorded on the same deck, plain
+ngspice: 5 fF on each buffer output, rshunt 1e12, or the 20 fF wire split as a pi with 65 ohm: each
+run completed, 0 bit errors, t_dout 7.081 to 7.087 ns), which is why it is a load to mend, not an
+option to set.
+Fix: the load as a chip presents it (benches/macro_tb.inc): the DOUT wire as a pi (10 fF, 65 ohm,
+10 fF, about 130 um of Metal2) into the buffer, and the buffer driving its next stage (5 fF). The
+solver's options are unchanged.
