@@ -5,7 +5,9 @@
 # half B is half A turned 180 degrees about the cell centre. Columns mirror in x, rows in y, so
 # neighbouring rows share VDD lines (Metal3) and BL/BLB lines (Metal2), never a CVSS line.
 # Edge: a dummy column at each side and a dummy row above and below, every node on VDD; tap rows
-# beyond the dummy rows.
+# beyond the dummy rows and one tap row (GAP high) between rows 7 and 8, which halves the latch-up
+# distances (LU.a, LU.b). Each row's two Metal1 CVSS lines are joined at both ends of the row by a
+# pad with a Via1-Via3 stack up to a Metal4 strap over the row (Metal5 stays free).
 import os
 import pya
 
@@ -15,6 +17,7 @@ OUT = os.path.join(os.environ.get("SRAM_ROOT", os.getcwd()), "build", "gds")
 # kit layers (sg13g2.map): drawing, pin and text purposes
 ACT, POLY, CONT, NWELL, PSD = (1, 0), (5, 0), (6, 0), (31, 0), (14, 0)
 M1, V1, M2, V2, M3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
+V3, M4 = (49, 0), (50, 0)
 PIN = {M1: (8, 2), M2: (10, 2), M3: (30, 2)}
 TXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25)}
 
@@ -161,19 +164,37 @@ dummy_row = two_halves("sram_dummy_row",
                        draw_half("sram_dummy_row_a", keep=lambda y1, y2: y2 <= CLIP, dummy=True, blvia=False),
                        draw_half("sram_dummy_row_b", keep=lambda y1, y2: y1 >= H - CLIP, dummy=True, blvia=False))
 
-# ---- the array: 16 x 16 cells, a dummy column each side, a dummy row band above and below
+# ---- the array: 16 x 16 cells, a dummy column each side, a dummy row band above and below, a tap
+# row between rows MID - 1 and MID
 arr = ly.create_cell("sram_array")
 TAP = 1.25              # tap row: ptap, n-well tie and the VSS line below them
+MID = 8                 # the middle tap row lies below row MID
+GAP = 1.10              # its height: VSS line and ptaps, n-well ties above them (M1.b to both CVSS lines)
 X0, Y0 = 0.0, TAP + HD
 XR = X0 + COLS * W
-YT = Y0 + ROWS * H
 XA, XB = X0 - W, XR + W  # outer edges of the dummy columns
+# CVSS ends (each side of the array): Metal1 pad over both lines of the row, Metal2 and Metal3 pads
+# XS wide, 0.21 from the wordline's and the edge VDD lines' Metal3 ends, a 2 x 3 stack of Via1 to
+# Via3 (9 ohm each, process specification 2.14), the Metal4 strap over the row from pad to pad
+XS = 0.70               # stack pads: two vias side by side with 0.05 enclosure (V*.c1)
+XE = 0.21 + XS          # pads reach XE beyond the dummy column (0.21: M3.b to the wordline's end)
+XVSS = XA - XE - 0.59   # VSS strap, 0.3 wide, 0.29 left of the CVSS pads (M1.e 0.22 beside a pad)
+XVDD = XB + XE + 0.25   # VDD strap on Metal3 (M3.e 0.24 beside the CVSS pads)
+
+
+def ry(r):
+    # bottom edge of row r (r = -1 and ROWS: the dummy row bands)
+    return Y0 + r * H + (GAP if r >= MID else 0.0)
+
+
+YT = ry(ROWS)           # top edge of the last row
+YG = ry(MID) - GAP      # bottom edge of the middle tap row
 
 
 def place(c_, r, c):
     mx, my = c % 2 == 1, r % 2 == 1
     x = X0 + c * W + (W if mx else 0)
-    y = Y0 + r * H + (H if my else 0)
+    y = ry(r) + (H if my else 0)
     if mx and my:
         t = pya.DTrans(2, False, x, y)
     elif mx:
@@ -203,11 +224,13 @@ def xblb(c):
     return X0 + c * W + (XL if c % 2 else W - XL)
 
 
-# bitlines (and the dummy columns' lines) run on through the dummy rows to the macro edge
+# bitlines (and the dummy columns' lines) run on through the dummy rows to the macro edge and
+# across the middle tap row
 for c in range(-1, COLS + 1):
     for x in (xbl(c), xblb(c)):
         box(arr, M2, x - 0.1, Y0 - HD, x + 0.1, Y0)
         box(arr, M2, x - 0.1, YT, x + 0.1, YT + HD)
+        box(arr, M2, x - 0.1, YG, x + 0.1, YG + GAP)
 
 # tap rows beyond the dummy rows: an n-well tie on every n-well column, ptap1 at every column
 # boundary with a Metal1 stub down to the VSS line; the n-well ties reach the edge VDD line through
@@ -239,28 +262,58 @@ for top in (False, True):
         arr.insert(pya.DCellInstArray(ptap.cell_index(), t))
         bx(M1, xb - 0.08, ye - 1.2, xb + 0.08, yp + 0.28)
     ys = sorted((ym(ye - 1.2), ym(ye - 1.04)))
-    box(arr, M1, XA - 1.2, ys[0], XB + 0.25, ys[1])
+    box(arr, M1, XVSS, ys[0], XB + 0.25, ys[1])
     if not top:
-        label(arr, M1, "VSS", XA - 1.2, ys[0], XA - 0.9, ys[1])
-# VSS strap joining both tap rows, outside the CVSS straps
-box(arr, M1, XA - 1.2, Y0 - HD - 1.2, XA - 0.9, YT + HD + 1.2)
+        label(arr, M1, "VSS", XVSS, ys[0], XVSS + 0.3, ys[1])
+# VSS strap joining the three tap rows, outside the CVSS pads
+box(arr, M1, XVSS, Y0 - HD - 1.2, XVSS + 0.3, YT + HD + 1.2)
 
-# CVSS: each row's two lines joined by a strap at both ends of the row (0.18 from the next row's)
+# middle tap row (YG to YG + GAP, between rows MID - 1 and MID, which face it with their VDD edges):
+# the n-well columns and the VDD Metal3 run on across it; ptap1 at every column boundary on a Metal1
+# VSS line 0.18 from row MID - 1's CVSS line; an n-well tie (drawn as at the edges, 0.36 um high)
+# in every n-well column, 0.18 above that line in Metal1 and 0.26 below row MID's pSD, joined to
+# the VDD Metal3 by Via1, Metal2 (in the cell's free middle Metal2 track) and Via2
+for c in range(-1, COLS + 1):
+    xc = X0 + c * W + W / 2
+    yn = YG + 0.48
+    box(arr, ACT, xc - 0.5, yn, xc + 0.5, yn + 0.36)
+    for k in range(3):
+        box(arr, CONT, xc - 0.42 + 0.34 * k, yn + 0.10, xc - 0.26 + 0.34 * k, yn + 0.26)
+    box(arr, M1, xc - 0.42, yn + 0.05, xc + 0.42, yn + 0.31)
+    box(arr, NWELL, xc - 0.83, YG, xc + 0.83, YG + GAP)
+    box(arr, V1, xc - 0.095, yn + 0.085, xc + 0.095, yn + 0.275)
+    box(arr, M2, xc - 0.1, yn + 0.035, xc + 0.1, YG + 1.25)
+    box(arr, V2, xc - 0.095, YG + 0.955, xc + 0.095, YG + 1.145)
+for c in range(-1, COLS + 2):
+    xb = X0 + c * W
+    arr.insert(pya.DCellInstArray(ptap.cell_index(), pya.DTrans(0, False, xb - 0.25, YG + 0.02)))
+box(arr, M1, XVSS, YG + 0.09, XB + 0.25, YG + 0.35)
+box(arr, M3, XA, YG - 0.2, XVDD + 0.4, YG + GAP + 0.2)
+
+# CVSS: each row's two lines joined at both ends by a Metal1 pad, stacked up to the row's Metal4 strap
 for r in range(ROWS):
-    yb, yt = Y0 + r * H, Y0 + (r + 1) * H
-    for xa, xb in ((XA - 0.6, XA), (XB, XB + 0.6)):
-        box(arr, M1, xa, yb + YLINE[0], xb, yb + YLINE[1])
-        box(arr, M1, xa, yt - YLINE[1], xb, yt - YLINE[0])
-    box(arr, M1, XA - 0.6, yb + YLINE[0], XA - 0.3, yt - YLINE[0])
-    box(arr, M1, XB + 0.3, yb + YLINE[0], XB + 0.6, yt - YLINE[0])
+    yb, yt = ry(r), ry(r) + H
+    for x1, x2 in ((XA - XE, XA - 0.21), (XB + 0.21, XB + XE)):
+        m1 = (XA - XE, XA) if x1 < XA else (XB, XB + XE)
+        box(arr, M1, m1[0], yb + YLINE[0], m1[1], yt - YLINE[0])
+        box(arr, M2, x1, yb + 0.41, x2, yt - 0.41)
+        box(arr, M3, x1, yb + 0.41, x2, yt - 0.41)
+        for vx in (x1 + 0.05, x2 - 0.24):
+            for k in range(3):
+                vy = yb + H / 2 - 0.505 + 0.41 * k
+                for via in (V1, V2, V3):
+                    box(arr, via, vx, vy, vx + 0.19, vy + 0.19)
+    box(arr, M4, XA - XE, yb + 0.2, XB + XE, yt - 0.2)
     label(arr, M1, f"CVSS{r}", XA - 0.6, yb + YLINE[0] + 0.3, XA - 0.3, yt - YLINE[0] - 0.3)
     label(arr, M3, f"WL{r}", XA, yb + H / 2 - 0.1, XA + 0.3, yb + H / 2 + 0.1)
 # VDD: the Metal3 lines at every row edge, joined by a strap right of the array
 for k in range(ROWS + 1):
-    y = Y0 + k * H
-    box(arr, M3, XB, y - 0.2, XB + 1.1, y + 0.2)
-box(arr, M3, XB + 0.3, Y0 - 0.2, XB + 1.1, YT + 0.2)
-label(arr, M3, "VDD", XB + 0.3, Y0 - 0.2, XB + 1.1, Y0 + 0.2)
+    if k == MID:
+        continue                                # the middle tap row's Metal3 joins both edges
+    y = ry(k) if k < ROWS else YT
+    box(arr, M3, XB, y - 0.2, XVDD + 0.4, y + 0.2)
+box(arr, M3, XVDD, Y0 - 0.2, XVDD + 0.4, YT + 0.2)
+label(arr, M3, "VDD", XVDD, Y0 - 0.2, XVDD + 0.4, Y0 + 0.2)
 for c in range(COLS):
     label(arr, M2, f"BL{c}", xbl(c) - 0.1, YT + HD - 0.3, xbl(c) + 0.1, YT + HD)
     label(arr, M2, f"BLB{c}", xblb(c) - 0.1, YT + HD - 0.3, xblb(c) + 0.1, YT + HD)
@@ -277,3 +330,5 @@ bl.write(os.path.join(OUT, "sram_bitcell.gds"), opt)
 ab = arr.dbbox()
 print(f"bitcell area = {W * H:.3f} um2 ({W:.2f} x {H:.2f} um)")
 print(f"array area = {ab.width() * ab.height():.1f} um2 ({ab.width():.2f} x {ab.height():.2f} um, ties and dummies included)")
+print(f"row pitch = {H:.2f} um; middle tap row between rows {MID - 1} and {MID}: {GAP:.2f} um "
+      f"(row {MID} starts {ry(MID) - ry(MID - 1):.2f} um above row {MID - 1})")

@@ -50,6 +50,37 @@ def test_lu_b_near_area_passes_with_its_distance(cases):
     assert worst(out, "LU.b") == pytest.approx(19.5, abs=0.05)
 
 
+def test_lu_a_far_area_fails_in_both_orders(cases):
+    for name in ("lua_far_ab", "lua_far_ba"):
+        rc, out = run(cases / f"{name}.gds")
+        assert rc == 1, out
+        assert "LU.a: VIOLATION: 1 P+ areas" in out
+        assert worst(out, "LU.a") == pytest.approx(20.5, abs=0.05)     # the far strip, not the near one
+        assert "LU.b: VIOLATION" not in out
+
+
+def test_lu_a_near_area_passes_with_its_distance(cases):
+    rc, out = run(cases / "lua_near.gds")
+    assert rc == 0, out
+    assert worst(out, "LU.a") == pytest.approx(19.5, abs=0.05)
+
+
+def test_lu_a_runs_inside_the_well(cases):
+    # 3 um apart in a straight line; inside the U the shortest path runs from the tie's corner
+    # (1.0, 13) to the inner corners (1.5, 1.5) and (3.5, 1.5), then to the P+ strip's far corner
+    # (4.5, 13.3): 11.51 + 2.00 + 11.84 = 25.35 um
+    rc, out = run(cases / "lua_u.gds")
+    assert rc == 1, out
+    assert "LU.a: VIOLATION: 1 P+ areas" in out
+    assert worst(out, "LU.a") == pytest.approx(25.35, abs=0.15)
+
+
+def test_lu_a_tie_in_another_well_or_without_contact_does_not_count(cases):
+    rc, out = run(cases / "lua_other_well.gds")
+    assert rc == 1, out
+    assert "LU.a: VIOLATION: 1 P+ areas have parts with no n-well tie in their NWell" in out
+
+
 @pytest.mark.parametrize("case,rule,other,space", [
     # Metal1: the 0.30 um line and the 0.9 um run beside the 0.4 um line are legal
     ("m1_wide", "M1.e", None, 0.20),
@@ -72,6 +103,7 @@ def test_clean_layout_at_every_limit(cases):
     assert rc == 0, out
     assert "VIOLATION" not in out and "layout_rules: PASS: 0 violations" in out
     assert worst(out, "LU.b") == pytest.approx(19.5, abs=0.05)
+    assert worst(out, "LU.a") == pytest.approx(19.5, abs=0.05)
     assert worst(out, "M1.e") == pytest.approx(0.22, abs=0.001)
     assert worst(out, "M3.e") == pytest.approx(0.24, abs=0.001)
     assert worst(out, "M2.f") == pytest.approx(0.60, abs=0.001)

@@ -1,7 +1,13 @@
-"""layout_rules: two of the kit's rules measured on a GDS by the project's own code.
+"""layout_rules: three of the kit's rules measured on a GDS by the project's own code.
 
 Rules (text and values as in the kit's KLayout deck, $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc:
-docs/main_rules.md and rule_decks/sg13g2_tech_default.json):
+docs/main_rules.md, docs/extra_rules.md and rule_decks/sg13g2_tech_default.json):
+  LU.a  Max. space from any portion of P+Activ inside NWell to an nSD-NWell tie: 20 um.
+        As the kit's deck (rule_decks/sg13g2_maximal.drc) measures it, the distance runs inside
+        the NWell: the ties are grown in steps of STEP_A and cut back to the NWell after each, so
+        a tie in another well, or across a gap in the well, does not count. P+Activ = Activ and
+        pSD, inside NWell; a tie = N+Activ (Activ not pSD not nSD:block) inside NWell that holds a
+        Cont (the deck also counts N+ without a contact; a tie without one ties nothing).
   LU.b  Max. space from any portion of N+Activ inside PWell to a pSD-PWell tie: 20 um.
         Measured here on every part of each N+ area (the deck passes an area that any of its
         parts reaches): N+Activ = Activ not pSD not nSD:block, outside NWell; a tie = P+Activ
@@ -31,7 +37,9 @@ except ImportError:                      # KLayout's own interpreter (klayout -z
 ACTIV, PSD, NSDB, CONT, NWELL = (1, 0), (14, 0), (7, 21), (6, 0), (31, 0)
 METALS = [("Metal1", (8, 0)), ("Metal2", (10, 0)), ("Metal3", (30, 0)), ("Metal4", (50, 0)),
           ("Metal5", (67, 0)), ("TopMetal2", (134, 0))]
+LU_A = 20.0
 LU_B = 20.0
+STEP_A = 0.1            # um, LU.a's growth step inside the NWell (the kit's deck uses 0.1 um)
 # (rule, width above, parallel run above, minimum space), um
 WIDE = {"Metal1": [("M1.e", 0.3, 1.0, 0.22), ("M1.f", 10.0, 10.0, 0.6)],
         "TopMetal2": [("TM2.bR", 5.0, 50.0, 5.0)]}
@@ -124,6 +132,70 @@ def lu_b(ly, cell):
     return bad
 
 
+def lu_a(ly, cell):
+    """LU.a: the worst distance, inside the NWell, from any part of a P+ area in an NWell to an
+    n-well tie. Each step grows the reached region by an inscribed disc of radius STEP_A and cuts
+    it back to the NWell (so a reach is never overstated); the step that first covers every P+
+    part is refined by bisection to 10 nm. Returns the number of P+ areas that reach beyond."""
+    dbu = ly.dbu
+    act = region(ly, cell, ACTIV)
+    if act.is_empty():
+        raise Unreadable("layer Activ (1/0) is empty: LU.a has nothing to measure")
+    psd, nsdb, nwell = region(ly, cell, PSD), region(ly, cell, NSDB), region(ly, cell, NWELL)
+    cont = region(ly, cell, CONT)
+    pplus = (act & psd) & nwell
+    ties = (((act - psd) - nsdb) & nwell).interacting(cont)
+    print(f"LU.a: {pplus.count()} P+ areas inside NWell, {ties.count()} n-well ties")
+    if pplus.is_empty():
+        print("LU.a: no P+ area inside NWell: nothing to hold")
+        return 0
+    if ties.is_empty():
+        print(f"LU.a: VIOLATION: no n-well tie for {pplus.count()} P+ areas")
+        return pplus.count()
+    step = round(STEP_A / dbu)
+
+    def grow(reg, d):
+        return (reach(reg, d) & nwell).merged()
+
+    reached, k, beyond = ties, 0, None
+    while not (pplus - reached).is_empty():
+        nxt = grow(reached, step)
+        k += 1
+        if k * step >= round(LU_A / dbu) and beyond is None:
+            beyond = pplus - nxt
+        if nxt.area() == reached.area():          # the well is filled: the rest has no tie in reach
+            far = pplus - nxt
+            bad = pplus.interacting(far).count()
+            where = far.bbox()
+            print(f"LU.a: VIOLATION: {bad} P+ areas have parts with no n-well tie in their NWell "
+                  f"(in {where.left * dbu:.2f},{where.bottom * dbu:.2f} .. "
+                  f"{where.right * dbu:.2f},{where.top * dbu:.2f})")
+            return bad
+        prev, reached = reached, nxt
+    if k == 0:
+        worst = 0.0
+    else:
+        lo, hi = 0, step                           # within the last step
+        while hi - lo > round(0.01 / dbu):
+            mid = (lo + hi) // 2
+            if (pplus - grow(prev, mid)).is_empty():
+                hi = mid
+            else:
+                lo = mid
+        worst = ((k - 1) * step + hi) * dbu
+    if worst > LU_A + 1e-9:
+        far = beyond if beyond is not None and not beyond.is_empty() else pplus
+        bad = pplus.interacting(far).count()
+        where = far.bbox()
+        print(f"LU.a: VIOLATION: {bad} P+ areas reach beyond {LU_A:g} um of an n-well tie inside "
+              f"the NWell; worst {worst:.2f} um (parts beyond in {where.left * dbu:.2f},"
+              f"{where.bottom * dbu:.2f} .. {where.right * dbu:.2f},{where.top * dbu:.2f})")
+        return bad
+    print(f"LU.a: every part of every P+ area in an NWell within {LU_A:g} um of an n-well tie "
+          f"inside the NWell; worst {worst:.2f} um")
+    return 0
+
+
 def wide_metal(ly, cell):
     dbu = ly.dbu
     bad = 0
@@ -171,7 +243,7 @@ def main(argv=None):
     try:
         ly, cell = load(a.gds, a.top)
         print(f"{a.gds}: cell {cell.name}, {cell.dbbox().width():.2f} x {cell.dbbox().height():.2f} um")
-        bad = lu_b(ly, cell) + wide_metal(ly, cell)
+        bad = lu_a(ly, cell) + lu_b(ly, cell) + wide_metal(ly, cell)
     except Unreadable as e:
         print(f"layout_rules: FAIL: {e}")
         return 2

@@ -31,6 +31,32 @@ def nstrip(x1, y, x2):
     return [(ACTIV, (x1, y, x2, y + 0.3))]
 
 
+def ntie(x, y, cont=True):
+    # an n-well tie 0.5 x 0.4 um at (x, y): N+ Activ (no pSD), with its contact unless cont=False
+    return [(ACTIV, (x, y, x + 0.5, y + 0.4))] + \
+        ([(CONT, (x + 0.17, y + 0.12, x + 0.33, y + 0.28))] if cont else [])
+
+
+def pstrip(x1, y, x2):
+    # a P+ strip 0.3 um high: Activ with pSD
+    return [(ACTIV, (x1, y, x2, y + 0.3)), (PSD, (x1 - 0.03, y - 0.03, x2 + 0.03, y + 0.33))]
+
+
+def well(x1, y1, x2, y2):
+    return [(NWELL, (x1, y1, x2, y2))]
+
+
+# LU.a: in well A the P+ strip's far end lies 20.5 um from the tie's right edge (x = -0.5 to 20),
+# in well B 15.5 um; drawn in both orders. A substrate tie (outside the wells) is no n-well tie.
+LUA_A = well(-1.5, -0.5, 20.5, 1.0) + ntie(-1.0, 0) + pstrip(0, 0, 20)
+LUA_B = well(-1.5, 4.5, 16.5, 6.0) + ntie(-1.0, 5) + pstrip(0, 5, 15)
+LUA_SUB = tie(-3.0, 0) + tie(-3.0, 5)
+# a U-shaped well: arms 1.5 um wide, 2 um apart, 14 um high; the tie at the top of the left arm,
+# the P+ at the top of the right arm, 3 um apart in a straight line but 25.35 um inside the well
+LUA_U = well(0, 0, 1.5, 14) + well(0, 0, 5, 1.5) + well(3.5, 0, 5, 14) + \
+    ntie(0.5, 13) + pstrip(4.0, 13, 4.5)
+
+
 # LU.b: strip A reaches 30.5 um from its tie (the tie's right edge at x = -0.5, the strip's far
 # end at x = 30), strip B 15.5 um; drawn in both orders. A third strip sits in an NWell and a
 # P+ area with no contact is no tie.
@@ -60,8 +86,19 @@ CASES = {
     # TopMetal2: a 6 um line 60 um long, a 2 um neighbour 4 um away over 55 um (TM2.bR, 5)
     "tm2_wide": nstrip(0, -30, 1) + tie(-1.0, -30) + M1_ANY + [
         (TM2, (0, 0, 60, 6)), (TM2, (2, 10, 57, 12))],
+    # LU.a: 20.5 um fails, 15.5 um passes, in both orders
+    "lua_far_ab": LUA_A + LUA_B + LUA_SUB + M1_ANY,
+    "lua_far_ba": LUA_B + LUA_A + LUA_SUB + M1_ANY,
+    # 19.5 um: clean
+    "lua_near": well(-1.5, -0.5, 19.5, 1.0) + ntie(-1.0, 0) + pstrip(0, 0, 19) + tie(-3.0, 0) + M1_ANY,
+    # the distance runs inside the well: near in a straight line, far along the U
+    "lua_u": LUA_U + tie(-2.0, 0) + M1_ANY,
+    # a tie in the next well 1 um away does not serve; nor does an N+ area without a contact
+    "lua_other_well": well(-1.5, -0.5, 10, 1.0) + pstrip(0, 0, 9) + ntie(2.0, 0.55, cont=False) +
+    well(-1.5, 2.0, 10, 3.5) + ntie(0, 2.5) + tie(-3.0, 0) + M1_ANY,
     # every rule held at its limit
-    "clean": nstrip(0, 0, 19) + tie(-1.0, 0) + [
+    "clean": nstrip(0, 0, 19) + tie(-1.0, 0) +
+    well(-1.5, 69.5, 19.5, 71.0) + ntie(-1.0, 70) + pstrip(0, 70, 19) + [
         (M1, (0, 20, 5, 20.4)), (M1, (1, 20.62, 4, 20.78)),
         (M3, (0, 22, 5, 22.5)), (M3, (1, 22.74, 3, 22.94)),
         (M2, (0, 30, 12, 42)), (M2, (0.5, 42.6, 11.5, 42.8)),
