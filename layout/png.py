@@ -5,7 +5,7 @@ import pya
 
 ROOT = os.getcwd()
 LYP = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
-SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (31, 0), (14, 0)}
+SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (31, 0), (14, 0), (49, 0), (50, 0)}
 
 for name, px in (("sram_array", 640), ("sram_bitcell", 480)):
     gds = os.path.join(ROOT, "build", "gds", name + ".gds")
