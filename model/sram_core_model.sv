@@ -4,19 +4,24 @@
 // is the assist's boost node (VNEG), plate A the boost capacitor's driven plate, CVSS the read
 // row's cell ground. In a read:
 //   PCH   bitlines at VDD, plate A at VDD, B at VSS (reset on), the read row's CVSS on B
-//   WLA   the precharge lets go: every bitline steps to VDD + V_PK, B to V_BR; the wordline comes
-//         on T_WL after the edge; plate A falls linearly over T_FALL, centred T_PA after the edge;
-//         in each column the cell holding 0 pulls one bitline down:
-//           cell     i_c = I_RD (1 + K_CG (-v_cvss)) (1 - exp(-(v_c - v_cvss) / V_K))
-//           bitline  C_BL dv/dt = -i + I_LEAK / 16 + C_BL (K_IN dv_p/dt + K_NB dv_n/dt + K_BW dv_b/dt)
+//   WLA   the precharge lets go: every bitline steps to VDD + V_PK, B to V_BR; the read wordline
+//         rises through 10, 50 and 90 % of VDD at T_WL10, T_WL and T_WL90 after the edge (linear
+//         between them, the first segment carried on down to VSS) and then approaches VDD as
+//           v_wl = VDD (1 - 0.1 exp(-(t - T_WL90) / TAU_WL)),  TAU_WL = (T_WL97 - T_WL90) / ln(10/3)
+//         (it crosses 97 % at T_WL97); plate A falls linearly over T_FALL, centred T_PA after the
+//         edge; in each column the cell holding 0 pulls one bitline down:
+//           cell     i_c = I_RD F(v_wl) (1 + K_CG (-v_cvss)) (1 - exp(-(v_c - v_cvss) / V_K))
+//                    F(v_wl) = ((v_wl - V_T) / (VDD - V_T))^ALPHA above V_T, 0 below (F(VDD) = 1)
+//           bitline  C_BL dv/dt = -i + I_LEAK / 16
+//                              + C_BL (K_IN dv_p/dt + K_NB dv_n/dt + K_BW dv_b/dt + K_WL dv_wl/dt)
 //                    p: the other line of the column; n: the facing line of the next column (the
 //                    columns are mirrored: BL0 BLB0 | BLB1 BL1 | BL2 BLB2 | ...); K_BW: the
 //                    line's coupling to the unselected wordlines, which sit on B
 //           switch   v_cvss = v_b + R_SW sum_c i_c
 //           node B   (C_B + C_X) dv_b/dt = C_B dv_a/dt + sum_c i_c + K_BW C_BL sum_lines dv/dt
 //                    C_X: all else on B, the wordlines' coupling to the 32 lines included
-//         the wordline's rise and fall step every bitline by K_WL times its swing (VDD from VSS,
-//         then VDD - v_b); it goes off T_WLOFF after the falling WLA edge
+//         K_WL: the line's coupling to the read wordline, which goes off (a step to v_b) T_WLOFF
+//         after the falling WLA edge
 //   SAE   T_SAEN after the edge the 16 latches decide on d_c = v(BL_c) - v(BLB_c)
 //   OUT   DOUT held (until the next read's decision); B's reset on, plate A recharged
 // With the 16 discharging bitlines down at the cell ground, the cell and node-B equations
@@ -29,17 +34,21 @@
 // or WE is unknown at the WLA edge, or of a bit stored unknown, gives x on DOUT; a write stores
 // DIN as it is (x included); an access with WE unknown leaves word A unknown, a write with A
 // unknown every word.
-// Parameters: the defaults are the block simulations' figures at tt, 0.9 V, 27 C;
+// Parameters: the defaults are the block simulations' figures at tt, 0.9 V, 27 C (the model bench,
+// signoff sim signoff/sram16x16.toml model --corner tt, run named beside them);
 // tools/model_bench.py derives them at each corner and sets them by defparam. The memory starts
 // at 0; +MEM=<file> loads it ($readmemh, word 0 first). +MODEL_TRACE prints each read's bitline
-// differentials at the latches' decision.
+// differentials at the latches' decision, +MODEL_WAVE the sixteen differentials at every step.
 `timescale 1ns/1ps
 module sram_core_model (input logic PCH, WLA, SAE, OUT, WE, input logic [3:0] A,
                         input logic [15:0] DIN, output logic [15:0] DOUT);
   // supply
   parameter real VDD     = 0.9;        // V
   // timing from the phase edges, ns
+  parameter real T_WL10  = 1.2;        // WLA edge to the read wordline at 10 %
   parameter real T_WL    = 1.552;      // WLA edge to the read wordline at 50 %
+  parameter real T_WL90  = 1.8;        // WLA edge to the read wordline at 90 %
+  parameter real T_WL97  = 2.0;        // WLA edge to the read wordline at 97 %
   parameter real T_PA    = 1.889;      // WLA edge to plate A at 50 %
   parameter real T_FALL  = 0.9094;     // plate A fall, 100 to 0 % (linear)
   parameter real T_WLOFF = 0.9274;     // falling WLA edge to the wordline off
@@ -48,6 +57,8 @@ module sram_core_model (input logic PCH, WLA, SAE, OUT, WE, input logic [3:0] A,
   parameter real I_RD    = 1.6871e-5;  // A, bitline at VDD, cell ground at VSS
   parameter real K_CG    = 6.386;      // 1/V, relative rise of the read current per volt of lowering
   parameter real V_K     = 0.217;      // V, drain-voltage scale of the cell's linear region
+  parameter real V_T     = 0.35;       // V, wordline level where the read current starts
+  parameter real ALPHA   = 1.3;        // the read current's power of the wordline overdrive
   // bitlines
   parameter real C_BL    = 1.9475e-14; // F, one bitline with its column, all couplings included
   parameter real K_IN    = 7.184e-4;   // coupling to the other line of the column, share of C_BL
@@ -77,18 +88,19 @@ module sram_core_model (input logic PCH, WLA, SAE, OUT, WE, input logic [3:0] A,
   int lo [0:W-1];        // the line that column c's cell pulls in this read
   real t, dt, va_new, isum, ic, dvb, sdv;  // the step's working values
   int j;
-  logic wl;
+  real v_wl, v_wl_new;    // the read wordline, V
   real v_a, v_b, v_cvss; // plate A, node B, the read row's cell ground, V
   real t_edge;           // last rising WLA edge, ns
   real t_wl_on;          // the wordline is on from t_wl_on to t_wl_off, ns
   real t_wl_off;
   logic rd;              // the access in progress is a read
-  logic wl_was;          // the read wordline was on in the last step
   logic sensed;          // the latches have decided: the bitlines are no longer followed
   logic unknown;         // A or WE was unknown at the WLA edge
   logic [3:0] row;
   logic [15:0] word;     // the word being read
   string memfile;
+  string line;           // one +MODEL_WAVE line
+  bit wave;              // +MODEL_WAVE given
 
   // layout order: even columns BL then BLB, odd columns BLB then BL (columns mirrored in x)
   function automatic int line_bl(input int c);
@@ -107,11 +119,23 @@ module sram_core_model (input logic PCH, WLA, SAE, OUT, WE, input logic [3:0] A,
     return (j < 0 || j >= NL) ? -1 : j;
   endfunction
 
-  function automatic real cell_current(input real v_bitline, input real v_ground);
+  function automatic real cell_current(input real v_bitline, input real v_ground, input real v_word);
     real vds;
     vds = v_bitline - v_ground;
-    if (vds <= 0.0) return 0.0;
-    return I_RD * (1.0 + K_CG * (-v_ground)) * (1.0 - $exp(-vds / V_K));
+    if (vds <= 0.0 || v_word <= V_T) return 0.0;
+    return I_RD * $pow((v_word - V_T) / (VDD - V_T), ALPHA) * (1.0 + K_CG * (-v_ground))
+           * (1.0 - $exp(-vds / V_K));
+  endfunction
+
+  // the read wordline at time t (ns) of an access whose WLA edge was at t_edge
+  function automatic real wordline(input real t);
+    real x;
+    x = t - t_edge;
+    if (t >= t_wl_off) return v_b;
+    if (x >= T_WL90) return VDD * (1.0 - 0.1 * $exp(-(x - T_WL90) * $ln(10.0 / 3.0) / (T_WL97 - T_WL90)));
+    if (x >= T_WL) return VDD * (0.5 + 0.4 * (x - T_WL) / (T_WL90 - T_WL));
+    x = 0.1 + 0.4 * (x - T_WL10) / (T_WL - T_WL10);
+    return (x > 0.0) ? VDD * x : 0.0;
   endfunction
 
   function automatic real plate_a(input real t);
@@ -131,10 +155,11 @@ module sram_core_model (input logic PCH, WLA, SAE, OUT, WE, input logic [3:0] A,
   initial begin
     for (int r = 0; r < 16; r++) mem[r] = '0;
     if ($value$plusargs("MEM=%s", memfile)) $readmemh(memfile, mem);
+    wave = $test$plusargs("MODEL_WAVE");
     for (int i = 0; i < NL; i++) v[i] = VDD;
-    v_a = VDD; v_b = 0.0; v_cvss = 0.0;
+    v_a = VDD; v_b = 0.0; v_cvss = 0.0; v_wl = 0.0;
     t_edge = 0.0; t_wl_on = 1.0e30; t_wl_off = 1.0e30;
-    rd = 1'b0; wl_was = 1'b0; sensed = 1'b0; unknown = 1'b0; row = '0; word = '0;
+    rd = 1'b0; sensed = 1'b0; unknown = 1'b0; row = '0; word = '0;
     DOUT = '0;
   end
 
@@ -159,7 +184,7 @@ module sram_core_model (input logic PCH, WLA, SAE, OUT, WE, input logic [3:0] A,
       word = mem[A];
       // the cell holding 0 on a side (word bit 0: the BL side) pulls that line (an unknown bit: BL)
       for (int c = 0; c < W; c++) lo[c] = (word[c] === 1'b1) ? line_blb(c) : line_bl(c);
-      wl_was = 1'b0; sensed = 1'b0;
+      v_wl = 0.0; sensed = 1'b0;
       v_b = V_BR; v_cvss = V_BR;
     end else begin
       mem[A] <= #(T_WL) DIN;
@@ -206,14 +231,14 @@ module sram_core_model (input logic PCH, WLA, SAE, OUT, WE, input logic [3:0] A,
     dt = T_STEP * 1.0e-9;
     isum = 0.0;
     for (int i = 0; i < NL; i++) own[i] = 0.0;
-    wl = (t >= t_wl_on) && (t < t_wl_off);
-    if (wl && !wl_was) for (int i = 0; i < NL; i++) own[i] = K_WL * VDD;
-    if (!wl && wl_was) for (int i = 0; i < NL; i++) own[i] = -K_WL * (VDD - v_b);
-    wl_was = wl;
-    if (wl) for (int c = 0; c < W; c++) begin
+    v_wl_new = wordline(t);
+    for (int i = 0; i < NL; i++) own[i] = K_WL * (v_wl_new - v_wl);
+    v_wl = v_wl_new;
+    if (t >= t_wl_on) for (int c = 0; c < W; c++) own[lo[c]] = own[lo[c]] + dt * I_LEAK / W / C_BL;
+    for (int c = 0; c < W; c++) begin
       j = lo[c];
-      ic = cell_current(v[j], v_cvss);
-      own[j] = own[j] + dt * (I_LEAK / W - ic) / C_BL;
+      ic = cell_current(v[j], v_cvss, v_wl);
+      own[j] = own[j] - dt * ic / C_BL;
       isum = isum + ic;
     end
     va_new = plate_a(t);
@@ -232,5 +257,11 @@ module sram_core_model (input logic PCH, WLA, SAE, OUT, WE, input logic [3:0] A,
     v_b = v_b + dvb;
     v_a = va_new;
     v_cvss = v_b + R_SW * isum;
+    if (wave) begin
+      line = $sformatf("model: wave %.4f", t);
+      for (int c = 0; c < W; c++)
+        line = {line, $sformatf(" %.3f", 1000.0 * (v[line_bl(c)] - v[line_blb(c)]))};
+      $display("%s", line);
+    end
   endtask
 endmodule

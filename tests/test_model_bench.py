@@ -6,9 +6,13 @@ Known answers:
   the bit is 1 and -(high + 0.16) where it is 0; mean |.| = 0.93 V.
 - model_array_caps: BL0 touches 2.0 + 0.3 + 1.0 fF, WL0 0.3 + 0.5 fF, CVSS0 4.4 fF; the bitcell's
   100 fF lies outside sram_array and must not count.
-- the read-current fit recovers the parameters of a synthetic cell exactly.
-Missing or garbled input (a column left out, a nan, no extracted array, no xarr in the core) must
-raise BenchError.
+- the read-current fit recovers the parameters of a synthetic cell exactly; so does the fit of the
+  read current against the wordline level.
+- mid-read: 16 columns ramping linearly from 1 to 3 ns reach 40 % of their mean at 1.8 ns, in
+  either column order, and a bump before the ramp does not move it; the cell-ground error is
+  |model - transistors| in either order.
+Missing or garbled input (a column left out, a nan, no extracted array, no xarr in the core, a
+waveform whose time runs backwards, no crossing) must raise BenchError.
 """
 import math
 import os
@@ -139,3 +143,128 @@ def test_tagged_keeps_last_and_rejects_text():
         mb.tagged("x: a one\n", "x")
     with pytest.raises(mb.BenchError):
         mb.tagged("x: bl_blb_v 2.5 0.1 0.2\n", "x")
+
+
+# ---- the mid-read figure and the cell ground (bl_diff_mid_error_pct, cvss_error_mv) ----
+
+def ramp_wave(order=1):
+    """16 columns ramping linearly from 0 at 1 ns to +-(0.5 + 0.05 c) V at 3 ns, flat after; points
+    every 10 ps from 0 to 4 ns. The mean |d| is 0.875 V from 3 ns on."""
+    t = np.arange(0, 401) * 1e-11
+    ramp = np.clip((t - 1e-9) / 2e-9, 0.0, 1.0)
+    amp = np.array([(0.5 + 0.05 * c) * (1 if (WORD >> c) & 1 else -1) for c in range(16)])[::order]
+    return t, ramp[:, None] * amp[None, :]
+
+
+def test_mid_time_known_answer_and_column_order():
+    for order in (1, -1):
+        t, d = ramp_wave(order)
+        # 40 % of the final mean is reached 40 % into the ramp: 1 + 0.4 x 2 = 1.8 ns
+        assert mb.mid_time(t, d, 3.5e-9) == pytest.approx(1.8e-9, abs=1e-13)
+        assert mb.mid_time(t, d, 3.5e-9, frac=0.2) == pytest.approx(1.4e-9, abs=1e-13)
+    # the end time inside the ramp: at 2 ns the ramp is half way, 40 % of that is 20 % of the
+    # ramp, reached at 1.4 ns
+    assert mb.mid_time(t, d, 2e-9) == pytest.approx(1.4e-9, abs=1e-13)
+
+
+def test_mid_time_takes_the_last_rise_before_the_end():
+    t, d = ramp_wave()
+    d = d.copy()
+    # a bump to the final value at 0.5 ns, back to zero by 0.7 ns: the crossing is still 1.8 ns
+    bump = (t > 0.45e-9) & (t < 0.65e-9)
+    d[bump] = d[-1]
+    assert mb.mid_time(t, d, 3.5e-9) == pytest.approx(1.8e-9, abs=1e-13)
+
+
+def test_mid_time_fails_without_a_crossing_or_signal():
+    t, d = ramp_wave()
+    with pytest.raises(mb.BenchError):
+        mb.mid_time(t, d + 0.8, 3.5e-9)          # never under 40 %
+    with pytest.raises(mb.BenchError):
+        mb.mid_time(t, 0.0 * d, 3.5e-9)          # nothing to compare
+    with pytest.raises(mb.BenchError):
+        mb.mid_time(t, d, 5e-9)                  # the end outside the waveform
+
+
+def test_at_time_interpolates_each_column():
+    t, d = ramp_wave()
+    v = mb.at_time(t, d, 2.005e-9)               # between two points: half of each column
+    for c in range(16):
+        assert v[c] == pytest.approx(0.5025 * d[-1, c], rel=1e-9)
+    with pytest.raises(mb.BenchError):
+        mb.at_time(t, d, -1e-12)
+
+
+def test_mid_error_is_the_same_figure_at_t_mid():
+    t, d = ramp_wave()
+    tm = mb.mid_time(t, d, 3.5e-9)
+    trans = mb.at_time(t, d, tm)
+    # a model 30 % fast mid-read: 30 %, whichever side is larger
+    assert mb.error_pct([1.3 * x for x in trans], trans) == pytest.approx(30.0, abs=1e-9)
+    assert mb.error_pct([0.7 * x for x in trans], trans) == pytest.approx(30.0, abs=1e-9)
+
+
+def test_load_wave_reads_and_rejects(tmp_path):
+    t, d = ramp_wave()
+    good = tmp_path / "core_wave.txt"
+    np.savetxt(good, np.column_stack([t, d]))
+    tt, dd = mb.load_wave(good)
+    assert tt[-1] == pytest.approx(4e-9) and dd.shape == (401, 16)
+    assert dd[-1, 15] == pytest.approx(d[-1, 15])
+    with pytest.raises(mb.BenchError):
+        mb.load_wave(tmp_path / "absent.txt")
+    short = tmp_path / "short.txt"
+    np.savetxt(short, np.column_stack([t, d[:, :15]]))       # a column left out
+    with pytest.raises(mb.BenchError):
+        mb.load_wave(short)
+    nan = tmp_path / "nan.txt"
+    dn = d.copy()
+    dn[200, 3] = np.nan
+    np.savetxt(nan, np.column_stack([t, dn]))
+    with pytest.raises(mb.BenchError):
+        mb.load_wave(nan)
+    back = tmp_path / "back.txt"
+    np.savetxt(back, np.column_stack([t[::-1], d]))          # time runs backwards
+    with pytest.raises(mb.BenchError):
+        mb.load_wave(back)
+    text = tmp_path / "text.txt"
+    text.write_text("time d0\n" + "1 2\n" * 30)
+    with pytest.raises(mb.BenchError):
+        mb.load_wave(text)
+
+
+def test_model_wave_parses_ns_and_mv():
+    lines = [f"model: wave {20.0 + 0.02 * k:.4f} " + " ".join(f"{10.0 * k + c:.3f}" for c in range(16))
+             for k in range(30)]
+    t, d = mb.model_wave("tb: start\n" + "\n".join(lines) + "\nmodel: read 9 25.6\n")
+    assert t[1] == pytest.approx(20.02e-9) and d[2, 5] == pytest.approx(0.025)
+    with pytest.raises(mb.BenchError):
+        mb.model_wave("\n".join(lines[:10]))                 # too few
+    with pytest.raises(mb.BenchError):
+        mb.model_wave("\n".join(lines + ["model: wave 21.0 1 2 3"]))
+    with pytest.raises(mb.BenchError):
+        mb.model_wave("\n".join(lines + ["model: wave 21.0" + " nan" * 16]))
+    with pytest.raises(mb.BenchError):
+        mb.model_wave("\n".join(lines[::-1]))                # time does not rise
+
+
+def test_ground_error_both_orders():
+    assert mb.ground_error_mv(-145.4, -149.4) == pytest.approx(4.0, abs=1e-9)
+    assert mb.ground_error_mv(-149.4, -145.4) == pytest.approx(4.0, abs=1e-9)
+    assert mb.ground_error_mv(-140.0, -160.0) == pytest.approx(20.0, abs=1e-9)   # not 300, not 10
+    with pytest.raises(mb.BenchError):
+        mb.ground_error_mv(float("nan"), -149.4)
+
+
+def test_fit_wordline_recovers_known_cell():
+    vdd, vt, alpha = 0.9, 0.41, 1.5
+    v = np.arange(0, vdd + 1e-9, 0.005)
+    i = 17e-6 * np.where(v > vt, np.clip((v - vt) / (vdd - vt), 0, None) ** alpha, 0.0)
+    f_vt, f_a, rms = mb.fit_wordline(np.stack([v, i], axis=1), vdd)
+    assert f_vt == pytest.approx(vt, abs=0.003)
+    assert f_a == pytest.approx(alpha, rel=0.01)
+    assert rms < 1e-3
+    with pytest.raises(mb.BenchError):
+        mb.fit_wordline(np.stack([v, 0 * i], axis=1), vdd)    # no current
+    with pytest.raises(mb.BenchError):
+        mb.fit_wordline(np.stack([v[:50], i[:50]], axis=1), vdd)   # stops short of VDD

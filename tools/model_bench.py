@@ -6,16 +6,17 @@ SIGNOFF_HEADER (the corner's models, temperature and .param vdd), SIGNOFF_NETLIS
 blocks; sram_array extracted, capacitance only), SIGNOFF_DIR (the run folder) and SIGNOFF_VDD set.
 Steps, each ngspice run on one thread, decks in benches/model/:
   1. block simulations:
-       bitcell.sp   one sram_bitcell: read current against bitline and cell-ground level (fit:
-                    I_RD, K_CG, V_K), leakage of an unselected cell into a sub-ground bitline, the
+       bitcell.sp   one sram_bitcell: read current against the wordline level (fit: V_T, ALPHA)
+                    and against bitline and cell-ground level (fit: I_RD, K_CG, V_K), leakage of an unselected cell into a sub-ground bitline, the
                     load that a cell puts on its wordline and on its cell ground
        bitlines.sp  the extracted sram_array with each column's precharge, write driver and sense
                     amplifier; ideal sinks pull down the 16 lines that a read of row 9 discharges:
                     C_BL, the couplings K_IN, K_NB, K_BW, K_WL, the precharge's step V_PK
        periph.sp    sram_core with its columns as their blocks and the array as its loads (the
                     extracted capacitance of each wordline and cell-ground line and 16 cells' load),
-                    one read of row 9 with an ideal charge injected into CVSS9: the timing (T_WL,
-                    T_PA, T_FALL, T_WLOFF, T_SAEN), C_B, C_X, B's step V_BR, R_SW, B's drift
+                    one read of row 9 with an ideal charge injected into CVSS9: the timing (the
+                    wordline's rise T_WL10, T_WL, T_WL90, T_WL97; T_PA, T_FALL, T_WLOFF, T_SAEN),
+                    C_B, C_X, B's step V_BR, R_SW, B's drift
   2. the model (model/sram_core_model.sv, benches/model/model_tb.sv) in Icarus with those
      parameters (defparam lines in model_params.svh), one read of row 9 over the same background;
   3. the extracted core (benches/model/core_read.sp), the same read.
@@ -25,7 +26,14 @@ latches' enable (the 50 % crossing of the core's buffered SAE, xcore.saen; in th
 after the SAE edge):
   bl_diff_error_pct = mean over the 16 columns of |model - transistors|
                       / mean over the 16 columns of |transistors| x 100
-so a column whose two differentials have opposite signs counts its whole difference. Info lines
+so a column whose two differentials have opposite signs counts its whole difference. Two more
+figures look at the read while the bitlines move and at the assist:
+  bl_diff_mid_error_pct  the same error at t_mid, the time at which the transistors' mean |V(BL) -
+                      V(BLB)| over the 16 columns last rises through MID_FRAC (40 %) of its value at
+                      the latches' enable (both waveforms, the transistors' from core_wave.txt and
+                      the model's from +MODEL_WAVE, taken at t_mid by linear interpolation)
+  cvss_error_mv       |model - transistors| of the read row's cell ground at the latches' enable
+Info lines
 give each parameter with the simulation it comes from, both differentials by column and their
 means, the cell-ground levels and the CPU time of each step. Exits non-zero, printing no figure,
 when a simulation fails or its output is missing or garbled.
@@ -43,6 +51,7 @@ MODEL = ROOT / "model" / "sram_core_model.sv"
 NCOL = 16
 READ_ROW = 9
 READ_WORD = 0xA5C3
+MID_FRAC = 0.4
 
 
 class BenchError(Exception):
@@ -262,6 +271,104 @@ def fit_read(rd0, rd1, lcg):
     return i0, i1 / i0, float(vk), rms
 
 
+def fit_wordline(data, vdd):
+    """Fits i = I_VDD ((v - V_T) / (VDD - V_T))^ALPHA (0 below V_T) to the read current against the
+    wordline level (columns v, i; I_VDD the current at v = VDD). Returns V_T, ALPHA, the rms error
+    relative to I_VDD over the points above 2 % of it."""
+    import numpy as np
+    v, i = data[:, 0], data[:, 1]
+    top = int(np.argmax(v))
+    if abs(v[top] - vdd) > 1e-3 or not i[top] > 0:
+        raise BenchError("wordline sweep: no point at VDD with a read current")
+    y = i / i[top]
+    use = y > 0.02
+    if use.sum() < 10:
+        raise BenchError("wordline sweep: fewer than 10 points above 2 % of the current at VDD")
+    best = None
+    for vt in np.arange(0.0, 0.9 * vdd, 0.002):
+        m = use & (v > vt + 1e-3)
+        if m.sum() < 10:
+            continue
+        x = np.log((v[m] - vt) / (vdd - vt))
+        alpha = float(np.sum(x * np.log(y[m])) / np.sum(x * x))
+        f = np.where(v > vt, np.clip((v - vt) / (vdd - vt), 0.0, None) ** alpha, 0.0)
+        err = float(np.sqrt(np.mean((f[use] - y[use]) ** 2)))
+        if best is None or err < best[0]:
+            best = (err, float(vt), alpha)
+    if best is None:
+        raise BenchError("wordline sweep: no fit")
+    return best[1], best[2], best[0]
+
+
+def load_wave(path, ncol=NCOL):
+    """A waveform file: rows of time and NCOL values (wrdata with a single scale). Returns the
+    times and an array of NCOL columns; fails on a missing, short or garbled file or times that
+    do not rise."""
+    import numpy as np
+    if not path.exists():
+        raise BenchError(f"missing {path.name}")
+    try:
+        d = np.loadtxt(path, ndmin=2)
+    except ValueError as e:
+        raise BenchError(f"garbled {path.name}: {e}")
+    if d.shape[0] < 20 or d.shape[1] != ncol + 1 or not np.all(np.isfinite(d)):
+        raise BenchError(f"garbled {path.name}: {d.shape[0]} rows of {d.shape[1]} columns, "
+                         f"{ncol + 1} columns expected")
+    if np.any(np.diff(d[:, 0]) < 0):
+        raise BenchError(f"garbled {path.name}: time runs backwards")
+    return d[:, 0], d[:, 1:]
+
+
+def model_wave(text):
+    """The model's '+MODEL_WAVE' lines 'model: wave T d0 .. d15' (ns, mV) -> times [s], values [V]."""
+    import numpy as np
+    rows = []
+    for ln in text.splitlines():
+        if not ln.startswith("model: wave "):
+            continue
+        try:
+            vals = [float(p) for p in ln.split()[2:]]
+        except ValueError:
+            raise BenchError(f"garbled line: {ln!r}")
+        if len(vals) != NCOL + 1 or not all(math.isfinite(x) for x in vals):
+            raise BenchError(f"garbled line: {ln!r}")
+        rows.append(vals)
+    if len(rows) < 20:
+        raise BenchError(f"model: {len(rows)} waveform lines, at least 20 expected")
+    d = np.array(rows)
+    if np.any(np.diff(d[:, 0]) <= 0):
+        raise BenchError("model waveform: time does not rise")
+    return d[:, 0] * 1e-9, d[:, 1:] * 1e-3
+
+
+def at_time(times, values, t):
+    """Each column of values linearly interpolated at time t (inside the waveform)."""
+    import numpy as np
+    if not times[0] <= t <= times[-1]:
+        raise BenchError(f"time {t:.4e} s outside the waveform ({times[0]:.4e} to {times[-1]:.4e} s)")
+    return [float(np.interp(t, times, values[:, c])) for c in range(values.shape[1])]
+
+
+def mid_time(times, values, t_end, frac=MID_FRAC):
+    """The time at which the mean over the columns of |values| last rises through frac of its value
+    at t_end, before t_end (linear interpolation between the waveform's points)."""
+    import numpy as np
+    m = np.mean(np.abs(values), axis=1)
+    final = float(np.mean(np.abs(at_time(times, values, t_end))))
+    if not final > 0:
+        raise BenchError("mean differential at the latches' enable is zero")
+    level = frac * final
+    k = int(np.searchsorted(times, t_end, side="right")) - 1
+    while k >= 0 and m[k] >= level:
+        k -= 1
+    if k < 0:
+        raise BenchError(f"the mean differential never lies under {100 * frac:g} % of its final value")
+    if k + 1 >= len(times) or times[k + 1] > t_end:
+        raise BenchError("no rising crossing before the latches' enable")
+    t0, t1, m0, m1 = times[k], times[k + 1], m[k], m[k + 1]
+    return float(t0 + (level - m0) / (m1 - m0) * (t1 - t0))
+
+
 def load_sweep(path):
     import numpy as np
     if not path.exists():
@@ -299,6 +406,7 @@ def derive():
     rd0 = load_sweep(rundir / "bitcell_rd0.txt")
     rd1 = load_sweep(rundir / "bitcell_rd1.txt")
     i_rd, k_cg, v_k, rms = fit_read(rd0, rd1, lcg)
+    v_t, alpha, rms_wl = fit_wordline(load_sweep(rundir / "bitcell_wl.txt"), vdd)
     i_leak_cell = need(bc, "i_leak")
     c_wl_cell = need(bc, "q_wl") / lcg
     c_cg_cell = need(bc, "q_cg") / lcg
@@ -372,6 +480,9 @@ def derive():
                                      {"IINJ": f"{i_inj * 1e3:g} mA"})
     pr = tagged(out, "periph")
     t_wla, t_wl, t_pa, t_pa90, t_pa10, t_wlaf, t_wloff, t_sae, t_saen = need(pr, "times", 9)
+    t_wl10, t_wl50, t_wl90, t_wl97 = need(pr, "wl_rise", 4)
+    if not t_wla < t_wl10 < t_wl50 < t_wl90 < t_wl97:
+        raise BenchError(f"periph: the wordline's crossings are out of order: {t_wl10} {t_wl50} {t_wl90} {t_wl97}")
     va_start, va_end, va_inj, va_late = need(pr, "plate_a", 4)
     vb_start, vb_end, vb_inj, vb_late = need(pr, "node_b", 4)
     vb_mid, vc_mid = need(pr, "switch", 2)
@@ -391,7 +502,10 @@ def derive():
             "capacitances, periph.sp")
     params = {
         "VDD": (vdd, "V", "the corner's supply"),
+        "T_WL10": ((t_wl10 - t_wla) * 1e9, "ns", f"{peri}: WLA 50 % to WL9 10 %"),
         "T_WL": ((t_wl - t_wla) * 1e9, "ns", f"{peri}: WLA 50 % to WL9 50 %"),
+        "T_WL90": ((t_wl90 - t_wla) * 1e9, "ns", f"{peri}: WLA 50 % to WL9 90 %"),
+        "T_WL97": ((t_wl97 - t_wla) * 1e9, "ns", f"{peri}: WLA 50 % to WL9 97 %"),
         "T_PA": ((t_pa - t_wla) * 1e9, "ns", f"{peri}: WLA 50 % to plate A 50 %"),
         "T_FALL": ((t_pa10 - t_pa90) / 0.8 * 1e9, "ns", f"{peri}: plate A 90 to 10 % over 0.8"),
         "T_WLOFF": ((t_wloff - t_wlaf) * 1e9, "ns", f"{peri}: WLA 50 % fall to WL9 50 % fall"),
@@ -399,6 +513,8 @@ def derive():
         "I_RD": (i_rd, "A", f"{cell}: fit to the two BL sweeps, rms {rms * 1e6:.2f} uA"),
         "K_CG": (k_cg, "1/V", f"{cell}: the same fit"),
         "V_K": (v_k, "V", f"{cell}: the same fit"),
+        "V_T": (v_t, "V", f"{cell}: fit to the wordline sweep, rms {100 * rms_wl:.1f} % of I(VDD)"),
+        "ALPHA": (alpha, "", f"{cell}: the same fit"),
         "C_BL": (c_bl, "F", f"{lines}: sunk charge over the fall, less the couplings' share"),
         "K_IN": (float(k_in), "", f"{lines}: fit of the high lines' fall"),
         "K_NB": (float(k_nb), "", f"{lines}: the same fit"),
@@ -426,7 +542,7 @@ def run_model(params, words, rundir):
                         str(DECKS / "model_tb.sv"), str(MODEL)], capture_output=True, text=True, cwd=rundir)
     if r.returncode != 0:
         raise BenchError(f"iverilog: {r.stderr.strip()}")
-    r = subprocess.run(["vvp", "-n", str(rundir / "model_tb.vvp"), "+MODEL_TRACE",
+    r = subprocess.run(["vvp", "-n", str(rundir / "model_tb.vvp"), "+MODEL_TRACE", "+MODEL_WAVE",
                         f"+MEM={rundir / 'model_mem.hex'}"], capture_output=True, text=True, cwd=rundir)
     (rundir / "model.log").write_text(r.stdout + r.stderr)
     if r.returncode != 0:
@@ -438,14 +554,15 @@ def run_model(params, words, rundir):
     dout = re.findall(r"^tb: DOUT ([0-9a-fA-F]{4})$", r.stdout, re.M)
     t1 = os.times()
     cpu = (t1.children_user + t1.children_system) - (t0.children_user + t0.children_system)
-    return [cols[c][0] / 1000.0 for c in range(NCOL)], res, dout, cpu
+    wave = model_wave(r.stdout)
+    return [cols[c][0] / 1000.0 for c in range(NCOL)], res, dout, cpu, wave
 
 
 def run_core(rundir, header, netlist, ic_lines):
     write_ic(ic_lines, "xcore.xarr.", rundir / "core_ic.inc")
     out, cpu = run_ngspice("core_read", (DECKS / "core_read.sp").read_text(), rundir, header, netlist)
     res = tagged(out, "core")
-    return core_differential(res), res, cpu
+    return core_differential(res), res, cpu, load_wave(rundir / "core_wave.txt")
 
 
 def core_differential(res):
@@ -466,11 +583,27 @@ def error_pct(model, trans):
     return 100.0 * sum(abs(m - t) for m, t in zip(model, trans)) / NCOL / mean_t
 
 
+def ground_error_mv(model_mv, trans_mv):
+    """|model - transistors| of the cell ground at the latches' enable, mV."""
+    if not (math.isfinite(model_mv) and math.isfinite(trans_mv)):
+        raise BenchError("cell ground: not a number")
+    return abs(model_mv - trans_mv)
+
+
+def t_wl_core(tres):
+    return need(tres, "t_wl_ns") * 1e9
+
+
 def report():
     params, cpu, words, rundir, header, netlist = derive()
     ic_lines, _ = background()
-    d_m, mres, dout, cpu_model = run_model(params, words, rundir)
-    d_t, tres, cpu["core_read"] = run_core(rundir, header, netlist, ic_lines)
+    d_m, mres, dout, cpu_model, wave_m = run_model(params, words, rundir)
+    d_t, tres, cpu["core_read"], wave_t = run_core(rundir, header, netlist, ic_lines)
+    t_saen = need(tres, "t_saen_ns")
+    t_mid = mid_time(*wave_t, t_saen)
+    m_mid = at_time(*wave_m, t_mid)
+    t_mid_d = at_time(*wave_t, t_mid)
+    cg_m, cg_t = need(mres, "cvss_mv"), 1000 * need(tres, "cvss_v")
     for k, (v, unit, src) in params.items():
         print(f"info: model parameter {k} {v:.5g} {unit} ({src})")
     mean_m = sum(abs(x) for x in d_m) / NCOL
@@ -485,9 +618,20 @@ def report():
           + " ".join(f"{1000 * m:.0f}/{1000 * t:.0f}" for m, t in zip(d_m, d_t)))
     print(f"info: bitline differential at SAEN, mean over 16 columns: model {1000 * mean_m:.1f} mV, "
           f"transistors {1000 * mean_t:.1f} mV")
+    print(f"info: mid-read: t_mid {t_mid * 1e9:.3f} ns ({t_mid * 1e9 - t_wl_core(tres):.3f} ns after WL9's "
+          f"50 %), the transistors' mean |differential| at {100 * MID_FRAC:g} % of its value at SAEN")
+    print("info: V(BL) - V(BLB) at t_mid by column [mV], model / transistors: "
+          + " ".join(f"{1000 * m:.0f}/{1000 * t:.0f}" for m, t in zip(m_mid, t_mid_d)))
+    print(f"info: bitline differential at t_mid, mean over 16 columns: model "
+          f"{1000 * sum(abs(x) for x in m_mid) / NCOL:.1f} mV, transistors "
+          f"{1000 * sum(abs(x) for x in t_mid_d) / NCOL:.1f} mV")
+    print(f"info: WL9 at 90 %: model {params['T_WL90'][0] + 18.8:.3f} ns (periph), transistors "
+          f"{need(tres, 't_wl90_ns') * 1e9:.3f} ns")
     print(f"info: CPU time [s]: " + ", ".join(f"ngspice {k} {v:.1f}" for k, v in cpu.items())
           + f", Icarus {cpu_model:.1f}")
     print(f"bl_diff_error_pct = {error_pct(d_m, d_t):.3f}")
+    print(f"bl_diff_mid_error_pct = {error_pct(m_mid, t_mid_d):.3f}")
+    print(f"cvss_error_mv = {ground_error_mv(cg_m, cg_t):.3f}")
     return 0
 
 

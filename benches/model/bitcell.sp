@@ -6,6 +6,8 @@
 * and prints the leakage into BL of an unselected cell holding 1 on its BL side (WL and BL at
 * -%LCG%, its cell ground at VSS) and the charge that one cell's wordline and cell ground draw
 * for a step of -%LCG% (gates, overlaps and junctions, which the extracted array's wires leave out).
+* Writes bitcell_wl.txt first: the read current against the wordline level (WL swept from VSS to
+* VDD, BL and BLB at VDD, the cell ground at VSS; columns WL voltage, current out of BL).
 vdd vdd 0 {vdd}
 * read
 vwl wl 0 {vdd}
@@ -33,6 +35,9 @@ vblbc blbc 0 {vdd}
 .control
 set num_threads=1
 option noinit
+dc vwl 0 %VDD% 0.005
+wrdata bitcell_wl.txt -i(vbl)
+alter vwl dc = %VDD%
 dc vbl %VDD% 0 -0.005
 wrdata bitcell_rd0.txt -i(vbl)
 alter vcg dc = -%LCG%

@@ -3,7 +3,9 @@
 * the array's preset (rowread's complement background: the other 15 rows hold the complement of
 * row 9's word A5C3) as core_ic.inc. Stimulus: rowread's (one read of row 9, WLA edge at 18.75 ns,
 * SAE edge at 25 ns), cut after the latches' enable. Prints, at the 50 % crossing of the core's
-* buffered SAE (xcore.saen): the time, each column's V(BL) and V(BLB), the cell ground and node B.
+* buffered SAE (xcore.saen): the time, each column's V(BL) and V(BLB), the cell ground and node B;
+* writes core_wave.txt (time, then each column's V(BL) - V(BLB), the whole run at the
+* simulator's own time points) for the differential mid-read.
 * Started with uic: every cell is preset by .ic and the core idles in PCH first.
 .include $ROOT/netlist/sram_col.sp
 .include $ROOT/netlist/sram_core.sp
@@ -39,6 +41,7 @@ save xcore.bl0 xcore.bl1 xcore.bl2 xcore.bl3 xcore.bl4 xcore.bl5 xcore.bl6 xcore
 save xcore.blb0 xcore.blb1 xcore.blb2 xcore.blb3 xcore.blb4 xcore.blb5 xcore.blb6 xcore.blb7 xcore.blb8 xcore.blb9 xcore.blb10 xcore.blb11 xcore.blb12 xcore.blb13 xcore.blb14 xcore.blb15
 tran 0.5n 26.5n 0 0.1n uic
 let half = v(vdd)[0] / 2
+let w90 = 0.9 * v(vdd)[0]
 meas tran tsaen when v(xcore.saen)=$&half rise=1
 meas tran twl when v(xcore.wl9)=$&half rise=1
 meas tran tpa when v(xcore.xas.platea)=$&half fall=1
@@ -49,6 +52,27 @@ echo "core: t_wl_ns $&twl"
 echo "core: t_platea_ns $&tpa"
 echo "core: cvss_v $&vcg"
 echo "core: vneg_v $&vb"
+meas tran twla when v(wla)=$&half rise=1
+meas tran twl90 when v(xcore.wl9)=$&w90 td=$&twla rise=1
+echo "core: t_wl90_ns $&twl90"
+let d0 = v(xcore.bl0) - v(xcore.blb0)
+let d1 = v(xcore.bl1) - v(xcore.blb1)
+let d2 = v(xcore.bl2) - v(xcore.blb2)
+let d3 = v(xcore.bl3) - v(xcore.blb3)
+let d4 = v(xcore.bl4) - v(xcore.blb4)
+let d5 = v(xcore.bl5) - v(xcore.blb5)
+let d6 = v(xcore.bl6) - v(xcore.blb6)
+let d7 = v(xcore.bl7) - v(xcore.blb7)
+let d8 = v(xcore.bl8) - v(xcore.blb8)
+let d9 = v(xcore.bl9) - v(xcore.blb9)
+let d10 = v(xcore.bl10) - v(xcore.blb10)
+let d11 = v(xcore.bl11) - v(xcore.blb11)
+let d12 = v(xcore.bl12) - v(xcore.blb12)
+let d13 = v(xcore.bl13) - v(xcore.blb13)
+let d14 = v(xcore.bl14) - v(xcore.blb14)
+let d15 = v(xcore.bl15) - v(xcore.blb15)
+set wr_singlescale
+wrdata core_wave.txt d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   meas tran dbl find v(xcore.bl$c) at=$&tsaen
   meas tran dblb find v(xcore.blb$c) at=$&tsaen

@@ -6,8 +6,8 @@
 * read of row 9: WLA edge at 18.75 ns, SAE at 25 ns). From 22.3 to 23.3 ns an ideal current
 * (%IINJ%) from VSS into CVSS9 stands in for the cells' read current: B's step (at 24.4 ns, less
 * what plate A's held level still moves it) gives the capacitance on B, CVSS9 - VNEG the switch's
-* resistance, B's drift from 24.4 to 24.9 ns the periphery's leakage into B. Started with uic;
-* the core idles in PCH first.
+* resistance, B's drift from 24.4 to 24.9 ns the periphery's leakage into B; WL9's crossings of
+* 10, 50, 90 and 97 % of VDD give the wordline's rise. Started with uic; the core idles in PCH first.
 .include periph_sub.inc
 .include $ROOT/benches/stim/rowread.inc
 vdd vdd 0 {vdd}
@@ -27,6 +27,12 @@ meas tran t_sae when v(sae)=$&half rise=1
 meas tran t_saen when v(xp.saen)=$&half rise=1
 meas tran t_wl when v(xp.wl9)=$&half rise=1
 meas tran t_wloff when v(xp.wl9)=$&half fall=1
+let w10 = 0.1 * v(vdd)[0]
+let w90 = 0.9 * v(vdd)[0]
+let w97 = 0.97 * v(vdd)[0]
+meas tran t_wl10 when v(xp.wl9)=$&w10 td=$&t_wla rise=1
+meas tran t_wl90 when v(xp.wl9)=$&w90 td=$&t_wla rise=1
+meas tran t_wl97 when v(xp.wl9)=$&w97 td=$&t_wla rise=1
 let p90 = 0.9 * v(vdd)[0]
 let p10 = 0.1 * v(vdd)[0]
 meas tran t_pa when v(xp.xas.platea)=$&half fall=1
@@ -43,6 +49,7 @@ meas tran va_late find v(xp.xas.platea) at=24.9n
 meas tran vb_mid find v(xp.vneg) at=23n
 meas tran vc_mid find v(xp.cvss9) at=23n
 echo "periph: times $&t_wla $&t_wl $&t_pa $&t_pa90 $&t_pa10 $&t_wlaf $&t_wloff $&t_sae $&t_saen"
+echo "periph: wl_rise $&t_wl10 $&t_wl $&t_wl90 $&t_wl97"
 echo "periph: plate_a $&va_start $&va_end $&va_inj $&va_late"
 echo "periph: node_b $&vb_start $&vb_end $&vb_inj $&vb_late"
 echo "periph: switch $&vb_mid $&vc_mid"
