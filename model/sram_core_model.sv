@@ -8,8 +8,8 @@
 //         rises through 10, 50 and 90 % of VDD at T_WL10, T_WL and T_WL90 after the edge (linear
 //         between them, the first segment carried on down to VSS) and then approaches VDD as
 //           v_wl = VDD (1 - 0.1 exp(-(t - T_WL90) / TAU_WL)),  TAU_WL = (T_WL97 - T_WL90) / ln(10/3)
-//         (it crosses 97 % at T_WL97); plate A falls linearly over T_FALL, centred T_PA after the
-//         edge; in each column the cell holding 0 pulls one bitline down:
+//         (it crosses 97 % at T_WL97); plate A falls linearly from V_A0 to VSS over T_FALL, centred
+//         T_PA after the edge; in each column the cell holding 0 pulls one bitline down:
 //           cell     i_c = I_RD F(v_wl) (1 + K_CG (-v_cvss)) (1 - exp(-(v_c - v_cvss) / V_K))
 //                    F(v_wl) = ((v_wl - V_T) / (VDD - V_T))^ALPHA above V_T, 0 below (F(VDD) = 1)
 //           bitline  C_BL dv/dt = -i + I_LEAK / 16
@@ -26,7 +26,7 @@
 //   OUT   DOUT held (until the next read's decision); B's reset on, plate A recharged
 // With the 16 discharging bitlines down at the cell ground, the cell and node-B equations
 // integrate to the charge balance (the couplings between lines and the steps aside)
-//   |v_b| = [VDD (C_B - S) - Q_leak] / (C_B + C_X + S),  Q_leak = I_LEAK x time since the wordline rose
+//   |v_b| = [V_A0 C_B - VDD S - Q_leak] / (C_B + C_X + S),  Q_leak = I_LEAK x time since the wordline rose
 // with S = 16 C_BL (1 - K_BW) (the share of a line coupled to B moves no charge into it), which
 // the model prints beside its integrated level. A write (WE high) stores DIN in word A at the
 // wordline's rise; plate A stays high and B at VSS. The model takes PCH as long enough to
@@ -34,8 +34,9 @@
 // or WE is unknown at the WLA edge, or of a bit stored unknown, gives x on DOUT; a write stores
 // DIN as it is (x included); an access with WE unknown leaves word A unknown, a write with A
 // unknown every word.
-// Parameters: the defaults are the block simulations' figures at tt, 0.9 V, 27 C (the model bench,
-// signoff sim signoff/sram16x16.toml model --corner tt, run named beside them);
+// Parameters: the defaults are the block simulations' figures at tt, 0.9 V, 27 C, from the model
+// bench's run `signoff sim signoff/sram16x16.toml model --corner tt -j 1 --out build/m4_tt` (its
+// model_params.svh) on the drawn array with its CVSS straps and middle tap row;
 // tools/model_bench.py derives them at each corner and sets them by defparam. The memory starts
 // at 0; +MEM=<file> loads it ($readmemh, word 0 first). +MODEL_TRACE prints each read's bitline
 // differentials at the latches' decision, +MODEL_WAVE the sixteen differentials at every step.
@@ -43,35 +44,36 @@
 module sram_core_model (input logic PCH, WLA, SAE, OUT, WE, input logic [3:0] A,
                         input logic [15:0] DIN, output logic [15:0] DOUT);
   // supply
-  parameter real VDD     = 0.9;        // V
+  parameter real VDD     = 0.9;         // V
   // timing from the phase edges, ns
-  parameter real T_WL10  = 1.2;        // WLA edge to the read wordline at 10 %
-  parameter real T_WL    = 1.552;      // WLA edge to the read wordline at 50 %
-  parameter real T_WL90  = 1.8;        // WLA edge to the read wordline at 90 %
-  parameter real T_WL97  = 2.0;        // WLA edge to the read wordline at 97 %
-  parameter real T_PA    = 1.889;      // WLA edge to plate A at 50 %
-  parameter real T_FALL  = 0.9094;     // plate A fall, 100 to 0 % (linear)
-  parameter real T_WLOFF = 0.9274;     // falling WLA edge to the wordline off
-  parameter real T_SAEN  = 0.3085;     // SAE edge to the latches' enable at 50 %
+  parameter real T_WL10  = 1.1968;      // WLA edge to the read wordline at 10 %
+  parameter real T_WL    = 1.3819;      // WLA edge to the read wordline at 50 %
+  parameter real T_WL90  = 1.6557;      // WLA edge to the read wordline at 90 %
+  parameter real T_WL97  = 1.8055;      // WLA edge to the read wordline at 97 %
+  parameter real T_PA    = 1.7007;      // WLA edge to plate A at 50 %
+  parameter real T_FALL  = 0.91725;     // plate A fall, 100 to 0 % (linear)
+  parameter real T_WLOFF = 0.9642;      // falling WLA edge to the wordline off
+  parameter real T_SAEN  = 0.3085;      // SAE edge to the latches' enable at 50 %
   // cell read current
-  parameter real I_RD    = 1.6871e-5;  // A, bitline at VDD, cell ground at VSS
-  parameter real K_CG    = 6.386;      // 1/V, relative rise of the read current per volt of lowering
-  parameter real V_K     = 0.217;      // V, drain-voltage scale of the cell's linear region
-  parameter real V_T     = 0.35;       // V, wordline level where the read current starts
-  parameter real ALPHA   = 1.3;        // the read current's power of the wordline overdrive
+  parameter real I_RD    = 1.6871e-05;  // A, bitline at VDD, cell ground at VSS
+  parameter real K_CG    = 6.3855;      // 1/V, relative rise of the read current per volt of lowering
+  parameter real V_K     = 0.217;       // V, drain-voltage scale of the cell's linear region
+  parameter real V_T     = 0.408;       // V, wordline level where the read current starts
+  parameter real ALPHA   = 1.536;       // the read current's power of the wordline overdrive
   // bitlines
-  parameter real C_BL    = 1.9475e-14; // F, one bitline with its column, all couplings included
-  parameter real K_IN    = 7.184e-4;   // coupling to the other line of the column, share of C_BL
-  parameter real K_NB    = 0.1918;     // coupling to the facing line of the next column, share of C_BL
-  parameter real K_BW    = 0.3083;     // coupling to the 15 unselected wordlines (on B), share of C_BL
-  parameter real K_WL    = 0.02015;    // coupling to the read row's wordline, share of C_BL
-  parameter real V_PK    = 0.01856;    // V, step of every bitline as the precharge lets go
+  parameter real C_BL    = 2.0049e-14;  // F, one bitline with its column, all couplings included
+  parameter real K_IN    = 0.0010591;   // coupling to the other line of the column, share of C_BL
+  parameter real K_NB    = 0.1904;      // coupling to the facing line of the next column, share of C_BL
+  parameter real K_BW    = 0.30048;     // coupling to the 15 unselected wordlines (on B), share of C_BL
+  parameter real K_WL    = 0.019571;    // coupling to the read row's wordline, share of C_BL
+  parameter real V_PK    = 0.018011;    // V, step of every bitline as the precharge lets go
   // assist
-  parameter real C_B     = 7.1175e-13; // F, boost capacitor, plate A to B
-  parameter real C_X     = 2.0923e-12; // F, everything else on B
-  parameter real V_BR    = 0.01525;    // V, step of B as its reset lets go
-  parameter real R_SW    = 130.1;      // ohm, the read row's assist switch
-  parameter real I_LEAK  = 2.1781e-7;  // A, leakage into the 16 discharging bitlines during a read
+  parameter real V_A0    = 0.91425;     // V, plate A as it starts to fall (its driver lifts it above VDD)
+  parameter real C_B     = 7.1199e-13;  // F, boost capacitor, plate A to B
+  parameter real C_X     = 2.1819e-12;  // F, everything else on B
+  parameter real V_BR    = 0.014824;    // V, step of B as its reset lets go
+  parameter real R_SW    = 130.12;      // ohm, the read row's assist switch
+  parameter real I_LEAK  = 2.0041e-07;  // A, leakage into the 16 discharging bitlines during a read
   // integration step, ns: a step moves a bitline by at most a quarter of its distance to the
   // cell ground (ff_hot, 1.32 V)
   parameter real T_STEP  = 0.02;
@@ -141,15 +143,15 @@ module sram_core_model (input logic PCH, WLA, SAE, OUT, WE, input logic [3:0] A,
   function automatic real plate_a(input real t);
     real x;
     x = (t - (t_edge + T_PA)) / T_FALL + 0.5;
-    if (x <= 0.0) return VDD;
+    if (x <= 0.0) return V_A0;
     if (x >= 1.0) return 0.0;
-    return VDD * (1.0 - x);
+    return V_A0 * (1.0 - x);
   endfunction
 
   function automatic real balance(input real q_leak);
     real s;
     s = W * C_BL * (1.0 - K_BW);
-    return (VDD * (C_B - s) - q_leak) / (C_B + C_X + s);
+    return (V_A0 * C_B - VDD * s - q_leak) / (C_B + C_X + s);
   endfunction
 
   initial begin
@@ -185,7 +187,7 @@ module sram_core_model (input logic PCH, WLA, SAE, OUT, WE, input logic [3:0] A,
       // the cell holding 0 on a side (word bit 0: the BL side) pulls that line (an unknown bit: BL)
       for (int c = 0; c < W; c++) lo[c] = (word[c] === 1'b1) ? line_blb(c) : line_bl(c);
       v_wl = 0.0; sensed = 1'b0;
-      v_b = V_BR; v_cvss = V_BR;
+      v_b = V_BR; v_cvss = V_BR; v_a = V_A0;
     end else begin
       mem[A] <= #(T_WL) DIN;
       for (int c = 0; c < W; c++) if (DIN[c]) v[line_blb(c)] = 0.0; else v[line_bl(c)] = 0.0;

@@ -521,6 +521,7 @@ def derive():
         "K_BW": (k_bw, "", f"{lines}: charge of the nets on B over the lines' fall"),
         "K_WL": (k_wl, "", f"{lines}: charge of the read wordline over the lines' fall"),
         "V_PK": (v_pk, "V", f"{lines}: the lines' mean step as the precharge lets go"),
+        "V_A0": (va_start, "V", f"{peri}: plate A's highest level before it falls"),
         "C_B": (c_b, "F", f"{peri}: B's step against plate A's"),
         "C_X": (c_x, "F", f"{peri}: injected charge over B's step, less C_B"),
         "V_BR": (vb_start, "V", f"{peri}: B before plate A falls"),

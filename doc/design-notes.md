@@ -388,3 +388,45 @@ Each design failure met on the way: symptom, cause, fix. Figures name the run th
   minutes (rowread, two cores each) follow: about 53 minutes. Not built (the architecture's
   capture registers are flip-flops). The time stays over 45 minutes; reltol is 1e-3 already
   (doc/runs/reltol.txt).
+
+## Array: CVSS straps and the middle tap row (review G5, G6)
+- Symptom: each row's Metal1 CVSS lines (0.16 x 59.8 um, 43 to 54 ohm) held the far cell's source
+  21.3 to 31.6 mV above the pin at ff, 1.32 V (ladder estimate); LU.b 19.78 um and LU.a 19.88 um
+  against 20 um.
+- Fix: a Metal4 strap over each row (61.6 x 1.92 um, 2.85 ohm typical), tied to the row's two lines
+  at both ends through 2 x 3 Via1-Via3 stacks outside the dummy columns (4.5 ohm each); the far-cell
+  estimate falls to 13.7 to 22.0 mV (doc/runs/cvss_strap.txt). The stacks are most of the path, and
+  a strap tied at the ends only cannot go below I R / 8 (9.1 to 13.5 mV): inside the array the
+  0.16 um line has no room for a via. A tap row 1.10 um high between rows 7 and 8 (ptap1 at every
+  column boundary on a Metal1 VSS line, a drawn n-well tie in every n-well column on the VDD
+  Metal3, the bitlines and n-wells run across it): LU.a 10.38 um, LU.b 10.44 um
+  (tools/layout_rules.py). Array 2,614 -> 2,715 um2.
+- Cost in the extraction: each CVSS line 43.5 -> 64 to 67 fF, each wordline 25.3 -> 29.3 fF, each
+  bitline 12.6 -> 13.2 fF; bl_read_time at ss_cold 301 -> 319 ps (bound 330). A strap split 0.2 um
+  clear of the wordline's Metal3 saved only 0.9 fF of the wordline's 4 (the wordline's Metal2
+  jumpers lie under the strap) and raised its resistance: not kept.
+- Symptom on the first drawing: LVS joined every CVSS port to the substrate. Cause: the VSS strap's
+  position was computed from its left edge as if it were its right one, so it overlapped the CVSS
+  pads by 10 nm (DRC passed: the shapes merged). Fix: the strap placed from its own width.
+
+## Model: a step wordline made the model fast mid-read (review G4)
+- Symptom: the model met model_agreement at sense enable, but mid-read its differential was 40 to
+  100 % too large, and a cell with 30 % less current changed nothing at sense enable.
+- Cause: the wordline was a step at its 50 % time, with the full read current from then on, while
+  the drawn wordline reaches 90 % 0.12 to 0.36 ns later, and the read current rises with the
+  wordline's overdrive.
+- Fix: the wordline as its ramp through the 10, 50, 90 and 97 % crossings measured in periph.sp,
+  the read current times ((v_wl - V_T) / (VDD - V_T))^ALPHA fitted to a wordline sweep in
+  bitcell.sp, the bitlines' coupling to the wordline taken step by step. New figures:
+  bl_diff_mid_error_pct (the differential when the transistors' mean reaches 40 % of its value at
+  sense enable) and cvss_error_mv. First cut (build/m2_all, build/m3_ff): mid-read 4.7 % tt, 4.8 %
+  ss_cold, 1.3 % ff_hot, 7.8 % sf_cold, 3.3 % fs_hot (limit 15); cell ground 4.0, 3.3, 18.2, 3.7,
+  5.3 mV (limit 10).
+
+## Model: the cell ground at sense enable 18 mV shallow at ff_hot, 1.32 V
+- Symptom: model -179.7 mV, transistors -197.9 mV at sense enable (build/m3_ff).
+- Attempt 1: plate A falls from the level it reaches as it starts to fall (V_A0, 1.345 V at ff_hot,
+  0.914 V at tt; periph.sp), not from VDD: 12.6 mV at ff_hot, 0.6 mV at tt (build/m4_ff, build/m4_tt).
+- Open: the rest. Next to try: B's and plate A's start levels read at one instant before plate A
+  falls (periph.sp takes each one's maximum), and B's capacitance measured at the read's depth
+  rather than 90 mV above it.
