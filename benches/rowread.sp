@@ -16,11 +16,11 @@ vdd vdd 0 {vdd}
 xcmp vdd 0 pch wla sae out we a0 a1 a2 a3
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
 + dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 dc8 dc9 dc10 dc11 dc12 dc13 dc14 dc15
-+ sram_core
++ hv sram_core
 xeq vdd 0 pch wla sae out we a0 a1 a2 a3
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
 + de0 de1 de2 de3 de4 de5 de6 de7 de8 de9 de10 de11 de12 de13 de14 de15
-+ sram_core
++ hv sram_core
 * each DOUT of both cores drives a kit buffer, its next stage
 xlc0 lc0 dc0 vdd 0 sg13g2_buf_1
 xlc1 lc1 dc1 vdd 0 sg13g2_buf_1
@@ -57,7 +57,9 @@ xle15 le15 de15 vdd 0 sg13g2_buf_1
 .control
 set num_threads=1
 option noinit
-save vdd wla xcmp.saen xeq.saen xcmp.wl9 xeq.wl9
+save vdd pch wla xcmp.saen xeq.saen xcmp.wl9 xeq.wl9 xcmp.rda xeq.rda
+save dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 dc8 dc9 dc10 dc11 dc12 dc13 dc14 dc15
+save de0 de1 de2 de3 de4 de5 de6 de7 de8 de9 de10 de11 de12 de13 de14 de15
 save xcmp.vneg xcmp.cvss0 xcmp.cvss1 xcmp.cvss2 xcmp.cvss3 xcmp.cvss4 xcmp.cvss5 xcmp.cvss6 xcmp.cvss7 xcmp.cvss8 xcmp.cvss9 xcmp.cvss10 xcmp.cvss11 xcmp.cvss12 xcmp.cvss13 xcmp.cvss14 xcmp.cvss15
 save xcmp.bl0 xcmp.bl1 xcmp.bl2 xcmp.bl3 xcmp.bl4 xcmp.bl5 xcmp.bl6 xcmp.bl7 xcmp.bl8 xcmp.bl9 xcmp.bl10 xcmp.bl11 xcmp.bl12 xcmp.bl13 xcmp.bl14 xcmp.bl15
 save xcmp.blb0 xcmp.blb1 xcmp.blb2 xcmp.blb3 xcmp.blb4 xcmp.blb5 xcmp.blb6 xcmp.blb7 xcmp.blb8 xcmp.blb9 xcmp.blb10 xcmp.blb11 xcmp.blb12 xcmp.blb13 xcmp.blb14 xcmp.blb15
@@ -91,6 +93,26 @@ meas tran vwe find v(xeq.cvss9) at=$&twe
 let wl_cmp = -1000 * vwc
 let wl_eq = -1000 * vwe
 echo "info: cell ground at the WL 50 % crossing, complement / equal [mV below VSS]: $&wl_cmp $&wl_eq"
+* B above VSS from B's reset letting go (RDA's 50 % rise) to the read wordline's 50 % crossing,
+* both cores (the reset gate's charge onto B); the sentinel -1e6 shows if either time is missing
+let trc = 1
+let tre = 1
+meas tran tpf when v(pch)=$&half fall=1
+meas tran trc when v(xcmp.rda)=$&half rise=1 from=$&tpf
+meas tran tre when v(xeq.rda)=$&half rise=1 from=$&tpf
+let blc = -1e-3
+let ble = -1e-3
+if (trc lt twc) and (twc lt 1)
+  meas tran blc max v(xcmp.vneg) from=$&trc to=$&twc
+end
+if (tre lt twe) and (twe lt 1)
+  meas tran ble max v(xeq.vneg) from=$&tre to=$&twe
+end
+let b_lift = 1000 * blc
+if ble gt blc
+  let b_lift = 1000 * ble
+end
+echo "info: B's highest level above VSS from the reset letting go to the WL 50 % crossing [mV]: $&b_lift"
 * device stress: VDD plus the depth of the lowest of VNEG, every CVSS line and every bitline
 * of both cores, worst over the whole run (the supply is the ideal source vdd)
 let stress = 0
@@ -143,12 +165,32 @@ if bo lt 0
 end
 let b_over = 1000 * bo
 echo "b_over_mv = $&b_over"
+* the read wordline in the PCH after the read (from the OUT-to-PCH edge to the end), both cores
+meas tran wpc max v(xcmp.wl9) from=37.5n to=43.75n
+meas tran wpe max v(xeq.wl9) from=37.5n to=43.75n
+let wlp = wpc
+if wpe gt wlp
+  let wlp = wpe
+end
+let wl_pch = 1000 * wlp
+echo "info: read row's wordline, highest in the following PCH [mV above VSS]: $&wl_pch"
 * the shallowest cell ground while the read wordline is above 90 % of VDD, both cores
 let hic = v(xcmp.wl9) gt 0.9 * v(vdd)
 let hie = v(xeq.wl9) gt 0.9 * v(vdd)
 let shc = vecmin(-1000 * v(xcmp.cvss9) * hic + 1e6 * (1 - hic))
 let she = vecmin(-1000 * v(xeq.cvss9) * hie + 1e6 * (1 - hie))
 echo "info: shallowest cell ground with the read WL above 90 %, complement / equal [mV below VSS]: $&shc $&she"
+* the word on DOUT in OUT (at 36 ns), both cores, as an unsigned number (bit i = DOUT<i>): row 9
+* holds A5C3, 42435, in both cores (benches/stim/ic_rowread.inc)
+let wdc = 0
+let wde = 0
+foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran qdc find v(dc$b) at=36n
+  meas tran qde find v(de$b) at=36n
+  let wdc = wdc + (2 ^ $b) * (qdc gt half)
+  let wde = wde + (2 ^ $b) * (qde gt half)
+end
+echo "info: word on DOUT in OUT, complement / equal core [42435 = A5C3 read right]: $&wdc $&wde"
 rusage time
 .endc
 .end

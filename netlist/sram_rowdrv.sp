@@ -1,7 +1,8 @@
 * sram_rowdrv: one row's wordline driver, cell-ground footer and assist switch onto VNEG.
 * Hand-written, sg13_lv, pitch-bound. Every node that must sit at VNEG while B is negative has
-* its pull-down on VNEG; a pull-down whose gate is low while VNEG is negative is a two-device
-* stack (15 nA against 47 nA for one device at ff, 85 C, Vgs = +0.2 V).
+* its pull-down on VNEG; a pull-down whose gate is low while VNEG is negative and whose drain is
+* high is a two-device stack (15 nA against 47 nA for one device at ff, 85 C, Vgs = +0.2 V), except
+* the wordline's enable pull-down, which holds the wordline in PCH (reason beside it).
 .subckt sram_rowdrv PA_N PB_N WLEN_N ASEL_N WL CVSS VNEG VDD VSS
 * row select, settled in PCH: rs = NOR2(PA_N, PB_N), rs_n = NOT rs
 xp1 n1   PA_N VDD VDD sg13_lv_pmos w=0.42u l=0.13u
@@ -16,9 +17,12 @@ xn3 rs_n rs   VSS VSS sg13_lv_nmos w=0.42u l=0.13u
 * WLEN_N device nearest WL, so the enable's edge starts WL without a stack to charge first
 xp4  n4 rs_n   VDD  VDD sg13_lv_pmos w=2.4u l=0.13u ng=2
 xp5  WL WLEN_N n4   VDD sg13_lv_pmos w=2.4u l=0.13u ng=2
-* pull-down by the enable: WL down (90 to 10 %) in 0.12 to 0.25 ns at the start of SAE
-xn5a WL WLEN_N n5   VSS sg13_lv_nmos w=0.60u l=0.13u
-xn5b n5 WLEN_N VNEG VSS sg13_lv_nmos w=0.60u l=0.13u
+* pull-down by the enable: WL down at the start of SAE, and the only device that holds the row
+* just read or written low in the next PCH (its select stays on until the address changes) while
+* 32 bitlines rise under it. One device, not a stack: four times a 0.6/0.6 stack's current for the
+* same gate on WLEN_N. Its leak while the read WL is high (gate at VSS, source on B) is one row's
+* and costs B well under 1 mV; Vds is VDD plus B's depth, as on every access device
+xn5 WL WLEN_N VNEG VSS sg13_lv_nmos w=1.20u l=0.13u
 * pull-down by the row select: holds an unselected WL on VNEG as B falls
 xn6a WL rs_n   n6   VSS sg13_lv_nmos w=0.60u l=0.13u
 xn6b n6 rs_n   VNEG VSS sg13_lv_nmos w=0.60u l=0.13u
