@@ -9,7 +9,7 @@ vdds vdds 0 {vdd}
 xmac vdd vdds 0 clk4 rst_n cs we a0 a1 a2 a3
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
-+ sram16x16_split
++ hv sram16x16_split
 .include $ROOT/benches/stim/idle.inc
 .include $ROOT/benches/stim/ic_zero.inc
 .control

@@ -27,7 +27,11 @@ rwla sa wlaq 1k
 rweq sa weq 1k
 rasel sa asel_n 1k
 xpd a0 a1 a2 a3 pa_n0 pa_n1 pa_n2 pa_n3 pb_n0 pb_n1 pb_n2 pb_n3 vddp 0 sram_predec
-xas rda pchb wlaq weq wlen_n vneg vddp 0 sram_assist
+* HV, the supply setting, as tools/stimgen.py sets it for the other benches: high above 1.05 V
+.param hv = {vdd > 1.05 ? 1 : 0}
+vs_hv s_hv 0 {hv*vdd}
+rs_hv s_hv hv 1k
+xas rda pchb wlaq weq wlen_n hv vneg vddp 0 sram_assist
 xrd0 pa_n0 pb_n0 wlen_n asel_n wl0 cvss0 vneg vddp 0 sram_rowdrv
 xrd1 pa_n1 pb_n0 wlen_n asel_n wl1 cvss1 vneg vddp 0 sram_rowdrv
 xrd2 pa_n2 pb_n0 wlen_n asel_n wl2 cvss2 vneg vddp 0 sram_rowdrv

@@ -1,16 +1,27 @@
-* sram_assist: boost capacitor, B's reset, plate-A driver and the wordline enable.
+* sram_assist: boost capacitor, B's reset, plate-A drivers and the wordline enable.
 * Hand-written; sg13_lv devices, kit gates and cap_cmim (repeated, no m=).
 * Level on B once the discharging bitlines (S = 16 C_BL) have reached it:
 *   |V_B| = [VDD (Cb - S) - Q_leak] / (Cb + Cx + S), Cx = divider + all else on VNEG.
-* Read: RDA high -> RG to VNEG (reset off) -> RSOFF high -> WLEN_N low -> WL rises in the
-* row driver and, one gate later, plate A starts a slewed fall, so the bitline charge reaches
-* B while the boost pulls it down. OUT: RDA low -> reset on -> RSOFF low -> plate A recharged
-* by a current-limited pull-up. A write keeps plate A high and B at VSS.
-.subckt sram_assist RDA PCHB WLAQ WEQ WLEN_N VNEG VDD VSS
-* reset gate RG, VDD / VNEG
-* 6 um each: one eighth of the reset's gate width, as fast as 2 um on a 16 um reset
-xp1 RG RDA VDD  VDD sg13_lv_pmos w=6.0u l=0.13u ng=6
-xn1 RG RDA VNEG VSS sg13_lv_nmos w=6.0u l=0.13u ng=6
+* Cb is two capacitors, Cb1 on plate A and Cb2 on plate A2. HV low (0.9 V setting): both plates
+* fall, Cb = Cb1 + Cb2. HV high (1.2 V setting): plate A2 stays at VDD, so Cb2 counts in Cx and
+* the level is about 0.8 times the HV-low one at the same supply. HV is static, set with the rail.
+* Read: RDA high -> RG to VSS, then to VNEG (reset off) -> RSOFF high -> WLEN_N low -> WL rises in
+* the row driver and, one gate later, the plates start a slewed fall, so the bitline charge
+* reaches B while the boost pulls it down. OUT: RDA low -> reset on -> RSOFF low -> the plates are
+* recharged by current-limited pull-ups. A write keeps the plates high and B at VSS.
+.subckt sram_assist RDA PCHB WLAQ WEQ WLEN_N HV VNEG VDD VSS
+* reset gate RG, VDD / VSS first, then VNEG: RG's own charge (the reset's 48 um of gate) goes to
+* VSS, not onto B, while the reset lets go; once RSOFF is high, rgm leaves VSS for VNEG so that
+* RG follows B down and the reset stays off
+xp1  RG  RDA VDD  VDD sg13_lv_pmos w=6.0u l=0.13u ng=6
+* 10 um each: the pair in series about as fast as the single 6 um device it replaces
+xn1  RG  RDA rgm  VSS sg13_lv_nmos w=10.0u l=0.13u ng=5
+xn1t rgm nrs VSS  VSS sg13_lv_nmos w=10.0u l=0.13u ng=5
+* to VNEG: only follows B (RG's charge over B's fall, tens of uA), so 2 um
+xn1v rgm RSOFF VNEG VSS sg13_lv_nmos w=2.0u l=0.13u ng=2
+* nrs = NOT RSOFF, VDD / VNEG: low at VNEG, so xn1t sees no gate drive while rgm is below VSS
+xp3 nrs RSOFF VDD  VDD sg13_lv_pmos w=0.84u l=0.13u
+xn3 nrs RSOFF VNEG VSS sg13_lv_nmos w=0.42u l=0.13u
 * B's reset: about 13 ohm at ff, 85 C, 1.32 V; at the PCH edge 32 bitlines rise by up to 1.6 V and
 * couple into the 16 wordlines and CVSS lines that sit on B: 11 mV of lift on the extracted array
 xrst VNEG RG VSS VSS sg13_lv_nmos w=48.0u l=0.13u ng=24
@@ -23,26 +34,42 @@ xg2 en_n WEQ RSOFF wp VDD VSS sg13g2_o21ai_1
 xg3 en en_n VDD VSS sg13g2_inv_2
 * WLEN_N: 16 row-driver inputs (about 3.6 um of gate each) and about 80 um of wire
 xg4 WLEN_N en VDD VSS sg13g2_inv_8
+* ---- plate A (Cb1): falls in every read ----
 * plate A fall: read and wordline enabled, the same line the rows take
 xg5 yn WLEN_N WEQ VDD VSS sg13g2_nor2_1
 * slewed fall, 90 to 10 % in 0.3 ns (ff, 85 C, 1.32 V) to 1.2 ns (ss, -40 C, 0.9 V): the
-* bitline charge keeps pace with the boost
-xn4 PLATEA yn VSS VSS sg13_lv_nmos w=4.0u l=0.13u ng=2
+* bitline charge keeps pace with the boost. Each plate's pull-down, recharge and finisher are
+* scaled to its capacitor (plate A 85 %, plate A2 15 % of Cb), so both plates fall and rise alike
+xn4 PLATEA yn VSS VSS sg13_lv_nmos w=3.0u l=0.13u ng=2
 * holder: keeps plate A low through SAE once the driver is off; small, so it moves plate A
 * little in the gate delays before the wordline rises
 xn5 PLATEA RSOFF VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-* plate A recharge, from B's reset on: a long PMOS limits the current, about 0.25 mA at ff,
-* 85 C, 1.32 V and 70 uA at ss, -40 C, 0.9 V
+* plate recharge, from B's reset on: long PMOS limit the current, about 0.25 mA for both plates
+* at ff, 85 C, 1.32 V and 70 uA at ss, -40 C, 0.9 V
 xg6 yp RSOFF VDD VSS sg13g2_buf_1
-xp4 PLATEA yp VDD VDD sg13_lv_pmos w=3.4u l=0.50u ng=2
+xp4 PLATEA yp VDD VDD sg13_lv_pmos w=2.6u l=0.50u ng=2
 * finisher, on in PCH: closes what the limited current leaves at ss, -40 C, 0.9 V (plate A
 * near 0.6 V at the PCH edge, within 5 mV of VDD at the next WLA)
-xp5 PLATEA PCHB VDD VDD sg13_lv_pmos w=1.0u l=0.13u
-* Cb: 4 x 10.6 um x 10.6 um, about 0.67 pF
-xcb1 VNEG PLATEA cap_cmim w=10.6u l=10.6u
-xcb2 VNEG PLATEA cap_cmim w=10.6u l=10.6u
-xcb3 VNEG PLATEA cap_cmim w=10.6u l=10.6u
-xcb4 VNEG PLATEA cap_cmim w=10.6u l=10.6u
+xp5 PLATEA PCHB VDD VDD sg13_lv_pmos w=0.75u l=0.13u
+* ---- plate A2 (Cb2): falls with plate A when HV is low, held at VDD when HV is high ----
+xg7 hvn HV VDD VSS sg13g2_inv_1
+xg8 yn2 WLEN_N WEQ HV VDD VSS sg13g2_nor3_1
+xn6 PLATEA2 yn2 VSS VSS sg13_lv_nmos w=0.50u l=0.13u
+* holder, as plate A's, off when HV is high (two minimum devices)
+xn7a PLATEA2 RSOFF n7 VSS sg13_lv_nmos w=0.15u l=0.13u
+xn7b n7      hvn   VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xp6 PLATEA2 yp   VDD VDD sg13_lv_pmos w=0.44u l=0.50u
+xp7 PLATEA2 PCHB VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+* HV high: holds plate A2 at VDD while B falls under it (Cb2 x B's fall over the plate fall, tens
+* of uA; 2 um keeps the plate within a few tens of mV, back by SAE)
+xp8 PLATEA2 hvn  VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=2
+* Cb1: 4 x 9.2 um x 9.2 um, about 0.51 pF
+xcb1 VNEG PLATEA cap_cmim w=9.2u l=9.2u
+xcb2 VNEG PLATEA cap_cmim w=9.2u l=9.2u
+xcb3 VNEG PLATEA cap_cmim w=9.2u l=9.2u
+xcb4 VNEG PLATEA cap_cmim w=9.2u l=9.2u
+* Cb2: 7.6 um x 7.6 um, about 0.088 pF
+xcb5 VNEG PLATEA2 cap_cmim w=7.6u l=7.6u
 * Cx divider: 6 x 11 um x 11 um, about 1.1 pF; the rows' wordlines and junctions add about 0.8 pF
 xcx1 VNEG VSS cap_cmim w=11u l=11u
 xcx2 VNEG VSS cap_cmim w=11u l=11u

@@ -13,7 +13,7 @@ vdd vdd 0 {vdd}
 xcore vdd 0 pch wla sae out we a0 a1 a2 a3
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ sram_core
++ hv sram_core
 * each DOUT drives a kit buffer, its next stage
 xl0 l0 d0 vdd 0 sg13g2_buf_1
 xl1 l1 d1 vdd 0 sg13g2_buf_1

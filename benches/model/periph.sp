@@ -14,7 +14,7 @@ vdd vdd 0 {vdd}
 xp vdd 0 pch wla sae out we a0 a1 a2 a3
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ sram_periph
++ hv sram_periph
 .control
 set num_threads=1
 option noinit

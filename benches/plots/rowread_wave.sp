@@ -19,11 +19,11 @@ vdd vdd 0 {vdd}
 xcmp vdd 0 pch wla sae out we a0 a1 a2 a3
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
 + dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 dc8 dc9 dc10 dc11 dc12 dc13 dc14 dc15
-+ sram_core
++ hv sram_core
 xeq vdd 0 pch wla sae out we a0 a1 a2 a3
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
 + de0 de1 de2 de3 de4 de5 de6 de7 de8 de9 de10 de11 de12 de13 de14 de15
-+ sram_core
++ hv sram_core
 * each DOUT of both cores drives a kit buffer, its next stage
 xlc0 lc0 dc0 vdd 0 sg13g2_buf_1
 xlc1 lc1 dc1 vdd 0 sg13g2_buf_1
