@@ -11,17 +11,22 @@
 * recharged by current-limited pull-ups. A write keeps the plates high and B at VSS.
 .subckt sram_assist RDA PCHB WLAQ WEQ WLEN_N HV VNEG VDD VSS
 * reset gate RG, VDD / VSS first, then VNEG: RG's own charge (the reset's 48 um of gate) goes to
-* VSS, not onto B, while the reset lets go; once RSOFF is high, rgm leaves VSS for VNEG so that
-* RG follows B down and the reset stays off
+* VSS, not onto B, while the reset lets go; once RSOFF is high (yp, its buffered copy, a gate
+* later), rgm leaves VSS for VNEG so that RG follows B down and the reset stays off. RSOFF's own
+* load is as it was: the read wordline waits for it
 xp1  RG  RDA VDD  VDD sg13_lv_pmos w=6.0u l=0.13u ng=6
-* 10 um each: the pair in series about as fast as the single 6 um device it replaces
-xn1  RG  RDA rgm  VSS sg13_lv_nmos w=10.0u l=0.13u ng=5
-xn1t rgm nrs VSS  VSS sg13_lv_nmos w=10.0u l=0.13u ng=5
-* to VNEG: only follows B (RG's charge over B's fall, tens of uA), so 2 um
-xn1v rgm RSOFF VNEG VSS sg13_lv_nmos w=2.0u l=0.13u ng=2
-* nrs = NOT RSOFF, VDD / VNEG: low at VNEG, so xn1t sees no gate drive while rgm is below VSS
-xp3 nrs RSOFF VDD  VDD sg13_lv_pmos w=0.84u l=0.13u
-xn3 nrs RSOFF VNEG VSS sg13_lv_nmos w=0.42u l=0.13u
+* 16 um on RDA over 8 um on nrs: in series about as fast as the single 6 um device to VNEG that
+* they replace. nrs is kept small: it swings from VDD to VNEG after the reset is off, so its
+* charge (about 10 fF) lands on B; with 24 um the level fell 3 to 4 % (ss_cold, 0.9 and 1.32 V)
+xn1  RG  RDA rgm  VSS sg13_lv_nmos w=16.0u l=0.13u ng=8
+xn1t rgm nrs VSS  VSS sg13_lv_nmos w=8.0u l=0.13u ng=4
+* to VNEG: only follows B (RG's charge over B's fall, tens of uA)
+xn1v rgm yp  VNEG VSS sg13_lv_nmos w=1.5u l=0.13u
+* nrs = NOT yp, VDD / VNEG: low at VNEG, so xn1t sees no gate drive while rgm is below VSS (a
+* device held at VSS would leak 120 nA a um at ff, 85 C with its source 0.2 V below); off within
+* a gate delay, before plate A starts to fall
+xp3 nrs yp VDD  VDD sg13_lv_pmos w=1.0u l=0.13u
+xn3 nrs yp VNEG VSS sg13_lv_nmos w=0.5u l=0.13u
 * B's reset: about 13 ohm at ff, 85 C, 1.32 V; at the PCH edge 32 bitlines rise by up to 1.6 V and
 * couple into the 16 wordlines and CVSS lines that sit on B: 11 mV of lift on the extracted array
 xrst VNEG RG VSS VSS sg13_lv_nmos w=48.0u l=0.13u ng=24

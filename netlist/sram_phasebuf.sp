@@ -48,8 +48,9 @@ xr18 VNEG SWR VNEG VSS sg13_lv_nmos w=6.0u l=0.13u ng=3
 xg7 swr_n SWR VDD VSS sg13g2_inv_1
 * RDA = NOT(PCH and WLOFF) and SWR: a read from the end of PCH to the start of OUT (the replica
 * is high from PCH to SAE of a read), from the PCH and OUT lines whatever the skew of WLA and SAE;
-* one stage, as fast as a NOR2 from the end of PCH
-xg6 RDA PCH WLOFF swr_n VDD VSS sg13g2_a21oi_1
+* one stage, as fast as a NOR2 from the end of PCH; drive 2 for B's reset gate driver (22 um of
+* gate: its PMOS and the NMOS that takes RG to VSS first)
+xg6 RDA PCH WLOFF swr_n VDD VSS sg13g2_a21oi_2
 * WEN = WE and WLA and precharge off, VDD / VNEG (each write driver's enable device touches its
 * bitline): NAND3, then the VNEG-rail inverter; 16 enable gates and about 60 um of wire
 xg11 wenb WEQ WLAQ PCHB VDD VSS sg13g2_nand3_1

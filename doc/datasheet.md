@@ -21,7 +21,7 @@ core driven by the sequencer's routed gate netlist (netlist/sram_seq.sp) from th
 | access rate | 40 MHz at 0.9 V (CLK4 160 MHz, T = 6.25 ns); 50 MHz at 1.2 V (CLK4 200 MHz, T = 5 ns) |
 | devices | sg13_lv MOS, cap_cmim, sg13g2_stdcell gates in the periphery and the sequencer |
 | cell | 6T, cell ratio 1, 3.32 x 2.32 um (7.70 um2), drawn from the kit's PCells under its logic rules |
-| read assist | the read row's cell ground 145 to 252 mV below VSS at sense enable (CI, row cell_ground) |
+| read assist | the read row's cell ground below VSS at sense enable: 137 to 162 mV at 0.9 V (HV low), 161 to 191 mV at 1.32 V (HV high) at ss_cold and ff_hot (rowread, the assist of commit 8baba54; the full corner set in doc/runs/crossings.txt) |
 
 ## Pins
 
@@ -35,6 +35,7 @@ core driven by the sequencer's routed gate netlist (netlist/sram_seq.sp) from th
 | WE | in | 1 write, 0 read | sampled with CS |
 | A[3:0] | in | word address | sampled with CS |
 | DIN[15:0] | in | write data | sampled with CS |
+| HV | in, static | supply setting of the read assist: tie low on a 0.9 V rail (VDD 0.9 to 1.05 V), high on a 1.2 V rail (VDD 1.05 to 1.32 V); high holds the second part of the boost capacitor (Cb2, 15 % of it) at VDD, so the cell ground goes about 0.8 times as deep at the same supply. Both settings hold the cell ground within 120 to 200 mV at 1.05 V (rowread, ss_cold and ff_hot); either setting reads right at any supply from 0.9 to 1.32 V, outside its own range with the cell ground outside that window (see "Supply setting HV") | set with the supply; not changed during an access |
 | DOUT[15:0] | out | read data, held by an SR latch until the next read's SAE phase (a write leaves it; unknown after power-up until the first read) | valid dout_delay after the CLK4 rising edge that starts the read's WLA |
 
 ## Timing

@@ -388,3 +388,58 @@ Each design failure met on the way: symptom, cause, fix. Figures name the run th
   minutes (rowread, two cores each) follow: about 53 minutes. Not built (the architecture's
   capture registers are flip-flops). The time stays over 45 minutes; reltol is 1e-3 already
   (doc/runs/reltol.txt).
+
+## The row just read: its wordline lifted in the next PCH
+- Symptom: rowread's new info line, the read row's wordline in the PCH after the read: 52.3 mV at
+  tt 0.9 V, 79.4 mV at tt 1.32 V, 61.8 mV at ff_hot 0.9 V, 94.4 mV at ff_hot 1.32 V (commit 1eae00c
+  with that bench: `signoff sim signoff/sram16x16.toml rowread --corner tt,ff_hot --at vdd=0.9,1.32`).
+- Cause: that row stays selected until the address changes, so only the wordline enable's pull-down
+  holds it, a stack of two 0.6 um devices; the 32 bitlines rising in PCH couple into it through the
+  drawn array.
+- Fix: one 1.2 um device in place of the stack, the same gate on WLEN_N and four times its current:
+  19.1, 28.5, 24.1 and 36.6 mV at the same four conditions (build/b1). Its leak while the read
+  wordline is high (gate at VSS, source on B) is the read row's alone.
+
+## B lifted as its reset let go
+- Symptom: B 16.2 mV above VSS at tt 0.9 V and 26.5 mV at ff_hot 1.32 V between RDA's rise and the
+  read wordline's 50 % crossing (rowread's new info line, commit 1eae00c).
+- Cause: the reset gate RG was pulled down by an NMOS with its source on VNEG, so RG's charge (the
+  reset's 48 um of gate) went onto B while the reset was letting go.
+- Fix: RG goes to VSS first, through two devices in series (gates RDA and nrs = NOT RSOFF), and
+  their middle node moves to VNEG through a small device once RSOFF is high; nrs is low at VNEG,
+  so the VSS device stays off with B below VSS (held at VSS, its source 0.2 V below, it would leak
+  120 nA a um at ff, 85 C: one-device operating point). First form, 10 + 10 um with nrs and the
+  VNEG device driven by RSOFF: B's highest level in that interval -0.7 mV at tt 0.9 V and -2.3 mV
+  at ff_hot 1.32 V (below VSS; build/b1), the cell ground at the wordline's 50 % crossing 30 to 36
+  mV deep where it was 4 to 9 mV; but the access bench's read wordline delay at ss_cold 0.9 V rose
+  from 2.21 to 2.454 ns against 2.5 (build/a1): the two gates on RSOFF, whose rise is a 0.5 um
+  PMOS's, sat on the wordline's path. Second form, nrs and the VNEG device driven from yp (RSOFF's
+  buffered copy) and 8 over 24 um: the wordline 53 ps later than before the change (rowread,
+  ss_cold 0.9 V), but the level 5.0 mV lower at 0.9 V and 8.5 mV lower at 1.32 V (build/t1,
+  build/t2): nrs swings from VDD to VNEG after the reset is off, so its charge (24 um of gate)
+  landed on B. Third form, 16 um on RDA over 8 um on nrs and RDA's driver a21oi_2: the wordline
+  118 ps earlier than before the change, level 161.9 mV at 0.9 V and 191.6 mV at 1.32 V at
+  ss_cold, B's highest level in the interval 0.03 mV (build/t3).
+
+## The depth grew in proportion to VDD
+- Symptom: 144 to 171 mV at 0.9 V and 211 to 250 mV at 1.32 V (CI), 252.6 mV at ff, -40 C, 1.32 V
+  with the MIM at wcs (crossings); the read margin at ff_hot 1.32 V falls to 16.6 mV mean - 4 sigma
+  at 244 mV.
+- Cause: the charge balance's ratio (Cb - S)/(Cb + Cx + S) does not depend on VDD, so the level is
+  the plate's swing, VDD, times a constant. The spread over corners at one supply is about 1.2
+  (mostly the MIM's +-10 %), the supply range 1.47, together 1.76 against the 1.67 of 120 to 200 mV:
+  no single ratio fits.
+- Fix: a supply-setting pin HV, set by the chip with its rail, with Cb in two parts: HV high holds
+  plate A2 (Cb2) at VDD, so Cb2 counts in Cx; no switch on a negative node, and less plate charge at
+  the top supply. Each setting then spans a supply ratio of 1.17 (0.9 to 1.05 V) or 1.26 (1.05 to
+  1.32 V). A threshold-set limit or a clamp (highest at ss, -40 C, or off at ss_cold) and a supply
+  detector (a trip held within 0.94 to 1.06 V needs a reference) were not used; there is no loop.
+- Attempt 1: Cb1 = 4 x 9.55 um square, Cb2 = 7.4 um square (0.553 + 0.083 pF, sized for HV low
+  about 5 % shallower than before and HV high about 25 %): ss_cold 1.32 V 208.1 mV, over 200;
+  171.2 mV at ss_cold 0.9 V and 146.1 mV at ff_hot 0.9 V (build/b1). The reset fix above gave back
+  the 2 to 4 % that B's lift had taken, which the sizing had not counted.
+- Attempt 2: Cb1 = 4 x 9.2 um square, Cb2 = 7.6 um square (0.514 + 0.088 pF), the plates' drivers
+  scaled with them: 137.0 to 161.5 mV at 0.9 V (HV low) and 161.2 to 191.1 mV at 1.32 V (HV high) at
+  ff_hot and ss_cold (build/b2); 134.7 to 179.4 mV at 1.0, 1.1 and 1.2 V (build/b4); at 1.05 V,
+  129.0 mV with HV high at ff_hot and 188.4 mV with HV low at ss_cold (build/b3h, build/b3l), so
+  either setting holds the window there. Stress at most 1.540 V (ss_cold 1.32 V).
