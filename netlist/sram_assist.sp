@@ -15,16 +15,17 @@
 * later), rgm leaves VSS for VNEG so that RG follows B down and the reset stays off. RSOFF's own
 * load is as it was: the read wordline waits for it
 xp1  RG  RDA VDD  VDD sg13_lv_pmos w=6.0u l=0.13u ng=6
-* 16 um on RDA over 8 um on nrs: in series about as fast as the single 6 um device to VNEG that
-* they replace. nrs is kept small: it swings from VDD to VNEG after the reset is off, so its
-* charge (about 10 fF) lands on B; with 24 um the level fell 3 to 4 % (ss_cold, 0.9 and 1.32 V)
+* 16 um on RDA over 8 um on nrs, RDA's driver at drive 2: the read wordline 0.12 ns earlier than
+* with the single 6 um device to VNEG that they replace (ss, -40 C, 0.9 V). nrs is kept small: it
+* swings from VDD to VNEG after the reset is off, so its charge lands on B; with 24 um the level
+* fell 3 to 4.5 % (ss, -40 C, 0.9 and 1.32 V)
 xn1  RG  RDA rgm  VSS sg13_lv_nmos w=16.0u l=0.13u ng=8
 xn1t rgm nrs VSS  VSS sg13_lv_nmos w=8.0u l=0.13u ng=4
 * to VNEG: only follows B (RG's charge over B's fall, tens of uA)
 xn1v rgm yp  VNEG VSS sg13_lv_nmos w=1.5u l=0.13u
 * nrs = NOT yp, VDD / VNEG: low at VNEG, so xn1t sees no gate drive while rgm is below VSS (a
-* device held at VSS would leak 120 nA a um at ff, 85 C with its source 0.2 V below); off within
-* a gate delay, before plate A starts to fall
+* device held at VSS would leak 120 nA a um at ff, 85 C with its source 0.2 V below); it turns
+* xn1t off as plate A starts to fall
 xp3 nrs yp VDD  VDD sg13_lv_pmos w=1.0u l=0.13u
 xn3 nrs yp VNEG VSS sg13_lv_nmos w=0.5u l=0.13u
 * B's reset: about 13 ohm at ff, 85 C, 1.32 V; at the PCH edge 32 bitlines rise by up to 1.6 V and
@@ -45,6 +46,7 @@ xg5 yn WLEN_N WEQ VDD VSS sg13g2_nor2_1
 * slewed fall, 90 to 10 % in 0.3 ns (ff, 85 C, 1.32 V) to 1.2 ns (ss, -40 C, 0.9 V): the
 * bitline charge keeps pace with the boost. Each plate's pull-down, recharge and finisher are
 * scaled to its capacitor (plate A 85 %, plate A2 15 % of Cb), so both plates fall and rise alike
+* and as the single plate did, whose times and currents the comments here give
 xn4 PLATEA yn VSS VSS sg13_lv_nmos w=3.0u l=0.13u ng=2
 * holder: keeps plate A low through SAE once the driver is off; small, so it moves plate A
 * little in the gate delays before the wordline rises
@@ -66,7 +68,7 @@ xn7b n7      hvn   VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xp6 PLATEA2 yp   VDD VDD sg13_lv_pmos w=0.44u l=0.50u
 xp7 PLATEA2 PCHB VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 * HV high: holds plate A2 at VDD while B falls under it (Cb2 x B's fall over the plate fall, tens
-* of uA; 2 um keeps the plate within a few tens of mV, back by SAE)
+* of uA; 2 um keeps the plate within a few tens of mV and back by SAE, a hand estimate)
 xp8 PLATEA2 hvn  VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=2
 * Cb1: 4 x 9.2 um x 9.2 um, about 0.51 pF
 xcb1 VNEG PLATEA cap_cmim w=9.2u l=9.2u

@@ -21,7 +21,7 @@ core driven by the sequencer's routed gate netlist (netlist/sram_seq.sp) from th
 | access rate | 40 MHz at 0.9 V (CLK4 160 MHz, T = 6.25 ns); 50 MHz at 1.2 V (CLK4 200 MHz, T = 5 ns) |
 | devices | sg13_lv MOS, cap_cmim, sg13g2_stdcell gates in the periphery and the sequencer |
 | cell | 6T, cell ratio 1, 3.32 x 2.32 um (7.70 um2), drawn from the kit's PCells under its logic rules |
-| read assist | the read row's cell ground below VSS at sense enable: 137 to 162 mV at 0.9 V (HV low), 161 to 191 mV at 1.32 V (HV high) at ss_cold and ff_hot (rowread, the assist of commit 8baba54; the full corner set in doc/runs/crossings.txt) |
+| read assist | the read row's cell ground below VSS at sense enable: 136.7 to 163.9 mV at 0.9 V (HV low), 158.6 to 194.2 mV at 1.32 V (HV high), every process and temperature end and MIM corner (doc/runs/crossings.txt, commit c4d6988) |
 
 ## Pins
 
@@ -37,6 +37,44 @@ core driven by the sequencer's routed gate netlist (netlist/sram_seq.sp) from th
 | DIN[15:0] | in | write data | sampled with CS |
 | HV | in, static | supply setting of the read assist: tie low on a 0.9 V rail (VDD 0.9 to 1.05 V), high on a 1.2 V rail (VDD 1.05 to 1.32 V); high holds the second part of the boost capacitor (Cb2, 15 % of it) at VDD, so the cell ground goes about 0.8 times as deep at the same supply. Both settings hold the cell ground within 120 to 200 mV at 1.05 V (rowread, ss_cold and ff_hot); either setting reads right at any supply from 0.9 to 1.32 V, outside its own range with the cell ground outside that window (see "Supply setting HV") | set with the supply; not changed during an access |
 | DOUT[15:0] | out | read data, held by an SR latch until the next read's SAE phase (a write leaves it; unknown after power-up until the first read) | valid dout_delay after the CLK4 rising edge that starts the read's WLA |
+
+## Supply setting HV
+
+The read assist's depth is a fixed fraction of the supply for each setting of HV, so the chip sets
+HV with its rail: low on a 0.9 V rail, high on a 1.2 V rail. Levels of the read row's cell ground
+below VSS at sense enable (rowread, both backgrounds, the assist of commit c4d6988; ss_cold is the
+deepest corner, ss, -40 C, MIM at wcs; ff_hot the shallowest, ff, 85 C, MIM at bcs; runs `signoff
+sim signoff/sram16x16.toml rowread --corner ss_cold,ff_hot --at vdd=V [--at hv=H] -j 1`, folders
+build/t3, build/m1, build/m2l, build/m2h; 0.9 and 1.32 V at every corner in doc/runs/crossings.txt):
+
+| VDD | HV | ss_cold | ff_hot |
+|---|---|---|---|
+| 0.9 V | low | 161.9 mV | 137.9 mV (crossings ff_85_capbcs) |
+| 1.0 V | low | 179.7 mV | 153.4 mV |
+| 1.05 V | low | 188.7 mV | 160.9 mV |
+| 1.05 V | high | | 129.8 mV |
+| 1.1 V | high | 160.7 mV | 135.5 mV |
+| 1.2 V | high | 175.6 mV | 147.8 mV |
+| 1.32 V | high | 191.6 mV | 162.4 mV (crossings ff_85_capbcs) |
+
+Both settings hold the window of 120 to 200 mV at 1.05 V, where the benches switch (they set HV high
+above 1.05 V). Scaled from these runs, HV low holds it up to about 1.11 V and HV high from about
+0.97 V. A wrong setting still reads: with HV high at 0.9 V the level is 121.9 mV at tt and 109.9 mV
+at ff_hot, with HV low at 1.32 V 234.8 mV at ss_cold (stress 1.584 V, under the 1.65 V rating) and
+199.2 mV at ff_hot, and row 9's word came out on DOUT right in each (rowread's DOUT info line; the
+assist of commit 8baba54, whose reset gate driver was changed after, with the level at ss_cold
+within 0.5 mV; build/w1, build/w0). The read margin at 1.32 V with the cell ground at 200 mV, the deepest level the own row
+cell_ground_top allows (own rows read_snm_top_*, 200 mismatch samples, schematic cell; `signoff sim
+signoff/sram16x16.toml snm --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --at vdd=1.32 --at lowering=0.2
+--samples 200 -j 2`, build/s1):
+
+| corner | mean | sigma | mean - 4 sigma (goal at least 20 mV) |
+|---|---|---|---|
+| tt | 171.0 mV | 15.2 mV | 110.3 mV |
+| ss_cold | 241.6 mV | 14.6 mV | 183.1 mV |
+| ff_hot | 89.2 mV | 15.7 mV | 26.5 mV |
+| sf_cold | 232.3 mV | 14.7 mV | 173.5 mV |
+| fs_hot | 104.3 mV | 15.6 mV | 41.8 mV |
 
 ## Timing
 

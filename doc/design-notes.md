@@ -443,3 +443,9 @@ Each design failure met on the way: symptom, cause, fix. Figures name the run th
   ff_hot and ss_cold (build/b2); 134.7 to 179.4 mV at 1.0, 1.1 and 1.2 V (build/b4); at 1.05 V,
   129.0 mV with HV high at ff_hot and 188.4 mV with HV low at ss_cold (build/b3h, build/b3l), so
   either setting holds the window there. Stress at most 1.540 V (ss_cold 1.32 V).
+- With the reset gate's third form (commit c4d6988, the sizes of attempt 2): 161.9 mV at ss_cold
+  0.9 V and 191.6 mV at ss_cold 1.32 V (build/t3); at ss_cold and ff_hot 179.7 / 153.4 mV at 1.0 V
+  (HV low), 160.7 / 135.5 mV at 1.1 V and 175.6 / 147.8 mV at 1.2 V (HV high) (build/m1); at
+  1.05 V 188.7 / 160.9 mV with HV low and 129.8 mV at ff_hot with HV high (build/m2l, build/m2h);
+  every process and temperature end and MIM corner at 0.9 and 1.32 V in doc/runs/crossings.txt.
+  The read wordline delay at ss_cold 0.9 V is 2.10 ns (access, build/a2; 2.21 ns in CI before).
