@@ -397,7 +397,8 @@ Each design failure met on the way: symptom, cause, fix. Figures name the run th
   holds it, a stack of two 0.6 um devices; the 32 bitlines rising in PCH couple into it through the
   drawn array.
 - Fix: one 1.2 um device in place of the stack, the same gate on WLEN_N and four times its current:
-  19.1, 28.5, 24.1 and 36.6 mV at the same four conditions (build/b1). Its leak while the read
+  19.1, 28.5, 24.1 and 36.6 mV at the same four conditions (build/b1; 19.1 mV at tt 0.9 V and
+  36.5 mV at ff_hot 1.32 V with the final assist of commit c4d6988, build/fin). Its leak while the read
   wordline is high (gate at VSS, source on B) is the read row's alone.
 
 ## B lifted as its reset let go
@@ -419,7 +420,8 @@ Each design failure met on the way: symptom, cause, fix. Figures name the run th
   build/t2): nrs swings from VDD to VNEG after the reset is off, so its charge (24 um of gate)
   landed on B. Third form, 16 um on RDA over 8 um on nrs and RDA's driver a21oi_2: the wordline
   118 ps earlier than before the change, level 161.9 mV at 0.9 V and 191.6 mV at 1.32 V at
-  ss_cold, B's highest level in the interval 0.03 mV (build/t3).
+  ss_cold, B's highest level in the interval 0.03 mV (build/t3); -1.2 mV at tt 0.9 V and -2.7 mV
+  at ff_hot 1.32 V (build/fin).
 
 ## The depth grew in proportion to VDD
 - Symptom: 144 to 171 mV at 0.9 V and 211 to 250 mV at 1.32 V (CI), 252.6 mV at ff, -40 C, 1.32 V
