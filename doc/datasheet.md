@@ -62,7 +62,9 @@ above 1.05 V). Scaled from these runs, HV low holds it up to about 1.11 V and HV
 0.97 V. A wrong setting still reads: with HV high at 0.9 V the level is 122.5 mV at tt and 110.9 mV
 at ff_hot, with HV low at 1.32 V 234.9 mV at ss_cold (stress 1.584 V, under the 1.65 V rating) and
 200.8 mV at ff_hot, and row 9's word came out on DOUT right in each (rowread's DOUT info line, commit
-c4d6988; build/fw1, build/fw0). The read margin at 1.32 V with the cell ground at 200 mV, the deepest level the own row
+c4d6988; build/fw1, build/fw0).
+
+The read margin at 1.32 V with the cell ground at 200 mV, the deepest level the own row
 cell_ground_top allows (own rows read_snm_top_*, 200 mismatch samples, schematic cell; `signoff sim
 signoff/sram16x16.toml snm --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --at vdd=1.32 --at lowering=0.2
 --samples 200 -j 2`, build/s1):
