@@ -18,15 +18,18 @@
 //                    columns are mirrored: BL0 BLB0 | BLB1 BL1 | BL2 BLB2 | ...); K_BW: the
 //                    line's coupling to the unselected wordlines, which sit on B
 //           switch   v_cvss = v_b + R_SW sum_c i_c
-//           node B   (C_B + C_X) dv_b/dt = C_B dv_a/dt + sum_c i_c + K_BW C_BL sum_lines dv/dt
+//           node B   (C_B + C_X) dv_b/dt = C_B dv_a/dt + sum_c i_c + K_BW C_BL sum_lines dv/dt + i_lb
 //                    C_X: all else on B, the wordlines' coupling to the 32 lines included
+//                    i_lb = I_LB exp((V_LB - v_b) / V_L): the periphery's leakage into B, which
+//                    grows with B's depth (V_L = 0: a constant I_LB)
 //         K_WL: the line's coupling to the read wordline, which goes off (a step to v_b) T_WLOFF
 //         after the falling WLA edge
 //   SAE   T_SAEN after the edge the 16 latches decide on d_c = v(BL_c) - v(BLB_c)
 //   OUT   DOUT held (until the next read's decision); B's reset on, plate A recharged
 // With the 16 discharging bitlines down at the cell ground, the cell and node-B equations
 // integrate to the charge balance (the couplings between lines and the steps aside)
-//   |v_b| = [V_A0 C_B - VDD S - Q_leak] / (C_B + C_X + S),  Q_leak = I_LEAK x time since the wordline rose
+//   |v_b| = [V_A0 C_B - VDD S - Q_leak] / (C_B + C_X + S),
+//   Q_leak = (I_LEAK + i_lb) x time since the wordline rose (i_lb at the present level)
 // with S = 16 C_BL (1 - K_BW) (the share of a line coupled to B moves no charge into it), which
 // the model prints beside its integrated level. A write (WE high) stores DIN in word A at the
 // wordline's rise; plate A stays high and B at VSS. The model takes PCH as long enough to
@@ -34,9 +37,10 @@
 // or WE is unknown at the WLA edge, or of a bit stored unknown, gives x on DOUT; a write stores
 // DIN as it is (x included); an access with WE unknown leaves word A unknown, a write with A
 // unknown every word.
-// Parameters: the defaults are the block simulations' figures at tt, 0.9 V, 27 C, from the model
-// bench's run `signoff sim signoff/sram16x16.toml model --corner tt -j 1 --out build/m4_tt` (its
-// model_params.svh) on the drawn array with its CVSS straps and middle tap row;
+// Parameters: the defaults are the block simulations' figures at tt, 0.9 V, 27 C (HV low), from
+// the model bench's run `signoff sim signoff/sram16x16.toml model --corner tt,ss_cold,ff_hot -j 2
+// --out build/h3` (its tt model_params.svh) on the present design: the assist with Cb1, Cb2 and
+// HV, B's reset gate to VSS first, the drawn array with its CVSS straps and middle tap row;
 // tools/model_bench.py derives them at each corner and sets them by defparam. The memory starts
 // at 0; +MEM=<file> loads it ($readmemh, word 0 first). +MODEL_TRACE prints each read's bitline
 // differentials at the latches' decision, +MODEL_WAVE the sixteen differentials at every step.
@@ -46,13 +50,13 @@ module sram_core_model (input logic PCH, WLA, SAE, OUT, WE, input logic [3:0] A,
   // supply
   parameter real VDD     = 0.9;         // V
   // timing from the phase edges, ns
-  parameter real T_WL10  = 1.1968;      // WLA edge to the read wordline at 10 %
-  parameter real T_WL    = 1.3819;      // WLA edge to the read wordline at 50 %
-  parameter real T_WL90  = 1.6557;      // WLA edge to the read wordline at 90 %
-  parameter real T_WL97  = 1.8055;      // WLA edge to the read wordline at 97 %
-  parameter real T_PA    = 1.7007;      // WLA edge to plate A at 50 %
-  parameter real T_FALL  = 0.91725;     // plate A fall, 100 to 0 % (linear)
-  parameter real T_WLOFF = 0.9642;      // falling WLA edge to the wordline off
+  parameter real T_WL10  = 1.1151;      // WLA edge to the read wordline at 10 %
+  parameter real T_WL    = 1.3013;      // WLA edge to the read wordline at 50 %
+  parameter real T_WL90  = 1.5772;      // WLA edge to the read wordline at 90 %
+  parameter real T_WL97  = 1.7281;      // WLA edge to the read wordline at 97 %
+  parameter real T_PA    = 1.5754;      // WLA edge to plate A at 50 %
+  parameter real T_FALL  = 0.96162;     // plate A fall, 100 to 0 % (linear)
+  parameter real T_WLOFF = 0.7251;      // falling WLA edge to the wordline off
   parameter real T_SAEN  = 0.3085;      // SAE edge to the latches' enable at 50 %
   // cell read current
   parameter real I_RD    = 1.6871e-05;  // A, bitline at VDD, cell ground at VSS
@@ -68,12 +72,15 @@ module sram_core_model (input logic PCH, WLA, SAE, OUT, WE, input logic [3:0] A,
   parameter real K_WL    = 0.019571;    // coupling to the read row's wordline, share of C_BL
   parameter real V_PK    = 0.018011;    // V, step of every bitline as the precharge lets go
   // assist
-  parameter real V_A0    = 0.91425;     // V, plate A as it starts to fall (its driver lifts it above VDD)
-  parameter real C_B     = 7.1199e-13;  // F, boost capacitor, plate A to B
-  parameter real C_X     = 2.1819e-12;  // F, everything else on B
-  parameter real V_BR    = 0.014824;    // V, step of B as its reset lets go
-  parameter real R_SW    = 130.12;      // ohm, the read row's assist switch
-  parameter real I_LEAK  = 2.0041e-07;  // A, leakage into the 16 discharging bitlines during a read
+  parameter real V_A0    = 0.90092;     // V, plate A as it starts to fall (its driver lifts it above VDD)
+  parameter real C_B     = 6.549e-13;   // F, boost caps whose plates fall: HV low Cb1 + Cb2, high Cb1
+  parameter real C_X     = 2.2247e-12;  // F, all else on B (HV high: Cb2 too, plate A2 at VDD)
+  parameter real V_BR    = 0.00021249;  // V, step of B as its reset lets go
+  parameter real R_SW    = 132.16;      // ohm, the read row's assist switch
+  parameter real I_LEAK  = 2.6299e-09;  // A, unselected cells' leakage into the 16 low lines
+  parameter real I_LB    = 3.2079e-07;  // A, the periphery's leakage into B at level V_LB
+  parameter real V_LB    = -0.11516;    // V, the level of B at which I_LB is taken
+  parameter real V_L     = 0.043674;    // V, the depth over which it grows e-fold (0: constant)
   // integration step, ns: a step moves a bitline by at most a quarter of its distance to the
   // cell ground (ff_hot, 1.32 V)
   parameter real T_STEP  = 0.02;
@@ -148,6 +155,10 @@ module sram_core_model (input logic PCH, WLA, SAE, OUT, WE, input logic [3:0] A,
     return V_A0 * (1.0 - x);
   endfunction
 
+  function automatic real leak_b(input real v);
+    return (V_L > 0.0) ? I_LB * $exp((V_LB - v) / V_L) : I_LB;
+  endfunction
+
   function automatic real balance(input real q_leak);
     real s;
     s = W * C_BL * (1.0 - K_BW);
@@ -208,7 +219,8 @@ module sram_core_model (input logic PCH, WLA, SAE, OUT, WE, input logic [3:0] A,
     if ($test$plusargs("MODEL_TRACE")) begin
       $display("model: read %0d %.3f", row, $realtime);
       $display("model: cvss_mv %.3f", 1000.0 * v_cvss);
-      $display("model: balance_mv %.3f", -1000.0 * balance(I_LEAK * 1.0e-9 * ($realtime - t_wl_on)));
+      $display("model: balance_mv %.3f",
+               -1000.0 * balance((I_LEAK + leak_b(v_b)) * 1.0e-9 * ($realtime - t_wl_on)));
       for (int c = 0; c < W; c++)
         $display("model: bl_diff_mv %0d %.3f", c, 1000.0 * (v[line_bl(c)] - v[line_blb(c)]));
     end
@@ -249,7 +261,7 @@ module sram_core_model (input logic PCH, WLA, SAE, OUT, WE, input logic [3:0] A,
     repeat (5) begin
       sdv = 0.0;
       for (int i = 0; i < NL; i++) sdv = sdv + dv[i];
-      dvb = (C_B * (va_new - v_a) + dt * isum + K_BW * C_BL * sdv) / (C_B + C_X);
+      dvb = (C_B * (va_new - v_a) + dt * (isum + leak_b(v_b)) + K_BW * C_BL * sdv) / (C_B + C_X);
       for (int i = 0; i < NL; i++) begin
         dv[i] = own[i] + K_IN * dv[pt[i]] + K_BW * dvb;
         if (fc[i] >= 0) dv[i] = dv[i] + K_NB * dv[fc[i]];

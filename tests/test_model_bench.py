@@ -11,8 +11,11 @@ Known answers:
 - mid-read: 16 columns ramping linearly from 1 to 3 ns reach 40 % of their mean at 1.8 ns, in
   either column order, and a bump before the ramp does not move it; the cell-ground error is
   |model - transistors| in either order.
+- B's leakage law through two drifts (e-fold over 50 mV), constant when it does not rise with
+  depth; assist_fit recovers C_B, C_X and the law from a waveform integrated with known ones.
 Missing or garbled input (a column left out, a nan, no extracted array, no xarr in the core, a
-waveform whose time runs backwards, no crossing) must raise BenchError.
+waveform whose time runs backwards, no crossing, a periph waveform too short for the fit or a
+plate A that did not fall) must raise BenchError.
 """
 import math
 import os
@@ -268,3 +271,69 @@ def test_fit_wordline_recovers_known_cell():
         mb.fit_wordline(np.stack([v, 0 * i], axis=1), vdd)    # no current
     with pytest.raises(mb.BenchError):
         mb.fit_wordline(np.stack([v[:50], i[:50]], axis=1), vdd)   # stops short of VDD
+
+
+def test_leak_law_known_and_constant():
+    # 1 uA at -0.15 V and e times that at -0.20 V: V_L = 50 mV
+    v_l = mb.leak_law(1e-6, -0.15, math.e * 1e-6, -0.20)
+    assert v_l == pytest.approx(0.05, rel=1e-12)
+    assert float(mb.leak_current(-0.20, 1e-6, -0.15, v_l)) == pytest.approx(math.e * 1e-6, rel=1e-12)
+    # no rise with depth, or a drift that is not positive: a constant leakage
+    assert mb.leak_law(1e-6, -0.15, 0.5e-6, -0.20) == 0.0
+    assert mb.leak_law(-1e-9, -0.15, 1e-6, -0.20) == 0.0
+    assert float(mb.leak_current(-0.3, 2e-7, -0.15, 0.0)) == pytest.approx(2e-7)
+
+
+def test_leak_law_rejects_garbled():
+    with pytest.raises(mb.BenchError):
+        mb.leak_law(float("nan"), -0.15, 1e-6, -0.2)
+    with pytest.raises(mb.BenchError):
+        mb.leak_law(1e-6, -0.20, 2e-6, -0.15)   # the "deeper" drift is the shallower one
+
+
+def synthetic_periph(c_b=0.5e-12, c_x=2.2e-12, i_s=1e-6, v_s=-0.15, v_l=0.055, va0=1.32):
+    """B and plate A of periph.sp, integrated from the node-B equation with a known leakage law:
+    plate A falls linearly from 19.2 to 19.6 ns, 0.25 mA is injected from 22.3 to 23.31 ns."""
+    dt = 1e-12
+    t = np.arange(18.8e-9, 26.5e-9, dt)
+    va = np.clip(va0 * (19.6e-9 - t) / 0.4e-9, 0.0, va0)
+    vb = np.zeros_like(t)
+    for k in range(1, len(t)):
+        inj = 0.25e-3 if 22.3e-9 <= t[k] < 23.31e-9 else 0.0
+        leak = float(mb.leak_current(vb[k - 1], i_s, v_s, v_l)) if vb[k - 1] < 0 else 0.0
+        vb[k] = vb[k - 1] + (c_b * (va[k] - va[k - 1]) + (inj + leak) * dt) / (c_b + c_x)
+    at = lambda x, tt: float(np.interp(tt, t, x))
+    a = (va0, at(va, 22.25e-9), at(va, 24.4e-9), at(va, 24.9e-9))
+    b = (0.0, at(vb, 22.25e-9), at(vb, 24.4e-9), at(vb, 24.9e-9))
+    return t, vb, va, a, b
+
+
+def test_assist_fit_recovers_known_capacitances_and_leakage():
+    t, vb, va, a, b = synthetic_periph()
+    fit = mb.assist_fit(t, vb, va, 0.25e-3 * 1.01e-9, 18.8e-9, 19.6e-9, a, b)
+    assert fit["c_b"] == pytest.approx(0.5e-12, rel=5e-3)
+    assert fit["c_x"] == pytest.approx(2.2e-12, rel=5e-3)
+    assert fit["v_l"] == pytest.approx(0.055, rel=2e-2)
+    for v in (-0.15, -0.25):
+        i = float(mb.leak_current(v, fit["i_b"], fit["v_b"], fit["v_l"]))
+        assert i == pytest.approx(float(mb.leak_current(v, 1e-6, -0.15, 0.055)), rel=2e-2)
+    # the uncorrected ratio (B's level at 22.25 ns) is the shallower one: the leakage was taken out
+    assert fit["dv_fall"] > 0.001
+
+
+def test_assist_fit_rejects_short_waveform_and_no_fall():
+    t, vb, va, a, b = synthetic_periph()
+    cut = t < 24.0e-9
+    with pytest.raises(mb.BenchError):
+        mb.assist_fit(t[cut], vb[cut], va[cut], 0.25e-3 * 1.01e-9, 18.8e-9, 19.6e-9, a, b)
+    with pytest.raises(mb.BenchError):
+        mb.assist_fit(t, vb, va, 0.25e-3 * 1.01e-9, 18.8e-9, 19.6e-9, (1.32, 1.0, 1.0, 1.0), b)
+
+
+def test_assist_fit_no_deep_drift_while_plate_a_still_falls():
+    # plate A still 10 mV above its final level at 22.2 ns: no deep drift, a constant leakage
+    t, vb, va, a, b = synthetic_periph()
+    va = va + 0.02 * np.clip((22.25e-9 - t) / 0.1e-9, 0.0, 1.0) * (t > 19.6e-9)
+    a = (a[0], float(np.interp(22.25e-9, t, va)), a[2], a[3])
+    fit = mb.assist_fit(t, vb, va, 0.25e-3 * 1.01e-9, 18.8e-9, 19.6e-9, a, b)
+    assert fit["v_l"] == 0.0 and math.isnan(fit["i_d"])

@@ -16,7 +16,9 @@ Steps, each ngspice run on one thread, decks in benches/model/:
                     extracted capacitance of each wordline and cell-ground line and 16 cells' load),
                     one read of row 9 with an ideal charge injected into CVSS9: the timing (the
                     wordline's rise T_WL10, T_WL, T_WL90, T_WL97; T_PA, T_FALL, T_WLOFF, T_SAEN),
-                    C_B, C_X, B's step V_BR, R_SW, B's drift
+                    B's step V_BR, R_SW; with B's waveform (periph_b.txt), C_B, C_X and B's
+                    leakage law (assist_fit: B's drift at two depths, each figure with the
+                    leakage's integral over its interval taken out)
   2. the model (model/sram_core_model.sv, benches/model/model_tb.sv) in Icarus with those
      parameters (defparam lines in model_params.svh), one read of row 9 over the same background;
   3. the extracted core (benches/model/core_read.sp), the same read.
@@ -387,6 +389,84 @@ def layout_lines():
     return order
 
 
+def leak_law(i_s, v_s, i_d, v_d):
+    """B's leakage I(v) = I_S exp((V_S - v) / V_L) through two drifts: I_S at level V_S (shallow)
+    and I_D at V_D (deeper, V_D < V_S). Returns V_L; 0 (a constant I_S) when the deeper drift is
+    not the larger one or either is not positive (a cold corner, where both are at the bench's
+    resolution)."""
+    if not (math.isfinite(i_s) and math.isfinite(i_d) and v_d < v_s):
+        raise BenchError(f"leakage law: drifts {i_s} A at {v_s} V and {i_d} A at {v_d} V")
+    if i_s > 0 and i_d > i_s:
+        return (v_s - v_d) / math.log(i_d / i_s)
+    return 0.0
+
+
+def leak_current(v, i_s, v_s, v_l):
+    import numpy as np
+    if v_l > 0:
+        return i_s * np.exp((v_s - np.asarray(v)) / v_l)
+    return i_s * np.ones_like(np.asarray(v, dtype=float))
+
+
+SETTLED = 0.005      # plate A settled: within this share of its swing of its level at t_end
+MIN_WINDOW = 0.3e-9  # s, the shortest interval for the deep drift
+
+
+def assist_fit(t, vb, va, q_inj, t_wla, t_pa10, a, b, t_end=22.25e-9, t_inj=(22.3e-9, 24.4e-9),
+               t_late=(24.4e-9, 24.9e-9), iters=20):
+    """C_B, C_X and B's leakage from periph.sp: B's fall against plate A's (read at t_end) gives
+    C_B / (C_B + C_X), the injected charge over B's step (24.4 ns against t_end) gives C_B + C_X,
+    and B's drift at two depths its leakage law (after the injection, and from the plate's settling
+    to t_end, B near its deepest). Each figure has the leakage's integral over its interval taken
+    out, through the law, which itself needs C_B + C_X: solved by iteration. a, b: plate A's and
+    B's levels (start, t_end, 24.4 ns, 24.9 ns); t, vb, va: the waveform."""
+    import numpy as np
+    va_start, va_end, va_inj, va_late = a
+    vb_start, vb_end, vb_inj, vb_late = b
+    if not (t[0] <= t_wla < t_pa10 < t_end < t_inj[0] < t_inj[1] <= t_late[0] < t_late[1] <= t[-1]):
+        raise BenchError("periph: the waveform does not cover the fit's intervals")
+    if not va_start - va_end > 0.5 * va_start:
+        raise BenchError(f"periph: plate A fell from {va_start} to {va_end} V only")
+    # the deep drift: from the time plate A has settled (within SETTLED of its swing of its level at
+    # t_end) to t_end, if that leaves at least MIN_WINDOW; otherwise (a slow corner, the plates
+    # still falling at t_end) there is none and the law is a constant
+    after = (t > t_pa10) & (t < t_end) & (np.abs(va - va_end) > SETTLED * va_start)
+    t_d0 = max(float(t[after][-1]) if after.any() else t_pa10, t_pa10)
+    deep = t_end - t_d0 >= MIN_WINDOW
+
+    def at(x, tt):
+        return float(np.interp(tt, t, x))
+
+    def integ(lo, hi, law):
+        m = (t > lo) & (t < hi)
+        tt = np.concatenate([[lo], t[m], [hi]])
+        vv = np.concatenate([[at(vb, lo)], vb[m], [at(vb, hi)]])
+        return float(np.trapezoid(leak_current(vv, *law), tt))
+
+    v_s = 0.5 * (vb_inj + vb_late)
+    m = (t >= t_d0) & (t <= t_end)
+    v_d = float(np.mean(vb[m])) if m.any() else 0.5 * (at(vb, t_d0) + vb_end)
+    ratio = (vb_start - vb_end) / (va_start - va_end)
+    c_tot = q_inj / ((vb_inj - vb_end) - ratio * (va_inj - va_end))
+    law = (0.0, v_s, 0.0)
+    for _ in range(iters):
+        i_s = c_tot * ((vb_late - vb_inj) - ratio * (va_late - va_inj)) / (t_late[1] - t_late[0])
+        if deep:
+            i_d = c_tot * ((vb_end - at(vb, t_d0)) - ratio * (va_end - at(va, t_d0))) / (t_end - t_d0)
+            law = (i_s, v_s, leak_law(i_s, v_s, i_d, v_d))
+        else:
+            i_d, law = float("nan"), (i_s, v_s, 0.0)
+        q_inj_leak = integ(t_inj[0], t_inj[1], law)
+        q_fall = integ(t_wla, t_end, law)
+        c_tot = (q_inj + q_inj_leak) / ((vb_inj - vb_end) - ratio * (va_inj - va_end))
+        ratio = (vb_start - (vb_end - q_fall / c_tot)) / (va_start - va_end)
+    c_b = c_tot * ratio
+    if not (c_tot > 0 and 0 < ratio < 1):
+        raise BenchError(f"periph: implausible C_B + C_X {c_tot} F, C_B / (C_B + C_X) {ratio}")
+    return {"c_b": c_b, "c_x": c_tot - c_b, "i_b": law[0], "v_b": law[1], "v_l": law[2],
+            "i_d": i_d, "v_d": v_d, "q_leak_inj": q_inj_leak, "dv_fall": q_fall / c_tot}
+
+
 def derive():
     import numpy as np
     rundir = pathlib.Path(env("SIGNOFF_DIR"))
@@ -487,13 +567,13 @@ def derive():
     vb_start, vb_end, vb_inj, vb_late = need(pr, "node_b", 4)
     vb_mid, vc_mid = need(pr, "switch", 2)
     q_inj = i_inj * 1.0e-9 + i_inj * 0.01e-9
-    ratio = (vb_start - vb_end) / (va_start - va_end)      # C_B / (C_B + C_X)
-    c_tot = q_inj / ((vb_inj - vb_end) - ratio * (va_inj - va_end))
-    c_b = c_tot * ratio
-    c_x = c_tot - c_b
+    tb, wb = load_wave(rundir / "periph_b.txt", ncol=2)
+    fit = assist_fit(tb, wb[:, 0], wb[:, 1], q_inj, t_wla, t_pa10,
+                     (va_start, va_end, va_inj, va_late), (vb_start, vb_end, vb_inj, vb_late))
+    c_b, c_x = fit["c_b"], fit["c_x"]
     r_sw = (vc_mid - vb_mid) / i_inj
-    i_leak_b = c_tot * ((vb_late - vb_inj) - ratio * (va_late - va_inj)) / 0.5e-9
-    i_leak = NCOL * 15 * i_leak_cell + i_leak_b
+    i_lb, v_lb, v_l = fit["i_b"], fit["v_b"], fit["v_l"]
+    i_leak = NCOL * 15 * i_leak_cell
     if not (c_b > 0 and c_x > 0 and r_sw > 0):
         raise BenchError(f"periph: implausible C_B {c_b} C_X {c_x} R_SW {r_sw}")
     cell = "schematic block simulation: sram_bitcell, bitcell.sp"
@@ -522,12 +602,22 @@ def derive():
         "K_WL": (k_wl, "", f"{lines}: charge of the read wordline over the lines' fall"),
         "V_PK": (v_pk, "V", f"{lines}: the lines' mean step as the precharge lets go"),
         "V_A0": (va_start, "V", f"{peri}: plate A's highest level before it falls"),
-        "C_B": (c_b, "F", f"{peri}: B's step against plate A's"),
-        "C_X": (c_x, "F", f"{peri}: injected charge over B's step, less C_B"),
+        "C_B": (c_b, "F", f"{peri}: B's step against plate A's, B's leakage over the run taken out "
+                          f"({1e3 * fit['dv_fall']:.2f} mV by 22.25 ns)"),
+        "C_X": (c_x, "F", f"{peri}: injected charge and B's leakage over the injection "
+                          f"({1e15 * fit['q_leak_inj']:.2f} fC) over B's step, less C_B"),
         "V_BR": (vb_start, "V", f"{peri}: B before plate A falls"),
         "R_SW": (r_sw, "ohm", f"{peri}: CVSS9 - VNEG over the injected current"),
-        "I_LEAK": (i_leak, "A", f"240 unselected cells x {i_leak_cell * 1e9:.3f} nA ({cell}) and B's "
-                                f"drift {i_leak_b * 1e9:.1f} nA ({peri})"),
+        "I_LEAK": (i_leak, "A", f"240 unselected cells x {i_leak_cell * 1e9:.3f} nA ({cell})"),
+        "I_LB": (i_lb, "A", f"{peri}: B's drift from 24.4 to 24.9 ns, after the injection"),
+        "V_LB": (v_lb, "V", f"{peri}: B's mean level in that drift"),
+        "V_L": (v_l, "V", f"{peri}: against B's drift at {1e3 * fit['v_d']:.1f} mV "
+                          f"({1e9 * fit['i_d']:.1f} nA) before the injection"
+                          if math.isfinite(fit["i_d"]) and v_l > 0 else
+                          f"{peri}: no drift before the injection with plate A settled"
+                          if not math.isfinite(fit["i_d"]) else
+                          f"{peri}: B's drift before the injection ({1e9 * fit['i_d']:.1f} nA) not "
+                          f"above the one after: the leakage taken as constant"),
     }
     return params, cpu, words, rundir, header, netlist
 

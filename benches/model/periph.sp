@@ -6,8 +6,11 @@
 * read of row 9: WLA edge at 18.75 ns, SAE at 25 ns). From 22.3 to 23.3 ns an ideal current
 * (%IINJ%) from VSS into CVSS9 stands in for the cells' read current: B's step (at 24.4 ns, less
 * what plate A's held level still moves it) gives the capacitance on B, CVSS9 - VNEG the switch's
-* resistance, B's drift from 24.4 to 24.9 ns the periphery's leakage into B; WL9's crossings of
-* 10, 50, 90 and 97 % of VDD give the wordline's rise. Started with uic; the core idles in PCH first.
+* resistance, B's drift from 24.4 to 24.9 ns the periphery's leakage into B at the read's depth
+* and its drift before the injection (B near its deepest) the leakage there; WL9's crossings of
+* 10, 50, 90 and 97 % of VDD give the wordline's rise. Writes periph_b.txt (time, B, plate A at the
+* simulator's own points) for the leakage's integral over the run. Started with uic; the core idles
+* in PCH first.
 .include periph_sub.inc
 .include $ROOT/benches/stim/rowread.inc
 vdd vdd 0 {vdd}
@@ -48,6 +51,8 @@ meas tran va_inj find v(xp.xas.platea) at=24.4n
 meas tran va_late find v(xp.xas.platea) at=24.9n
 meas tran vb_mid find v(xp.vneg) at=23n
 meas tran vc_mid find v(xp.cvss9) at=23n
+set wr_singlescale
+wrdata periph_b.txt v(xp.vneg) v(xp.xas.platea)
 echo "periph: times $&t_wla $&t_wl $&t_pa $&t_pa90 $&t_pa10 $&t_wlaf $&t_wloff $&t_sae $&t_saen"
 echo "periph: wl_rise $&t_wl10 $&t_wl $&t_wl90 $&t_wl97"
 echo "periph: plate_a $&va_start $&va_end $&va_inj $&va_late"

@@ -509,3 +509,41 @@ solver's options are unchanged.
   1.05 V 188.7 / 160.9 mV with HV low and 129.8 mV at ff_hot with HV high (build/m2l, build/m2h);
   every process and temperature end and MIM corner at 0.9 and 1.32 V in doc/runs/crossings.txt.
   The read wordline delay at ss_cold 0.9 V is 2.10 ns (access, build/a2; 2.21 ns in CI before).
+
+## Model: the cell ground at sense enable 10 mV shallow at ff_hot, 1.32 V, after the assist change
+- Symptom: model -141.8 mV, transistors -151.5 mV at sense enable at ff_hot 1.32 V (HV high),
+  9.78 mV against 10; tt 1.74 mV (build/h0, `signoff sim signoff/sram16x16.toml model --corner
+  tt,ff_hot -j 2`).
+- Looked at: B, CVSS9, plate A, plate A2 and WL9 against time in the core, in periph.sp and in the
+  model (the bench's ff_hot decks rerun by hand with those nodes written out). The model was 9.4 mV
+  shallow already at 20.3 ns, with the bitlines settled, and stayed so to sense enable. Plate A2
+  (HV high) dips 30 to 40 mV as B falls and is back at VDD within 0.1 mV by 20.1 ns in both the
+  core and periph.sp, so Cb2 counts in C_X and its plate's movement does not reach the level at
+  sense enable. B's capacitance is constant within 1 % over the injection's ramp (-228 to
+  -153 mV: 9.3 mV per 0.1 ns), so its depth does not matter. B's drift in periph.sp is 4.6 to
+  5.5 uA at -242 mV and 0.95 uA at -147 mV: the periphery's leakage into B grows about e-fold
+  every 50 mV of depth.
+- Cause: periph.sp read B's fall at 22.25 ns, 2.4 ns after plate A had settled, while that deep
+  leakage had lifted B by 4.6 mV: it came out as a smaller C_B / (C_B + C_X), and the leakage
+  during the injection (3.5 fC) as more capacitance. The model also leaked at the shallow rate
+  throughout.
+- Attempt 2: B's leakage as a law, I_LB exp((V_LB - v_b) / V_L), from B's drift after the
+  injection and before it (B near its deepest, from t_pa10 + 0.5 ns); C_B, C_X with the law's
+  integral over each interval taken out (solved by iteration); the model's node B takes the law,
+  I_LEAK is the unselected cells' alone. Figures (build/h1, build/h2): ff_hot 3.04 mV, tt 0.52,
+  sf_cold 0.27, fs_hot 1.45, but ss_cold 5.12 mV: at ss_cold plate A is still falling at 22.25 ns
+  (10.6 mV above its end), so the "deep drift" was the plates' tail (31 uA).
+- Attempt 3: the deep drift is taken only from the time plate A is within 0.5 % of its swing of its
+  level at 22.25 ns, and only over at least 0.3 ns; otherwise the law is a constant (printed as
+  such): tt 0.55, ss_cold 0.23, ff_hot 1.34 mV (build/h3); model_agreement 0.24 to 0.54 %,
+  model_midread 1.8 to 2.5 %.
+- Not done: B's and plate A's start levels read at one instant (the level at sense enable does not
+  depend on it: the fit matches V_BR - V_A0 C_B / (C_B + C_X) to B's level after the fall at any
+  start instant); B's capacitance at the read's depth (constant, above).
+- Left: the core's CVSS9 at sense enable carries the latches' firing (0.8 mV below B at ff_hot,
+  the low lines 4 mV below CVSS9), which the model does not have; the column blocks' leakage into
+  the sub-ground bitlines is in no block simulation (after 20.3 ns the core's B rises 0.66 mV/ns
+  at ff_hot, the model's 0.49 mV/ns in build/h0).
+- The model's defaults are the tt figures of build/h3; the sequencer's bench passes on them
+  (`bash tests/logic/run.sh`, bench_failures 0). The planted fault precharge_on_sense_enable,
+  applied to a copy: model_agreement 2491.9 % at tt (missed, so caught).
