@@ -544,6 +544,10 @@ solver's options are unchanged.
   the low lines 4 mV below CVSS9), which the model does not have; the column blocks' leakage into
   the sub-ground bitlines is in no block simulation (after 20.3 ns the core's B rises 0.66 mV/ns
   at ff_hot, the model's 0.49 mV/ns in build/h0).
+- Final run, all five corners (build/h4, `signoff sim signoff/sram16x16.toml model --corner
+  tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2`), cell ground / agreement / mid-read: tt 0.55 mV, 0.46 %,
+  2.48 %; ss_cold 0.23 mV, 0.24 %, 1.89 %; ff_hot 1.34 mV, 0.54 %, 1.79 %; sf_cold 0.19 mV,
+  0.22 %, 2.02 %; fs_hot 1.42 mV, 0.61 %, 2.22 %.
 - The model's defaults are the tt figures of build/h3; the sequencer's bench passes on them
   (`bash tests/logic/run.sh`, bench_failures 0). The planted fault precharge_on_sense_enable,
   applied to a copy: model_agreement 2491.9 % at tt (missed, so caught).
