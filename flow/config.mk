@@ -36,6 +36,10 @@ export SETUP_SLACK_MARGIN = 0.05
 export MAKE_TRACKS   = $(SEQ_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(SEQ_ROOT)/flow/fastroute.tcl
 
+# one tie cell for the capture registers' unused reset pins (the flow's default gives each pin a
+# tie cell of its own: 22 cells, 88 transistors that every whole-circuit bench evaluates)
+export SKIP_REPAIR_TIE_FANOUT = 1
+
 # fill without decap cells, placed before detailed routing
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 

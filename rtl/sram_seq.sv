@@ -32,14 +32,14 @@ module sram_seq (
   logic wla_q, sae_q, out_q;
   wire  pch_n;
   logic pch;
-  logic req_q;
+  logic go_q;
   assign pch = ~pch_n;
 
   logic wla_d, sae_d, out_d, pch_d;
   always_comb begin
     out_d = ~out_q & sae_q;                              // SAE -> OUT
     sae_d = ~out_q & ~sae_q & wla_q;                     // WLA -> SAE
-    wla_d = ~out_q & ~sae_q & ~wla_q & pch & req_q;      // PCH with a request -> WLA
+    wla_d = ~out_q & ~sae_q & ~wla_q & pch & go_q;       // PCH with a captured request -> WLA
     pch_d = ~(out_d | sae_d | wla_d);                    // OUT -> PCH, and park
   end
 
@@ -63,7 +63,7 @@ module sram_seq (
   // after the ring went to PCH, and holds requests off for one edge after the ring's release
   always_ff @(posedge rclk) clr_q <= ~rst_s2;
 
-  // inverted CLK4 for the request flip-flop, the clock gate and the capture registers
+  // inverted CLK4 for the clock gate and the capture registers
   logic clk4_n;
   sg13g2_inv_1 u_clkinv (.Y(clk4_n), .A(CLK4));
 
@@ -72,29 +72,25 @@ module sram_seq (
   logic req_en;
   assign req_en = CS & pch & RST_N & rst_s2 & ~clr_q;
 
-  // request flip-flop: the falling edge inside PCH takes CS; the ring starts WLA on it half a
-  // period later; it falls again at the falling edge inside WLA, so one request is one access
-  always_ff @(posedge clk4_n or negedge rst_s2)
-    if (!rst_s2) req_q <= 1'b0;
-    else         req_q <= req_en;
-
-  // clock gates: u_cg's latch is open while CLK4 is high, so the enable is held over the
-  // falling edge that samples CS; the capture registers see one rising edge an access, or one a
-  // period while the clear request stands. DIN is taken for writes only (in a read the write
-  // drivers are off and DINQ keeps its last value): u_cg_d gates gclk itself, so its latch
-  // switches once an access rather than every period
-  logic gclk, gclk_d;
+  // the one clock gate: its latch, open while CLK4 is high, is the only element that samples CS,
+  // at the CLK4 falling edge inside PCH; gclk then rises once for a request (or once a period
+  // while the clear request stands), and every capture register below takes its input at that
+  // one rising edge, so WE, A, DIN and the request itself are sampled once, together
+  logic gclk;
   (* keep *) sg13g2_lgcp_1 u_cg (.GCLK(gclk), .CLK(clk4_n), .GATE(req_en | clr_q));
-  (* keep *) sg13g2_lgcp_1 u_cg_d (.GCLK(gclk_d), .CLK(gclk), .GATE(WE | clr_q));
+
+  // the request as captured behind the gate: the ring leaves PCH on it at the next rising edge;
+  // it is cleared while the ring is out of PCH (WLA, SAE, OUT), so one request is one access,
+  // and by the clear capture
+  always_ff @(posedge gclk or negedge pch)
+    if (!pch) go_q <= 1'b0;
+    else      go_q <= ~clr_q;
 
   // capture registers: no asynchronous reset, so A cannot move under a falling wordline; a
-  // clear capture writes zeros (a read of word 0 if it ran)
+  // clear capture writes zeros (a read of word 0 if it ran). DIN is taken on every access,
+  // reads included, so that nothing but the gate decides whether it is taken
   always_ff @(posedge gclk)
-    if (clr_q) {WEQ, AQ} <= '0;
-    else       {WEQ, AQ} <= {WE, A};
-
-  always_ff @(posedge gclk_d)
-    if (clr_q) DINQ <= '0;
-    else       DINQ <= DIN;
+    if (clr_q) {WEQ, AQ, DINQ} <= '0;
+    else       {WEQ, AQ, DINQ} <= {WE, A, DIN};
 
 endmodule

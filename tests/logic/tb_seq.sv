@@ -77,8 +77,8 @@ module tb_seq;
     exp_req = 1'b0;
     if (exp_clr) exp_cap = '0;
     else if (RST_N && rel >= 2 && exp_ph == P_PCH && CS === 1'b1) begin
-      // DIN is taken for writes only; a read leaves DINQ as it was
-      exp_cap = {WE, A, WE ? DIN : exp_cap[15:0]}; exp_req = 1'b1;
+      // one capture of every input at the edge that takes the request, reads included
+      exp_cap = {WE, A, DIN}; exp_req = 1'b1;
     end
   end
 
