@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all deps netlists stim generated unit test signoff column clean
 .PHONY: crossings crossings-column crossings-bitcell crossings-rowread dyngain
-.PHONY: layout rules layout-png model logic flow seq-netlist ffbank plots area idle
+.PHONY: layout rules layout-png model logic flow seq-netlist ffbank plots area idle seq-sample
 
 all: netlists stim
 
@@ -138,3 +138,9 @@ area: layout
 # idle: the whole macro's idle supply current, CLK4 running and stopped (recorded, for the datasheet)
 idle:
 	signoff sim benches/records.toml idle --corner tt,ff_hot --at vdd=1.2,1.32 -j 2 --out build/idle
+
+# seq-sample: setup and hold of CS, WE, A and DIN on the sequencer's gate netlist alone
+# (benches/seq_sample.sp, tools/seq_sample.py), five corners at 0.9 V and ff_hot at 1.32 V, two
+# runs at a time; record doc/runs/seq_sampling.txt (about 11 runs a condition)
+seq-sample:
+	$(PYTHON) tools/seq_sample.py build/seq_sample -j 2 --tmax 0.1n --record doc/runs/seq_sampling.txt
