@@ -143,4 +143,4 @@ idle:
 # (benches/seq_sample.sp, tools/seq_sample.py), five corners at 0.9 V and ff_hot at 1.32 V, two
 # runs at a time; record doc/runs/seq_sampling.txt (about 11 runs a condition)
 seq-sample:
-	$(PYTHON) tools/seq_sample.py build/seq_sample -j 2 --tmax 0.1n --record doc/runs/seq_sampling.txt
+	$(PYTHON) tools/seq_sample.py build/seq_sample -j 2 --tmax 0.1n --guards 8 --record doc/runs/seq_sampling.txt

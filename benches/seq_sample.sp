@@ -5,8 +5,9 @@
 * runner writes for each run (every input's own time in each slot; see the runner). CLK4 at
 * 160 MHz (T = 6.25 ns, rising edges at k T, falling edges at (k + 1/2) T, 100 ps edges); every pin
 * is driven through 1 kohm with 100 ps edges, as the whole-circuit benches drive the macro. After a
-* reset (released at 3 ns), four requests at the falling edges (4.5 + 4 k) T, k = 0..3: the data
-* inputs rising, then falling, at their offsets; CS rising, then falling, at its. Outputs load as
+* reset (released at 3 ns), six requests at the falling edges (4.5 + 4 k) T, k = 0..5: the data
+* inputs (WE, A, DIN together) rising, falling, rising, falling at their offsets; CS rising, then
+* falling, at its. Outputs load as
 * the core's inputs do (flow/sram_seq.sdc: gate and wire). The deck writes every pin's waveform to
 * seq_sample.txt; the runner reads the edges and the captured values from it.
 .lib cornerMOSlv.lib mos_tt
@@ -19,7 +20,10 @@
 .include ../netlist/sram_seq.sp
 
 .param tp=6.25n
-vdd vdd 0 {vdd}
+* the supply ramps up over 1 ns from an all-zero start (uic): the DC operating point of the
+* gate netlist needed source stepping at ss, -40 C (a 110 ns run took 200 s with it, a 160 ns run
+* 53 s without); the reset and the clearing captures define every register before the first request
+vdd vdd 0 pwl(0 0 1n {vdd})
 vclk sclk 0 pulse(0 {vdd} 0 0.1n 0.1n {tp/2-0.1n} {tp})
 rclk sclk clk4 1k
 * the stimulus: sources s<pin> behind 1 kohm into the pins rst_n, cs, we, a0..a3, din0..din15
@@ -60,7 +64,7 @@ cdq15 dq15 0 12f
 set num_threads=1
 option noinit
 * 50 ps maximum step (the runner's --tmax changes the last figure; its record compares 20 ps once)
-tran 0.05n 110n 0 0.05n
+tran 0.05n 160n 0 0.05n uic
 set wr_singlescale
 set wr_vecnames
 wrdata seq_sample.txt v(clk4) v(rst_n) v(cs) v(we) v(a0) v(a1) v(a2) v(a3)

@@ -3,36 +3,40 @@
 
 Usage: seq_sample.py OUT [--conditions NAME,...] [--iterations N] [-j JOBS] [--record FILE]
 
-Each run of the deck holds four accesses; slot k's request is taken at the CLK4 falling edge
+Each run of the deck holds six requests; slot k's is taken at the CLK4 falling edge
 E_k = (4.5 + 4 k) T (source at 50 %, T = 6.25 ns), after a reset whose clearing capture leaves
-WEQ, AQ and DINQ at 0:
-  slot 0  every data input (WE, A, DIN) rises (0 -> 1) at E_0 + its group's offset ("WE rise" ...)
-  slot 1  every data input falls (1 -> 0) at E_1 + its group's offset           ("WE fall" ...)
-  slot 2  data all 1 (set 3 ns before E_2); CS low before, high from E_2 + its offset to E_2 + 2.5 ns
-                                                                              ("CS rise")
-  slot 3  data all 0 (set 3 ns before E_3); CS high from 3 ns before E_3, falling at E_3 + its
-          offset                                                              ("CS fall")
-CS is high around E_0 and E_1 (from 3 ns before E_0 to 3 ns after E_1), so slots 0 and 1 are two
-accesses back to back. A run with every data offset at -1.5 ns (the flow's setup) gives the CLK4
-falling edge to WEQ, AQ, DINQ delays (slot 0 rising, slot 1 falling).
-The bits of a pin group (WE; A; DIN) move together, as a bus does (a bit's own sampling
-instant moves by tens of ps with the other bits' activity near the edge). A group takes the new
-value when every bit's captured output (WEQ, AQ, DINQ) is within 10 % of the new value's rail just
-before the CLK4 rising edge that starts WLA; CS does when the access starts (WLA high 2 ns after
-that edge), and the captured data must agree with it (new data with an access, the old data
-without). Each group and direction is bisected on its own: [lo, hi] starts at [-1.0, 1.5] ns and
-halves every run (lo takes the new value, hi does not). Runs then check the bracket: every group at
-its lo must take the new value, every group at its hi must keep the old one cleanly (every bit
-within 10 % of its rail); a group that does not moves outwards by one bisection step and is run
-again, at most three times. The offsets are measured at the pins (50 % of the input against 50 %
-of CLK4's falling edge). Setup of a group = the largest -offset at lo over its bits and both
-directions (an input that arrives that long before the edge is taken); hold = the largest offset
-at hi (an input that moves that long after the edge is not). Any run that fails, any waveform that
-cannot be read, an edge not found or a check that does not hold is an error (exit 1).
+WEQ, AQ and DINQ at 0. WE, A and DIN move together, as the user's flip-flops launch them (a bit's
+own sampling instant moves by tens of ps with the other inputs' edges near it):
+  slot 0  every data input rises (0 -> 1) at E_0 + the offset of probe "setup rise"
+  slot 1  every data input falls (1 -> 0) at E_1 + the offset of "setup fall"
+  slot 2  every data input rises at E_2 + the offset of "hold rise"
+  slot 3  every data input falls at E_3 + the offset of "hold fall"
+  slot 4  data all 1 (set 3 ns before E_4); CS low before, high from E_4 + the offset of "cs rise"
+          to E_4 + 2.5 ns (before the next falling edge, at which a parked ring would take it)
+  slot 5  data all 0 (set 3 ns before E_5); CS high from 3 ns before E_5, falling at E_5 + the
+          offset of "cs fall"
+CS is high from 3 ns before E_0 to 3 ns after E_3: slots 0 to 3 are accesses back to back.
+The data take the new value when every bit's captured output (WEQ, AQ, DINQ) is within 10 % of the
+new value's rail just before the CLK4 rising edge that starts WLA, and keep the old one when every
+bit is within 10 % of the old rail; the bits' sampling instants differ by tens of ps (clock skew),
+so the setup probes look for the latest offset at which every bit takes the new value and the hold
+probes for the earliest at which every bit keeps the old one. CS takes the new value when the
+access starts (WLA high 2 ns after that edge) in slot 4 or does not in slot 5, and the captured
+data must agree with it (the data offered with an access, the old data without).
+Each probe is bisected on its own: [lo, hi] starts at [-1.0, 1.5] ns and halves every run (the new
+value taken at lo; not at hi, or for a hold probe the old value kept at hi and not at lo). Check
+runs then put every probe where the record claims it (a setup or CS probe at lo, taking the new
+value; a hold probe at hi, keeping the old one; a CS probe at hi, keeping the old one); a probe
+that fails moves outwards by one bisection step and runs again, at most three times (--guards). The offsets
+are measured at the pins (50 % of the input against 50 % of CLK4's falling edge). Setup = the
+largest -offset at the claimed bound over the bits and both directions (an input that arrives that
+long before the edge is taken); hold = the largest offset at the claimed bound (an input that moves
+that long after the edge is not). A clean run (data valid from 1.5 ns before the edge, the flow's
+setup) gives the CLK4 falling edge to WEQ, AQ, DINQ delays (slots 0 and 1). Any run that fails, any
+waveform that cannot be read, an edge not found or a check that does not hold is an error (exit 1).
 """
 import argparse
 import concurrent.futures
-import math
 import os
 import re
 import shutil
@@ -44,11 +48,13 @@ DECK = os.path.join(ROOT, "benches", "seq_sample.sp")
 TP = 6.25e-9
 EDGE = 0.1e-9                     # every source edge, 0 to 100 %
 CLEAN = 3e-9                      # clean data changes this long before the slot's edge
-SLOTS = 4
-T_STOP = 110e-9
-CS_END = 2.5e-9                 # the rise probe's CS pulse ends this long after its edge
-LO0, HI0 = -1.0e-9, 1.5e-9
-SETUP_SDC = -1.5e-9             # the clean run's offsets: inputs valid 1.5 ns before the edge        # the bisection's starting bracket (offset of the source's 50 %)
+SLOTS = 6
+T_STOP = 160e-9
+CS_END = 2.5e-9                   # the CS rise probe's pulse ends this long after its edge
+LO0, HI0 = -1.0e-9, 1.5e-9        # the bisection's starting bracket (offset of the source's 50 %)
+SETUP_SDC = -1.5e-9               # the clean run: inputs valid 1.5 ns before the edge
+TRAN = "tran 0.05n 160n 0 0.05n uic"
+GUARDS = 3                        # steps outwards that a check may take
 
 # name: (process, vdd, temperature)
 CONDITIONS = {
@@ -63,28 +69,11 @@ CONDITIONS = {
 DATA_PINS = ["we"] + [f"a{i}" for i in range(4)] + [f"din{i}" for i in range(16)]
 OUT_OF = {"we": "weq", **{f"a{i}": f"aq{i}" for i in range(4)},
           **{f"din{i}": f"dq{i}" for i in range(16)}}
-PROBES = [(p, d) for p in DATA_PINS for d in ("rise", "fall")] + [("cs", "rise"), ("cs", "fall")]
-GROUPS = {"CS": ["cs"], "WE": ["we"], "A": [f"a{i}" for i in range(4)],
-          "DIN": [f"din{i}" for i in range(16)]}
-# the bisection's probes: each pin group moves as one (the bits of a bus switch together: a bit's
-# own sampling instant moves by tens of ps with the activity of the others near the edge)
-GPROBES = [(g, d) for g in ("WE", "A", "DIN") for d in ("rise", "fall")] + [("CS", "rise"), ("CS", "fall")]
-
-
-def expand(goffs):
-    """Pin offsets from group offsets."""
-    return {(p, d): goffs[(g, d)] for (g, d) in GPROBES for p in GROUPS[g]}
-
-
-def collapse(res):
-    """Group results from pin results: (every bit took the new value, every bit kept the old one
-    cleanly, the least and the largest pin offset)."""
-    out = {}
-    for (g, d) in GPROBES:
-        rs = [res[(p, d)] for p in GROUPS[g]]
-        out[(g, d)] = (all(r[0] for r in rs), all(r[1] for r in rs),
-                       min(r[2] for r in rs), max(r[2] for r in rs))
-    return out
+DELAY_GROUPS = {"WEQ": ["we"], "AQ": [f"a{i}" for i in range(4)], "DINQ": [f"din{i}" for i in range(16)]}
+# probe: its slot
+PROBES = {"setup rise": 0, "setup fall": 1, "hold rise": 2, "hold fall": 3, "cs rise": 4, "cs fall": 5}
+CLEAN_OFFSETS = {"setup rise": SETUP_SDC, "setup fall": SETUP_SDC, "hold rise": SETUP_SDC,
+                 "hold fall": SETUP_SDC, "cs rise": SETUP_SDC, "cs fall": 2.0e-9}
 
 
 class SampleError(Exception):
@@ -94,6 +83,10 @@ class SampleError(Exception):
 def edge_time(k):
     """Slot k's CLK4 falling edge at the source, 50 %."""
     return (4.5 + 4 * k) * TP + EDGE / 2
+
+
+def rising(probe):
+    return probe.endswith("rise")
 
 
 # ---- stimulus ----
@@ -113,17 +106,19 @@ def pwl(changes, v0, vdd):
 
 
 def stimulus(offsets, vdd):
-    """The deck's stimulus file: offsets {(pin, dir): seconds from the slot's edge}."""
+    """The deck's stimulus file: offsets {probe: seconds from its slot's edge}."""
     lines = ["* seq_sample_stim.inc: written by tools/seq_sample.py for one run; do not edit",
              f"vsrst srst 0 pwl(0 0 2.95e-09 0 3.05e-09 {vdd:.4g})", "rrst srst rst_n 1k"]
     e = edge_time
-    cs = [(e(0) - CLEAN, 1), (e(1) + CLEAN, 0), (e(2) + offsets[("cs", "rise")], 1),
-          (e(2) + CS_END, 0), (e(3) - CLEAN, 1), (e(3) + offsets[("cs", "fall")], 0)]
+    cs = [(e(0) - CLEAN, 1), (e(3) + CLEAN, 0), (e(4) + offsets["cs rise"], 1),
+          (e(4) + CS_END, 0), (e(5) - CLEAN, 1), (e(5) + offsets["cs fall"], 0)]
     lines += [f"vscs scs 0 pwl({pwl(cs, 0, vdd)})", "rcs scs cs 1k"]
+    ch = [(e(0) + offsets["setup rise"], 1), (e(1) + offsets["setup fall"], 0),
+          (e(2) + offsets["hold rise"], 1), (e(3) + offsets["hold fall"], 0),
+          (e(4) - CLEAN, 1), (e(5) - CLEAN, 0)]
+    body = pwl(ch, 0, vdd)
     for p in DATA_PINS:
-        ch = [(e(0) + offsets[(p, "rise")], 1), (e(1) + offsets[(p, "fall")], 0),
-              (e(2) - CLEAN, 1), (e(3) - CLEAN, 0)]
-        lines += [f"vs{p} s{p} 0 pwl({pwl(ch, 0, vdd)})", f"r{p} s{p} {p} 1k"]
+        lines += [f"vs{p} s{p} 0 pwl({body})", f"r{p} s{p} {p} 1k"]
     return "\n".join(lines) + "\n"
 
 
@@ -198,7 +193,8 @@ def level(v, vdd):
 
 
 def evaluate(w, offsets, vdd, with_delays=False):
-    """One run's results: {probe: (new taken, cleanly old, measured pin offset)}, delays, errors."""
+    """One run: ({probe: (new taken, old kept, least pin offset, largest pin offset)}, delays,
+    errors). For a data probe, new and old are over every bit."""
     t = w["time"]
     half = vdd / 2
     errors = []
@@ -216,45 +212,42 @@ def evaluate(w, offsets, vdd, with_delays=False):
     def access(k):
         return level(value_at(t, w["wla"], edge_time(k) + TP / 2 + 2e-9), vdd)
 
-    # slots 0 and 1: both accesses run
-    for k in (0, 1):
+    def pin_offset(pin, k, probe):
+        src = edge_time(k) + offsets[probe]
+        x = crossing(t, w[pin], half, src - 0.3e-9, src + 0.3e-9, rising=rising(probe))
+        if x is None:
+            raise SampleError(f"{probe}: no edge at {pin} near {src:.4g} s")
+        return x - clk[k]
+
+    for k in range(4):
         if access(k) != 1:
             errors.append(f"slot {k}: no access")
     res = {}
-    for (p, d), off in offsets.items():
-        k = {("cs", "rise"): 2, ("cs", "fall"): 3}.get((p, d), 0 if d == "rise" else 1)
-        src = edge_time(k) + off
-        x = crossing(t, w[p], half, src - 0.3e-9, src + 0.3e-9, rising=(d == "rise"))
-        if x is None:
-            raise SampleError(f"{p} {d}: no edge at the pin near {src:.4g} s")
-        meas = x - clk[k]
-        if p != "cs":
-            v = captured(k, p)
-            want = 1 if d == "rise" else 0
-            res[(p, d)] = (v == want, v == 1 - want, meas)
-    for (p, d), k, offered in ((("cs", "rise"), 2, 1), (("cs", "fall"), 3, 0)):
-        src = edge_time(k) + offsets[(p, d)]
-        x = crossing(t, w["cs"], half, src - 0.3e-9, src + 0.3e-9, rising=(d == "rise"))
-        if x is None:
-            raise SampleError(f"cs {d}: no edge at the pin near {src:.4g} s")
-        meas = x - clk[k]
+    for probe in ("setup rise", "setup fall", "hold rise", "hold fall"):
+        k = PROBES[probe]
+        want = 1 if rising(probe) else 0
+        got = [captured(k, p) for p in DATA_PINS]
+        meas = [pin_offset(p, k, probe) for p in DATA_PINS]
+        res[probe] = (all(v == want for v in got), all(v == 1 - want for v in got), min(meas), max(meas))
+    for probe, offered in (("cs rise", 1), ("cs fall", 0)):
+        k = PROBES[probe]
+        meas = pin_offset("cs", k, probe)
         acc = access(k)
         # with an access every output takes the data offered; without one each keeps what it held
         for q in DATA_PINS:
-            before = captured(k - 1, q)
-            now = captured(k, q)
+            before, now = captured(k - 1, q), captured(k, q)
             if acc == 1 and now != offered:
-                errors.append(f"cs {d} at {meas * 1e9:+.3f} ns: an access without the new {OUT_OF[q]}")
+                errors.append(f"{probe} at {meas * 1e9:+.3f} ns: an access without the new {OUT_OF[q]}")
             if acc == 0 and now != before:
-                errors.append(f"cs {d} at {meas * 1e9:+.3f} ns: {OUT_OF[q]} moved without an access")
+                errors.append(f"{probe} at {meas * 1e9:+.3f} ns: {OUT_OF[q]} moved without an access")
         if acc is None:
-            errors.append(f"cs {d} at {meas * 1e9:+.3f} ns: WLA not at a rail")
-        new = (acc == 1) if d == "rise" else (acc == 0)
-        old_clean = (acc == 0) if d == "rise" else (acc == 1)
-        res[(p, d)] = (new, old_clean, meas)
+            errors.append(f"{probe} at {meas * 1e9:+.3f} ns: WLA not at a rail")
+        new = (acc == 1) if probe == "cs rise" else (acc == 0)
+        old = (acc == 0) if probe == "cs rise" else (acc == 1)
+        res[probe] = (new, old, meas, meas)
     delays = {}
     for k, edge in ((0, "rise"), (1, "fall")) if with_delays else ():
-        for grp, pins in (("WEQ", ["we"]), ("AQ", GROUPS["A"]), ("DINQ", GROUPS["DIN"])):
+        for grp, pins in DELAY_GROUPS.items():
             worst = None
             for p in pins:
                 x = crossing(t, w[OUT_OF[p]], half, clk[k], clk[k] + TP / 2, rising=(edge == "rise"))
@@ -274,7 +267,7 @@ def run_deck(folder, cond, offsets, tmax):
     for old, new in ((".lib cornerMOSlv.lib mos_tt", f".lib cornerMOSlv.lib {proc}"),
                      (".param vdd=0.9", f".param vdd={vdd}"), (".temp 27", f".temp {temp}"),
                      ("../netlist/", os.path.join(ROOT, "netlist") + "/"),
-                     ("tran 0.05n 110n 0 0.05n", f"tran 0.05n 110n 0 {tmax}")):
+                     (TRAN, TRAN.replace("0 0.05n uic", f"0 {tmax} uic"))):
         if old not in text:
             raise SampleError(f"{DECK}: '{old}' not found")
         text = text.replace(old, new)
@@ -282,9 +275,8 @@ def run_deck(folder, cond, offsets, tmax):
     open(os.path.join(folder, "seq_sample_stim.inc"), "w").write(stimulus(offsets, vdd))
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     shutil.copy(os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), folder)
-    for f in ("seq_sample.txt",):
-        if os.path.exists(os.path.join(folder, f)):
-            os.remove(os.path.join(folder, f))
+    if os.path.exists(os.path.join(folder, "seq_sample.txt")):
+        os.remove(os.path.join(folder, "seq_sample.txt"))
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=pdk_root)
     with open(os.path.join(folder, "seq_sample.log"), "w") as log:
         r = subprocess.run(["ngspice", "-b", "seq_sample.sp"], cwd=folder, env=env, stdout=log,
@@ -298,101 +290,91 @@ def run_deck(folder, cond, offsets, tmax):
     return read_wrdata(os.path.join(folder, "seq_sample.txt")), float(m.group(1))
 
 
-def bisect_condition(out, cond, iterations, tmax="0.1n"):
-    """Bisection of every group probe at one condition; returns its summary."""
+def bisect_step(probe, result, d, lo, hi):
+    """The bracket after a run at offset d: the new value taken moves lo up (a setup or CS probe),
+    the old one kept moves hi down (a hold probe)."""
+    if probe.startswith("hold"):
+        return (lo, d) if result[1] else (d, hi)
+    return (d, hi) if result[0] else (lo, d)
+
+
+def bisect_condition(out, cond, iterations, tmax="0.1n", guards=GUARDS):
+    """Bisection of every probe at one condition, then the checks; returns its summary."""
     vdd = CONDITIONS[cond][1]
-    lo = {p: LO0 for p in GPROBES}
-    hi = {p: HI0 for p in GPROBES}
-    # the clean run: inputs valid from the flow's setup, CS dropped 2 ns after the last edge
-    clean = {p: SETUP_SDC for p in GPROBES}
-    clean[("CS", "fall")] = 2.0e-9
-    w, cpu = run_deck(os.path.join(out, cond, "clean"), cond, expand(clean), tmax)
+    w, cpu = run_deck(os.path.join(out, cond, "clean"), cond, CLEAN_OFFSETS, tmax)
     runs = 1
-    res, delays, errors = evaluate(w, expand(clean), vdd, with_delays=True)
-    res = collapse(res)
-    for p in GPROBES:
-        if not (res[p][1] if p == ("CS", "fall") else res[p][0]):
-            errors.append(f"{p[0]} {p[1]}: the clean run did not take its input")
+    res, delays, errors = evaluate(w, CLEAN_OFFSETS, vdd, with_delays=True)
+    for p in PROBES:
+        if not (res[p][1] if p == "cs fall" else res[p][0]):
+            errors.append(f"{p}: the clean run did not take its input")
     if errors:
         raise SampleError(f"{cond} clean run: " + "; ".join(errors[:5]))
+    lo = {p: LO0 for p in PROBES}
+    hi = {p: HI0 for p in PROBES}
     for it in range(iterations):
-        offs = {p: (lo[p] + hi[p]) / 2 for p in GPROBES}
-        w, s = run_deck(os.path.join(out, cond, f"it{it}"), cond, expand(offs), tmax)
+        offs = {p: (lo[p] + hi[p]) / 2 for p in PROBES}
+        w, s = run_deck(os.path.join(out, cond, f"it{it}"), cond, offs, tmax)
         cpu += s
         runs += 1
-        res, _, errors = evaluate(w, expand(offs), vdd)
+        res, _, errors = evaluate(w, offs, vdd)
         if errors:
             raise SampleError(f"{cond} run {it}: " + "; ".join(errors[:5]))
-        res = collapse(res)
-        for p in GPROBES:
-            if res[p][0]:
-                lo[p] = offs[p]
-            else:
-                hi[p] = offs[p]
-    # the checks: every group at lo takes the new value, and at hi keeps the old one cleanly; a
-    # group that does not (a bit still between the rails at the check, or moved by the others'
-    # activity) moves one more step outwards, up to GUARDS
-    step = hi[GPROBES[0]] - lo[GPROBES[0]]
-    res_lo = check(out, cond, "check_lo", lo, -step, 0, tmax)
-    res_hi = check(out, cond, "check_hi", hi, step, 1, tmax)
-    cpu += res_lo.pop("cpu") + res_hi.pop("cpu")
-    runs += res_lo.pop("runs") + res_hi.pop("runs")
-    return summarize(res_lo, res_hi, delays, cpu, runs, step)
+        for p in PROBES:
+            lo[p], hi[p] = bisect_step(p, res[p], offs[p], lo[p], hi[p])
+    step = hi["setup rise"] - lo["setup rise"]
+    # the checks: (offset, which outcome: 0 new taken / 1 old kept, the way outwards)
+    claim = {p: (hi[p], 1, +step) if p.startswith("hold") else (lo[p], 0, -step) for p in PROBES}
+    final, c1, r1 = check(out, cond, "check_a", claim, tmax, guards=guards)
+    cs_hi = {p: (hi[p], 1, +step) for p in ("cs rise", "cs fall")}
+    final_hi, c2, r2 = check(out, cond, "check_b", cs_hi, tmax,
+                             others={p: final[p][4] for p in PROBES if p not in cs_hi}, guards=guards)
+    return summarize(final, final_hi, delays, cpu + c1 + c2, runs + r1 + r2, step)
 
 
-GUARDS = 3
-
-
-def check(out, cond, name, offsets, step, which, tmax):
-    """Runs with every group at its offset until each gives the expected outcome (which = 0: the
-    new value taken, 1: the old one kept cleanly), moving a group that does not by step (outwards)
-    up to GUARDS times; returns {group probe: result} plus "cpu" and "runs"."""
+def check(out, cond, name, targets, tmax, others=None, guards=None):
+    """Runs with every probe of targets {probe: (offset, which, step)} at its offset (the others at
+    theirs) until each gives its outcome (which = 0: new taken, 1: old kept), moving a probe that
+    does not by its step up to GUARDS times. Returns ({probe: result + (offset,)}, cpu, runs)."""
     vdd = CONDITIONS[cond][1]
-    offs = dict(offsets)
+    offs = dict(others or {})
+    offs.update({p: v[0] for p, v in targets.items()})
     final = {}
     cpu, runs = 0.0, 0
-    for g in range(GUARDS + 1):
-        w, s = run_deck(os.path.join(out, cond, f"{name}{g}"), cond, expand(offs), tmax)
+    for g in range((GUARDS if guards is None else guards) + 1):
+        w, s = run_deck(os.path.join(out, cond, f"{name}{g}"), cond, offs, tmax)
         cpu += s
         runs += 1
-        res, _, errors = evaluate(w, expand(offs), vdd)
+        res, _, errors = evaluate(w, offs, vdd)
         if errors:
             raise SampleError(f"{cond} {name}{g}: " + "; ".join(errors[:5]))
-        res = collapse(res)
-        for p in offs:
+        for p, (_, which, step) in targets.items():
             if p in final:
                 continue
             if res[p][which]:
-                final[p] = res[p]
+                final[p] = res[p] + (offs[p],)
             else:
                 offs[p] += step
-        if len(final) == len(offs):
-            break
-    missing = [p for p in offs if p not in final]
-    if missing:
-        raise SampleError(f"{cond} {name}: " + "; ".join(
-            f"{p[0]} {p[1]} not {'kept' if which else 'taken'} at {offs[p] * 1e9:+.3f} ns" for p in missing[:6]))
-    final["cpu"], final["runs"] = cpu, runs
-    return final
+        if len(final) == len(targets):
+            return final, cpu, runs
+    missing = [p for p in targets if p not in final]
+    raise SampleError(f"{cond} {name}: " + "; ".join(
+        f"{p} not {'kept' if targets[p][1] else 'taken'} at {offs[p] * 1e9:+.3f} ns" for p in missing))
 
 
-def summarize(res_lo, res_hi, delays, cpu, runs, step):
-    """Setup and hold of each pin group from its group results at lo and hi: setup = -(the least
-    pin offset at lo), hold = the largest pin offset at hi, the worse of the two directions."""
-    groups = {}
-    for g in GROUPS:
-        setup = hold = None
-        worst_s = worst_h = None
-        for d in ("rise", "fall"):
-            if (g, d) not in res_lo or (g, d) not in res_hi:
-                raise SampleError(f"no result for {g} {d}")
-            su = -res_lo[(g, d)][2]
-            h = res_hi[(g, d)][3]
-            if setup is None or su > setup:
-                setup, worst_s = su, d
-            if hold is None or h > hold:
-                hold, worst_h = h, d
-        groups[g] = (setup, worst_s, hold, worst_h)
+def summarize(claim, cs_hi, delays, cpu, runs, step):
+    """Setup and hold from the checked bounds: data setup = the largest -(least pin offset) of the
+    setup probes, data hold = the largest (largest pin offset) of the hold probes; CS setup from its
+    probes at lo, its hold from them at hi. Each the worse direction, named."""
+    def worst(items):
+        v, d = max(items)
+        return v, d
+
+    groups = {
+        "WE, A, DIN": worst([(-claim["setup rise"][2], "rise"), (-claim["setup fall"][2], "fall")])
+        + worst([(claim["hold rise"][3], "rise"), (claim["hold fall"][3], "fall")]),
+        "CS": worst([(-claim["cs rise"][2], "rise"), (-claim["cs fall"][2], "fall")])
+        + worst([(cs_hi["cs rise"][3], "rise"), (cs_hi["cs fall"][3], "fall")]),
+    }
     return {"groups": groups, "delays": delays, "cpu": cpu, "runs": runs, "step": step}
 
 
@@ -404,31 +386,31 @@ def report(results, command):
              f"# command: {command}",
              "# Setup: an input that reaches its pin (50 %) this long before CLK4's falling edge at its pin",
              "# (50 %) is taken (negative: up to that long after the edge). Hold: an input that moves",
-             "# this long after the edge is not taken. Each the worst over the pin's bits and both",
-             "# directions (which probe in brackets); the bracket between them is the bisection's step.",
+             "# this long after the edge is not taken. Each the worst over the bits and both directions",
+             "# (which in brackets). WE, A and DIN move together (a bus launched by one clock).",
              "# CLK4 falling edge to the captured outputs at 50 %, worst bit, loads of flow/sram_seq.sdc.",
              ""]
     order = [c for c in CONDITIONS if c in results]
-    hdr = f"{'condition':<13} {'pin':<4} {'setup ns':>9} {'':<12} {'hold ns':>8} {'':<12}"
+    hdr = f"{'condition':<13} {'pins':<11} {'setup ns':>9} {'':<7} {'hold ns':>8}"
     lines.append(hdr)
     for c in order:
         r = results[c]
-        for g in GROUPS:
+        for g in ("WE, A, DIN", "CS"):
             s, ws, h, wh = r["groups"][g]
-            lines.append(f"{c:<13} {g:<4} {s * 1e9:>9.3f} {'(' + ws + ')':<12} {h * 1e9:>8.3f} {'(' + wh + ')':<12}")
+            lines.append(f"{c:<13} {g:<11} {s * 1e9:>9.3f} {'(' + ws + ')':<7} {h * 1e9:>8.3f} ({wh})")
     lines.append("")
-    lines.append(f"{'condition':<13} " + " ".join(f"{g + ' ' + e:>10}" for g in ("WEQ", "AQ", "DINQ")
+    lines.append(f"{'condition':<13} " + " ".join(f"{g + ' ' + e:>10}" for g in DELAY_GROUPS
                                                   for e in ("rise", "fall")) + "   (ns)")
     for c in order:
         d = results[c]["delays"]
-        lines.append(f"{c:<13} " + " ".join(f"{d[(g, e)] * 1e9:>10.3f}" for g in ("WEQ", "AQ", "DINQ")
+        lines.append(f"{c:<13} " + " ".join(f"{d[(g, e)] * 1e9:>10.3f}" for g in DELAY_GROUPS
                                              for e in ("rise", "fall")))
     lines.append("")
     worst = {}
     for c in order:
         if CONDITIONS[c][1] != 0.9:
             continue
-        for g in GROUPS:
+        for g in ("WE, A, DIN", "CS"):
             s, _, h, _ = results[c]["groups"][g]
             ws, wh = worst.get(g, (None, None))
             worst[g] = ((s, c) if ws is None or s > ws[0] else ws, (h, c) if wh is None or h > wh[0] else wh)
@@ -449,6 +431,7 @@ def main(argv=None):
     ap.add_argument("--iterations", type=int, default=7)
     ap.add_argument("-j", "--jobs", type=int, default=2)
     ap.add_argument("--tmax", default="0.1n", help="the deck's maximum time step")
+    ap.add_argument("--guards", type=int, default=GUARDS, help="steps outwards a check may take")
     ap.add_argument("--record", help="write the record here as well")
     a = ap.parse_args(argv)
     conds = a.conditions.split(",")
@@ -459,7 +442,7 @@ def main(argv=None):
         ap.error("at most 2 ngspice runs at a time")
     results, failed = {}, []
     with concurrent.futures.ThreadPoolExecutor(max_workers=a.jobs) as ex:
-        futs = {ex.submit(bisect_condition, a.out, c, a.iterations, a.tmax): c for c in conds}
+        futs = {ex.submit(bisect_condition, a.out, c, a.iterations, a.tmax, a.guards): c for c in conds}
         for f in concurrent.futures.as_completed(futs):
             c = futs[f]
             try:

@@ -388,3 +388,59 @@ Each design failure met on the way: symptom, cause, fix. Figures name the run th
   minutes (rowread, two cores each) follow: about 53 minutes. Not built (the architecture's
   capture registers are flip-flops). The time stays over 45 minutes; reltol is 1e-3 already
   (doc/runs/reltol.txt).
+
+## The sequencer sampled WE and CS twice, and DIN late
+- Symptom: on the gate netlist at ss_cold, 0.9 V, A and WE were taken 0.56 ns after the CLK4
+  falling edge and DIN 1.5 ns after it (DIN needed about 1.1 ns of hold against the flow's
+  1.0 ns); WE falling 0.28 ns after the edge gave WEQ = 1 with no DIN capture, so the previous
+  DIN was written. CS had two samplers as well: a CS edge between their windows would start an
+  access with the previous address.
+- Cause: the request flip-flop on inverted CLK4 and the clock gate's latch both took the request
+  term; DIN sat behind a second gate, whose latch took WE again, and a clock buffer.
+- Fix: the one gate's latch is the only element that takes CS; the request bit that starts the
+  ring (go_q) and WEQ, AQ, DINQ are flip-flops on the one gated clock, DIN on every access, so
+  every input is sampled once, at one edge (rtl/sram_seq.sv). go_q is cleared while the ring is
+  out of PCH. One tie cell serves the capture registers' unused reset pins
+  (SKIP_REPAIR_TIE_FANOUT). The routed netlist: 1,316 -> 1,194 MOS. avgcur at tt, 1.2 V
+  (build/avgcur1): the sequencer 93.5 uA (was 89.1), the macro 174.8 uA (was 170.2).
+- Latches for the capture registers (sg13g2_dlhq_1, 18 MOS against 32, about 300 MOS fewer) were
+  weighed and not built: a latch that closes at the sampling edge must be open before it, while
+  the request is known only at that edge, so the latches would have to open in every PCH period,
+  idle included: 22 latches at 0.023 pJ a clock cycle (the typical Liberty's GATE internal
+  power) at 200 MHz are about 85 uA at 1.2 V, for a macro that idles at 24 uA on an always-on
+  rail. A latch opened by the gated clock closes at the WLA edge instead: its input would be
+  taken half a period later than the interface states.
+
+## Sequencer power after the single sampling (attempt 2 on its budget)
+- Symptom: the sequencer draws 93.5 uA in avgcur (tt, 1.2 V, 50 MHz alternating; build/avgcur1,
+  `signoff sim signoff/sram16x16.toml avgcur --corner tt --at vdd=1.2`), 8.5 uA over its 85 uA
+  budget; the macro 174.8 uA against R7's 200 uA.
+- Cause: DIN is now taken on every access (16 flip-flop clock edges that reads used to skip,
+  about 11 uA by the Liberty's clock energy), less the request flip-flop that clocked on every
+  CLK4 period (about 5 uA) and the DIN gate.
+- Attempts: 1, the clock buffers and drive sizes (89.1 uA, the earlier note); 2, this one (93.5
+  uA). The budget stays open at 93.5 uA; R7 is met.
+
+## seq_sample bench: a missed request was taken one period later
+- Symptom: the first cut of benches/seq_sample.sp reported "no access" in a clean slot after a
+  CS probe.
+- Cause: CS was left high after a probe whose request was missed; the parked ring samples CS at
+  every falling edge in PCH, so the request was taken one period later and the slots slipped.
+- Fix: the CS rise probe is a pulse that ends 2.5 ns after its edge, before the next falling edge.
+
+## seq_sample bench: inputs bisected apart did not agree when run together
+- Symptom: with each bit's offset bisected on its own (tt, 0.9 V), the check run with every bit at
+  its own bound failed for some bits even three steps (30 ps) outwards; bisected by pin group (WE;
+  A; DIN) at sf_cold, 0.9 V, a group's result at the same offset changed with the other groups'
+  offsets (checked at its bound and passed in one run, failed in the next).
+- Cause: a bit's sampling instant moves by tens of ps with the other inputs' edges near it, so a
+  bound found with the others elsewhere does not hold with the others at theirs. Not separated
+  here: the flip-flops' clock-pin loads on the shared clock buffers, or the solver's time steps
+  (0.1 ns maximum), which change with every edge placed.
+- Fix: WE, A and DIN move together, as the user's flip-flops launch them; the setup and the hold
+  are bisected in slots of their own (every bit must take the new value for the setup, every bit
+  keep the old one for the hold: bisected as one, at sf_cold, 0.9 V, the hold check still failed
+  three steps out, since the bits' sampling instants spread over tens of ps); CS is probed in
+  slots of its own with the data quiet. The deck also starts from zero with uic: the DC operating
+  point needed source stepping at ss, -40 C (a 110 ns run took 204 s with it, a 160 ns run takes
+  53 s without).
