@@ -24,7 +24,10 @@ set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports RST_N]
 
 # CS, WE, A, DIN are captured at the CLK4 falling edge inside PCH: counted from the falling edge
 # one period before, they are valid 3.5 ns later, 1.5 ns (30 % of T) before the capturing edge,
-# and held at least 1.0 ns (20 % of T) after it
+# and held at least 1.0 ns (20 % of T) after it. That window holds the setup and hold measured on
+# the routed netlist at 0.9 V at every corner (doc/runs/seq_sampling.txt, `make seq-sample`) and
+# the datasheet's stated window: CS from 0.6 ns before to 0.3 ns after the edge, WE, A, DIN from
+# 0.0 ns before to 0.8 ns after it
 set_input_delay -clock CLK4 -clock_fall -max [expr {$clk_period - 1.5}] $data_in
 set_input_delay -clock CLK4 -clock_fall -min 1.0 $data_in
 

@@ -262,8 +262,8 @@ def idle_stim():
 # DIN complemented, CS low), so a sample taken outside it writes, reads or addresses the wrong word.
 HOLD_SETUP_NS = 0.0     # WE, A, DIN: stated setup (ns before the edge; negative: after it)
 HOLD_HOLD_NS = 0.8      # WE, A, DIN: stated hold (ns after the edge; negative: before it)
-HOLD_CS_SETUP_NS = 0.6  # CS: the same
-HOLD_CS_HOLD_NS = -0.1
+HOLD_CS_SETUP_NS = 0.6  # CS: the same (its hold 0.3 ns: a CS pulse from 0.6 to 0.1 ns before the edge
+HOLD_CS_HOLD_NS = 0.3   # was not taken at ss_cold, 0.9 V; doc/design-notes.md)
 
 
 def hold_seq():

@@ -46,9 +46,11 @@ bitline of each column; for a write the drivers pull one bitline), SAE (wordline
 amplifiers fire into the output latches), OUT (DOUT held; the row's cell ground returns to VSS and
 plate A recharges). With no request the ring parks in PCH.
 
-- The sequencer samples CS, and with it WE, A and DIN, at the CLK4 falling edge inside PCH: half a
-  period before the rising edge that starts WLA. The inputs must be set up before that falling edge
-  and held after it by the times of the table below.
+- The sequencer samples CS, WE, A and DIN once, at the CLK4 falling edge inside PCH: half a period
+  before the rising edge that starts WLA. One element takes each input at that edge: the clock
+  gate's latch takes CS, and flip-flops behind that one gate take the request that starts the
+  ring, WE, A and DIN (DIN on every access, reads included). The inputs must be set up before that
+  falling edge and held after it by the times of the table below; WE, A and DIN move together.
 - A request is taken every four periods at most: back to back, the next falling edge inside PCH
   comes four periods after the last.
 - RST_N low forces PCH (WLA and SAE drop at once) and clears the captured WE, A and DIN through the
@@ -59,15 +61,20 @@ plate A recharges). With no request the ring parks in PCH.
   right, and the precharge comes on 0.4 to 2.1 ns after the wordline is down (doc/runs/reset.txt).
   The release was swept from -0.5 to +1.4 ns around a CLK4 rising edge on the sequencer's gate
   netlist at ss_cold 0.9 V: the ring runs one phase at a time in order every time (same record).
+  Both records were made on the sequencer's netlist before the single-sampling repair (the ring,
+  its reset and the clearing capture are unchanged; not rerun on this netlist).
 
 | parameter | value | corner | run |
 |---|---|---|---|
-| DOUT valid after the CLK4 edge that starts WLA (dout_delay, R1) | 9.28 ns (limit 15 ns; 7.65 ns at the fastest corner) | ss_cold, 0.9 V, 40 MHz | CI access, macro, extracted |
-| read wordline at 50 % after the sequencer's WLA edge | 2.21 ns (own limit 2.5 ns) | ss_cold, 0.9 V | CI access, macro, extracted |
-| setup and hold of CS, WE, A, DIN to the CLK4 falling edge | setup 1.5 ns, hold 1.0 ns (flow constraints, met with 0.25 ns setup and 0.08 ns hold slack at the worst corner) | slow and fast Liberty corners (1.08 V and up), 200 MHz, 5 % derate | the routed sram_seq (flow bench, CI) |
-| the same at 0.9 V | inputs changed at the CLK4 rising edge that starts PCH: setup T/2 = 3.125 ns, hold 3.5 T; not characterised closer | every corner, 0.9 V | access and pattern (CI) |
-| CLK4 rising edge to WLA at 50 % | 0.67 ns | ss_cold, 0.9 V, worst read | access (CI, info line) |
-| CLK4 falling edge to AQ, WEQ / DINQ | 1.31 ns / 2.13 ns; the decoder and the read row's cell-ground handover have the rest of the half period | ss, -40 C, 0.9 V | netlist/sram_seq.sp alone on a working deck that is not in the project (build/w_seq2/tspice/t_B_ss.sp: CLK4 through 1 kohm, 100 ps edges, outputs loaded as in flow/sram_seq.sdc) |
+| DOUT valid after the CLK4 edge that starts WLA (dout_delay, R1) | 9.28 ns (limit 15 ns; 7.65 ns at the fastest corner) | ss_cold, 0.9 V, 40 MHz | CI access, macro, extracted (the netlist before the single-sampling repair) |
+| read wordline at 50 % after the sequencer's WLA edge | 2.21 ns (own limit 2.5 ns) | ss_cold, 0.9 V | CI access, macro, extracted (the same) |
+| setup and hold of CS, WE, A, DIN to the CLK4 falling edge | setup 1.5 ns, hold 1.0 ns (flow constraints, met with 0.505 ns setup and 0.080 ns hold slack at the worst corner) | slow and fast Liberty corners (1.08 V and up), 200 MHz, 5 % derate | the routed sram_seq (flow bench; build/flow1 and build/flow2 of this netlist) |
+| setup and hold of WE, A, DIN (stated) | setup 0.0 ns, hold 0.8 ns (measured, worst of the five corners: setup -0.132 ns at ff_hot, so the data may arrive up to 0.13 ns after the edge; hold 0.724 ns at ss_cold) | every corner, 0.9 V | `make seq-sample` (benches/seq_sample.sp on netlist/sram_seq.sp alone, pins through 1 kohm with 100 ps edges), doc/runs/seq_sampling.txt |
+| setup and hold of CS (stated) | setup 0.6 ns, hold 0.3 ns (measured one edge at a time: setup 0.548 ns at ss_cold, hold -0.139 ns at ff_hot; but CS high only from 0.6 ns to 0.1 ns before the edge started no access at ss_cold, on the macro and on the sequencer alone: the request logic swallows a pulse that short, so the stated hold keeps CS high 0.9 ns) | every corner, 0.9 V | the same |
+| the same at 1.32 V, measured | WE, A, DIN setup -0.073 ns, hold 0.154 ns; CS setup 0.141 ns, hold -0.063 ns | ff_hot, 1.32 V | the same |
+| every input valid only inside the stated window, wrong outside (WE, A, DIN from 0.0 ns before to 0.8 ns after the edge, CS from 0.6 ns before to 0.3 ns after it) | HOLDRESULT | ss_cold, 0.9 V, 40 MHz | `signoff sim signoff/sram16x16.toml hold --corner ss_cold --at vdd=0.9` (benches/hold.sp, the macro with the extracted array), build/hold2 |
+| CLK4 rising edge to WLA at 50 % | 0.67 ns | ss_cold, 0.9 V, worst read | access (CI info line, the netlist before the single-sampling repair) |
+| CLK4 falling edge to WEQ / AQ / DINQ at 50 %, worst bit | 1.63 / 1.62 / 1.65 ns; the decoder and the read row's cell-ground handover have the rest of the half period | ss_cold, 0.9 V | seq_sample's clean run (inputs 1.5 ns before the edge, outputs loaded as in flow/sram_seq.sdc), doc/runs/seq_sampling.txt |
 
 ![one write and one read](img/access_write_read.png)
 

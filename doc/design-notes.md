@@ -444,3 +444,16 @@ Each design failure met on the way: symptom, cause, fix. Figures name the run th
   slots of its own with the data quiet. The deck also starts from zero with uic: the DC operating
   point needed source stepping at ss, -40 C (a 110 ns run took 204 s with it, a 160 ns run takes
   53 s without).
+
+## Hold bench: a CS pulse inside the measured setup and hold was not taken
+- Symptom: benches/hold.sp at ss_cold, 0.9 V (build/hold1), with CS high only from 0.6 ns to 0.1 ns
+  before the sampling edge (the setup, 0.548 ns at ss_cold, and the hold, -0.139 ns at ff_hot,
+  that seq_sample measured one edge at a time, rounded outwards): no access started, 24 bit errors
+  over the three reads. The sequencer alone at ss_cold (seq_sample's deck, build/cspulse) gave the
+  same: no access with that pulse, an access with CS high to 0.3 ns after the edge.
+- Cause: CS reaches the gate's latch through the request logic, whose rising delay is about
+  0.35 ns longer than its falling one at ss_cold (inferred from the two bounds there, 0.548 and
+  -0.196 ns); a 0.5 ns pulse arrives there about 0.15 ns wide and is lost, so the two bounds
+  measured apart do not add up to a valid window.
+- Fix: the stated window of CS is 0.6 ns before to 0.3 ns after the edge (build/hold2), inside the
+  flow's 1.5 ns and 1.0 ns; the measured figures are listed beside it in the datasheet.
