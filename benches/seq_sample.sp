@@ -63,7 +63,8 @@ cdq15 dq15 0 12f
 .control
 set num_threads=1
 option noinit
-* 50 ps maximum step (the runner's --tmax changes the last figure; its record compares 20 ps once)
+* 50 ps maximum step; the runner's --tmax changes the last figure (the record used 0.1 ns and was
+* not compared with a finer step)
 tran 0.05n 160n 0 0.05n uic
 set wr_singlescale
 set wr_vecnames

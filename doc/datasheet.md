@@ -50,7 +50,8 @@ plate A recharges). With no request the ring parks in PCH.
   before the rising edge that starts WLA. One element takes each input at that edge: the clock
   gate's latch takes CS, and flip-flops behind that one gate take the request that starts the
   ring, WE, A and DIN (DIN on every access, reads included). The inputs must be set up before that
-  falling edge and held after it by the times of the table below; WE, A and DIN move together.
+  falling edge and held after it by the times of the table below (measured with WE, A and DIN
+  moving together, as flip-flops launched by one clock move them).
 - A request is taken every four periods at most: back to back, the next falling edge inside PCH
   comes four periods after the last.
 - RST_N low forces PCH (WLA and SAE drop at once) and clears the captured WE, A and DIN through the
