@@ -3,8 +3,9 @@ Design review: findings and their status
 
 The plan was reviewed before any design work (findings D1 to D7), a second reading of the plan added
 the cases R4.1 to R4.4 (found by reading, nothing simulated), the first cut's netlists and waveforms
-were reviewed (F1 to F8), and the changed plan was read again (P1 to P7); all are taken over from the
-project's design-review record. Each row: the failing case, its severity, the fix or the reason for
+were reviewed (F1 to F8), and the changed plan was read again (P1 to P7); the built macro was
+reviewed (G1 to G10) and the plan after that review read again (Q1 to Q5); all are taken over from
+the project's design-review record. Each row: the failing case, its severity, the fix or the reason for
 none, the test or run that covers it, and its status now. A status names the run that shows it;
 "open" means no run shows it yet. "CI" is `signoff run signoff/sram16x16.toml` on the extracted
 array (doc/runs/ci_time.txt names the run).
@@ -280,3 +281,140 @@ array (doc/runs/ci_time.txt names the run).
        over its 85 uA; R7 is met (170.2 uA of 200). What is left: the
        five flip-flops, two clock gates and two clock inverters that switch every CLK4 period
        (24.0 uA idle at tt, 1.2 V, benches/idle.sp, recorded)
+   * - G1
+     - The boost depth is proportional to VDD (144 to 171 mV at 0.9 V, 211 to 250 mV at 1.32 V) and
+       the static margin falls with depth: 16.6 mV mean - 4 sigma at ff_hot 1.32 V, 244 mV
+     - serious
+     - The supply-setting pin HV (sram_assist): Cb split into Cb1 (plate A, 0.51 pF) and Cb2 (plate
+       A2, 0.088 pF); with HV high (a rail of the 1.2 V setting, VDD above 1.05 V) plate A2 stays at
+       VDD, so Cb2 counts in Cx and the depth at the top supply is about 0.8 times the 0.9 V
+       setting's. No switch on a negative node, no feedback loop
+     - own rows cell_ground_top (at most 200 mV at 1.32 V, every corner), cell_ground_mid (120 to
+       200 mV at 1.0, 1.1, 1.2 V at ss_cold and ff_hot), read_snm_top_* with the goals
+       read_margin_top_* (200 samples, 1.32 V, cell ground 200 mV); make crossings-rowread with the
+       MIM corners (doc/runs/crossings.txt)
+     - fixed: crossings (commit c4d6988, 36 runs) 136.7 to 163.9 mV at 0.9 V, 158.6 to 194.2 mV at
+       1.32 V, no miss; at 1.05 V both settings in the window (HV low 188.7 mV at ss_cold, HV high
+       129.8 mV at ff_hot); read margin at 1.32 V, 200 mV, mean - 4 sigma 26.5 mV at ff_hot (worst;
+       fs_hot 41.8). CI figures: README
+   * - G2
+     - WE sampled twice (WEQ's register and the DIN gate's latch), DIN 1 ns after A and WE (1.1 ns
+       of hold at ss_cold 0.9 V against the flow's 1.0 ns)
+     - moderate
+     - One sampler a input: the one clock gate's latch takes CS; the request bit, WE, A and DIN
+       (reads included) are flip-flops on that gated clock, at the same edge; request flip-flop
+       and DIN gate removed (rtl/sram_seq.sv; 1,316 -> 1,194 MOS)
+     - make seq-sample (benches/seq_sample.sp, doc/runs/seq_sampling.txt): every input against the
+       CLK4 falling edge at 0.9 V at five corners and at 1.32 V at ff_hot; benches/hold.sp (the
+       macro with inputs valid only inside the stated window); the flow's SDC
+     - fixed: worst at 0.9 V WE/A/DIN setup -0.132 ns, hold 0.724 ns (ss_cold); CS setup 0.548 ns
+       (ss_cold), hold -0.139 ns (ff_hot); stated 0.0 / 0.8 ns and 0.6 / 0.3 ns (CS's hold widened
+       after the hold bench missed a 0.5 ns CS pulse, doc/design-notes.md); the hold bench at
+       ss_cold 0.9 V writes and reads the right words; the flow's 1.5 / 1.0 ns window holds them
+   * - G3
+     - B's reset gate RG discharges onto B as the reset lets go: B 28 mV above VSS at ff_hot 1.32 V
+       before the wordline
+     - minor
+     - RG to VSS first (16 um on RDA over 8 um on nrs), then to VNEG (sram_assist, sram_phasebuf)
+     - rowread prints B's highest level from RDA's rise to the wordline's 50 % (info)
+     - fixed: -1.2 mV at tt 0.9 V and -2.7 mV at ff_hot 1.32 V (was +16.2 and +26.5 mV; rowread,
+       commit c4d6988); the read wordline 118 ps earlier at ss_cold 0.9 V
+   * - G4
+     - The model is right only once the bitlines settle (40 to 100 % fast 0.4 ns after the
+       wordline's 50 %); its cell ground 5 to 25 mV shallow at SAE; a constant scores 10.6 % on M1
+     - moderate
+     - The wordline as its measured ramp (10, 50, 90, 97 %), the read current against the wordline
+       level, the wordline's coupling a step, plate A's measured start level; node B's leakage as
+       its own law of B's depth, taken from two drifts in the periphery's block simulation and
+       removed from the charge balance that gives C_B and C_X
+     - own rows model_midread (the differential when the transistors' mean reaches 40 % of its
+       value at SAE, within 15 %) and model_cell_ground (within 10 mV), every corner
+     - fixed: mid-read 1.9 to 2.5 %, cell ground 0.19 to 1.42 mV, model_agreement 0.22 to 0.61 %
+       at the five corners (model bench, build/h4 of the model's worktree); CI figures: README
+   * - G5
+     - CVSS lines are Metal1, 44 to 55 ohm: the far cell's source 21 to 33 mV above the pin at ff,
+       1.32 V; C-only extraction sees none of it
+     - moderate
+     - A Metal4 strap over each row (61.58 x 1.92 um), tied to the row's Metal1 lines at both ends
+       by Via1 to Via3 stacks outside the dummy columns; Metal5 left for Cx
+     - doc/runs/cvss_strap.txt (layout/cvss_ladder.py on the GDS); LVS (signoff/sram_array.toml)
+     - fixed, estimate: strap 2.85 ohm, 4.5 ohm a via stack; far-cell offset 21.3 -> 13.7 mV at ff,
+       1.32 V, typical resistances, 31.6 -> 22.0 mV at their maxima (resistor ladder, not a
+       simulation); LVS matched
+   * - G6
+     - LU.b 19.78 um and LU.a 19.87 um against 20 um while cell sources and bitlines go below
+       ground; LU.a not measured by the project
+     - moderate
+     - A tap row (1.10 um: substrate ties on a Metal1 VSS line, n-well ties on Metal3 VDD) between
+       rows 7 and 8; LU.a in tools/layout_rules.py
+     - tools/layout_rules.py in CI, with tests on both sides of each limit
+     - fixed: LU.a 10.38 um, LU.b 10.44 um; array 2,715 um2 (was 2,614)
+   * - G7
+     - CI 53 to 63 minutes: the pattern after the access runs, repeated access conditions, the
+       faults' tail on two cores each
+     - moderate
+     - The locked file puts the pattern first and takes func_typical and dout_delay from it;
+       read_wl_delay moved onto the pattern's ss_cold run; each fault aimed at a row of one
+       condition (cell_ground_typical, model_agreement_typical)
+     - .ci/run wall time; doc/runs/ci_time.txt
+     - see doc/runs/ci_time.txt and the README for the final CI run
+   * - G8
+     - The datasheet's CLK4-to-AQ figures from an uncommitted deck; the model's defaults stale
+     - minor
+     - The figures from benches/seq_sample.sp; the defaults refreshed from the block simulations
+     - reading; the logic bench runs on the defaults
+     - fixed: CLK4 falling edge to WEQ / AQ / DINQ 1.63 / 1.62 / 1.65 ns at ss_cold 0.9 V
+       (doc/runs/seq_sampling.txt); the model file's header names the run of its defaults
+   * - G9
+     - The access bench stops at fs_hot 1.32 V on "timestep too small" at the DOUT load buffer
+     - moderate
+     - The DOUT load as a chip presents it: the wire as a pi with its resistance, the buffer
+       driving a next stage (benches/macro_tb.inc); the solver's options unchanged
+     - func_corners (access at 1.32 V, every corner, CI)
+     - fixed: the fs_hot 1.32 V run completes, 0 bit errors (the unloaded buffer's run stopped at
+       213.0 ns; doc/design-notes.md); every corner in CI
+   * - G10
+     - The row just accessed lifts its wordline in the next PCH as the bitlines recharge (94 mV at
+       ff_hot 1.32 V), held by one stacked pull-down
+     - minor
+     - The enable's pull-down one 1.2 um device in place of the 0.6/0.6 stack (sram_rowdrv)
+     - access prints the highest wordline in PCH (info), rowread the read row's
+     - fixed: rowread 19.1 mV at tt 0.9 V, 36.5 mV at ff_hot 1.32 V (was 52.3, 94.4); access at
+       fs_hot 1.32 V 27.0 mV (was 76.4)
+   * - Q1
+     - A drawn bank listed in place of the array would hide the extracted array that the model
+       bench parses
+     - serious
+     - The array keeps its own layout key; the periphery, when drawn, gets keys of its own
+     - model_agreement and the mid-read rows on the extracted array (CI)
+     - holds for this drawing (the periphery is not drawn yet)
+   * - Q2
+     - A depth not proportional to VDD can leave the window between 0.9 and 1.32 V; threshold-set
+       limits go the wrong way over corners
+     - serious
+     - A static pin set by the chip with its rail, no threshold; both settings checked at the
+       boundary
+     - cell_ground_mid at 1.0, 1.1, 1.2 V (ss_cold, ff_hot); rowread at 1.05 V with each setting
+     - fixed: 135.5 to 179.7 mV at 1.0 to 1.2 V; at 1.05 V HV low 188.7 mV (ss_cold), HV high
+       129.8 mV (ff_hot); either setting reads right at 0.9 and 1.32 V (doc/design-notes.md)
+   * - Q3
+     - 45 minutes out of reach if the faults' tail stays 7 to 10 minutes behind the pattern
+     - serious
+     - Faults aimed at rows of one condition; 18,000 CPU-seconds budget
+     - .ci/run; doc/runs/ci_time.txt
+     - see doc/runs/ci_time.txt
+   * - Q4
+     - CS sampled twice (the request flip-flop and the clock gate's latch)
+     - moderate
+     - The gate's latch alone takes CS; the ring starts from the request bit captured behind it
+     - make seq-sample with CS moved; benches/hold.sp
+     - fixed with G2
+   * - Q5
+     - Metal4 claimed twice over the array (straps and Cb's shield); the tap row breaks the pitch
+       that abutted row drivers rely on
+     - moderate
+     - Metal4 over the array is the straps'; Cx with its VSS plate on Metal5 over the array, Cb with
+       its shield over the periphery; the tap row's 1.10 um gap to be repeated in the driver
+       column
+     - the drawing's layers (layout/sram_array.py leaves Metal5 empty); the bank's LVS when drawn
+     - in the array: Metal4 straps only, Metal5 empty; the driver column is not drawn yet
