@@ -92,13 +92,17 @@ def reach(ties, d_dbu):
     return out.merged()
 
 
-def lu_b(ly, cell):
-    dbu = ly.dbu
+def device_layers(ly, cell, rule):
+    """Activ, pSD, nSD block, NWell and Cont of the cell, flat; an empty Activ cannot be measured."""
     act = region(ly, cell, ACTIV)
     if act.is_empty():
-        raise Unreadable("layer Activ (1/0) is empty: LU.b has nothing to measure")
-    psd, nsdb, nwell = region(ly, cell, PSD), region(ly, cell, NSDB), region(ly, cell, NWELL)
-    cont = region(ly, cell, CONT)
+        raise Unreadable(f"layer Activ (1/0) is empty: {rule} has nothing to measure")
+    return act, region(ly, cell, PSD), region(ly, cell, NSDB), region(ly, cell, NWELL), region(ly, cell, CONT)
+
+
+def lu_b(ly, cell):
+    dbu = ly.dbu
+    act, psd, nsdb, nwell, cont = device_layers(ly, cell, "LU.b")
     nplus = ((act - psd) - nsdb) - nwell
     ties = ((act & psd) - nwell).interacting(cont)
     print(f"LU.b: {nplus.count()} N+ areas outside NWell, {ties.count()} substrate ties")
@@ -138,11 +142,7 @@ def lu_a(ly, cell):
     it back to the NWell (so a reach is never overstated); the step that first covers every P+
     part is refined by bisection to 10 nm. Returns the number of P+ areas that reach beyond."""
     dbu = ly.dbu
-    act = region(ly, cell, ACTIV)
-    if act.is_empty():
-        raise Unreadable("layer Activ (1/0) is empty: LU.a has nothing to measure")
-    psd, nsdb, nwell = region(ly, cell, PSD), region(ly, cell, NSDB), region(ly, cell, NWELL)
-    cont = region(ly, cell, CONT)
+    act, psd, nsdb, nwell, cont = device_layers(ly, cell, "LU.a")
     pplus = (act & psd) & nwell
     ties = (((act - psd) - nsdb) & nwell).interacting(cont)
     print(f"LU.a: {pplus.count()} P+ areas inside NWell, {ties.count()} n-well ties")
