@@ -620,3 +620,17 @@ solver's options are unchanged.
   measured apart do not add up to a valid window.
 - Fix: the stated window of CS is 0.6 ns before to 0.3 ns after the edge (build/hold2), inside the
   flow's 1.5 ns and 1.0 ns; the measured figures are listed beside it in the datasheet.
+
+## The array's straps took the boost level 6 to 8 % shallower
+- Symptom: with the Metal4 CVSS straps and the middle tap row merged with the assist of commit
+  c4d6988, rowread at ff_hot gave 128.9 mV at 0.9 V and 125.7 mV at 1.1 V (HV high), against 137.9
+  and 135.5 mV on the array before the straps; 180.0 mV at ss_cold 1.32 V against 191.6 mV
+  (`signoff sim signoff/sram16x16.toml rowread --corner ff_hot,ss_cold -j 2`, 26 December). Inside
+  the 120..200 mV window, but 6 mV from its floor at ff_hot 1.1 V and 20 mV from its ceiling.
+- Cause: the straps add capacitance where the charge balance is most sensitive: about 20 fF on
+  the read row's CVSS and 4 fF on each of the 15 unselected wordlines, which sit on B (Cx), and
+  0.6 fF on each bitline (S, which subtracts from Cb in the numerator).
+- Fix: Cb1 4 x 9.35 um (was 9.2 um, +17 fF), which puts the level back near the window's middle:
+  133.1 mV (ff_hot 0.9 V), 131.1 mV (ff_hot 1.1 V), 157.5 / 186.9 mV (ss_cold 0.9 / 1.32 V),
+  183.6 mV (ss_cold 1.05 V, HV low); stress at most 1.537 V (`signoff sim signoff/sram16x16.toml
+  rowread --corner ff_hot,ss_cold --at vdd=0.9,1.05,1.1,1.32 -j 6`, commit 787638d).
