@@ -21,7 +21,7 @@ estimated, and marked so).
 ## Block diagram
 
 ```
- CLK4 RST_N CS WE A[3:0] DIN[15:0]
+ CLK4 RST_N CS WE A[3:0] DIN[15:0]      HV (static supply setting, straight to sram_assist)
    |
  +-v--------+  PCH WLA SAE OUT (one CLK4 period each), WEQ, AQ[3:0], DINQ[15:0]
  | sram_seq |-------------------------------------------------------------+
@@ -29,13 +29,14 @@ estimated, and marked so).
  +--------------+ PCHB SAEN WEN(VDD/VNEG) WLAQ WEQ RDA ASEL_N              |
  | sram_phasebuf|<---------------------------------------------------------+
  +--------------+<--- WLOFF ---+ sram_wloff (every wordline and the enable off)
-      | RDA PCHB WLAQ WEQ      |
+      | RDA PCHB WLAQ WEQ, HV  |
  +----v--------+  WLEN_N   +---+---------------+  WL[15:0]   +--------------------------+
  | sram_assist |---------->| sram_rowdrv x16   |------------>| sram_array 16 x 16       |
- | Cb, Cx,     |   VNEG    | NOR2 WL stage,    |  CVSS[15:0] | sram_bitcell, one CVSS   |
- | plate A,    |==========>| CVSS footer and   |------------>| line per row             |
- | B's reset   |  (node B) | assist switch     |             +----+---------------+-----+
- +-------------+           +---------^---------+          BL[15:0]|               |BLB[15:0]
+ | Cb1+Cb2, Cx,|   VNEG    | NOR2 WL stage,    |  CVSS[15:0] | sram_bitcell, one CVSS   |
+ | plates A/A2,|==========>| CVSS footer and   |------------>| line per row, Metal4     |
+ | B's reset   |  (node B) | assist switch     |             | straps, middle tap row   |
+ +-------------+           +---------^---------+             +----+---------------+-----+
+                                     |                      BL[15:0]|               |BLB[15:0]
  +-------------+  PA_N PB_N          |                      +-----v---------------v-----+
  | sram_predec |---------------------+  (AQ from sram_seq)  | sram_col x16: precharge,  |
  +-------------+                                            | wdrv, senseamp, dout (SR) |-> DOUT[15:0]
@@ -106,13 +107,25 @@ erosion, the read margin against the cell-ground level, D5 and D6.
 ## The sequencer
 
 rtl/sram_seq.sv: a one-hot ring of four registers (PCH, WLA, SAE, OUT) that repairs any state at
-the next edge and parks in PCH; a request flip-flop, a kit clock gate (sg13g2_lgcp_1) and the
-capture registers on inverted CLK4, the gate enabled by CS and the ring's PCH state, so one falling
-edge samples CS and captures WE and A; DIN goes through a second gate behind the first, on writes
-only. The capture registers have no asynchronous reset: RST_N, as sampled at a rising edge, opens
-the gates with zeros at the next falling edge. RST_N low clears the ring at once; its release
-passes two flip-flops, and requests are taken from the falling edge after the third rising edge
-that sees RST_N high. Only the ring and the request flip-flop see every CLK4 edge.
+the next edge and parks in PCH, and one kit clock gate (sg13g2_lgcp_1) on inverted CLK4, enabled by
+CS and the ring's PCH state. Every input is sampled once, by one element at one edge: the gate's
+latch alone takes CS, and flip-flops on the one gated clock take, at the same falling edge, the
+request bit that starts the ring, WE, A and DIN (DIN on every access, reads included). The capture
+registers have no asynchronous reset: RST_N, as sampled at a rising edge, opens the gate with zeros
+at the next falling edge. RST_N low clears the ring at once; its release passes two flip-flops, and
+requests are taken from the falling edge after the third rising edge that sees RST_N high. Only the
+ring and the gate's latch see every CLK4 edge. Routed: 75 cells, 1,194 MOS as SPICE (1,316 before
+the single sampling), 3,519 um2.
+
+Setup and hold at the pins (`make seq-sample`: benches/seq_sample.sp on the gate netlist alone,
+inputs through 1 kohm with 100 ps edges, five corners at 0.9 V and ff_hot at 1.32 V;
+doc/runs/seq_sampling.txt): WE, A and DIN, worst at 0.9 V, setup -0.132 ns (ff_hot), hold 0.724 ns
+(ss_cold); CS setup 0.548 ns (ss_cold), hold -0.139 ns (ff_hot). Stated in the datasheet: WE, A,
+DIN 0.0 ns setup and 0.8 ns hold, CS 0.6 ns and 0.3 ns (CS's hold is wider than measured: a CS
+pulse from 0.6 to 0.1 ns before the edge was lost in the request logic at ss_cold; the design
+notes say why). benches/hold.sp runs the macro with every input valid only inside that window and
+wrong outside it, at ss_cold 0.9 V: every word written and read back right. The flow's constraints
+(1.5 ns setup, 1.0 ns hold) cover the window.
 
 flow/run.sh runs the stock ORFS flow for ihp-sg13g2 (CLK4 200 MHz, slow and fast Liberty corners,
 5 % derate, flow/sram_seq.sdc), prints the violations and the worst slacks, and writes the routed
@@ -128,17 +141,24 @@ pattern, and the 16 forced ring states; the reset test fails on any unknown outp
 ## The model
 
 model/sram_core_model.sv: one real-number module with sram_core's pins (Icarus), which reads like
-its equations: the phases; the cell's read current, rising with the cell-ground lowering, into
-each bitline's capacitance down to the cell ground; the couplings of the drawn array (the facing
-line of the next column, the unselected wordlines that sit on B, the read wordline); the switch's
-IR drop; node B from Cb, Cx and the bitline charge with its leakage term, which at the end reduces to
-the charge balance |V_B| = [VDD (Cb - S) - Q_leak] / (Cb + Cx + S); the sense decision and DOUT.
+its equations: the phases; the read wordline as its measured ramp (its 10, 50, 90 and 97 %
+crossings); the cell's read current, rising with the wordline level and with the cell-ground
+lowering, into each bitline's capacitance down to the cell ground; the couplings of the drawn array
+(the facing line of the next column, the unselected wordlines that sit on B, the read wordline);
+the switch's IR drop; node B from Cb, Cx and the bitline charge, with the periphery's leakage into
+B as its own law of B's depth, which at the end reduces to the charge balance
+|V_B| = [V_A0 Cb - VDD S - Q_leak] / (Cb + Cx + S); the sense decision and DOUT.
 tools/model_bench.py (bench `model`) takes every parameter at the bench's corner from block
-simulations through signoff (the bitcell; the extracted array with its columns; the core's
-periphery with an injected charge), runs the model and the extracted core for one read of row 9
-over the complement background, and prints the error of the model's bitline differential at sense
-enable (row model_agreement). Each parameter line says whether it comes from the schematic or the
-extracted layout.
+simulations through signoff (the bitcell, with a wordline sweep; the extracted array with its
+columns; the core's periphery with an injected charge, whose two drifts of B give the leakage law
+and whose charge balance, the leaked charge taken out, gives Cb and Cx), runs the model and the
+extracted core for one read of row 9 over the complement background, and prints three figures:
+the error of the model's bitline differential at sense enable (row model_agreement), the same
+error mid-read, when the transistors' mean differential first reaches 40 % of its value at sense
+enable (own row model_midread, at most 15 %), and the model's cell ground at sense enable against
+the core's (own row model_cell_ground, at most 10 mV). Each parameter line says whether it comes
+from the schematic or the extracted layout. The model file's defaults are one such run's figures
+at tt, 0.9 V; its header names the run.
 
 ## Against the flip-flop bank it replaces
 
@@ -197,12 +217,19 @@ layout/sram_array.py draws the 16 x 16 array from the kit's PCells (sg13_lv_nmos
 under the kit's logic rules: a 3.32 x 2.32 um cell (7.70 um2) whose two halves are point-symmetric;
 columns mirror in x and rows in y, so neighbouring rows share VDD lines only; each row has its own
 cell-ground lines, 0.18 um from the next row's; a dummy cell column at each side and a dummy band
-above and below (the mirrored row's nearest devices and lines: a full dummy row would put the
-middle rows' N+ 20.8 um from the tap rows, past LU.b's 20 um), every dummy node on VDD so LVS drops
-them; tap rows with substrate and n-well ties above and below. Array 62.06 x 42.12 um = 2,614 um2
-with ties and dummies. signoff/sram_array.toml: DRC clean (the kit's deck), LVS matched, its own row
-on the extracted bitline, and the fault cvss_strap_short caught by LVS. tools/layout_rules.py
-measures LU.b (worst 19.78 um) and the wide-metal spacing on the GDS in CI.
+above and below, every dummy node on VDD so LVS drops them; tap rows with substrate and n-well ties
+above and below, and a 1.10 um tap row between rows 7 and 8 (the row pitch elsewhere unchanged;
+abutted row drivers repeat the gap). Each row's two Metal1 cell-ground lines are strapped by a
+Metal4 line (61.58 x 1.92 um) tied at both ends by Via1 to Via3 stacks outside the dummy columns;
+Metal5 stays free for Cx. Array 62.82 x 43.22 um = 2,715 um2 with ties and dummies.
+signoff/sram_array.toml: DRC clean (the kit's deck), LVS matched, its own row on the extracted
+bitline, and the fault cvss_strap_short caught by LVS. tools/layout_rules.py measures LU.a (worst
+10.38 um), LU.b (worst 10.44 um) and the wide-metal spacing on the GDS in CI (19.87 and 19.78 um
+before the middle tap row). The strap's resistance from the drawing (doc/runs/cvss_strap.txt,
+layout/cvss_ladder.py, the kit's sheet and via resistances): 2.85 ohm, 4.5 ohm a via stack; by a
+resistor-ladder estimate (not a simulation) the far cell's source sits 13.7 mV above the row's pin
+at ff, 1.32 V, 1.70 mA (21.3 mV with the Metal1 lines alone), 22.0 mV with every resistance at its
+maximum and 2.0 mA (31.6 mV).
 
 ![array](doc/img/sram_array.png) ![bitcell](doc/img/sram_bitcell.png)
 
@@ -214,8 +241,8 @@ measures LU.b (worst 19.78 um) and the wide-metal spacing on the GDS in CI.
 | rtl/ | sram_seq.sv, the sequencer (synthesisable SystemVerilog) |
 | flow/ | the stock ORFS flow for sram_seq: config.mk, the SDC, run.sh and its hook scripts |
 | model/ | sram_core_model.sv, the real-number model of the core |
-| layout/ | sram_array.py (the drawn array, KLayout Python from the kit's PCells), png.py (the layout pictures) |
-| benches/ | plain ngspice decks: access, pattern, avgcur, reset (the macro), rowread, standby, snm, wtv, array_read; column and dyngain (design benches); model/ (the model bench's decks), ffbank/ (the flip-flop bank), plots/ (the datasheet's waveform decks); idle and seq_release (recorded runs, records.toml); crossings.toml; stim/ (generated by tools/stimgen.py) |
+| layout/ | sram_array.py (the drawn array, KLayout Python from the kit's PCells), png.py (the layout pictures), cvss_ladder.py (the straps' resistance and the far cell's offset, doc/runs/cvss_strap.txt) |
+| benches/ | plain ngspice decks: access, pattern, avgcur, reset (the macro), rowread, standby, snm, wtv, array_read; column and dyngain (design benches); model/ (the model bench's decks), ffbank/ (the flip-flop bank), plots/ (the datasheet's waveform decks); idle and seq_release (recorded runs, records.toml); seq_sample (the sequencer's setup and hold, `make seq-sample`) and hold (the macro with inputs only inside the stated window); crossings.toml; stim/ (generated by tools/stimgen.py) |
 | tools/ | measurement code (butterfly margin, write trip, read check, layout rules), the model bench, the generators, the flip-flop bank, plots and area scripts, the crossings and dynamic-gain runners, the CPU-time summary |
 | tests/ | pytest tests of the measurement code; logic/ (the sequencer's Icarus benches); faults/ the planted faults; cases/ inputs |
 | signoff/ | sram16x16.toml (the project's part), sram16x16.limits.toml (locked copy), sram_array.toml (the drawn array), pending |
@@ -230,8 +257,10 @@ measures LU.b (worst 19.78 um) and the wide-metal spacing on the GDS in CI.
 - `make logic`: the sequencer's Icarus benches; `make flow`: the sequencer through ORFS, failing if
   netlist/sram_seq.sp differs; `make seq-netlist`: that netlist from the last `make flow`.
 - `make model`: the model bench at the five corners.
-- `make layout`: build/gds/sram_array.gds; `make rules`: the project's own LU.b and wide-metal
-  spacing measurement on it; `make layout-png`: the layout pictures.
+- `make seq-sample`: setup and hold of CS, WE, A and DIN on the sequencer's gate netlist,
+  doc/runs/seq_sampling.txt (about 40 minutes at two jobs). Not part of CI.
+- `make layout`: build/gds/sram_array.gds; `make rules`: the project's own LU.a, LU.b and
+  wide-metal spacing measurement on it; `make layout-png`: the layout pictures.
 - `make ffbank`: the flip-flop bank's recorded run (doc/runs/ffbank.txt, about 40 minutes);
   `make plots`: the datasheet's plots (matplotlib); `make area`: the area table into the datasheet;
   `make idle`: the whole macro's idle current, CLK4 running and stopped.
