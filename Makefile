@@ -127,7 +127,7 @@ ffbank:
 PLOTOUT ?= build/plots
 plots:
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --user --quiet matplotlib
-	signoff sim signoff/sram16x16.toml snm --corner ff_hot --at vdd=0.9 --at lowering=0,0.1454,0.3 --samples 0 -j 1 --out $(PLOTOUT)/snm
+	signoff sim signoff/sram16x16.toml snm --corner ff_hot --at vdd=0.9 --at lowering=0,0.1331,0.3 --samples 0 -j 1 --out $(PLOTOUT)/snm
 	signoff sim signoff/sram16x16.toml wtv --corner sf_cold --at vdd=0.9 --samples 0 -j 1 --out $(PLOTOUT)/wtv
 	signoff sim benches/plots/plots.toml rowread_wave --corner tt --at vdd=0.9 -j 1 --out $(PLOTOUT)/rowread_wave
 	signoff sim benches/plots/plots.toml access_wave --corner tt --at vdd=0.9 -j 1 --out $(PLOTOUT)/access_wave

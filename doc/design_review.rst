@@ -52,11 +52,11 @@ array (doc/runs/ci_time.txt names the run).
      - Only the phase generator runs on CLK4; inputs captured once per access
      - avgcur with the sequencer (its share on a supply of its own, printed); OpenROAD report_power
      - fixed: only the four ring flip-flops and the request flip-flop see every CLK4 edge; the
-       reset synchroniser is clocked through a gate of its own from a reset to its release; WE and
-       A are captured once an access through one kit clock gate, DIN through a second gate behind
-       it on writes only. avgcur (tt, 1.2 V, 50 MHz, extracted array): 170.2 uA with the
-       sequencer's 89.1 uA (CI, commits 9965424 and 7310d1a, the same as the recorded run); the flow's
-       report_power 199 uW at 200 MHz (typical Liberty)
+       reset synchroniser is clocked through a gate of its own from a reset to its release; since
+       G2, the one clock gate's latch samples CS and the request bit, WE, A and DIN are captured
+       behind it once an access (DIN on every access). avgcur (tt, 1.2 V, 50 MHz, extracted
+       array): 175.0 uA with the sequencer's 93.9 uA (CI, commit 787638d); the flow's report_power
+       245 uW at 200 MHz (typical Liberty; 199 uW before G2)
    * - D4
      - RST_N asynchronous to CLK4: a ring stuck at 0000 or with two phases; reset in a write moves
        the address while WL is high
@@ -251,8 +251,8 @@ array (doc/runs/ci_time.txt names the run).
      - moderate
      - The gate netlist committed as a generated file; CI budgeted from measured runs
      - .ci/run wall time; doc/runs/ci_time.txt
-     - open: CI took 3,783 s on a clean clone of 7310d1a (SIGNOFF PASS), 18 minutes over the 45
-       aimed at. The gate netlist is committed and the flow's bench only checks it. Every Newton
+     - fixed: CI took 2,018 s on a clean clone of 787638d (G7). Before: CI took 3,783 s on a clean
+       clone of 7310d1a (SIGNOFF PASS), 18 minutes over the 45 aimed at. The gate netlist is committed and the flow's bench only checks it. Every Newton
        iteration evaluates all 4,292 PSP transistors (87 % of the analysis time), so the runs add
        up to about 23,000 CPU-seconds, over 47 minutes on 8 cores without a gap; the pattern runs
        (about 2,500 s each) are the critical path, starting 9 minutes in after the first access
@@ -277,8 +277,9 @@ array (doc/runs/ci_time.txt names the run).
      - minor
      - Re-budgeted at 85 uA; R7's sum about 165 uA of 200
      - avgcur with the sequencer
-     - open by 4 uA: the sequencer draws 89.1 uA in avgcur (tt, 1.2 V; CI, commit 7310d1a), 4.8 %
-       over its 85 uA; R7 is met (170.2 uA of 200). What is left: the
+     - open by 8.9 uA: the sequencer draws 93.9 uA in avgcur (tt, 1.2 V; CI, commit 787638d), since
+       the single sampling (G2) takes DIN on every access; R7 is met (175.0 uA of 200). Two attempts
+       in doc/design-notes.md. Before: 89.1 uA (CI, commit 7310d1a). What is left: the
        five flip-flops, two clock gates and two clock inverters that switch every CLK4 period
        (24.0 uA idle at tt, 1.2 V, benches/idle.sp, recorded)
    * - G1
@@ -293,10 +294,10 @@ array (doc/runs/ci_time.txt names the run).
        200 mV at 1.0, 1.1, 1.2 V at ss_cold and ff_hot), read_snm_top_* with the goals
        read_margin_top_* (200 samples, 1.32 V, cell ground 200 mV); make crossings-rowread with the
        MIM corners (doc/runs/crossings.txt)
-     - fixed: crossings (commit c4d6988, 36 runs) 136.7 to 163.9 mV at 0.9 V, 158.6 to 194.2 mV at
-       1.32 V, no miss; at 1.05 V both settings in the window (HV low 188.7 mV at ss_cold, HV high
-       129.8 mV at ff_hot); read margin at 1.32 V, 200 mV, mean - 4 sigma 26.5 mV at ff_hot (worst;
-       fs_hot 41.8). CI figures: README
+     - fixed: CI (commit 787638d) 133.1 to 157.5 mV at 0.9 V, 157.4 to 186.9 mV at 1.32 V, 131.1 to
+       175.0 mV at 1.0 to 1.2 V; at 1.05 V both settings in the window (HV low 183.6 mV at ss_cold,
+       HV high 125.5 mV at ff_hot; doc/datasheet.md); read margin at 1.32 V, 200 mV, mean - 4 sigma
+       26.5 mV at ff_hot (worst; fs_hot 41.8; CI); crossings with the MIM corners: doc/runs/crossings.txt
    * - G2
      - WE sampled twice (WEQ's register and the DIN gate's latch), DIN 1 ns after A and WE (1.1 ns
        of hold at ss_cold 0.9 V against the flow's 1.0 ns)
@@ -329,8 +330,8 @@ array (doc/runs/ci_time.txt names the run).
        removed from the charge balance that gives C_B and C_X
      - own rows model_midread (the differential when the transistors' mean reaches 40 % of its
        value at SAE, within 15 %) and model_cell_ground (within 10 mV), every corner
-     - fixed: mid-read 1.9 to 2.5 %, cell ground 0.19 to 1.42 mV, model_agreement 0.22 to 0.61 %
-       at the five corners (model bench, build/h4 of the model's worktree); CI figures: README
+     - fixed: CI (commit 787638d) mid-read 1.73 to 2.58 %, cell ground 0.15 to 2.0 mV,
+       model_agreement 0.23 to 0.61 % at the five corners
    * - G5
      - CVSS lines are Metal1, 44 to 55 ohm: the far cell's source 21 to 33 mV above the pin at ff,
        1.32 V; C-only extraction sees none of it
@@ -357,7 +358,8 @@ array (doc/runs/ci_time.txt names the run).
        read_wl_delay moved onto the pattern's ss_cold run; each fault aimed at a row of one
        condition (cell_ground_typical, model_agreement_typical)
      - .ci/run wall time; doc/runs/ci_time.txt
-     - see doc/runs/ci_time.txt and the README for the final CI run
+     - fixed: 2,018 s (33.6 minutes) on a clean clone of 787638d, 11,761 CPU-seconds of ngspice
+       analysis, the faults 0.9 minutes (doc/runs/ci_time.txt)
    * - G8
      - The datasheet's CLK4-to-AQ figures from an uncommitted deck; the model's defaults stale
      - minor
@@ -371,16 +373,17 @@ array (doc/runs/ci_time.txt names the run).
      - The DOUT load as a chip presents it: the wire as a pi with its resistance, the buffer
        driving a next stage (benches/macro_tb.inc); the solver's options unchanged
      - func_corners (access at 1.32 V, every corner, CI)
-     - fixed: the fs_hot 1.32 V run completes, 0 bit errors (the unloaded buffer's run stopped at
-       213.0 ns; doc/design-notes.md); every corner in CI
+     - fixed: every corner at 1.32 V completes with 0 bit errors in CI (t_dout 6.92 to 7.15 ns;
+       the unloaded buffer's run at fs_hot stopped at 213.0 ns; doc/design-notes.md)
    * - G10
      - The row just accessed lifts its wordline in the next PCH as the bitlines recharge (94 mV at
        ff_hot 1.32 V), held by one stacked pull-down
      - minor
      - The enable's pull-down one 1.2 um device in place of the 0.6/0.6 stack (sram_rowdrv)
      - access prints the highest wordline in PCH (info), rowread the read row's
-     - fixed: rowread 19.1 mV at tt 0.9 V, 36.5 mV at ff_hot 1.32 V (was 52.3, 94.4); access at
-       fs_hot 1.32 V 27.0 mV (was 76.4)
+     - fixed: rowread 19.1 mV at tt 0.9 V, 36.5 mV at ff_hot 1.32 V (was 52.3, 94.4; commit
+       c4d6988); access at 1.32 V, rows 0 and 15: 23.7 to 35.5 mV over the five corners (CI; 76.4 mV
+       at fs_hot before the change)
    * - Q1
      - A drawn bank listed in place of the array would hide the extracted array that the model
        bench parses
@@ -402,7 +405,7 @@ array (doc/runs/ci_time.txt names the run).
      - serious
      - Faults aimed at rows of one condition; 18,000 CPU-seconds budget
      - .ci/run; doc/runs/ci_time.txt
-     - see doc/runs/ci_time.txt
+     - fixed with G7
    * - Q4
      - CS sampled twice (the request flip-flop and the clock gate's latch)
      - moderate

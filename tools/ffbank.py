@@ -473,14 +473,15 @@ def run_logs(out, bench):
     return logs, figs, infos, runtime
 
 
-# the macro's figures (README.md's CI run of commit 9965424, the recorded idle run, tools/area.py)
+# the macro's figures (README.md's CI run of commit 787638d, the recorded idle run, tools/area.py)
 MACRO = {
-    "area": "8,746 um2 est. with the MIM over the blocks: 2,614 drawn array, 3,587 routed sequencer, "
-            "2,545 periphery est. (tools/area.py; doc/datasheet.md)",
-    "standby": "1.99 uA, whole macro, CLK4 stopped (benches/idle.sp, recorded); 0.336 uA the array (CI)",
-    "delay": "9.28 ns from the CLK4 edge that starts WLA (CI access, macro, ss_cold 0.9 V); "
+    "area": "8,827 um2 est. with the MIM over the blocks: 2,715 drawn array, 3,519 routed sequencer, "
+            "2,593 periphery est. (tools/area.py; doc/datasheet.md)",
+    "standby": "1.99 uA, whole macro, CLK4 stopped (benches/idle.sp, recorded on the sequencer before "
+               "its single sampling); 0.336 uA the array (CI)",
+    "delay": "9.23 ns from the CLK4 edge that starts WLA (CI pattern, macro, ss_cold 0.9 V); "
              "the inputs are set up T/2 = 3.1 ns before it",
-    "avgcur": "170.2 uA, the sequencer 89.1 uA of it (CI avgcur, macro, tt 1.2 V, 50 M accesses/s)",
+    "avgcur": "175.0 uA, the sequencer 93.9 uA of it (CI avgcur, macro, tt 1.2 V, 50 M accesses/s)",
 }
 
 
@@ -497,7 +498,7 @@ def cmd_report(args):
     P("and the reset (buf_8) and A2, A3 (buf_2). Netlist benches/ffbank/ffbank.sp (typed out by")
     P("tools/ffbank.py netlist), the kit's stdcell SPICE with its junction areas, estimated wire loads")
     P("at 0.15 fF/um per net class (listed at the end of the netlist). Inputs through 1 kohm with 100 ps")
-    P("edges; each DOUT loaded by a kit sg13g2_buf_1 on its own supply through 20 fF, as the macro's.")
+    P("edges; each DOUT loaded by a kit sg13g2_buf_1 on its own supply through 20 fF, as the macro's then.")
     P("Nominal devices, one run each, ngspice single-threaded, the project's options (reltol 1e-3, KLU).")
     P("")
     P("Commands (from the project's root):")

@@ -5,18 +5,25 @@ the 0.9 V always-on rail of a power-management chip: it holds sequencing and tri
 flip-flop banks built from sg13g2_stdcell. It reads and writes from 0.9 to 1.32 V and from -40 to
 85 C, at 40 MHz at 0.9 V, one access every four periods of its clock CLK4. The 6T cell is sized for
 write (cell ratio 1, weak pull-up). A ground-lowering read assist pulls the read row's cell ground
-145 to 252 mV below ground by sense enable: a shared cap_cmim boost capacitor is charged, then
-pulsed negative onto the selected row's cell-ground line. What it buys is small and is stated below,
-measured ("What the assist buys"). The datasheet is [doc/datasheet.md](doc/datasheet.md).
+133 to 187 mV below ground by sense enable: a shared cap_cmim boost capacitor is charged, then
+pulsed negative onto the selected row's cell-ground line. A static pin HV, which the chip ties with
+its rail (low on a 0.9 V rail, high on a 1.2 V rail), holds a part of the boost capacitor still at
+the top supply, so the depth stays within 120 to 200 mV from 0.9 to 1.32 V. What the assist buys is
+small and is stated below, measured ("What the assist buys"). The datasheet is
+[doc/datasheet.md](doc/datasheet.md).
 
 Status: every part of the specification is built: the analog core on transistors with the 16 x 16
 array drawn (layout/sram_array.py, KLayout Python from the kit's PCells) and extracted, the
 sequencer sram_seq (SystemVerilog, through the stock OpenROAD flow; its routed gate netlist runs as
 SPICE in the whole-circuit benches), the real-number model and the datasheet. Every row of the
-locked specification is met (CI below: SIGNOFF PASS for both configurations), with nothing on
-`signoff/pending`. CI takes 63 minutes on 8 cores against the 45 aimed at
-(doc/runs/ci_time.txt). The periphery and the assist's capacitors are not drawn (their area is
-estimated, and marked so).
+locked specification and every row of the project's own is met (CI below: SIGNOFF PASS for both
+configurations), with nothing on `signoff/pending`. The review of the built macro (G1 to G10) and of
+the plan after it (Q1 to Q5) is answered in doc/design_review.rst: the boost depth held within 120
+to 200 mV at every supply by the HV setting, one sample of each input in the sequencer, the model
+right while the bitlines move, the array strapped on Metal4 and tapped in the middle, every corner
+at 1.32 V, the wordline held low in PCH. CI takes 34 minutes on 8 cores (doc/runs/ci_time.txt). One
+budget is open: the sequencer draws 93.9 uA against its 85 uA (R7 is met at 175.0 of 200 uA). The
+periphery and the assist's capacitors are not drawn (their area is estimated, and marked so).
 
 ## Block diagram
 
@@ -45,7 +52,7 @@ estimated, and marked so).
 
 One access is four periods T of CLK4 (6.25 ns at 40 MHz): PCH (bitlines precharged; for a read the
 row's cell ground joins node B, held at VSS), WLA (precharge and B's reset off, then the wordline
-rises and, one gate later, plate A falls over 0.3 to 1.2 ns, so B goes 145..252 mV below VSS while
+rises and, one gate later, plate A falls over 0.3 to 1.2 ns, so B goes 133..187 mV below VSS while
 the cells discharge one bitline of each column into it; for a write the drivers pull one bitline),
 SAE (wordline off, sense amplifiers fire into SR latches), OUT (DOUT held; the row's switch opens,
 then B's reset comes on and plate A is recharged by a current-limited pull-up). The order is built
@@ -57,50 +64,57 @@ down, so a reset never precharges under a high wordline (R4.1).
 
 ## Results
 
-Figures from the CI run of commit 7310d1a in a clean clone (`.ci/run`, i.e. `signoff run` on
-signoff/sram16x16.toml and signoff/sram_array.toml; 3,783 s wall on 8 cores, exit 0, SIGNOFF PASS
-for both; doc/runs/ci_time.txt). Every figure is the same as in the earlier CI run of 9965424.
-"extracted" = the drawn array extracted (capacitance only) with the periphery as schematic
-transistors with junction areas and estimated wire loads; "macro" = that core with the sequencer's
-routed gate netlist (netlist/sram_seq.sp, with its extracted net capacitance); "schematic" = the
-bitcell alone. signoff labels every sram16x16 row "met on the schematic", since the periphery is
-not drawn. Every row was met in that run, and every planted fault was caught (below).
+Figures from the CI run of commit 787638d in a clean clone (`.ci/run`, i.e. `signoff run` on
+signoff/sram16x16.toml and signoff/sram_array.toml; 2,018 s wall on 8 cores, SIGNOFF PASS for
+both; doc/runs/ci_time.txt). "extracted" = the drawn array extracted (capacitance only) with the
+periphery as schematic transistors with junction areas and estimated wire loads; "macro" = that
+core with the sequencer's routed gate netlist (netlist/sram_seq.sp, with its extracted net
+capacitance); "schematic" = the bitcell alone. signoff labels every sram16x16 row "met on the
+schematic", since the periphery is not drawn. Every row was met in that run, and every planted
+fault was caught (below).
 
 | req | row | worst figure | limit | where (corner, conditions) | bench | netlist | status |
 |---|---|---|---|---|---|---|---|
-| main | func_typical | 0 bit errors | 0 | tt, 0.9 V | access | macro, extracted | met |
-| main | func_corners | 0 bit errors | 0 | all five corners at their own supply | access | macro, extracted | met |
-| R1 | dout_delay | 9.28 ns | <= 15 ns | ss_cold (7.65 at the fastest), 0.9 V, 40 MHz, from the CLK4 rising edge that starts WLA | access | macro, extracted | met |
 | R4 | pattern_errors | 0 bit errors | 0 | all five corners, 0.9 V, 40 MHz | pattern | macro, extracted | met |
-| R5 | cell_ground | 144.2 .. 250.5 mV | 120 .. 300 mV | ff_hot 0.9 V .. ss_cold 1.32 V; both backgrounds | rowread | core, extracted | met |
+| main | func_typical | 0 bit errors | 0 | tt, 0.9 V (the pattern's run) | pattern | macro, extracted | met |
+| main | func_corners | 0 bit errors | 0 | all five corners, 1.32 V | access | macro, extracted | met |
+| R1 | dout_delay | 9.23 ns | <= 15 ns | ss_cold (7.61 at ff_hot), 0.9 V, 40 MHz, slowest read of the pattern, from the CLK4 rising edge that starts WLA | pattern | macro, extracted | met |
+| R5 | cell_ground | 133.1 .. 186.9 mV | 120 .. 300 mV | ff_hot 0.9 V .. ss_cold 1.32 V; both backgrounds | rowread | core, extracted | met |
 | R6 | standby | 0.336 uA | <= 2 uA | ff_hot, 1.32 V, 85 C, the array | standby | extracted | met |
-| R7 | avg_current | 170.2 uA | <= 200 uA | tt, 1.2 V, 50 MHz alternating; the sequencer's share 89.1 uA | avgcur | macro, extracted | met |
-| M1 | model_agreement | 1.03 % | <= 15 % | ff_hot (0.23 at the best corner), bitline differential at sense enable | model | model against the extracted core | met |
+| R7 | avg_current | 175.0 uA | <= 200 uA | tt, 1.2 V, 50 MHz alternating; the sequencer's share 93.9 uA | avgcur | macro, extracted | met |
+| M1 | model_agreement | 0.61 % | <= 15 % | fs_hot (0.23 at the best corner), bitline differential at sense enable | model | model against the extracted core | met |
 | seq | seq_bench, seq_reset | 0 failures, 0 unknowns | 0 | Icarus, from the pins | logic | RTL with the model | met |
 | seq | seq_route | 0 violations | 0 | routed | flow | ORFS | met |
-| seq | seq_setup_slow / fast | 0.254 / 0.905 ns | >= 0 | slow / fast Liberty, 200 MHz, 5 % derate | flow | routed | met |
-| seq | seq_hold_slow / fast | 0.257 / 0.079 ns | >= 0 | slow / fast Liberty | flow | routed | met |
+| seq | seq_setup_slow / fast | 0.505 / 1.015 ns | >= 0 | slow / fast Liberty, 200 MHz, 5 % derate | flow | routed | met |
+| seq | seq_hold_slow / fast | 0.261 / 0.080 ns | >= 0 | slow / fast Liberty | flow | routed | met |
 | R2 | read_margin_* (goal) | 67.3 mV mean - 4 sigma | >= 20 mV | ff_hot (worst), 0.9 V, cell ground 120 mV, 200 samples | snm | schematic | met at every corner |
 | R2 | read_margin_deepest_* (goal) | 41.4 mV mean - 4 sigma | >= 20 mV | ff_hot (worst; fs_hot 50.8), 0.9 V, cell ground 300 mV, 200 samples | snm | schematic | met at every corner |
 | R3 | write_margin_* (goal) | 109.0 mV mean - 4 sigma | >= 80 mV | sf_cold (worst), 0.9 V, 200 samples | wtv | schematic | met at every corner |
 | S1 | read_margin_lv_* (stretch) | 67.7 mV mean - 4 sigma | > 0 (stretch) | fs_hot (worst), 0.8 V, cell ground 107 mV | snm | schematic | above zero at every corner (printed, gates nothing) |
-| own | stress | 1.585 V | <= 1.65 V (lv MOS rating) | ss_cold 1.32 V (1.055 at 0.9 V) | rowread | core, extracted | met at every corner, 0.9 and 1.32 V |
-| own | read_wl_delay | 2.21 ns | <= 2.5 ns | ss_cold 0.9 V, from the sequencer's WLA output | access | macro, extracted | met |
-| own | b_overshoot | 11.5 mV | <= 20 mV | ff_hot 1.32 V | rowread | core, extracted | met at every corner, 0.9 and 1.32 V |
-| array | bl_read_time | 301 ps | <= 330 ps | ss_cold 0.9 V (147 at ff_hot) | array_read | extracted array alone | met (signoff/sram_array.toml: SIGNOFF PASS) |
+| own | cell_ground_top | 186.9 mV | <= 200 mV | ss_cold 1.32 V, HV high (157.4 at ff_hot) | rowread | core, extracted | met at every corner |
+| own | cell_ground_mid | 131.1 .. 175.0 mV | 120 .. 200 mV | ff_hot 1.1 V .. ss_cold 1.0 V; 1.0 V HV low, 1.1 and 1.2 V HV high; ss_cold and ff_hot | rowread | core, extracted | met |
+| own | read_margin_top_* (goal) | 26.5 mV mean - 4 sigma | >= 20 mV | ff_hot (worst; fs_hot 41.8), 1.32 V, cell ground 200 mV, 200 samples | snm | schematic | met at every corner |
+| own | stress | 1.537 V | <= 1.65 V (lv MOS rating) | ss_cold 1.32 V (1.079 at 0.9 V) | rowread | core, extracted | met at every corner, 0.9 and 1.32 V |
+| own | read_wl_delay | 2.10 ns | <= 2.5 ns | ss_cold 0.9 V, slowest read of the pattern, from the sequencer's WLA output | pattern | macro, extracted | met |
+| own | b_overshoot | 11.4 mV | <= 20 mV | ff_hot 1.32 V | rowread | core, extracted | met at every corner, 0.9 and 1.32 V |
+| own | model_midread | 2.58 % | <= 15 % | tt (1.73 at the best corner), when the transistors' mean differential reaches 40 % of its value at sense enable | model | model against the extracted core | met at every corner |
+| own | model_cell_ground | 2.0 mV | <= 10 mV | ff_hot (0.15 at the best corner), cell ground at sense enable | model | model against the extracted core | met at every corner |
+| array | bl_read_time | 319 ps | <= 330 ps | ss_cold 0.9 V (156 at ff_hot) | array_read | extracted array alone | met (signoff/sram_array.toml: SIGNOFF PASS) |
 
-Planted faults, each a patch that signoff applies to a copy (tests/faults/), all caught in that
-run: assist_wrong_phase (the plate-A pulse driver's input on the WLA line) takes the cell ground
-to -71 to -56 mV at all ten conditions of cell_ground (20 values, every one outside);
-precharge_on_sense_enable gives 1,390 to 6,586 % on model_agreement; seq_phase_slip, 1,247
-failures of seq_bench; cvss_strap_short is caught by the array's LVS (signoff/sram_array.toml).
-An earlier form of the assist fault (B's reset gate taking WLA for PCH) stopped one run on
-"timestep too small" in the CI run of 9965424 and was replaced (doc/design-notes.md).
+Planted faults, each a patch that signoff applies to a copy (tests/faults/), each aimed at a row of
+one condition so that it takes one run; all caught in that run: assist_wrong_phase (the plate-A
+pulse driver's input on the WLA line) takes the cell ground to -12.8 mV at tt 0.9 V (own row
+cell_ground_typical, the locked cell_ground's window at that condition: both backgrounds
+outside); precharge_on_sense_enable gives 2,458 % on model_agreement_typical (tt);
+seq_phase_slip, 1,247 failures of seq_bench; cvss_strap_short is caught by the array's LVS
+(signoff/sram_array.toml). The three faults took 0.9 minutes.
 
-Recorded runs (doc/runs/, each with its command): reset inside an access (reset.txt: no other word
-changes, ss_cold, tt, ff_hot), the RST_N release swept around a CLK4 edge, the flip-flop bank
-(ffbank.txt), the crossings (every process at -40 and 85 C, 0.9 and 1.32 V, and cap_cmim wcs/bcs
-against ss and ff MOS, before the sequencer: no miss), the D1 skew sweep, the read wordline delay
+Recorded runs (doc/runs/, each with its command): the sequencer's setup and hold
+(seq_sampling.txt), the CVSS straps' resistance (cvss_strap.txt), reset inside an access
+(reset.txt: no other word changes, ss_cold, tt, ff_hot; on the sequencer before its single
+sampling), the RST_N release swept around a CLK4 edge, the flip-flop bank (ffbank.txt), the
+crossings (rowread at every process at -40 and 85 C, 0.9 and 1.32 V, and cap_cmim wcs/bcs against
+ss and ff MOS, on this version; column, bitcell: earlier versions, named there), the D1 skew sweep, the read wordline delay
 against the supply, the supply current by phase, the dynamic gain of the assist, reltol and solver,
 erosion, the read margin against the cell-ground level, D5 and D6.
 
@@ -164,18 +178,21 @@ at tt, 0.9 V; its header names the run.
 
 A bench of the project's own in the same kit (benches/ffbank/, tools/ffbank.py; doc/runs/ffbank.txt):
 256 sg13g2_dfrbpq_1, 16 sg13g2_lgcp_1 word clock gates, 80 sg13g2_mux4_1 as the read multiplexer,
-with a write decoder and buffers, the same input drive and DOUT load. A recorded run, not a row.
+with a write decoder and buffers, the same input drive. A recorded run, not a row; its DOUT load is
+the one the macro's benches had then (a kit buffer through 20 fF, the buffer's output unloaded),
+not the pi wire and loaded buffer of benches/macro_tb.inc now, and it was not rerun.
 
 | figure | flip-flop bank | sram16x16 | corner |
 |---|---|---|---|
-| area | 16,382 um2 of cells (about 23,400 placed at 70 %), from the kit's LEF | 8,746 um2 est. with the MIM over the blocks (10,196 beside): drawn array 2,614, routed sequencer 3,587, periphery 2,545 est. (doc/datasheet.md, Area) | |
-| standby supply current, clock stopped | 8.26 uA, the whole bank | 1.99 uA, the whole macro (benches/idle.sp, recorded); 0.336 uA the array (CI standby) | ff_hot, 1.32 V, 85 C |
-| clock to DOUT | 3.97 ns, CLK pin to DOUT of a write to the selected word | 9.28 ns, the CLK4 edge that starts WLA to DOUT (CI dout_delay); the request is sampled T/2 = 3.1 ns before it | ss_cold, 0.9 V |
-| average supply current, alternating writes and reads, 50 M accesses/s | 102.3 uA (50 MHz clock) | 170.2 uA (CI avg_current), of which the sequencer 89.1 uA at its 200 MHz CLK4 | tt, 1.2 V |
+| area | 16,382 um2 of cells (about 23,400 placed at 70 %), from the kit's LEF | 8,827 um2 est. with the MIM over the blocks (10,243 beside): drawn array 2,715, routed sequencer 3,519, periphery 2,593 est. (doc/datasheet.md, Area) | |
+| standby supply current, clock stopped | 8.26 uA, the whole bank | 1.99 uA, the whole macro (benches/idle.sp, recorded on the sequencer before its single sampling, not rerun); 0.336 uA the array (CI standby) | ff_hot, 1.32 V, 85 C |
+| clock to DOUT | 3.97 ns, CLK pin to DOUT of a write to the selected word | 9.23 ns, the CLK4 edge that starts WLA to DOUT (CI dout_delay); the request is sampled T/2 = 3.1 ns before it | ss_cold, 0.9 V |
+| average supply current, alternating writes and reads, 50 M accesses/s | 102.3 uA (50 MHz clock) | 175.0 uA (CI avg_current), of which the sequencer 93.9 uA at its 200 MHz CLK4 | tt, 1.2 V |
 
-The macro beats the bank on area (about half, with the MIM over the blocks) and standby (4.2 times
-less), and loses on clock-to-output (the four-phase access) and on average current at this rate
-(1.7 times more: the sequencer's CLK4 at four times the access rate and the assist's plate-A charge).
+The macro beats the bank on area (1.9 times less, with the MIM over the blocks) and standby (4.2
+times less, from the earlier idle run), and loses on clock-to-output (the four-phase access) and on
+average current at this rate (1.7 times more: the sequencer's CLK4 at four times the access rate and
+the assist's plate charge).
 
 ## What the assist buys, and what it costs
 
@@ -197,18 +214,24 @@ Measured, not assumed (doc/design_review.rst, F5):
   at 1.32 V (F1).
 - Read current: the bitline of the one-cell bench falls 100 mV in 83 against 88 ps at ff_hot (same
   run): about 5 % faster.
-- Costs: Cb and Cx are 4 + 6 cap_cmim units (about 0.67 + 1.1 pF, about 1,175 um2 of MIM, not drawn
-  yet), the plate-A charge of each read (about 0.6 pC at 0.9 V), and the device stress: VDD plus the
-  depth of B and the bitlines reaches 1.585 V at ss_cold 1.32 V, 65 mV under the 1.65 V rating (own
-  row stress, CI).
+- Costs: Cb1, Cb2 and Cx are 4 + 1 + 6 cap_cmim units (about 0.53 + 0.09 + 1.1 pF, 1,133 um2 of
+  MIM plate, not drawn yet), the plates' charge of each read (about 0.56 pC at 0.9 V with HV low,
+  0.70 pC at 1.32 V with HV high), the HV pin, and the device stress: VDD plus the depth of B and
+  the bitlines reaches 1.537 V at ss_cold 1.32 V, 113 mV under the 1.65 V rating (own row stress,
+  CI).
+- The depth against supply: with one fixed capacitor ratio the depth followed VDD (211 to 250 mV at
+  1.32 V), and the read margin at ff_hot 1.32 V fell to 16.6 mV mean - 4 sigma at 244 mV. With HV
+  high at the top supply it is 157.4 to 186.9 mV at 1.32 V (CI), where the margin with the cell
+  ground held at 200 mV is 26.5 mV mean - 4 sigma at ff_hot (own goals read_margin_top_*, CI).
 
 ## Supply current by phase
 
 From an ideal source, the macro with its sequencer (CI access runs, info lines; by CLK4 period, a
-read of word 0 and the write of word 0 after it; peaks on the simulator's time points): a read
-draws 2.36 pC at tt 0.9 V and 4.08 pC at ff_hot 1.32 V, a write 2.55 and 3.88 pC; the largest
-peaks are 1.02 mA at tt 0.9 V and 4.71 mA at ff_hot 1.32 V, both in the PCH period of a write (the
-sequencer capturing the word to write, and the precharge after the read before it).
+read of word 0 and the write of word 0 after it; peaks on the simulator's time points): at ff_hot
+1.32 V a read draws 4.42 pC and a write 3.72 pC, and the largest peak is 5.07 mA in the PCH period
+of a write (the sequencer capturing the word, and the precharge after the read before it; CI of
+787638d). At tt 0.9 V, from the CI run of 7310d1a, when the access bench ran at 0.9 V: 2.36 and
+2.55 pC, 1.02 mA.
 The supply's integrator should hold its droop under these steps; doc/datasheet.md has the table.
 
 ## The drawn array

@@ -7,8 +7,8 @@ cell ground below VSS during each read; what that buys and costs is measured bel
 
 Every figure names the run that made it. "CI" is the sign-off run recorded in README.md (`.ci/run`:
 `signoff run` on signoff/sram16x16.toml and signoff/sram_array.toml in a clean clone of commit
-7310d1a, SIGNOFF PASS for both, doc/runs/ci_time.txt; every figure the same as in the CI run of
-9965424). "extracted" = the drawn array extracted (capacitance only) with the
+787638d, SIGNOFF PASS for both, doc/runs/ci_time.txt). "extracted" = the drawn array extracted
+(capacitance only) with the
 periphery as schematic transistors with junction areas and estimated wire loads; "macro" = that
 core driven by the sequencer's routed gate netlist (netlist/sram_seq.sp) from the pins;
 "schematic" = schematic transistors.
@@ -21,7 +21,7 @@ core driven by the sequencer's routed gate netlist (netlist/sram_seq.sp) from th
 | access rate | 40 MHz at 0.9 V (CLK4 160 MHz, T = 6.25 ns); 50 MHz at 1.2 V (CLK4 200 MHz, T = 5 ns) |
 | devices | sg13_lv MOS, cap_cmim, sg13g2_stdcell gates in the periphery and the sequencer |
 | cell | 6T, cell ratio 1, 3.32 x 2.32 um (7.70 um2), drawn from the kit's PCells under its logic rules |
-| read assist | the read row's cell ground below VSS at sense enable: 136.7 to 163.9 mV at 0.9 V (HV low), 158.6 to 194.2 mV at 1.32 V (HV high), every process and temperature end and MIM corner (doc/runs/crossings.txt, commit c4d6988) |
+| read assist | the read row's cell ground below VSS at sense enable: 133.1 to 157.5 mV at 0.9 V (HV low), 157.4 to 186.9 mV at 1.32 V (HV high), the five corners (CI cell_ground, cell_ground_top); every process and temperature end and MIM corner in doc/runs/crossings.txt |
 
 ## Pins
 
@@ -35,39 +35,43 @@ core driven by the sequencer's routed gate netlist (netlist/sram_seq.sp) from th
 | WE | in | 1 write, 0 read | sampled with CS |
 | A[3:0] | in | word address | sampled with CS |
 | DIN[15:0] | in | write data | sampled with CS |
-| HV | in, static | supply setting of the read assist: tie low on a 0.9 V rail (VDD 0.9 to 1.05 V), high on a 1.2 V rail (VDD 1.05 to 1.32 V); high holds the second part of the boost capacitor (Cb2, 15 % of it) at VDD, so the cell ground goes about 0.8 times as deep at the same supply. Both settings hold the cell ground within 120 to 200 mV at 1.05 V (rowread, ss_cold and ff_hot); either setting reads right at any supply from 0.9 to 1.32 V, outside its own range with the cell ground outside that window (see "Supply setting HV") | set with the supply; not changed during an access |
+| HV | in, static | supply setting of the read assist: tie low on a 0.9 V rail (VDD 0.9 to 1.05 V), high on a 1.2 V rail (VDD 1.05 to 1.32 V); high holds the second part of the boost capacitor (Cb2, 14 % of it) at VDD, so the cell ground goes about 0.8 times as deep at the same supply. Both settings hold the cell ground within 120 to 200 mV at 1.05 V (rowread, ss_cold and ff_hot); either setting reads right at any supply from 0.9 to 1.32 V, outside its own range with the cell ground outside that window (see "Supply setting HV") | set with the supply; not changed during an access |
 | DOUT[15:0] | out | read data, held by an SR latch until the next read's SAE phase (a write leaves it; unknown after power-up until the first read) | valid dout_delay after the CLK4 rising edge that starts the read's WLA |
 
 ## Supply setting HV
 
 The read assist's depth is a fixed fraction of the supply for each setting of HV, so the chip sets
 HV with its rail: low on a 0.9 V rail, high on a 1.2 V rail. Levels of the read row's cell ground
-below VSS at sense enable (rowread, both backgrounds, the assist of commit c4d6988; ss_cold is the
-deepest corner, ss, -40 C, MIM at wcs; ff_hot the shallowest, ff, 85 C, MIM at bcs; runs `signoff
-sim signoff/sram16x16.toml rowread --corner ss_cold,ff_hot --at vdd=V [--at hv=H] -j 1`, folders
-build/t3, build/m1, build/m2l, build/m2h; 0.9 and 1.32 V at every corner in doc/runs/crossings.txt):
+below VSS at sense enable (rowread, both backgrounds, the worse given; ss_cold is the deepest
+corner, ss, -40 C, MIM at wcs; ff_hot the shallowest, ff, 85 C, MIM at bcs). 0.9, 1.0, 1.1, 1.2 and
+1.32 V: the CI run of 787638d (rows cell_ground, cell_ground_mid, cell_ground_top); 1.05 V: `signoff
+sim signoff/sram16x16.toml rowread --corner ss_cold,ff_hot --at vdd=1.05 [--at hv=1] -j 1` on the
+same commit (the benches set HV low at 1.05 V; --at hv=1 forces it high); every process and
+temperature end and MIM corner at 0.9 and 1.32 V in doc/runs/crossings.txt:
 
 | VDD | HV | ss_cold | ff_hot |
 |---|---|---|---|
-| 0.9 V | low | 161.9 mV | 137.9 mV (crossings ff_85_capbcs) |
-| 1.0 V | low | 179.7 mV | 153.4 mV |
-| 1.05 V | low | 188.7 mV | 160.9 mV |
-| 1.05 V | high | | 129.8 mV |
-| 1.1 V | high | 160.7 mV | 135.5 mV |
-| 1.2 V | high | 175.6 mV | 147.8 mV |
-| 1.32 V | high | 191.6 mV | 162.4 mV (crossings ff_85_capbcs) |
+| 0.9 V | low | 157.5 mV | 133.1 mV |
+| 1.0 V | low | 175.0 mV | 148.1 mV |
+| 1.05 V | low | 183.6 mV | 155.4 mV |
+| 1.05 V | high | | 125.5 mV |
+| 1.1 V | high | 156.7 mV | 131.1 mV |
+| 1.2 V | high | 171.3 mV | 142.9 mV |
+| 1.32 V | high | 186.9 mV | 157.4 mV |
 
 Both settings hold the window of 120 to 200 mV at 1.05 V, where the benches switch (they set HV high
-above 1.05 V). Scaled from these runs, HV low holds it up to about 1.11 V and HV high from about
-0.97 V. A wrong setting still reads: with HV high at 0.9 V the level is 122.5 mV at tt and 110.9 mV
-at ff_hot, with HV low at 1.32 V 234.9 mV at ss_cold (stress 1.584 V, under the 1.65 V rating) and
-200.8 mV at ff_hot, and row 9's word came out on DOUT right in each (rowread's DOUT info line, commit
-c4d6988; build/fw1, build/fw0).
+above 1.05 V). Scaled from these runs in proportion to VDD (not simulated between them), HV low
+holds it up to about 1.14 V and HV high from about 1.00 V. A wrong setting still reads: with HV high
+at 0.9 V the level is 119.0 mV at tt and 107.2 mV at ff_hot, with HV low at 1.32 V 228.6 mV at
+ss_cold (stress 1.578 V, under the 1.65 V rating) and 193.9 mV at ff_hot, and row 9's word came out
+on DOUT right in each (rowread's DOUT info line; `signoff sim signoff/sram16x16.toml rowread
+--corner tt,ff_hot --at vdd=0.9 --at hv=1` and `--corner ss_cold,ff_hot --at vdd=1.32 --at hv=0`,
+commit 787638d).
 
 The read margin at 1.32 V with the cell ground at 200 mV, the deepest level the own row
 cell_ground_top allows (own rows read_snm_top_*, 200 mismatch samples, schematic cell; `signoff sim
 signoff/sram16x16.toml snm --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --at vdd=1.32 --at lowering=0.2
---samples 200 -j 2`, build/s1):
+--samples 200 -j 2`; the same figures in the CI run of 787638d):
 
 | corner | mean | sigma | mean - 4 sigma (goal at least 20 mV) |
 |---|---|---|---|
@@ -107,14 +111,15 @@ plate A recharges). With no request the ring parks in PCH.
 
 | parameter | value | corner | run |
 |---|---|---|---|
-| DOUT valid after the CLK4 edge that starts WLA (dout_delay, R1) | 9.28 ns (limit 15 ns; 7.65 ns at the fastest corner) | ss_cold, 0.9 V, 40 MHz | CI access, macro, extracted (the netlist before the single-sampling repair) |
-| read wordline at 50 % after the sequencer's WLA edge | 2.21 ns (own limit 2.5 ns) | ss_cold, 0.9 V | CI access, macro, extracted (the same) |
+| DOUT valid after the CLK4 edge that starts WLA (dout_delay, R1), slowest read of the test pattern | 9.23 ns (limit 15 ns; 7.61 ns at the fastest corner, ff_hot) | ss_cold, 0.9 V, 40 MHz | CI pattern, macro, extracted |
+| the same at 1.32 V, slowest read of the access bench | 7.15 ns (6.92 ns at ff_hot) | ss_cold, 1.32 V | CI access, macro, extracted |
+| read wordline at 50 % after the sequencer's WLA output at 50 %, slowest read | 2.10 ns (own limit 2.5 ns) | ss_cold, 0.9 V | CI pattern, macro, extracted |
 | setup and hold of CS, WE, A, DIN to the CLK4 falling edge | setup 1.5 ns, hold 1.0 ns (flow constraints, met with 0.505 ns setup and 0.080 ns hold slack at the worst corner) | slow and fast Liberty corners (1.08 V and up), 200 MHz, 5 % derate | the routed sram_seq (flow bench; build/flow1 and build/flow2 of this netlist) |
 | setup and hold of WE, A, DIN (stated) | setup 0.0 ns, hold 0.8 ns (measured, worst of the five corners: setup -0.132 ns at ff_hot, so the data may arrive up to 0.13 ns after the edge; hold 0.724 ns at ss_cold) | every corner, 0.9 V | `make seq-sample` (benches/seq_sample.sp on netlist/sram_seq.sp alone, pins through 1 kohm with 100 ps edges), doc/runs/seq_sampling.txt |
 | setup and hold of CS (stated) | setup 0.6 ns, hold 0.3 ns (measured one edge at a time: setup 0.548 ns at ss_cold, hold -0.139 ns at ff_hot; but CS high only from 0.6 ns to 0.1 ns before the edge started no access at ss_cold, on the macro and on the sequencer alone: the request logic swallows a pulse that short, so the stated hold keeps CS high 0.9 ns) | every corner, 0.9 V | the same |
 | the same at 1.32 V, measured | WE, A, DIN setup -0.073 ns, hold 0.154 ns; CS setup 0.141 ns, hold -0.063 ns | ff_hot, 1.32 V | the same |
-| every input valid only inside the stated window, wrong outside (WE, A, DIN from 0.0 ns before to 0.8 ns after the edge, CS from 0.6 ns before to 0.3 ns after it) | HOLDRESULT | ss_cold, 0.9 V, 40 MHz | `signoff sim signoff/sram16x16.toml hold --corner ss_cold --at vdd=0.9` (benches/hold.sp, the macro with the extracted array), build/hold2 |
-| CLK4 rising edge to WLA at 50 % | 0.67 ns | ss_cold, 0.9 V, worst read | access (CI info line, the netlist before the single-sampling repair) |
+| every input valid only inside the stated window, wrong outside (WE, A, DIN from 0.0 ns before to 0.8 ns after the edge, CS from 0.6 ns before to 0.3 ns after it) | 0 bit errors: the words written inside the window read back right, and the read whose WE rose at the hold wrote nothing (commit 787638d) | ss_cold, 0.9 V, 40 MHz | `signoff sim signoff/sram16x16.toml hold --corner ss_cold --at vdd=0.9` (benches/hold.sp, the macro with the extracted array) |
+| CLK4 rising edge to WLA at 50 % | 0.67 ns at ss_cold, 0.9 V (the CI run of 7310d1a, the sequencer before the single-sampling repair); 0.18 to 0.24 ns at 1.32 V | worst read | CI access at 1.32 V, info line (the five corners) |
 | CLK4 falling edge to WEQ / AQ / DINQ at 50 %, worst bit | 1.63 / 1.62 / 1.65 ns; the decoder and the read row's cell-ground handover have the rest of the half period | ss_cold, 0.9 V | seq_sample's clean run (inputs 1.5 ns before the edge, outputs loaded as in flow/sram_seq.sdc), doc/runs/seq_sampling.txt |
 
 ![one write and one read](img/access_write_read.png)
@@ -128,30 +133,35 @@ build/plots/access_wave/spec/access_wave/tt_vdd_0.9/access_wave.txt`.
 
 ## Results
 
-From the CI run recorded in README.md (commit 7310d1a; every row met, every planted fault caught).
+From the CI run recorded in README.md (commit 787638d; every row met, every planted fault caught).
 
 | req | row | worst figure | limit | where | bench | netlist |
 |---|---|---|---|---|---|---|
-| main | func_typical | 0 bit errors | 0 | tt, 0.9 V | access | macro, extracted |
-| main | func_corners | 0 bit errors | 0 | all five corners at their own supply | access | macro, extracted |
-| R1 | dout_delay | 9.28 ns | <= 15 ns | ss_cold, 0.9 V, 40 MHz (7.65 at the fastest), from the CLK4 edge | access | macro, extracted |
 | R4 | pattern_errors | 0 bit errors | 0 | all five corners, 0.9 V, 40 MHz | pattern | macro, extracted |
-| R5 | cell_ground | 144.2 .. 250.5 mV | 120 .. 300 mV | ff_hot 0.9 V .. ss_cold 1.32 V, both backgrounds | rowread | core, extracted |
+| main | func_typical | 0 bit errors | 0 | tt, 0.9 V (the pattern) | pattern | macro, extracted |
+| main | func_corners | 0 bit errors | 0 | all five corners, 1.32 V | access | macro, extracted |
+| R1 | dout_delay | 9.23 ns | <= 15 ns | ss_cold, 0.9 V, 40 MHz (7.61 at ff_hot), slowest read of the pattern, from the CLK4 edge | pattern | macro, extracted |
+| R5 | cell_ground | 133.1 .. 186.9 mV | 120 .. 300 mV | ff_hot 0.9 V .. ss_cold 1.32 V, both backgrounds | rowread | core, extracted |
 | R6 | standby (array) | 0.336 uA | <= 2 uA | ff_hot, 1.32 V, 85 C | standby | extracted |
-| R7 | avg_current | 170.2 uA, the sequencer 89.1 uA of it | <= 200 uA | tt, 1.2 V, 50 MHz alternating | avgcur | macro, extracted |
-| M1 | model_agreement | 1.03 % | <= 15 % | ff_hot (0.23 % at the best corner) | model | model against the extracted core |
+| R7 | avg_current | 175.0 uA, the sequencer 93.9 uA of it | <= 200 uA | tt, 1.2 V, 50 MHz alternating | avgcur | macro, extracted |
+| M1 | model_agreement | 0.61 % | <= 15 % | fs_hot (0.23 % at the best corner) | model | model against the extracted core |
 | seq | seq_bench / seq_reset | 0 / 0 | 0 | Icarus, from the pins | logic | RTL and the model |
 | seq | seq_route | 0 violations | 0 | routed | flow | ORFS |
-| seq | seq_setup slow / fast | 0.254 / 0.905 ns | >= 0 | Liberty corners, 200 MHz, 5 % derate | flow | routed |
-| seq | seq_hold slow / fast | 0.257 / 0.079 ns | >= 0 | Liberty corners | flow | routed |
+| seq | seq_setup slow / fast | 0.505 / 1.015 ns | >= 0 | Liberty corners, 200 MHz, 5 % derate | flow | routed |
+| seq | seq_hold slow / fast | 0.261 / 0.080 ns | >= 0 | Liberty corners | flow | routed |
 | R2 | read margin, mean - 4 sigma | 67.3 mV | >= 20 mV | ff_hot, 0.9 V, cell ground 120 mV, 200 samples | snm | schematic |
 | R2 | read margin at 300 mV, mean - 4 sigma | 41.4 mV | >= 20 mV | ff_hot, 0.9 V, 200 samples | snm | schematic |
 | R3 | write margin, mean - 4 sigma | 109.0 mV | >= 80 mV | sf_cold, 0.9 V, 200 samples | wtv | schematic |
 | S1 | read margin at 0.8 V (stretch) | 67.7 mV | > 0 | fs_hot, 0.8 V, cell ground 107 mV | snm | schematic |
-| own | stress | 1.585 V | <= 1.65 V | ss_cold, 1.32 V | rowread | core, extracted |
-| own | read_wl_delay | 2.21 ns | <= 2.5 ns | ss_cold, 0.9 V | access | macro, extracted |
-| own | b_overshoot | 11.5 mV | <= 20 mV | ff_hot, 1.32 V | rowread | core, extracted |
-| array | bl_read_time | 301 ps | <= 330 ps | ss_cold, 0.9 V | array_read | extracted array alone |
+| own | cell_ground_top | 186.9 mV | <= 200 mV | ss_cold, 1.32 V (HV high; 157.4 at ff_hot) | rowread | core, extracted |
+| own | cell_ground_mid | 131.1 .. 175.0 mV | 120 .. 200 mV | ff_hot 1.1 V .. ss_cold 1.0 V (1.0 V HV low; 1.1, 1.2 V HV high) | rowread | core, extracted |
+| own | read margin at 1.32 V, 200 mV, mean - 4 sigma (goals read_margin_top_*) | 26.5 mV | >= 20 mV | ff_hot (fs_hot 41.8), 200 samples | snm | schematic |
+| own | stress | 1.537 V | <= 1.65 V | ss_cold, 1.32 V (1.079 at 0.9 V) | rowread | core, extracted |
+| own | read_wl_delay | 2.10 ns | <= 2.5 ns | ss_cold, 0.9 V, slowest read of the pattern | pattern | macro, extracted |
+| own | b_overshoot | 11.4 mV | <= 20 mV | ff_hot, 1.32 V | rowread | core, extracted |
+| own | model_midread | 2.58 % | <= 15 % | tt (1.73 at the best corner), when the transistors' differential reaches 40 % of its value at SAE | model | model against the extracted core |
+| own | model_cell_ground | 2.0 mV | <= 10 mV | ff_hot (0.15 at the best corner) | model | model against the extracted core |
+| array | bl_read_time | 319 ps | <= 330 ps | ss_cold 0.9 V (156 at ff_hot) | array_read | extracted array alone |
 
 ![cell ground in one read](img/cell_ground_read.png)
 
@@ -183,19 +193,19 @@ output, pasted by `tools/area.py --doc doc/datasheet.md`). Figures marked est. a
 <!-- area:begin -->
 | part | area (um2) | how |
 |---|---:|---|
-| sram_array (drawn, with ties and dummies) | 2,614 | 62.06 x 42.12 um, bounding box of sram_array in build/gds/sram_array.gds |
-| phase buffers (sram_phasebuf x 1) est. | 143 | 19 MOS at 57 um2 est., 11 kit cells at 85 um2 |
-| assist (its devices; Cb, Cx below) (sram_assist x 1) est. | 138 | 9 MOS at 79 um2 est., 6 kit cells at 58 um2 |
+| sram_array (drawn, with ties and dummies) | 2,715 | 62.82 x 43.22 um, bounding box of sram_array in build/gds/sram_array.gds |
+| phase buffers (sram_phasebuf x 1) est. | 148 | 19 MOS at 57 um2 est., 11 kit cells at 91 um2 |
+| assist (its devices; Cb, Cx below) (sram_assist x 1) est. | 181 | 19 MOS at 109 um2 est., 8 kit cells at 73 um2 |
 | wordline-off detector (sram_wloff x 1) est. | 71 | 0 MOS at 0 um2 est., 7 kit cells at 71 um2 |
 | predecoder (sram_predec x 1) est. | 109 | 0 MOS at 0 um2 est., 12 kit cells at 109 um2 |
-| row drivers (sram_rowdrv x 16) est. | 707 | 416 MOS at 707 um2 est., 0 kit cells at 0 um2 |
+| row drivers (sram_rowdrv x 16) est. | 692 | 400 MOS at 692 um2 est., 0 kit cells at 0 um2 |
 | columns (sram_col x 16) est. | 615 | 480 MOS at 615 um2 est., 0 kit cells at 0 um2 |
-| periphery, sum est. | 1,782 | cells and devices only, no routing |
-| periphery placed at 70 % est. | 2,545 | the sum over 0.7, as a placed block |
-| MIM, Cb and Cx (10 cap_cmim) | 1,450 | Metal5 footprint of the kit's PCell (1,175 um2 of MIM plate) |
-| sram_seq (routed die) | 3,587 | 59.89 x 59.89 um, DIEAREA of build/w_fin/seq/spec/flow/tt/flow/results/ihp-sg13g2/sram_seq/base/6_final.def |
-| macro, MIM over the periphery and array est. | 8,746 | array + periphery placed + sequencer |
-| macro, MIM beside the blocks est. | 10,196 | the above + MIM footprint |
+| periphery, sum est. | 1,815 | cells and devices only, no routing |
+| periphery placed at 70 % est. | 2,593 | the sum over 0.7, as a placed block |
+| MIM, Cb and Cx (11 cap_cmim) | 1,416 | Metal5 footprint of the kit's PCell (1,133 um2 of MIM plate) |
+| sram_seq (routed die) | 3,519 | 59.32 x 59.32 um, DIEAREA of build/flow/results/ihp-sg13g2/sram_seq/base/6_final.def |
+| macro, MIM over the periphery and array est. | 8,827 | array + periphery placed + sequencer |
+| macro, MIM beside the blocks est. | 10,243 | the above + MIM footprint |
 
 Device estimate (est.): a MOS takes 1.59 x ng x (L + 0.35 um) x (W/ng + 0.5 um) + 0.60 um2, fitted on 14 kit cells, whose LEF areas it gives within -38 % to +15 %. The 70 % row stands in for placement and routing inside the periphery; the wiring between the periphery and the array is in no figure here.
 <!-- area:end -->
@@ -214,24 +224,25 @@ The drawn array (62.06 x 42.12 um with ties and dummies) and its cell (`make lay
 | figure | value | corner | run |
 |---|---|---|---|
 | average supply current, alternating writes and reads, 50 M accesses/s, the core with its phases from the bench (before the sequencer) | 73.7 uA | tt, 1.2 V, 27 C | the CI run of commit 19c5a98 (doc/runs/ci_time.txt), avgcur, extracted |
-| the same, with the sequencer (whole macro, row avg_current) | 170.2 uA, of which the sequencer 89.1 uA | tt, 1.2 V, 27 C | CI avgcur, extracted |
-| idle (CS low), CLK4 running at 200 MHz | 24.0 uA (the sequencer 24.0 uA, the core 0.03 uA) / 31.8 uA | tt 1.2 V / ff_hot 1.32 V | benches/idle.sp (`make idle`), recorded runs build/w_fin/idle_tt, idle_ff |
-| idle, CLK4 stopped low (settled: 1.4 to 1.6 us against 1.8 to 2.0 us after the stop) | 0.039 uA / 1.99 uA (core 1.03, sequencer 0.96) | tt 1.2 V / ff_hot 1.32 V | the same runs |
+| the same, with the sequencer (whole macro, row avg_current) | 175.0 uA, of which the sequencer 93.9 uA (its budget 85 uA: open, doc/design_review.rst P7) | tt, 1.2 V, 27 C | CI avgcur, extracted |
+| idle (CS low), CLK4 running at 200 MHz | 24.0 uA (the sequencer 24.0 uA, the core 0.03 uA) / 31.8 uA | tt 1.2 V / ff_hot 1.32 V | benches/idle.sp (`make idle`), recorded runs build/w_fin/idle_tt, idle_ff, on the sequencer and assist before this version's repairs (not rerun) |
+| idle, CLK4 stopped low (settled: 1.4 to 1.6 us against 1.8 to 2.0 us after the stop) | 0.039 uA / 1.99 uA (core 1.03, sequencer 0.96) | tt 1.2 V / ff_hot 1.32 V | the same runs (not rerun) |
 | standby, array (clock stopped, checkerboard) | 0.336 uA | ff_hot, 1.32 V, 85 C | CI standby, extracted |
-| supply charge, one read (four CLK4 periods) | 2.36 pC / 4.08 pC | tt 0.9 V / ff_hot 1.32 V | CI access, macro, extracted (info lines) |
-| supply charge, one write | 2.55 pC / 3.88 pC | tt 0.9 V / ff_hot 1.32 V | the same runs |
-| peak supply current | 1.02 mA / 4.71 mA, in the PCH period of a write | tt 0.9 V / ff_hot 1.32 V | the same runs |
+| supply charge, one read (four CLK4 periods) | 2.36 pC at tt 0.9 V (the CI run of 7310d1a) / 4.42 pC at ff_hot 1.32 V | tt 0.9 V / ff_hot 1.32 V | CI access, macro, extracted (info lines) |
+| supply charge, one write | 2.55 pC at tt 0.9 V (the same) / 3.72 pC at ff_hot 1.32 V | tt 0.9 V / ff_hot 1.32 V | the same runs |
+| peak supply current | 1.02 mA at tt 0.9 V (the same) / 5.07 mA at ff_hot 1.32 V, in the PCH period of a write | tt 0.9 V / ff_hot 1.32 V | the same runs |
 
 Charge and peak by CLK4 period, the macro with its sequencer (CI access runs: read 2 of word 0 and
-write 4 of word 0, the periods from the CLK4 rising edges, so each phase starts 0.2 to 0.7 ns into its
+write 4 of word 0; the tt 0.9 V rows from the CI run of 7310d1a, whose access bench ran at 0.9 V,
+the ff_hot 1.32 V rows from the CI run of 787638d; the periods from the CLK4 rising edges, so each phase starts 0.2 to 0.7 ns into its
 period; ideal supply; peaks on the simulator's time points at a 0.1 ns maximum step):
 
 | corner | access | PCH | WLA | SAE | OUT |
 |---|---|---|---|---|---|
 | tt 0.9 V | read, pC (peak mA) | 0.765 (0.45) | 0.570 (0.53) | 0.403 (0.44) | 0.620 (0.43) |
 | tt 0.9 V | write | 1.394 (1.02) | 0.697 (0.84) | 0.295 (0.34) | 0.159 (0.34) |
-| ff_hot 1.32 V | read | 1.252 (1.93) | 0.915 (2.60) | 0.681 (1.79) | 1.235 (1.64) |
-| ff_hot 1.32 V | write | 1.981 (4.71) | 1.126 (3.57) | 0.503 (1.26) | 0.274 (1.26) |
+| ff_hot 1.32 V | read | 1.497 (4.84) | 1.161 (4.80) | 0.650 (2.03) | 1.113 (1.62) |
+| ff_hot 1.32 V | write | 1.917 (5.07) | 1.080 (4.66) | 0.479 (1.42) | 0.241 (1.09) |
 
 The read's OUT charge is mostly plate A's recharge (Cb VDD, about 0.6 pC at 0.9 V); a write's PCH
 period carries the sequencer's capture of the word to write. The core alone, with its phases from
@@ -275,16 +286,17 @@ lowering=L --samples 200 --out build/w_ds/snm_level_C -j 1`
   order keeps every device within its rating at 1.32 V.
 - Read current: the bitline of that one-cell bench falls 100 mV in 83.8 against 87.7 ps at ff_hot
   (doc/runs/dynamic_gain.txt): about 5 % faster.
-- Costs: Cb and Cx, 10 cap_cmim (1,175 um2 of MIM plate, 1,450 um2 with the PCell's Metal5; see
-  Area); the plate-A charge of each read (about 0.6 pC at 0.9 V); and device stress: VDD plus the
-  depth of B and the bitlines reaches 1.585 V at ss_cold, 1.32 V, 65 mV under the lv MOS rating of
-  1.65 V (CI, own row stress; 1.055 V at 0.9 V).
+- Costs: Cb1, Cb2 and Cx, 11 cap_cmim (1,133 um2 of MIM plate, 1,416 um2 with the PCell's Metal5;
+  see Area); the plates' charge of each read (Cb VDD: about 0.56 pC at 0.9 V with HV low, 0.70 pC
+  at 1.32 V with HV high, where plate A2 does not swing); the HV pin; and device stress: VDD plus the
+  depth of B and the bitlines reaches 1.537 V at ss_cold, 1.32 V, 113 mV under the lv MOS rating of
+  1.65 V (CI, own row stress; 1.079 V at 0.9 V).
 
 ## Against the flip-flop bank it replaces
 
 The bank: 256 sg13g2_dfrbpq_1, 16 sg13g2_lgcp_1 word clock gates, 80 sg13g2_mux4_1 (a 16:1 read
 multiplexer per bit), a write decoder and buffers of the kit, simulated in the same kit with the
-same input drive (1 kohm, 100 ps edges) and DOUT load; doc/runs/ffbank.txt (tools/ffbank.py,
+same input drive (1 kohm, 100 ps edges) and the DOUT load the macro's benches had then (a kit buffer through 20 fF; not rerun with the pi wire of benches/macro_tb.inc); doc/runs/ffbank.txt (tools/ffbank.py,
 benches/ffbank/) says how each figure is defined and the commands. A recorded run, not a CI row:
 nominal devices, one run at each corner, `python3 tools/ffbank.py run build/w_ds/ffbank -j 2`
 (ff_standby_long rerun at a 4 ns maximum step), then `python3 tools/ffbank.py report build/w_ds/ffbank`.
@@ -292,10 +304,10 @@ nominal devices, one run at each corner, `python3 tools/ffbank.py run build/w_ds
 <!-- ffbank:begin -->
 | figure | flip-flop bank | sram16x16 | corner |
 |---|---|---|---|
-| area | 16,382 um2 of cells (about 23,400 placed at 70 %), from the kit's LEF | 8,746 um2 est. with the MIM over the blocks (10,196 beside): drawn array 2,614, routed sequencer 3,587, periphery 2,545 est. (doc/datasheet.md, Area) | |
-| standby supply current, clock stopped | 8.26 uA, the whole bank | 1.99 uA, the whole macro (benches/idle.sp, recorded); 0.336 uA the array (CI standby) | ff_hot, 1.32 V, 85 C |
-| clock to DOUT | 3.97 ns, CLK pin to DOUT of a write to the selected word | 9.28 ns, the CLK4 edge that starts WLA to DOUT (CI dout_delay); the request is sampled T/2 = 3.1 ns before it | ss_cold, 0.9 V |
-| average supply current, alternating writes and reads, 50 M accesses/s | 102.3 uA (50 MHz clock) | 170.2 uA (CI avg_current), of which the sequencer 89.1 uA at its 200 MHz CLK4 | tt, 1.2 V |
+| area | 16,382 um2 of cells (about 23,400 placed at 70 %), from the kit's LEF | 8,827 um2 est. with the MIM over the blocks (10,243 beside): drawn array 2,715, routed sequencer 3,519, periphery 2,593 est. (doc/datasheet.md, Area) | |
+| standby supply current, clock stopped | 8.26 uA, the whole bank | 1.99 uA, the whole macro (benches/idle.sp, recorded on the sequencer before its single sampling, not rerun); 0.336 uA the array (CI standby) | ff_hot, 1.32 V, 85 C |
+| clock to DOUT | 3.97 ns, CLK pin to DOUT of a write to the selected word | 9.23 ns, the CLK4 edge that starts WLA to DOUT (CI dout_delay); the request is sampled T/2 = 3.1 ns before it | ss_cold, 0.9 V |
+| average supply current, alternating writes and reads, 50 M accesses/s | 102.3 uA (50 MHz clock) | 175.0 uA (CI avg_current), of which the sequencer 93.9 uA at its 200 MHz CLK4 | tt, 1.2 V |
 | address to DOUT | 2.45 ns (the bank reads without a clock) | no such path: a read is a clocked access | ss_cold, 0.9 V |
 <!-- ffbank:end -->
 
