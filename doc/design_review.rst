@@ -297,7 +297,10 @@ array (doc/runs/ci_time.txt names the run).
      - fixed: CI (commit 787638d) 133.1 to 157.5 mV at 0.9 V, 157.4 to 186.9 mV at 1.32 V, 131.1 to
        175.0 mV at 1.0 to 1.2 V; at 1.05 V both settings in the window (HV low 183.6 mV at ss_cold,
        HV high 125.5 mV at ff_hot; doc/datasheet.md); read margin at 1.32 V, 200 mV, mean - 4 sigma
-       26.5 mV at ff_hot (worst; fs_hot 41.8; CI); crossings with the MIM corners: doc/runs/crossings.txt
+       26.5 mV at ff_hot (worst; fs_hot 41.8; CI); crossings (make crossings-rowread on the netlists
+       of 787638d, doc/runs/crossings.txt): 143.3 to 176.2 mV with typical passives, 131.9 to 189.4
+       mV with cap_cmim at wcs and bcs under ss and ff MOS, 0.9 and 1.32 V, no miss; stress at most
+       1.544 V
    * - G2
      - WE sampled twice (WEQ's register and the DIN gate's latch), DIN 1 ns after A and WE (1.1 ns
        of hold at ss_cold 0.9 V against the flow's 1.0 ns)

@@ -433,7 +433,10 @@ column bench includes netlist/*.sp itself: schematic). Each section names the co
 changed against it (with their blob hashes) when it was run.
 
 Bars: the rows of signoff/sram16x16.toml and its locked limits file that hold each figure:
-cell_ground 120 .. 300 mV (rowread.lowering_mv, both backgrounds). snm and wtv are single nominal
+cell_ground 120 .. 300 mV (rowread.lowering_mv, both backgrounds), and the own rows on the same
+figure, cell_ground_top (at most 200 mV at 1.32 V) and cell_ground_mid (120 .. 200 mV, held in CI at
+1.0 to 1.2 V): each row's bars are applied at every crossing whatever its `at`, which is stricter
+than the rows themselves (at 0.9 V the level must then lie within 120 .. 200 mV too). snm and wtv are single nominal
 runs, so they are compared with the rows' mean bars (read_snm >= 20 mV, write_trip >= 80 mV); the
 goals on mean - 4 sigma are judged in CI on 200 mismatch samples, at the five CI corners and 0.9 V,
 not here. The read margin at lowering 0 is for the record (no row holds it). The column bench is

@@ -169,20 +169,21 @@ The cell ground of the read row against time in one read of row 9 while the othe
 complement (the background that erodes the level most), with node B, plate A, the wordline and the
 buffered sense enable: tt, 0.9 V, extracted array. Made by `signoff sim benches/plots/plots.toml
 rowread_wave --corner tt --at vdd=0.9 -j 1 --out build/plots/rowread_wave`
-(benches/plots/rowread_wave.sp: the rowread bench with wrdata; the netlists of commit 9965424; it
-printed lowering_mv = 158.98), then `python3 tools/plots.py rowread doc/img/cell_ground_read.png
+(benches/plots/rowread_wave.sp: the rowread bench with wrdata; commit 787638d, `make plots`; it
+printed lowering_mv = 146.47), then `python3 tools/plots.py rowread doc/img/cell_ground_read.png
 build/plots/rowread_wave/spec/rowread_wave/tt_vdd_0.9/rowread_wave.txt`.
 
 ![read butterfly](img/butterfly_ff_hot.png) ![write trip](img/write_trip_sf_cold.png)
 
 Left: the read butterfly of one nominal cell at ff_hot, 0.9 V, the corner of the smallest read
-margin, with the cell ground at 0 (the assist off), at 145 mV (the level that the macro produces
-there: doc/runs/crossings.txt, ff_85_capbcs) and at 300 mV: `signoff sim signoff/sram16x16.toml
-snm --corner ff_hot --at vdd=0.9 --at lowering=0,0.1454,0.3 --samples 0 --out build/w_ds/plots/snm
--j 1` (143.68, 134.16 and 114.0 mV). Right: the write-trip sweep of one nominal cell at sf_cold, 0.9
-V, the corner of the smallest write margin: `signoff sim signoff/sram16x16.toml wtv --corner sf_cold
---at vdd=0.9 --samples 0 --out build/w_ds/plots/wtv -j 1` (201.59 mV). One nominal sample each, not
-the 200-sample statistic of the rows. Both plots by `python3 tools/plots.py all build/w_ds/plots`.
+margin, with the cell ground at 0 (the assist off), at 133 mV (the level that the macro produces
+there: CI of 787638d, cell_ground at ff_hot 0.9 V) and at 300 mV: `signoff sim
+signoff/sram16x16.toml snm --corner ff_hot --at vdd=0.9 --at lowering=0,0.1331,0.3 --samples 0
+--out build/plots/snm -j 1` (143.68, 135.32 and 114.0 mV). Right: the write-trip sweep of one
+nominal cell at sf_cold, 0.9 V, the corner of the smallest write margin: `signoff sim
+signoff/sram16x16.toml wtv --corner sf_cold --at vdd=0.9 --samples 0 --out build/plots/wtv -j 1`
+(201.59 mV). One nominal sample each, not the 200-sample statistic of the rows. Both plots by
+`make plots` (tools/plots.py all build/plots).
 
 ## Area
 
@@ -257,22 +258,21 @@ Read static margin against the cell-ground lowering, schematic cell, 0.9 V:
 |---|---|---|---|
 | 0 mV (assist off) | 76.0 mV | 143.68 mV | README (the review's decks); plot run above |
 | 120 mV (the row's lower end) | 67.2 mV (CI row: 67.3) | 136.48 mV | CI snm; `signoff sim ... snm --corner ff_hot --at vdd=0.9 --at lowering=0,0.12,0.3 --samples 0` |
-| 145 mV (the macro's level at ff_hot) | 64.5 mV (mean 119.37, sigma 13.71) | 134.16 mV | `signoff sim signoff/sram16x16.toml snm --corner ff_hot --at vdd=0.9 --at lowering=0.1454 --samples 200 --out build/w_ds/snm_level_ff -j 1`; nominal: plot run above |
+| 133 mV (the macro's level at ff_hot, CI of 787638d) | 65.9 mV (mean 120.56, sigma 13.67) | 135.32 mV | `signoff sim signoff/sram16x16.toml snm --corner ff_hot --at vdd=0.9 --at lowering=0.1331 --samples 200 -j 1` (commit 787638d); nominal: plot run above |
 | 300 mV (the row's upper end) | 41.5 mV (CI row: 41.4) | 114.0 mV | CI snm; doc/runs/snm_vs_lowering.txt |
 
 At the level that the macro produces at each corner (R2's own wording), 0.9 V, 200 mismatch samples
-with the project's fixed seeds, schematic cell; the levels are rowread's at sense enable over the
-complement background (doc/runs/crossings.txt for the four corners named there, with the netlists
-that it names; the tt level from the rowread_wave run above, with the working tree's): `signoff sim signoff/sram16x16.toml snm --corner C --at vdd=0.9 --at
-lowering=L --samples 200 --out build/w_ds/snm_level_C -j 1`
+with the project's fixed seeds, schematic cell; the levels are rowread's at sense enable, the worse
+of the two backgrounds, in the CI run of 787638d (cell_ground): `signoff sim signoff/sram16x16.toml
+snm --corner C --at vdd=0.9 --at lowering=L --samples 200 -j 1` on that commit
 
-| corner | level L (source) | mean | sigma | mean - 4 sigma |
+| corner | level L | mean | sigma | mean - 4 sigma |
 |---|---|---|---|---|
-| tt | 160.2 mV (rowread_wave, tt, before sram_wloff; 159.4 mV with it) | 173.3 mV | 13.3 mV | 119.9 mV |
-| ss_cold | 171.8 mV (crossings ss_m40_capwcs) | 218.3 mV | 13.1 mV | 166.0 mV |
-| ff_hot | 145.4 mV (crossings ff_85_capbcs) | 119.4 mV | 13.7 mV | 64.5 mV |
-| sf_cold | 160.1 mV (crossings sf_m40) | 219.7 mV | 13.3 mV | 166.7 mV |
-| fs_hot | 159.3 mV (crossings fs_85) | 121.8 mV | 13.6 mV | 67.6 mV |
+| tt | 146.5 mV | 173.5 mV | 13.3 mV | 120.2 mV |
+| ss_cold | 157.5 mV | 217.2 mV | 13.1 mV | 165.0 mV |
+| ff_hot | 133.1 mV | 120.6 mV | 13.7 mV | 65.9 mV |
+| sf_cold | 147.2 mV | 219.3 mV | 13.2 mV | 166.3 mV |
+| fs_hot | 144.6 mV | 122.8 mV | 13.5 mV | 68.8 mV |
 
 - Static read margin: none. The cell's NMOS bulks stay on VSS, so lowering the cell ground
   forward-biases the pull-downs and the access devices alike and the butterfly margin falls as the
@@ -317,8 +317,9 @@ nominal devices, one run at each corner, `python3 tools/ffbank.py run build/w_ds
 |---|---|
 | img/access_write_read.png | benches/plots/access_wave.sp at tt 0.9 V (the macro, CLK4 from the bench) |
 | img/cell_ground_read.png | benches/plots/rowread_wave.sp at tt 0.9 V |
-| img/butterfly_ff_hot.png | benches/snm.sp at ff_hot 0.9 V, lowering 0, 0.1454, 0.3 V, one nominal sample |
+| img/butterfly_ff_hot.png | benches/snm.sp at ff_hot 0.9 V, lowering 0, 0.1331, 0.3 V, one nominal sample |
 | img/write_trip_sf_cold.png | benches/wtv.sp at sf_cold 0.9 V, one nominal sample |
 | img/sram_array.png, img/sram_bitcell.png | `make layout-png` |
 
-`python3 tools/plots.py all build/w_ds/plots` makes the first four from the run folders named above.
+`make plots` runs the four decks on the commit named above (787638d for this version) into
+build/plots and draws the first four with `python3 tools/plots.py all build/plots`.
