@@ -100,6 +100,18 @@ def device_layers(ly, cell, rule):
     return act, region(ly, cell, PSD), region(ly, cell, NSDB), region(ly, cell, NWELL), region(ly, cell, CONT)
 
 
+def bisect_reach(lo, hi, covered, dbu):
+    """The least reach in (lo, hi] (database units, covered(hi) true, covered(lo) false) at which
+    covered(reach) holds, to 10 nm."""
+    while hi - lo > round(0.01 / dbu):
+        mid = (lo + hi) // 2
+        if covered(mid):
+            hi = mid
+        else:
+            lo = mid
+    return hi
+
+
 def lu_b(ly, cell):
     dbu = ly.dbu
     act, psd, nsdb, nwell, cont = device_layers(ly, cell, "LU.b")
@@ -119,13 +131,7 @@ def lu_b(ly, cell):
     if bad:
         while not (nplus - reach(ties, hi)).is_empty():
             lo, hi = hi, hi * 2
-    while hi - lo > round(0.01 / dbu):
-        mid = (lo + hi) // 2
-        if (nplus - reach(ties, mid)).is_empty():
-            hi = mid
-        else:
-            lo = mid
-    worst = hi * dbu
+    worst = bisect_reach(lo, hi, lambda d: (nplus - reach(ties, d)).is_empty(), dbu) * dbu
     if bad:
         where = far.bbox()
         print(f"LU.b: VIOLATION: {bad} N+ areas reach beyond {LU_B:g} um of a tie; worst {worst:.2f} um "
@@ -175,14 +181,8 @@ def lu_a(ly, cell):
     if k == 0:
         worst = 0.0
     else:
-        lo, hi = 0, step                           # within the last step
-        while hi - lo > round(0.01 / dbu):
-            mid = (lo + hi) // 2
-            if (pplus - grow(prev, mid)).is_empty():
-                hi = mid
-            else:
-                lo = mid
-        worst = ((k - 1) * step + hi) * dbu
+        # within the last step
+        worst = ((k - 1) * step + bisect_reach(0, step, lambda d: (pplus - grow(prev, d)).is_empty(), dbu)) * dbu
     if worst > LU_A + 1e-9:
         far = beyond if beyond is not None and not beyond.is_empty() else pplus
         bad = pplus.interacting(far).count()
