@@ -127,8 +127,8 @@ plate A recharges). With no request the ring parks in PCH.
 The plot: word 0 is read (DOUT0 goes to 0), written with A5C3, and read again (DOUT0 goes to 1; bit
 0 shown), tt, 0.9 V, CLK4 at 160 MHz (T = 6.25 ns), the macro with the extracted array; the shaded
 bands are the sequencer's phase outputs. Made by `signoff sim benches/plots/plots.toml access_wave
---corner tt --at vdd=0.9 -j 1 --out build/plots/access_wave` (benches/plots/access_wave.sp, the
-tree of commit 9965424), then `python3 tools/plots.py access doc/img/access_write_read.png
+--corner tt --at vdd=0.9 -j 1 --out build/plots/access_wave` (benches/plots/access_wave.sp, commit
+787638d, `make plots`), then `python3 tools/plots.py access doc/img/access_write_read.png
 build/plots/access_wave/spec/access_wave/tt_vdd_0.9/access_wave.txt`.
 
 ## Results
@@ -218,7 +218,7 @@ over 0.7 as a placed block, and stands until the periphery is drawn.
 
 ![array](img/sram_array.png) ![bitcell](img/sram_bitcell.png)
 
-The drawn array (62.06 x 42.12 um with ties and dummies) and its cell (`make layout-png`).
+The drawn array (62.82 x 43.22 um with ties, dummies, the middle tap row and the Metal4 CVSS straps) and its cell (`make layout-png`).
 
 ## Power
 
