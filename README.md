@@ -17,12 +17,13 @@ array drawn (layout/sram_array.py, KLayout Python from the kit's PCells) and ext
 sequencer sram_seq (SystemVerilog, through the stock OpenROAD flow; its routed gate netlist runs as
 SPICE in the whole-circuit benches), the real-number model and the datasheet. Every row of the
 locked specification and every row of the project's own is met (CI below: SIGNOFF PASS for both
-configurations), with nothing on `signoff/pending`. The review of the built macro (G1 to G10) and of
+configurations), with no row on `signoff/pending`. The review of the built macro (G1 to G10) and of
 the plan after it (Q1 to Q5) is answered in doc/design_review.rst: the boost depth held within 120
 to 200 mV at every supply by the HV setting, one sample of each input in the sequencer, the model
 right while the bitlines move, the array strapped on Metal4 and tapped in the middle, every corner
-at 1.32 V, the wordline held low in PCH. CI takes 34 minutes on 8 cores (doc/runs/ci_time.txt). One
-budget is open: the sequencer draws 93.9 uA against its 85 uA (R7 is met at 175.0 of 200 uA). The
+at 1.32 V, the wordline held low in PCH. CI takes 32 to 34 minutes on 8 cores (doc/runs/ci_time.txt). One
+budget is open, on `signoff/pending` as the project's own key: the sequencer draws 93.9 uA
+against its 85 uA (R7 is met at 175.0 of 200 uA). The
 periphery and the assist's capacitors are not drawn (their area is estimated, and marked so).
 
 ## Block diagram
@@ -66,7 +67,8 @@ down, so a reset never precharges under a high wordline (R4.1).
 
 Figures from the CI run of commit 787638d in a clean clone (`.ci/run`, i.e. `signoff run` on
 signoff/sram16x16.toml and signoff/sram_array.toml; 2,018 s wall on 8 cores, SIGNOFF PASS for
-both; doc/runs/ci_time.txt). "extracted" = the drawn array extracted (capacitance only) with the
+both; doc/runs/ci_time.txt; again on commit 93ec6b5, the last that changed code: 1,901 s, every
+figure the same). "extracted" = the drawn array extracted (capacitance only) with the
 periphery as schematic transistors with junction areas and estimated wire loads; "macro" = that
 core with the sequencer's routed gate netlist (netlist/sram_seq.sp, with its extracted net
 capacitance); "schematic" = the bitcell alone. signoff labels every sram16x16 row "met on the
