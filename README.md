@@ -17,7 +17,7 @@ array drawn (layout/sram_array.py, KLayout Python from the kit's PCells) and ext
 sequencer sram_seq (SystemVerilog, through the stock OpenROAD flow; its routed gate netlist runs as
 SPICE in the whole-circuit benches), the real-number model and the datasheet. Every row of the
 locked specification and every row of the project's own is met (CI below: SIGNOFF PASS for both
-configurations), with no row on `signoff/pending`. The review of the built macro (G1 to G10) and of
+configurations), with no row of a check on `signoff/pending`. The review of the built macro (G1 to G10) and of
 the plan after it (Q1 to Q5) is answered in doc/design_review.rst: the boost depth held within 120
 to 200 mV at every supply by the HV setting, one sample of each input in the sequencer, the model
 right while the bitlines move, the array strapped on Metal4 and tapped in the middle, every corner
