@@ -280,8 +280,8 @@ array (doc/runs/ci_time.txt names the run).
      - open by 8.9 uA: the sequencer draws 93.9 uA in avgcur (tt, 1.2 V; CI, commit 787638d), since
        the single sampling (G2) takes DIN on every access; R7 is met (175.0 uA of 200). Two attempts
        in doc/design-notes.md. Before: 89.1 uA (CI, commit 7310d1a). What is left: the
-       five flip-flops, two clock gates and two clock inverters that switch every CLK4 period
-       (24.0 uA idle at tt, 1.2 V, benches/idle.sp, recorded)
+       ring's flip-flops, the clock gate and the clock inverter that switch every CLK4 period
+       (19.4 uA idle at tt, 1.2 V, benches/idle.sp, recorded on commit 34664ec; 24.0 uA before G2)
    * - G1
      - The boost depth is proportional to VDD (144 to 171 mV at 0.9 V, 211 to 250 mV at 1.32 V) and
        the static margin falls with depth: 16.6 mV mean - 4 sigma at ff_hot 1.32 V, 244 mV

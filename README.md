@@ -187,12 +187,12 @@ not the pi wire and loaded buffer of benches/macro_tb.inc now, and it was not re
 | figure | flip-flop bank | sram16x16 | corner |
 |---|---|---|---|
 | area | 16,382 um2 of cells (about 23,400 placed at 70 %), from the kit's LEF | 8,827 um2 est. with the MIM over the blocks (10,243 beside): drawn array 2,715, routed sequencer 3,519, periphery 2,593 est. (doc/datasheet.md, Area) | |
-| standby supply current, clock stopped | 8.26 uA, the whole bank | 1.99 uA, the whole macro (benches/idle.sp, recorded on the sequencer before its single sampling, not rerun); 0.336 uA the array (CI standby) | ff_hot, 1.32 V, 85 C |
+| standby supply current, clock stopped | 8.26 uA, the whole bank | 1.98 uA, the whole macro (benches/idle.sp, recorded on commit 34664ec); 0.336 uA the array (CI standby) | ff_hot, 1.32 V, 85 C |
 | clock to DOUT | 3.97 ns, CLK pin to DOUT of a write to the selected word | 9.23 ns, the CLK4 edge that starts WLA to DOUT (CI dout_delay); the request is sampled T/2 = 3.1 ns before it | ss_cold, 0.9 V |
 | average supply current, alternating writes and reads, 50 M accesses/s | 102.3 uA (50 MHz clock) | 175.0 uA (CI avg_current), of which the sequencer 93.9 uA at its 200 MHz CLK4 | tt, 1.2 V |
 
 The macro beats the bank on area (1.9 times less, with the MIM over the blocks) and standby (4.2
-times less, from the earlier idle run), and loses on clock-to-output (the four-phase access) and on
+times less), and loses on clock-to-output (the four-phase access) and on
 average current at this rate (1.7 times more: the sequencer's CLK4 at four times the access rate and
 the assist's plate charge).
 

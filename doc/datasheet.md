@@ -226,8 +226,8 @@ The drawn array (62.82 x 43.22 um with ties, dummies, the middle tap row and the
 |---|---|---|---|
 | average supply current, alternating writes and reads, 50 M accesses/s, the core with its phases from the bench (before the sequencer) | 73.7 uA | tt, 1.2 V, 27 C | the CI run of commit 19c5a98 (doc/runs/ci_time.txt), avgcur, extracted |
 | the same, with the sequencer (whole macro, row avg_current) | 175.0 uA, of which the sequencer 93.9 uA (its budget 85 uA: open, doc/design_review.rst P7) | tt, 1.2 V, 27 C | CI avgcur, extracted |
-| idle (CS low), CLK4 running at 200 MHz | 24.0 uA (the sequencer 24.0 uA, the core 0.03 uA) / 31.8 uA | tt 1.2 V / ff_hot 1.32 V | benches/idle.sp (`make idle`), recorded runs build/w_fin/idle_tt, idle_ff, on the sequencer and assist before this version's repairs (not rerun) |
-| idle, CLK4 stopped low (settled: 1.4 to 1.6 us against 1.8 to 2.0 us after the stop) | 0.039 uA / 1.99 uA (core 1.03, sequencer 0.96) | tt 1.2 V / ff_hot 1.32 V | the same runs (not rerun) |
+| idle (CS low), CLK4 running at 200 MHz | 19.4 uA (the sequencer 19.4 uA, the core 0.03 uA) / 25.8 uA | tt 1.2 V / ff_hot 1.32 V | benches/idle.sp, `signoff sim benches/records.toml idle --corner tt --at vdd=1.2` and `--corner ff_hot`, commit 34664ec (24.0 / 31.8 uA before the sequencer's single sampling) |
+| idle, CLK4 stopped low (settled: 1.4 to 1.6 us against 1.8 to 2.0 us after the stop) | 0.038 uA / 1.98 uA (core 1.07, sequencer 0.92) | tt 1.2 V / ff_hot 1.32 V | the same runs |
 | standby, array (clock stopped, checkerboard) | 0.336 uA | ff_hot, 1.32 V, 85 C | CI standby, extracted |
 | supply charge, one read (four CLK4 periods) | 2.36 pC at tt 0.9 V (the CI run of 7310d1a) / 4.42 pC at ff_hot 1.32 V | tt 0.9 V / ff_hot 1.32 V | CI access, macro, extracted (info lines) |
 | supply charge, one write | 2.55 pC at tt 0.9 V (the same) / 3.72 pC at ff_hot 1.32 V | tt 0.9 V / ff_hot 1.32 V | the same runs |
@@ -305,7 +305,7 @@ nominal devices, one run at each corner, `python3 tools/ffbank.py run build/w_ds
 | figure | flip-flop bank | sram16x16 | corner |
 |---|---|---|---|
 | area | 16,382 um2 of cells (about 23,400 placed at 70 %), from the kit's LEF | 8,827 um2 est. with the MIM over the blocks (10,243 beside): drawn array 2,715, routed sequencer 3,519, periphery 2,593 est. (doc/datasheet.md, Area) | |
-| standby supply current, clock stopped | 8.26 uA, the whole bank | 1.99 uA, the whole macro (benches/idle.sp, recorded on the sequencer before its single sampling, not rerun); 0.336 uA the array (CI standby) | ff_hot, 1.32 V, 85 C |
+| standby supply current, clock stopped | 8.26 uA, the whole bank | 1.98 uA, the whole macro (benches/idle.sp, recorded on commit 34664ec); 0.336 uA the array (CI standby) | ff_hot, 1.32 V, 85 C |
 | clock to DOUT | 3.97 ns, CLK pin to DOUT of a write to the selected word | 9.23 ns, the CLK4 edge that starts WLA to DOUT (CI dout_delay); the request is sampled T/2 = 3.1 ns before it | ss_cold, 0.9 V |
 | average supply current, alternating writes and reads, 50 M accesses/s | 102.3 uA (50 MHz clock) | 175.0 uA (CI avg_current), of which the sequencer 93.9 uA at its 200 MHz CLK4 | tt, 1.2 V |
 | address to DOUT | 2.45 ns (the bank reads without a clock) | no such path: a read is a clocked access | ss_cold, 0.9 V |
