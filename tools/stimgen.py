@@ -101,11 +101,16 @@ def pwl(points):
     return " ".join(body)
 
 
-def span(name):
-    """(t0, tend) of a macro sequence in ns: reset and idle for 4 T, 4 T an access, 2 T after."""
-    seqf, period = SEQS[name]
+def slots(n, period):
+    """(t0, tend) in ns of n accesses: reset and idle for 4 T, 4 T an access, 2 T after."""
     t0 = 4 * period
-    return t0, t0 + 4 * len(seqf()) * period + 2 * period
+    return t0, t0 + 4 * n * period + 2 * period
+
+
+def span(name):
+    """(t0, tend) of a macro sequence of SEQS in ns (slots())."""
+    seqf, period = SEQS[name]
+    return slots(len(seqf()), period)
 
 
 def clock_and_reset(period, tend):
@@ -311,8 +316,7 @@ def hold_build():
     does)."""
     period = 6.25
     seq = hold_seq()
-    t0 = 4 * period
-    tend = t0 + 4 * len(seq) * period + 2 * period
+    t0, tend = slots(len(seq), period)
     data = clock_and_reset(period, tend)
     data["CS"] = [(0.0, 0)]
     first = seq[0]
