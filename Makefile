@@ -30,8 +30,18 @@ generated: all
 unit: deps generated
 	$(PYTHON) -m pytest -q tests
 
+# The macro's configuration (about 30 minutes, its pattern runs the critical path) starts first in the
+# background with its output in build/logs/; the drawn blocks' configurations (minutes each) run one
+# after another beside it; then the macro's output is printed. Any configuration that fails fails the
+# target.
+BIG := signoff/sram16x16.toml
 signoff: deps generated layout rules
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+	@mkdir -p build/logs; rm -f build/logs/sram16x16.rc; \
+	( signoff run $(BIG) > build/logs/sram16x16.log 2>&1; echo $$? > build/logs/sram16x16.rc ) & \
+	s=0; for c in $(filter-out $(BIG),$(CONFIGS)); do echo "== signoff run $$c"; signoff run $$c || s=1; done; \
+	wait; echo "== signoff run $(BIG)"; cat build/logs/sram16x16.log; \
+	[ "$$(cat build/logs/sram16x16.rc 2>/dev/null)" = 0 ] || { echo "signoff run $(BIG) failed or did not finish"; s=1; }; \
+	exit $$s
 
 test: unit signoff
 
