@@ -121,22 +121,16 @@ def test_background_is_the_rowread_preset():
     assert all(words[r] == WORD ^ 0xFFFF for r in range(16) if r != 9)
 
 
-def test_periph_replaces_array_and_columns():
+def test_periph_replaces_array_keeps_columns():
     c = [30e-15] * 16
     text = mb.periph_subckt(c, c, 0.25e-3)
     assert ".subckt sram_periph " in text
-    assert "sram_array" not in text and "sram_col" not in text
-    assert text.count("sram_precharge") == 16 and text.count("sram_senseamp") == 16
+    assert "sram_array" not in text
+    assert text.count(" sram_col\n") == 16
     assert "Iinj VSS CVSS9" in text
     core = mb.core_text()
     with pytest.raises(mb.BenchError):
         mb.periph_subckt(c, c, 0.25e-3, core.replace("\nxarr ", "\n* xarr "))
-
-
-def test_core_wire():
-    assert mb.core_wire("BL0") > 0
-    with pytest.raises(mb.BenchError):
-        mb.core_wire("NO_SUCH_NET")
 
 
 def test_tagged_keeps_last_and_rejects_text():

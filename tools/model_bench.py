@@ -9,10 +9,10 @@ Steps, each ngspice run on one thread, decks in benches/model/:
        bitcell.sp   one sram_bitcell: read current against the wordline level (fit: V_T, ALPHA)
                     and against bitline and cell-ground level (fit: I_RD, K_CG, V_K), leakage of an unselected cell into a sub-ground bitline, the
                     load that a cell puts on its wordline and on its cell ground
-       bitlines.sp  the extracted sram_array with each column's precharge, write driver and sense
-                    amplifier; ideal sinks pull down the 16 lines that a read of row 9 discharges:
+       bitlines.sp  the extracted sram_array with its 16 columns (sram_col, extracted); ideal
+                    sinks pull down the 16 lines that a read of row 9 discharges:
                     C_BL, the couplings K_IN, K_NB, K_BW, K_WL, the precharge's step V_PK
-       periph.sp    sram_core with its columns as their blocks and the array as its loads (the
+       periph.sp    sram_core (columns and row drivers extracted) with the array as its loads (the
                     extracted capacitance of each wordline and cell-ground line and 16 cells' load),
                     one read of row 9 with an ideal charge injected into CVSS9: the timing (the
                     wordline's rise T_WL10, T_WL, T_WL90, T_WL97; T_PA, T_FALL, T_WLOFF, T_SAEN),
@@ -197,18 +197,9 @@ def core_text():
     return (ROOT / "netlist" / "sram_core.sp").read_text()
 
 
-def core_wire(net, text=None):
-    """The core's estimated wire load on NET (a C line of sram_core.sp)."""
-    for ln in (text if text is not None else core_text()).splitlines():
-        p = ln.split()
-        if len(p) == 4 and p[0].lower().startswith("c") and p[1] == net and p[2] == "VSS":
-            return spice_num(p[3])
-    raise BenchError(f"sram_core.sp: no wire load on {net}")
-
-
 def periph_subckt(c_wl, c_cg, i_inj, text=None):
-    """sram_core with the array taken out (its lines become loads, the bitlines are held) and each
-    column put in as its blocks (the block simulations take leaf blocks only)."""
+    """sram_core with the array taken out (its lines become loads, the bitlines are held); the
+    columns stay sram_col (drawn, extracted) and the row drivers sram_rowdrv."""
     lines = (text if text is not None else core_text()).splitlines()
     out, inside, found, ncol = [], False, False, 0
     for ln in lines:
@@ -229,18 +220,8 @@ def periph_subckt(c_wl, c_cg, i_inj, text=None):
                 out.append(f"Vh_BLB{c} BLB{c} VSS {{vdd}}")
             out.append(f"Iinj VSS CVSS9 pwl(0 0 22.3n 0 22.31n {i_inj:.4e} 23.3n {i_inj:.4e} 23.31n 0)")
             continue
-        m = re.match(r"(xcol\d+)\s+(.*)\s+sram_col\s*$", ln)
-        if m:
-            # the column as its blocks, wired as sram_col: precharge, write driver, sense
-            # amplifier and output latch
-            bl_, blb, pchb, sae, wen, din, dout, vdd_, vss = m.group(2).split()
-            k = m.group(1)[4:]
-            out += [f"xpc{k} {bl_} {blb} {pchb} {vdd_} sram_precharge",
-                    f"xwd{k} {bl_} {blb} {din} {wen} {vdd_} {vss} sram_wdrv",
-                    f"xsa{k} {bl_} {blb} {sae} so{k} sob{k} {vdd_} {vss} sram_senseamp",
-                    f"xdo{k} so{k} sob{k} {dout} {vdd_} {vss} sram_dout"]
+        if re.match(r"xcol\d+\s+.*\s+sram_col\s*$", ln):
             ncol += 1
-            continue
         out.append(ln)
         if ln.startswith(".ends"):
             break
@@ -493,15 +474,10 @@ def derive():
     if not (1e-6 < i_rd < 1e-3 and c_wl_cell > 0 and c_cg_cell > 0):
         raise BenchError(f"bitcell: implausible figures I_RD {i_rd} C_wl {c_wl_cell} C_cg {c_cg_cell}")
 
-    # 2. bitlines: capacitance, couplings, precharge step (extracted array, column blocks)
+    # 2. bitlines: capacitance, couplings, precharge step (extracted array and columns)
     wires = extracted_wires(netlist)
-    cw_bl = core_wire("BL0")
-    cols = []
-    for c in range(NCOL):
-        cols += [f"xpc{c} bl{c} blb{c} pchb vdd sram_precharge",
-                 f"xwd{c} bl{c} blb{c} 0 0 vdd 0 sram_wdrv",
-                 f"xsa{c} bl{c} blb{c} 0 so{c} sob{c} vdd 0 sram_senseamp",
-                 f"cwl{c} bl{c} 0 {cw_bl:.4e}", f"cwlb{c} blb{c} 0 {cw_bl:.4e}"]
+    # each column as drawn (the extracted sram_col holds the bitlines' run into the column)
+    cols = [f"xcol{c} bl{c} blb{c} pchb 0 0 0 dout{c} vdd 0 sram_col" for c in range(NCOL)]
     t_sink = 1.01e-9
     i_sink = 17e-15 * (vdd + 0.17) / t_sink
     sinks = [f"isink{k} {n} 0 pwl(0 0 1.5n 0 1.51n {i_sink:.4e} 2.5n {i_sink:.4e} 2.51n 0)"
@@ -577,9 +553,9 @@ def derive():
     if not (c_b > 0 and c_x > 0 and r_sw > 0):
         raise BenchError(f"periph: implausible C_B {c_b} C_X {c_x} R_SW {r_sw}")
     cell = "schematic block simulation: sram_bitcell, bitcell.sp"
-    lines = "block simulation: extracted sram_array with the column blocks, bitlines.sp"
-    peri = ("schematic block simulation: the core's periphery, the array as its extracted line "
-            "capacitances, periph.sp")
+    lines = "block simulation: extracted sram_array and sram_col, bitlines.sp"
+    peri = ("block simulation: the core's periphery (sram_col and sram_rowdrv extracted), the array "
+            "as its extracted line capacitances, periph.sp")
     params = {
         "VDD": (vdd, "V", "the corner's supply"),
         "T_WL10": ((t_wl10 - t_wla) * 1e9, "ns", f"{peri}: WLA 50 % to WL9 10 %"),

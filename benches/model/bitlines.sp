@@ -1,10 +1,11 @@
-* bitlines: the drawn array (extracted) with each column's precharge, write driver and sense
-* amplifier, for the model's bitline capacitance, couplings and precharge step. No wordline is on;
-* the nets that sit on B in a read (the unselected wordlines, the read row's cell ground) are held
-* by vnb, the read row's wordline by vw9: their charges give the lines' coupling to them.
+* bitlines: the drawn array and its 16 columns (sram_col: precharge, write driver, sense amplifier,
+* output latch), both extracted, for the model's bitline capacitance, couplings and precharge step.
+* No wordline is on; the nets that sit on B in a read (the unselected wordlines, the read row's cell
+* ground) are held by vnb, the read row's wordline by vw9: their charges give the lines' coupling to
+* them.
 * tools/model_bench.py puts the corner's header and the blocks' netlists ahead of this deck, the
-* array's preset (the core deck's background) as bitlines_ic.inc, and fills the columns (the
-* blocks of sram_col and the core's estimated wire from the array's edge into the column) and the
+* array's preset (the core deck's background) as bitlines_ic.inc, and fills the columns (sram_col
+* as drawn, extracted: it holds the bitlines' run into the column; SAE, WEN and DIN low) and the
 * sinks: from 1.5 ns for 1 ns an ideal current pulls down each line that a read of row 9
 * discharges, standing in for that cell. The precharge is on until 1 ns, then lets go (PCHB
 * 0.1 ns edge).
