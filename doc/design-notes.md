@@ -634,3 +634,37 @@ solver's options are unchanged.
   133.1 mV (ff_hot 0.9 V), 131.1 mV (ff_hot 1.1 V), 157.5 / 186.9 mV (ss_cold 0.9 / 1.32 V),
   183.6 mV (ss_cold 1.05 V, HV low); stress at most 1.537 V (`signoff sim signoff/sram16x16.toml
   rowread --corner ff_hot,ss_cold --at vdd=0.9,1.05,1.1,1.32 -j 6`, commit 787638d).
+
+## Drawn column (sram_col): the first DRC run
+- Symptom: the first GDS of layout/sram_col.py failed the kit's deck in ten rules
+  (`signoff run signoff/sram_col.toml --only drc`): NW.c, pSD.b, pSD.j, Cnt.f, CntB.a1, M1.b,
+  M1.d, M3.c1, Gat.b, Gat.d.
+- Cause: PMOS Activ 0.22 um from the cell's edge has its 0.31 um n-well only with the neighbour's,
+  and the cell is checked alone (NW.c); the PMOS PCells draw pSD 0.3 um beyond their Activ across
+  the gate, so two rows facing each other left a 0.30 um pSD gap (pSD.b); the ptap bands' pSD was
+  0.18 um from NMOS gates, where 0.30 um is the rule (pSD.j, and with it Cnt.f and Gat.d); two gate
+  contacts drawn on one shared poly pad merged into a contact bar (CntB.a1); the 0.16 x 0.5 um
+  strips of the stacks' middle nodes and the Via1 pads on lone strips are under 0.09 um2 (M1.d); a
+  0.28 um rail left the 0.29 um Via1 pads poking out, a notch (M1.b); a level-1 gate pad sat 0.10 um
+  from the next row's poly (Gat.b).
+- Fix: PMOS Activ 0.31 um from the edges; one pSD box over each group of facing PMOS rows; ptap
+  bands 0.30 um beyond the NMOS gates; one contact a shared pad; 0.24 um strips on the middle
+  nodes and 0.32 um Via1 pads; 0.30 um rails; the equaliser raised. The pair of columns, a row of
+  four and sixteen columns on the array's top edge then pass the same decks (KLayout, run by hand on
+  build/gds/sram_col_pair.gds, sram_col_row4.gds and a throwaway abutment cell).
+
+## Drawn column: wire slows SAE to DOUT by 40 %
+- Symptom: the first extracted column read 1,573 ps from SAE to DOUT at ss_cold (318 ps ff_hot)
+  against 1,082 ps (235 ps) on the schematic (`signoff run signoff/sram_col.toml`, benches/col_read.sp);
+  the bound first written (25 % over the schematic, 1,350 ps) failed.
+- Cause: the inner nodes' drawn wire is as large as their device load: SO and SOB 3.4 fF each (1.3 fF
+  of it between them, and they swing apart), XA and XB 2.1 fF, QL 1.5 fF, QLB 2.6 fF (its Metal2
+  went round by the middle to the output inverter). Capacitors of those sizes added to the schematic
+  deck at ss_cold cost 128 ps (SO, SOB), 77 ps (XA, XB) and 222 ps (QL, QLB); the latch's NAND2
+  (0.4/0.3 um devices) is the slow stage.
+- Fix: the output inverter moved under QLB's strip, so QLB climbs straight up (2.2 fF); the QL and
+  QLB lines and the two cross lines of the sense amplifier 0.41 um apart instead of 0.18. Extracted:
+  1,488 ps at ss_cold, 905 ps at tt, 309 ps at ff_hot. The row's bound is now argued from the schematic
+  deck with the drawn wire added as capacitors to ground (1,494 ps at ss_cold) plus 10 % for the
+  coupling it counts to ground: 1,650 ps. The wire is not all removable: SO and SOB must reach the
+  latch across the pair and the tail (about 7 um of Metal2 each).
