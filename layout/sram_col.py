@@ -1,8 +1,9 @@
 # sram_col: one column's periphery (netlist/sram_col.sp), drawn from the kit's PCells (KLayout Python)
 # at the array's 3.32 um column pitch.
 # Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/sram_col.py
-# Writes build/gds/sram_col.gds (top cell sram_col) and build/gds/sram_col_pair.gds (top cell
-# sram_col_pair: column 0 and column 1 mirrored in x, as the array's columns are); prints the size.
+# Writes build/gds/sram_col.gds (top cell sram_col), build/gds/sram_col_pair.gds (top cell
+# sram_col_pair: column 0 and column 1 mirrored in x, as the array's columns are) and
+# build/gds/sram_col_row4.gds (four columns, for the DRC of both kinds of abutment); prints the size.
 # Frame: x 0..3.32, y 0 at the array's top edge; 0.3 um at the bottom holds only BL and BLB.
 # Rows, bottom up (N = NMOS, P = PMOS in the n-well; devices in the PCell's own orientation, gates
 # vertical): VSS rail | write driver (N) | equaliser (P) | precharge pull-ups (P) | VDD rail and n-well
@@ -320,9 +321,11 @@ vline(M2, XXA, ra.ym - 0.145, nx1.ym + 0.145)
 # other half on its inner side (the same poly, diffusion and Metal1 surroundings), the same drain
 # diffusion and the same gate and drain wiring, mirrored. A dummy's gate and both its diffusions are
 # on the drain beside it (XB or XA), so it is off (Vgs = 0) and LVS drops it; it loads XB and XA
-# alike. A 2 x 2 common centroid (cross-quad) would also cancel a linear gradient, but over 0.58 um
-# of centre distance such a gradient is far below the pair's random offset (33 mV sigma), and the
-# quad's crossing wires would put unequal wiring on XA and XB; not done in this cut.
+# alike, and the wiring on the two sides is mirrored too (XB/XA, BL/BLB, and SOB/SO passing over).
+# Not common centroid: the halves' centres are 0.58 um apart, so a linear process gradient is not
+# cancelled, but over 0.58 um it is far below the pair's random offset (33 mV sigma). A 2 x 2
+# cross-quad (0.25 um fingers, two rows) was left out of this cut: its cross links need free Metal2
+# in the pair's rows, where the SO and SOB tracks to the latch pass.
 AP = nx1.y1 + 0.87      # the dummies' ties sit between the pair and the cross NMOS
 pr = dev("nmos", 2.0, 0.2, 4, (W - 2.62) / 2, AP)
 yu = pr.y0 - 0.33
@@ -374,7 +377,6 @@ vline(M2, XVDD4, yrt - 0.36, yrt + 0.36)
 via2(XVDD4, yrt)
 hline(M3, XVDD4 - 0.145, XVSS4 + 0.145, yrt)
 via3(XVSS4, yrt)
-# SO and SOB tracks: from the resets up to the latch's gates
 ANN = RT[1] + 0.03 + 0.30                   # pSD of the band 0.30 from the NMOS gates (pSD.j)
 
 # ================= output latch: two NAND2, NMOS and PMOS rows, shared gates =======================
