@@ -5,14 +5,16 @@
 # sram_col_pair: column 0 and column 1 mirrored in x, as the array's columns are) and
 # build/gds/sram_col_row4.gds (four columns, for the DRC of both kinds of abutment); prints the size.
 # Frame: x 0..3.32, y 0 at the array's top edge; 0.3 um at the bottom holds only BL and BLB.
-# Rows, bottom up (N = NMOS, P = PMOS in the n-well; devices in the PCell's own orientation, gates
+# Rows, bottom up (N = NMOS, P = PMOS in an n-well; devices in the PCell's own orientation, gates
 # vertical): VSS rail | write driver (N) | equaliser (P) | precharge pull-ups (P) | VDD rail and n-well
-# tie | XA/XB resets (P) | SO/SOB resets (P) | VDD rail | cross PMOS (P) | cross NMOS (N) | input pair
-# (N) | tail (N) | ptap band and VSS rail | latch NAND NMOS (N) | latch NAND PMOS (P) | n-well tie and
-# VDD rail | output and data inverters (P) | output and data inverters (N) | ptap band and VSS rail.
+# tie | ptap band and VSS rail | tail (N) | input pair, two rows (N) | cross NMOS (N) | cross PMOS (P) |
+# VDD rail | XA/XB resets (P) | SO/SOB resets (P) | VDD rail and n-well tie | ptap band and VSS rail |
+# latch NAND NMOS (N) | latch NAND PMOS (P) | n-well tie and VDD rail | output and data inverters (P) |
+# output and data inverters (N) | ptap band and VSS rail. The sense amplifier's outputs SO and SOB
+# thus reach the latch past the resets only (about 3 um of Metal2 each).
 # Lines across the full width (shared with the neighbours by abutment): VDD and VSS on Metal1 (rails),
-# PCHB, WEN and SAE on Metal3. BL and BLB: Metal2, 0.2 wide at x 0.37 and 2.95, from the bottom edge to
-# the input pair; DIN and DOUT: Metal2 pins at the top edge. Metal2 runs vertically, Metal3
+# PCHB, WEN and SAE on Metal3 (SAE's line under the tail, a Metal3 spine at the right edge up to the
+# resets). BL and BLB: Metal2, 0.2 wide at x 0.37 and 2.95, from the bottom edge to the input pair; DIN and DOUT: Metal2 pins at the top edge. Metal2 runs vertically, Metal3
 # horizontally; Metal4 carries four vertical spines: VDD (x 0.45), VSS (0.95) joining the rails, and
 # DINB (1.405), DIN (1.915) from the data inverter at the top down to the write driver.
 import os
@@ -236,7 +238,7 @@ stub(pu.sd[0], XBL, pu.ym)
 stub(pu.sd[2], XBLB, pu.ym)
 # one pSD over both rows and the gate channel between them (two pSD edges 0.30 apart: pSD.b 0.31)
 box(PSD, 0, eq.y0 - 0.30, W, pu.y1 + 0.30)
-# VDD rail R1 over an n-well tie beside the pull-ups' pSD (pSD ends 0.18 beyond their Activ)
+# VDD rail R1 over an n-well tie, 0.06 above the pull-ups' pSD (which ends 0.30 beyond their Activ)
 YT1 = pu.y1 + 0.36                                          # the tie 0.06 from the pull-ups' pSD
 ntie(1.95, 3.05, YT1)
 R1 = (YT1, YT1 + 0.30)
@@ -251,129 +253,194 @@ hline(M3, XVDD4 - 0.145, XC + 0.1, yr1)
 vline(M3, XC, yr1 - 0.36, yr1 + 0.36)
 via3(XVDD4, yr1)
 
-# ================= resets of XB and XA (0.22/0.13), their sources down to R1 =======================
+# ================= ptap band and VSS rail above the lower n-well ===================================
 XXB, XSOB = 0.80, 1.31  # Metal2 tracks: XB, SOB; XA and SO mirror them about the middle
 XXA, XSO = W - XXB, W - XSOB
-ARS1 = YT1 + 0.30 + 0.18 + 0.18                             # pSD 0.18 from the tie
-rb = dev("pmos", 0.22, 0.13, 1, XXB - 0.15, ARS1)          # XB -SAE- VDD
-ra = dev("pmos", 0.22, 0.13, 1, XXA + 0.15 - 0.87, ARS1)   # VDD -SAE- XA
-strip(rb.sd[1], R1[1] - 0.05, rb.y0 + 0.02)
-strip(ra.sd[0], R1[1] - 0.05, ra.y0 + 0.02)
-via1(XXB, rb.ym)
-via1(XXA, ra.ym)
-_, ysae = gcon(rb, 0, True, 0)
-gcon(ra, 0, True, 0)
-# ================= resets of SOB and SO (0.22/0.13), gates facing the ones below ===================
-ARS2 = ysae + 0.33
-rsb = dev("pmos", 0.22, 0.13, 1, XSOB + 0.15 - 0.87, ARS2)  # VDD -SAE- SOB
-rso = dev("pmos", 0.22, 0.13, 1, XSO - 0.15, ARS2)          # SO -SAE- VDD
-gcon(rsb, 0, False, 0, cont=False)
-gcon(rso, 0, False, 0, cont=False)
-box(M1, min(rb.g[0], rsb.g[0]) - 0.16, ysae - 0.145, max(ra.g[0], rso.g[0]) + 0.16, ysae + 0.145)
-via1(XSOB, rsb.ym)
-via1(XSO, rso.ym)
-# SAE stack at the middle: a Metal2 pad lying flat between the XB and XA tracks, Metal3 up the middle
-via1(XC, ysae)
-hline(M2, XC - 0.36, XC + 0.36, ysae)
-via2(XC, ysae)
-YSAE0 = ysae
-R2 = (rsb.y1 + 0.18, rsb.y1 + 0.48)
-rail(*R2)
-strip(rsb.sd[0], rsb.y1 - 0.02, R2[0] + 0.05)
-strip(rso.sd[1], rso.y1 - 0.02, R2[0] + 0.05)
-# R1 and R2 joined by Metal1 straps 0.12 um inside both edges (0.24 um to the neighbour's strap)
-box(M1, 0.12, R1[0], 0.28, R2[1])
-box(M1, W - 0.28, R1[0], W - 0.12, R2[1])
+NWA = YT1 + 0.30 + 0.24                                     # lower n-well's top: 0.24 over the tie (NW.e)
+YPA = NWA + 0.24                                            # substrate tie 0.24 from the n-well (NW.f)
+ptie(0.25, W - 0.25, YPA)
+RA = (YPA, YPA + 0.30)
+rail(*RA)
+yra = (RA[0] + RA[1]) / 2
+via1(XC, yra)
+hline(M2, XC - 0.36, XC + 0.36, yra)
+via2(XC, yra)
+hline(M3, XVSS4 - 0.145, XC + 0.36, yra)
+via3(XVSS4, yra)
 
-# ================= cross-coupled pair: PMOS row, gate channel, NMOS row ============================
+# ================= tail: 0.5/0.13 as two 0.25 um fingers about the middle (VSS -SAE- TAIL -SAE- VSS)
+# sources down to the rail; the two gates joined by a poly bar below, one contact in the middle, a
+# stack up to the Metal3 SAE line; TAIL straight up to the pair
+ysa = RA[1] + 0.18 + 0.145
+AT = ysa + 0.33
+tl = dev("nmos", 0.5, 0.13, 2, XC - 0.72, AT)
+for x in (tl.sd[0], tl.sd[2]):
+    strip(x, RA[1] - 0.05, tl.y0 + 0.02)
+box(POLY, tl.g[0] - tl.hl, tl.py0 - 0.12, tl.g[1] + tl.hl, tl.py0 + 0.01)
+box(POLY, XC - 0.15, ysa - 0.15, XC + 0.15, tl.py0 + 0.01)
+box(CONT, XC - 0.08, ysa - 0.08, XC + 0.08, ysa + 0.08)
+box(M1, XC - 0.16, ysa - 0.145, XC + 0.16, ysa + 0.145)
+via1(XC, ysa)
+hline(M2, XC - 0.36, XC + 0.36, ysa)
+via2(XC, ysa)
+box(M3, 0, ysa - 0.14, W, ysa + 0.14)
+label(M3, "SAE", 0, ysa - 0.14, 0.3, ysa + 0.14)
+
+# ================= input pair: a 2 x 2 common centroid (cross-quad) with end dummies ===============
+# Each of xnin1 (BL, drain XB) and xnin2 (BLB, drain XA) is two 0.25/0.20 um fingers, one in each of
+# two rows, on the diagonals: lower row XB [d] XB -BL- TAIL -BLB- XA [d] XA, upper row its mirror
+# XA [d] XA -BLB- TAIL -BL- XB [d] XB. Both devices have the same centre (a linear gradient cancels),
+# and each finger has a dummy gate on its outer side and the other device on its inner side. A
+# dummy's gate and both its diffusions are on the drain beside it, so it is off (Vgs = 0) and LVS drops
+# it; every row has one dummy on XA and one on XB, so both drains carry the same diffusion and dummy
+# load. The wiring is mirrored too: each row's outer ties join their drain's track (XB at x 0.80, XA at
+# 2.52) directly in the lower row and by a Metal3 link of the same length in the upper row.
+def quad_row(y):
+    return dev("nmos", 1.0, 0.2, 4, (W - 2.86) / 2, y)
+
+
+AP1 = AT + 0.95         # the lower row's ties 0.18 above the tail's strips
+p1 = quad_row(AP1)
+yl = p1.y0 - 0.33       # lower row's ties, below it
+ym0 = p1.y1 + 0.33      # lower row's BL and BLB contacts, above it
+ym1 = ym0 + 0.47        # upper row's ties, below it
+AP2 = ym1 + 0.33
+p2 = quad_row(AP2)
+yu0 = p2.y1 + 0.33      # upper row's BLB contact
+yu1 = yu0 + 0.47        # upper row's BL contact
+
+
+def ties(d, y, ext):
+    # dummy gates 0 and 3 with their two diffusions: one Metal1 'U' each, at height y; ext runs the
+    # left tie right and the right tie left (to a Via1 of the upper row's link)
+    for (i, j, k, e) in ((0, 1, 0, ext), (3, 4, 3, -ext)):
+        gcon(d, k, False, cy=y)
+        x1, x2 = d.sd[i] - 0.08, d.sd[j] + 0.08
+        if e > 0:
+            x2 += e
+        if e < 0:
+            x1 += e
+        box(M1, x1, y - 0.145, x2, y + 0.145)
+        strip(d.sd[i], y, d.y0 + 0.05)
+        strip(d.sd[j], y, d.y0 + 0.05)
+
+
+ties(p1, yl, 0)
+via1(XXB, yl)
+via1(XXA, yl)
+ties(p2, ym1, 0.27)
+strip(XC, tl.y1 - 0.05, p1.y0 + 0.05)                       # TAIL: tail to lower row
+strip(XC, p1.y1 - 0.05, p2.y0 + 0.05)                       # TAIL: lower row to upper row
+# lower row: BL and BLB contacts above it on a poly jog outward, Metal1 out to the bitlines
+xbl, _ = gcon(p1, 1, True, cy=ym0, dx=-0.15)
+xblb, _ = gcon(p1, 2, True, cy=ym0, dx=0.15)
+stub(xbl, XBL, ym0)
+stub(xblb, XBLB, ym0)
+# upper row: the links of its ties, Metal2 pads 0.21 from the XB and XA tracks, Metal3 0.5 um apart
+XLA, XLB = XXB + 0.41, XXA - 0.41
+for xv, xt, dy in ((XLA, XXA, -0.25), (XLB, XXB, 0.25)):
+    via1(xv, ym1)
+    vline(M2, xv, ym1 - 0.40, ym1 + 0.40)
+    via2(xv, ym1 + dy)
+    hline(M3, min(xv, xt) - 0.145, max(xv, xt) + 0.145, ym1 + dy)
+    via2(xt, ym1 + dy)
+# upper row: BLB contact (left gate) at level 0 and BL contact (right gate) at level 1 above it
+xblb2, _ = gcon(p2, 1, True, cy=yu0)
+xbl2, _ = gcon(p2, 2, True, cy=yu1)
+box(M1, xblb2 - 0.16, yu0 - 0.145, XBLB + 0.19, yu0 + 0.145)
+via1(XBLB, yu0)
+box(M1, XBL - 0.19, yu1 - 0.145, xbl2 + 0.16, yu1 + 0.145)
+via1(XBL, yu1)
+vline(M2, XBL, 0, yu1 + 0.145)
+vline(M2, XBLB, 0, yu0 + 0.145)
+label(M2, "BL", XBL - 0.1, 0, XBL + 0.1, 0.3)
+label(M2, "BLB", XBLB - 0.1, 0, XBLB + 0.1, 0.3)
+
+# ================= cross-coupled pair: NMOS row, gate channel, PMOS row ============================
 # each side an inverter (shared vertical poly): input SO, output SOB on the left; the mirror on the
-# right. SO and SOB run on Metal2 tracks (x 2.01, 1.31); the channel holds the two cross lines
-APX = R2[1] + 0.18
-px1 = dev("pmos", 0.3, 0.13, 1, XXB - 0.15, APX)           # VDD -SO- SOB
-px2 = dev("pmos", 0.3, 0.13, 1, XSO - 0.15, APX)           # SO -SOB- VDD
-strip(px1.sd[0], R2[1] - 0.05, px1.y0)
-strip(px2.sd[1], R2[1] - 0.05, px2.y0)
-via1(XSOB, px1.ym)
-via1(XSO, px2.ym)
-box(PSD, 0, rb.y0 - 0.30, W, px1.y1 + 0.30)                # resets to cross PMOS, one pSD
-yla = px1.y1 + 0.33                                        # SO line (level a)
-ylb = yla + 0.70                                           # SOB line, 0.41 above (less coupling)
-AX = ylb + 0.33
+# right. SO and SOB run on Metal2 tracks (x 2.01, 1.31) up to the latch; the channel holds the two
+# cross lines, 0.41 um apart (less coupling between SO and SOB)
+AX = yu1 + 0.52         # the cross NMOS gates' poly 0.18 from the BL contact's pad
 nx1 = dev("nmos", 0.4, 0.13, 1, XXB - 0.15, AX)            # XB -SO- SOB
 nx2 = dev("nmos", 0.4, 0.13, 1, XSO - 0.15, AX)            # SO -SOB- XA
-for p, n in ((px1, nx1), (px2, nx2)):
-    box(POLY, p.g[0] - p.hl, p.py1 - 0.01, p.g[0] + p.hl, n.py0 + 0.01)
-x1, _ = gcon(px1, 0, True, 0)
-x2, _ = gcon(px2, 0, True, cy=ylb)
+yla = nx1.y1 + 0.33                                        # SO line (level a)
+ylb = yla + 0.70                                           # SOB line
+APX = ylb + 0.33
+px1 = dev("pmos", 0.3, 0.13, 1, XXB - 0.15, APX)           # VDD -SO- SOB
+px2 = dev("pmos", 0.3, 0.13, 1, XSO - 0.15, APX)           # SO -SOB- VDD
+for n, p in ((nx1, px1), (nx2, px2)):
+    box(POLY, n.g[0] - n.hl, n.py1 - 0.01, n.g[0] + n.hl, p.py0 + 0.01)
+x1, _ = gcon(nx1, 0, True, cy=yla)
+x2, _ = gcon(nx2, 0, True, cy=ylb)
 box(M1, x1 - 0.16, yla - 0.145, XSO + 0.105, yla + 0.145)
 via1(XSO, yla)
 box(M1, XSOB - 0.105, ylb - 0.145, x2 + 0.16, ylb + 0.145)
 via1(XSOB, ylb)
 for x in (XXB, XSOB, XSO, XXA):
     via1(x, nx1.ym)
-# XB and XA tracks: from the resets to the cross NMOS sources
-vline(M2, XXB, rb.ym - 0.145, nx1.ym + 0.145)
-vline(M2, XXA, ra.ym - 0.145, nx1.ym + 0.145)
+via1(XSOB, px1.ym)
+via1(XSO, px2.ym)
+R2 = (px1.y1 + 0.18, px1.y1 + 0.48)
+rail(*R2)
+strip(px1.sd[0], px1.y1, R2[0] + 0.05)
+strip(px2.sd[1], px2.y1, R2[0] + 0.05)
 
-# ================= input pair: mirror-symmetric, shared TAIL, a dummy gate at each end ===========
-# One 4-finger NMOS, 0.5/0.20 um fingers: XB [dummy] XB -BL- TAIL -BLB- XA [dummy] XA. The two
-# halves are each other's mirror about the middle: each has a dummy gate on its outer side and the
-# other half on its inner side (the same poly, diffusion and Metal1 surroundings), the same drain
-# diffusion and the same gate and drain wiring, mirrored. A dummy's gate and both its diffusions are
-# on the drain beside it (XB or XA), so it is off (Vgs = 0) and LVS drops it; it loads XB and XA
-# alike, and the wiring on the two sides is mirrored too (XB/XA, BL/BLB, and SOB/SO passing over).
-# Not common centroid: the halves' centres are 0.58 um apart, so a linear process gradient is not
-# cancelled, but over 0.58 um it is far below the pair's random offset (33 mV sigma). A 2 x 2
-# cross-quad (0.25 um fingers, two rows) was left out of this cut: its cross links need free Metal2
-# in the pair's rows, where the SO and SOB tracks to the latch pass.
-AP = nx1.y1 + 0.87      # the dummies' ties sit between the pair and the cross NMOS
-pr = dev("nmos", 2.0, 0.2, 4, (W - 2.62) / 2, AP)
-yu = pr.y0 - 0.33
-for (i, j, k, xs) in ((0, 1, 0, nx1.sd[0]), (3, 4, 3, nx2.sd[1])):
-    gcon(pr, k, False, 0)
-    box(M1, pr.sd[i] - 0.08, yu - 0.145, pr.sd[j] + 0.08, yu + 0.145)
-    strip(pr.sd[i], yu, pr.y0 + 0.05)
-    strip(pr.sd[j], yu, pr.y0 + 0.05)
-    strip(xs, nx1.y1 - 0.05, yu)                           # XB / XA from the cross NMOS source
-# BL and BLB gates: contacts above on a poly jog outward, Metal1 out to the bitlines
-xbl, ybl = gcon(pr, 1, True, 0, dx=-0.15)
-xblb, _ = gcon(pr, 2, True, 0, dx=0.15)
-stub(xbl, XBL, ybl)
-stub(xblb, XBLB, ybl)
-YBLTOP = ybl + 0.145
-for x in (XBL, XBLB):
-    vline(M2, x, 0, YBLTOP)
-label(M2, "BL", XBL - 0.1, 0, XBL + 0.1, 0.3)
-label(M2, "BLB", XBLB - 0.1, 0, XBLB + 0.1, 0.3)
+# ================= resets of XB and XA (0.22/0.13), their sources down to R2 =======================
+ARS1 = R2[1] + 0.18
+rb = dev("pmos", 0.22, 0.13, 1, XXB - 0.15, ARS1)          # XB -SAE- VDD
+ra = dev("pmos", 0.22, 0.13, 1, XXA + 0.15 - 0.87, ARS1)   # VDD -SAE- XA
+strip(rb.sd[1], R2[1] - 0.05, rb.y0 + 0.02)
+strip(ra.sd[0], R2[1] - 0.05, ra.y0 + 0.02)
+via1(XXB, rb.ym)
+via1(XXA, ra.ym)
+_, ysae = gcon(rb, 0, True, 0)
+gcon(ra, 0, True, 0)
+# XB and XA tracks: from the pair's lower ties past the cross NMOS to these resets
+vline(M2, XXB, yl - 0.145, rb.ym + 0.145)
+vline(M2, XXA, yl - 0.145, ra.ym + 0.145)
+# ================= resets of SOB and SO (0.22/0.13), gates facing the ones below ===================
+ARS2 = ysae + 0.33
+rsb = dev("pmos", 0.22, 0.13, 1, XSOB + 0.15 - 0.87, ARS2)  # VDD -SAE- SOB
+rso = dev("pmos", 0.22, 0.13, 1, XSO - 0.15, ARS2)          # SO -SAE- VDD
+gcon(rsb, 0, False, 0, cont=False)
+gcon(rso, 0, False, 0, cont=False)
+XSAE1, XSAE3 = 2.66, 3.00   # SAE's Via1 and its Metal3 spine, right of the SO track
+box(M1, min(rb.g[0], rsb.g[0]) - 0.16, ysae - 0.145, XSAE1 + 0.16, ysae + 0.145)
+via1(XSOB, rsb.ym)
+via1(XSO, rso.ym)
+# SAE stack: Via1 beside the SO track, a flat Metal2 pad, Via2 over the Metal3 spine at the edge,
+# which runs down to the SAE line under the tail
+via1(XSAE1, ysae)
+hline(M2, XSO + 0.1 + 0.22, XSAE3 + 0.15, ysae)
+via2(XSAE3, ysae)
+box(M3, XSAE3 - 0.1, ysa, XSAE3 + 0.1, ysae + 0.145)
+# VDD rail and n-well tie above the resets
+YT2 = rsb.y1 + 0.36
+ntie(0.5, W - 0.5, YT2)
+R2B = (YT2, YT2 + 0.30)
+rail(*R2B)
+strip(rsb.sd[0], rsb.y1 - 0.02, R2B[0] + 0.05)
+strip(rso.sd[1], rso.y1 - 0.02, R2B[0] + 0.05)
+yr2 = (R2B[0] + R2B[1]) / 2
+via1(XVDD4, yr2)
+vline(M2, XVDD4, yr2 - 0.36, yr2 + 0.36)
+via2(XVDD4, yr2)
+vline(M3, XVDD4, yr2 - 0.36, yr2 + 0.36)
+via3(XVDD4, yr2)
+# R2 and R2B joined by Metal1 straps 0.12 um inside both edges (0.24 um to the neighbour's strap)
+box(M1, 0.12, R2[0], 0.28, R2B[1])
+box(M1, W - 0.28, R2[0], W - 0.12, R2B[1])
+box(PSD, 0, px1.y0 - 0.30, W, rsb.y1 + 0.30)               # cross PMOS to resets, one pSD
+NWB = (px1.y0 - 0.31, YT2 + 0.30 + 0.24)
 
-# ================= tail: 0.5/0.13 as two 0.25 um fingers about the middle (VSS -SAE- TAIL -SAE- VSS)
-AT = YBLTOP + 0.36
-tl = dev("nmos", 0.5, 0.13, 2, XC - 0.72, AT)
-strip(XC, pr.y1 - 0.05, tl.y0 + 0.05)                       # TAIL: pair's middle strip to the tail's
-# SAE: the two gates joined by a poly bar above the tail, contact at the right, stack to Metal3
-XSAE = 2.72
-ysa = tl.y1 + 0.33
-box(POLY, tl.g[0] - tl.hl, tl.py1 - 0.01, XSAE + 0.15, tl.py1 + 0.12)
-box(POLY, XSAE - 0.15, tl.py1 - 0.01, XSAE + 0.15, ysa + 0.15)
-box(CONT, XSAE - 0.08, ysa - 0.08, XSAE + 0.08, ysa + 0.08)
-box(M1, XSAE - 0.16, ysa - 0.145, XSAE + 0.16, ysa + 0.145)
-via1(XSAE, ysa)
-vline(M2, XSAE, ysa - 0.36, ysa + 0.36)
-via2(XSAE, ysa)
-box(M3, 0, ysa - 0.14, W, ysa + 0.14)
-label(M3, "SAE", 0, ysa - 0.14, 0.3, ysa + 0.14)
-# Metal3 SAE spine up the middle from the resets' stack to this line
-box(M3, XC - 0.1, YSAE0 - 0.145, XC + 0.1, ysa)
-# ptap band and VSS rail above the tail
-YP1 = ysa + 0.145 + 0.18 + 0.21    # rail 0.18 above the SAE pad; its Metal3 jog 0.21 from the SAE line
+# ================= ptap band and VSS rail below the latch ==========================================
+YP1 = NWB[1] + 0.24
 ptie(0.25, W - 0.25, YP1)
 RT = (YP1, YP1 + 0.30)
 rail(*RT)
-for x in (tl.sd[0], tl.sd[2]):
-    strip(x, tl.y1 - 0.02, RT[0] + 0.05)
 yrt = (RT[0] + RT[1]) / 2
 via1(XVDD4, yrt)
-vline(M2, XVDD4, yrt - 0.36, yrt + 0.36)
+hline(M2, 0.15, 0.87, yrt)              # lying flat: 0.21 from the VDD stack's pad just below
 via2(XVDD4, yrt)
 hline(M3, XVDD4 - 0.145, XVSS4 + 0.145, yrt)
 via3(XVSS4, yrt)
@@ -400,8 +467,8 @@ via1(XSOB, yl0)
 xs, _ = gcon(nn, 2, True, cy=yl0)
 box(M1, xs - 0.16, yl0 - 0.145, XSO + 0.105, yl0 + 0.145)
 via1(XSO, yl0)
-vline(M2, XSOB, rsb.ym - 0.145, yl0 + 0.145)
-vline(M2, XSO, rso.ym - 0.145, yl0 + 0.145)
+vline(M2, XSOB, nx1.ym - 0.145, yl0 + 0.145)
+vline(M2, XSO, nx1.ym - 0.145, yl0 + 0.145)
 # L1: QL: the NMOS strip straight up, the gate of xnb1/xpb2, Via1 to Metal2 up to the PMOS strip
 xq, _ = gcon(nn, 3, True, cy=yl1)
 strip(nn.sd[0], nn.y1 - 0.05, yl1)
@@ -505,7 +572,8 @@ vline(M4, XDINB4, yd - 0.145, pi_.ym + 0.145)
 vline(M4, XDIN4, yd - 0.145, ydn + 0.145)
 
 # ================= wells ===========================================================================
-box(NWELL, 0, eq.y0 - 0.31, W, px1.y1 + 0.31)
+box(NWELL, 0, eq.y0 - 0.31, W, NWA)
+box(NWELL, 0, NWB[0], W, NWB[1])
 box(NWELL, 0, pp.y0 - 0.31, W, po.y1 + 0.31)
 
 # The PMOS PCells' own n-well reaches 0.31 um beyond their Activ, past the cell's edge for the rows

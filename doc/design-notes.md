@@ -653,7 +653,7 @@ solver's options are unchanged.
   four and sixteen columns on the array's top edge then pass the same decks (KLayout, run by hand on
   build/gds/sram_col_pair.gds, sram_col_row4.gds and a throwaway abutment cell).
 
-## Drawn column: wire slows SAE to DOUT by 40 %
+## Drawn column: wire slows SAE to DOUT by 40 to 50 %
 - Symptom: the first extracted column read 1,573 ps from SAE to DOUT at ss_cold (318 ps ff_hot)
   against 1,082 ps (235 ps) on the schematic (`signoff run signoff/sram_col.toml`, benches/col_read.sp);
   the bound first written (25 % over the schematic, 1,350 ps) failed.
@@ -663,8 +663,23 @@ solver's options are unchanged.
   deck at ss_cold cost 128 ps (SO, SOB), 77 ps (XA, XB) and 222 ps (QL, QLB); the latch's NAND2
   (0.4/0.3 um devices) is the slow stage.
 - Fix: the output inverter moved under QLB's strip, so QLB climbs straight up (2.2 fF); the QL and
-  QLB lines and the two cross lines of the sense amplifier 0.41 um apart instead of 0.18. Extracted:
-  1,488 ps at ss_cold, 905 ps at tt, 309 ps at ff_hot. The row's bound is now argued from the schematic
-  deck with the drawn wire added as capacitors to ground (1,494 ps at ss_cold) plus 10 % for the
-  coupling it counts to ground: 1,650 ps. The wire is not all removable: SO and SOB must reach the
-  latch across the pair and the tail (about 7 um of Metal2 each).
+  QLB lines and the two cross lines of the sense amplifier 0.41 um apart instead of 0.18 (1,488 ps).
+  The common-centroid input pair (next note) then added wire on XA and XB (3.6 fF each, 0.8 fF
+  between them): 1,614 ps at ss_cold, 952 ps at tt, 319 ps at ff_hot. The row's bound is argued from
+  the schematic deck with the drawn wire added as capacitors to ground (1,529 ps at ss_cold) plus
+  10 % for the coupling that this counts to ground: 1,680 ps. Left open: the latch's NAND2 sizes, if
+  the macro's access needs the time back (a schematic change, not made here).
+
+## Drawn column: the input pair first drawn mirror-symmetric, not common-centroid
+- Symptom: the first cut drew xnin1 and xnin2 as one row XB [dummy] XB -BL- TAIL -BLB- XA [dummy]
+  XA: equal surroundings, but the two devices' centres 0.58 um apart, where the plan asks for a
+  common centroid or interdigitation; a 2 x 2 cross-quad found no free Metal2 for its cross links.
+- Cause: the row order put the input pair between the sense amplifier's cross-coupled pair and the
+  latch, so the SO and SOB tracks (x 1.31 and 2.01) crossed the pair's rows, right over its inner
+  gates; a one-row ABBA with end dummies needs 4.1 um, more than the 3.32 um pitch.
+- Fix: the rows reordered (tail and pair right above the precharge, then the cross-coupled pair,
+  the resets and the latch), so SO and SOB no longer cross its rows; the pair is now a
+  cross-quad of 0.25/0.20 um fingers with a dummy at each end of each row, the upper row's ties joined
+  to their drains' tracks by two Metal3 links of equal length. Cost: 2.8 um of height (21.66 um, within
+  the 22 um budget) and the XA/XB wire above. DRC, LVS (the dummies dropped as shorted devices),
+  latch-up and the abutment checks as before.
