@@ -196,7 +196,7 @@ strip(wd.sd[2], R0[0] + 0.1, wd.y0)                         # VSS down to the ra
 stub(wd.sd[0], XBL, wd.ym)
 stub(wd.sd[4], XBLB, wd.ym)
 # DINB and DIN gates: contacts at level 0, a Via1 to Via3 stack each onto their Metal4 spines
-for k, x4 in ((1, XDINB4), (2, XDIN4)):
+for k in (1, 2):                                            # on the spines XDINB4, XDIN4
     x, y = gcon(wd, k, True, 0)
     via1(x, y)
     vline(M2, x, y - 0.36, y + 0.36)
