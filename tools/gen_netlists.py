@@ -11,20 +11,20 @@ ROWS = 16
 COLS = 16
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-# Estimated wire loads of the periphery, which is not drawn yet: (net pattern, length in um, fF per
+# Estimated wire loads of the wires that no drawn block holds: (net pattern, length in um, fF per
 # um, what the wire is). Per-um figure: about 0.15 fF/um for a minimum-width Metal1/Metal2 line
-# between neighbours, 0.2 fF/um for the wider Metal3 VNEG line. The array's own lines (BL, BLB, WL,
-# CVSS over the cells) come from its extracted layout; only their runs outside it stand here.
+# between neighbours, 0.2 fF/um for the wider Metal3 VNEG line. The drawn blocks' own lines come
+# from their extracted layouts: the array's (BL, BLB, WL, CVSS over the cells), the columns' (the
+# bitlines into each column, PCHB, SAEN and WEN across the columns); only the runs outside them
+# stand here.
 CELL_W, CELL_H = 3.32, 2.32   # um, the drawn bitcell's pitch (layout/sram_array.py)
 WIRES = [
-    ("BL{c}", 10, 0.15, "bitline, Metal2 from the array's edge into the column"),
-    ("BLB{c}", 10, 0.15, "bitline bar, as BL"),
     ("WL{r}", 5, 0.15, "wordline, from its row driver to the array's edge"),
     ("CVSS{r}", 5, 0.15, "row cell-ground line, from its footer and switch to the array's edge"),
     ("VNEG", ROWS * CELL_H + 60, 0.20, "node B: Metal3 along the row drivers and to the assist"),
-    ("PCHB", COLS * CELL_W + 30, 0.15, "precharge line across the columns and from its buffer"),
-    ("SAEN", COLS * CELL_W + 30, 0.15, "sense enable across the columns"),
-    ("WEN", COLS * CELL_W + 30, 0.15, "write enable across the columns"),
+    ("PCHB", 30, 0.15, "precharge line from its buffer to the columns (across them: drawn)"),
+    ("SAEN", 30, 0.15, "sense enable from its buffer to the columns (across them: drawn)"),
+    ("WEN", 30, 0.15, "write enable from its buffer to the columns (across them: drawn)"),
     ("WLEN_N", ROWS * CELL_H + 30, 0.15, "wordline enable along the row drivers"),
     ("ASEL_N", ROWS * CELL_H + 30, 0.15, "assist select along the row drivers"),
     ("WLOFF", 40, 0.15, "wordline-off line from its detector to the phase buffers"),
