@@ -84,16 +84,20 @@ DYNOUT  ?= build/dyngain
 dyngain:
 	$(PYTHON) tools/dyngain.py $(DYNOUT) -j $(XJOBS)
 
-# layout: the drawn array (layout/sram_array.py, KLayout with the kit's PCells) into build/gds/;
-# rules: the project's own LU.b and wide-metal spacing measurement on it (tools/layout_rules.py,
-# KLayout's Python module); layout-png: doc/img/sram_array.png and doc/img/sram_bitcell.png from
-# that GDS (layout/png.py, KLayout's LayoutView in batch mode).
+# layout: the drawn array (layout/sram_array.py) and row driver (layout/sram_rowdrv.py), KLayout with
+# the kit's PCells, into build/gds/; rules: the project's own LU.a, LU.b and wide-metal spacing
+# measurement on them (tools/layout_rules.py, KLayout's Python module; the driver alone and a stack of
+# four rows with the gap cell); layout-png: doc/img/sram_array.png, doc/img/sram_bitcell.png and
+# doc/img/sram_rowdrv_pair.png from those GDS (layout/png.py, KLayout's LayoutView in batch mode).
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE   ?= /opt/eda/bin/python3
 layout:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/sram_array.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/sram_rowdrv.py
 rules: layout
 	$(PYTHON_EXE) tools/layout_rules.py build/gds/sram_array.gds
+	$(PYTHON_EXE) tools/layout_rules.py build/gds/sram_rowdrv.gds --top sram_rowdrv
+	$(PYTHON_EXE) tools/layout_rules.py build/gds/sram_rowdrv.gds --top sram_rowdrv_stack
 layout-png: layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/png.py
 

@@ -1,0 +1,555 @@
+# sram_rowdrv: one row's wordline driver, cell-ground footer and assist switch (netlist/sram_rowdrv.sp),
+# drawn from the kit's PCells at the array's 2.32 um row pitch (KLayout Python).
+# Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/sram_rowdrv.py
+# Writes build/gds/sram_rowdrv.gds (top cell sram_rowdrv; also the pair cell sram_rowdrv_pair, two rows,
+# the upper mirrored in y as the array's rows are, and the gap cell sram_rowdrv_gap for the array's
+# middle tap row); prints the cell size.
+#
+# Frame: y 0..2.32 (one row), x -W..0, the right edge abutting the array's left edge (0.3 um there kept
+# free). Every gate crosses the row (vertical poly), so fingers run along it. Left to right: the select
+# NMOS (xn1-xn3, xn7-xn9, xn11), the n-well column (select PMOS xp1-xp3, xp6, xp7, xp9-xp11, its tie,
+# the wordline pull-up xp4/xp5), the wordline pull-downs (xn5, xn6, xn10), a contact column (GX), the
+# footer xft and the assist switch xsw, the CVSS stack up to Metal4.
+# The small devices sit centred on the row, so that Metal1 runs beside them on four levels: B0 (y 0.24,
+# the bottom band, also the large devices' gate contacts), B1 (0.62), U1 (1.63) and U0 (2.08, the top
+# band). Mirrored rows put these bands 0.18 um (poly) and 0.32 um (Metal1) from their neighbour's.
+# Metal3 and Metal4 tracks 0.2 wide at y 0.24, 0.65, 1.16, 1.67, 2.08 carry what crosses the cell; WL
+# leaves on Metal3 at y 1.16, CVSS on Metal4 y 0.20..2.12. Metal5 stays free.
+# Vertical lines through the full height (abutting rows join them), Metal2: ASEL_N, VDD, WLEN_N, VSS,
+# VNEG (1.27 um wide over the switch). PA_N and PB_N: Metal1 strips at the left edge (top and bottom
+# band), 0.6 um of strip left of the first device for the bank's Via1.
+# Substrate ties: one over xn3 and one in column GX (LU.b: 20 um); n-well tie: a column between the
+# select PMOS and the pull-up (LU.a). The gap cell carries the lines and one tie of each kind.
+#
+# Line resistance as drawn (estimate: C-only extraction shows none; the kit's typical sheet
+# resistances, libs.tech/parasitics/itf/sg13g2_typ.itf: Metal1 0.110, Metal2-4 0.088 ohm/sq, Via 9 ohm):
+#   VNEG: Metal2 1.27 um wide, 45 um along the bank: 35 squares, 3.1 ohm end to end, so the read
+#   row's 2 mA (ff_hot, 1.32 V) lifts the far row's VNEG 6 mV above the line's feed at worst; the
+#   switch's two VNEG drains reach the line through four Via1 each (1.1 ohm).
+#   CVSS: the switch's three CVSS drains on a Metal1 bar over its top (0.16 x 2.0 um, 1.4 ohm end to
+#   end, 0.7 ohm on average), the footer's two on a bar under the footer; four Via1, Via2 and Via3 up
+#   to the Metal4 output (2.3 ohm a level): about 7.5 ohm from the switch to the pin, 7 % of the
+#   switch's 100 ohm (15 mV at 2 mA).
+import os
+import pya
+
+OUT = os.path.join(os.environ.get("SRAM_ROOT", os.getcwd()), "build", "gds")
+H = 2.32
+
+# kit layers (sg13g2.map): drawing, pin and text purposes
+ACT, POLY, CONT, NWELL, PSD = (1, 0), (5, 0), (6, 0), (31, 0), (14, 0)
+M1, V1, M2, V2, M3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
+V3, M4 = (49, 0), (50, 0)
+PIN = {M1: (8, 2), M2: (10, 2), M3: (30, 2), M4: (50, 2)}
+TXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25), M4: (50, 25)}
+
+ly = pya.Layout()
+ly.dbu = 0.001
+ly.technology_name = "sg13g2"
+li = {}
+
+
+def L(spec):
+    if spec not in li:
+        li[spec] = ly.layer(spec[0], spec[1])
+    return li[spec]
+
+
+top = ly.create_cell("sram_rowdrv")
+
+
+def box(spec, x1, y1, x2, y2, cell=None):
+    (cell or top).shapes(L(spec)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def label(spec, text, x1, y1, x2, y2, cell=None):
+    box(PIN[spec], x1, y1, x2, y2, cell)
+    (cell or top).shapes(L(TXT[spec])).insert(pya.DText(text, pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
+
+
+pcells = {}
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in pcells:
+        c = ly.create_cell(name, "SG13_dev", params)
+        if c is None:
+            raise RuntimeError(f"PCell {name} not found: is KLAYOUT_PATH the kit's klayout folder?")
+        pcells[key] = c
+    return pcells[key]
+
+
+class Dev:
+    """A PCell placed with its lower left Activ corner at (x, y); r[k], g[k]: x centres of its
+    source/drain regions and gates (from the PCell's own contacts and poly); y0, y1: its channel."""
+
+    def __init__(self, kind, w, ng, x, y):
+        c = pcell(kind, w=f"{w:.2f}u", l="0.13u", ng=str(ng))
+        top.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(0, False, x, y)))
+        cs = sorted({round((s.dbbox().left + s.dbbox().right) / 2, 3) for s in c.each_shape(L(CONT))})
+        gs = sorted({round((s.dbbox().left + s.dbbox().right) / 2, 3) for s in c.each_shape(L(POLY))})
+        self.r = [x + v for v in cs]
+        self.g = [x + v for v in gs]
+        fw = w / ng
+        self.y0, self.y1 = (y + 0.075 - fw / 2 + 0.075, y + 0.075 + fw / 2 + 0.075) if fw < 0.3 else (y, y + fw)
+        self.x0, self.x1 = x, x + c.dbbox().width() - (0.62 if kind == "pmos" else 0)
+        self.ytop = y + max(fw, 0.3)     # top of the Activ (a narrow finger has 0.3 um pads)
+        self.ybot = y
+
+
+# ---------------------------------------------------------------- placement (u: um from the left edge)
+# Small devices sit in one band centred on the row (y 1.16), so that Metal1 runs above and below
+# them (levels B0, B1 below; U1, U0 above); the large ones fill the row.
+YC = 1.16
+L0 = 0.60                # left margin: the input strips only (the bank's Via1 lands there)
+
+
+def yo(kind, fw):
+    """origin y that centres a finger of width fw on the row (narrow fingers have 0.3 um pads)"""
+    return YC - max(fw, 0.3) / 2
+
+
+# N select: n1 rs-[PB_N]-VSS-[PA_N]-rs (xn2 xn1); n2 VSS-[rs]-rs_n (xn3); n3 VSS-[rs_n]-asl-[ASEL_N]-VSS-[asl]-aln
+# (xn7 xn8 xn9); n4 FT-[asl]-n11-[asl]-VNEG (xn11a xn11b)
+n1 = Dev("nmos", 0.30, 2, L0, yo("n", 0.15))
+n2 = Dev("nmos", 0.42, 1, n1.x1 + 0.21, yo("n", 0.42))
+n3 = Dev("nmos", 0.45, 3, n2.x1 + 0.21, yo("n", 0.15))
+n4 = Dev("nmos", 0.30, 2, n3.x1 + 0.21, yo("n", 0.15))
+P0 = n4.x1 + 0.62        # NW.d 0.31 from N+ Activ, NW.c 0.31 around P+ Activ
+# P select: p3 asl-[ASEL_N]-n7-[rs_n]-VDD-[PA_N]-n1-[PB_N]-rs (xp7 xp6 xp1 xp2); p1 FT-[asl]-VDD-[asl]-aln
+# (xp11 xp9); p2 SW-[aln]-VDD-[rs]-rs_n (xp10, xp3: 0.84 um, one finger each)
+p3 = Dev("pmos", 1.68, 4, P0, yo("p", 0.42))
+p1 = Dev("pmos", 0.84, 2, p3.x1 + 0.21, yo("p", 0.42))
+p2 = Dev("pmos", 1.68, 2, p1.x1 + 0.21, yo("p", 0.84))
+XT = p2.x1 + 0.36       # n-well tie column (0.36 from the PMOS pSD edges, pSD.d 0.18 + 0.18)
+# wordline pull-up VDD-[rs_n]-n4-[WLEN_N]-WL-[WLEN_N]-n4-[rs_n]-VDD: xp4 and xp5 as two 1.2 um fingers each
+pa = Dev("pmos", 4.80, 4, XT + 0.30 + 0.36, 0.56)
+NB0 = pa.x1 + 0.62
+# wordline pull-downs on VNEG, 0.6 um fingers: WL-[rs_n]-n6-[rs_n]-VNEG-[WLEN_N]-WL-[WLEN_N]-VNEG-[aln]-n10-[aln]-SW
+# (xn6a xn6b, xn5 as two 0.6 um fingers, xn10b xn10a)
+nb = Dev("nmos", 3.60, 6, NB0, 0.86)
+GX = nb.x1 + 0.36        # column between nb and the footer: SW contact (bottom), FT contact (top), a substrate tie
+# footer xft CVSS-[FT]-VSS-[FT]-CVSS, two 1.0 um fingers
+xft = Dev("nmos", 2.00, 2, GX + 0.36, 0.66)
+# assist switch xsw CVSS-[SW]-VNEG-[SW]-CVSS-[SW]-VNEG-[SW]-CVSS: four 1.5 um fingers (6.0 um), as tall
+# as the row allows; its gates join in a poly bar under it, contacted in the column GX
+xsw = Dev("nmos", 6.00, 4, xft.x1 + 0.21, 0.32)
+WC = xsw.x1 + 0.30       # cell width: 0.3 um at the right edge kept free
+
+
+# ---------------------------------------------------------------- wiring
+B0, B1, U1, U0 = 0.24, 0.62, 1.63, 2.08          # Metal1 levels (0.16 wide): bands and the two inner tracks
+U1N = 1.72               # U1 over the pull-downs (their drains end at 1.46)
+UV = 2.10                # Via1 on the top band: its Metal1 1.89..2.21, 0.18 above U1
+T0, T1, TW, T3, T4 = 0.24, 0.65, 1.16, 1.67, 2.08  # Metal3 / Metal4 tracks (0.2 wide)
+
+
+def m1h(x1, x2, y):                 # Metal1 line on a level
+    box(M1, x1, y - 0.08, x2, y + 0.08)
+
+
+def strip(x, y1, y2):               # a source/drain strip extended
+    box(M1, x - 0.08, y1, x + 0.08, y2)
+
+
+def poly(x1, y1, x2, y2):
+    box(POLY, x1, y1, x2, y2)
+
+
+def pstub(x, y1, y2):               # a gate's poly extended to a contact
+    box(POLY, x - 0.065, y1, x + 0.065, y2)
+
+
+def gcon(x, y, tall=False):         # poly contact; Metal1 0.26 x 0.16 (tall: 0.16 x 0.26)
+    box(POLY, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    if tall:
+        box(M1, x - 0.08, y - 0.13, x + 0.08, y + 0.13)
+    else:
+        box(M1, x - 0.13, y - 0.08, x + 0.13, y + 0.08)
+
+
+def via(n, x, y, tall=False, land=True):   # Via1 (n=1), Via2, Via3 with its lower metal's landing
+    vl, lo = {1: (V1, M1), 2: (V2, M2), 3: (V3, M3)}[n]
+    box(vl, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    if not land:
+        return
+    if tall:
+        box(lo, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+    else:
+        box(lo, x - 0.145, y - 0.105, x + 0.145, y + 0.105)
+
+
+def upad(x, small=False):           # Via1 on a top-band contact, Metal1 0.29 x 0.32 (M1.d) or 0.21 tall
+    box(M1, x - 0.145, 1.995 if small else 1.89, x + 0.145, 2.205 if small else 2.21)
+    box(V1, x - 0.095, UV - 0.095, x + 0.095, UV + 0.095)
+
+
+def m2v(x, y1, y2):                 # Metal2 stub 0.29 wide (Via ends 0.05 in x), at least 0.5 long (area)
+    lo, hi = min(y1, y2) - 0.10, max(y1, y2) + 0.10
+    if hi - lo < 0.5:
+        if lo < 0.6:
+            hi = lo + 0.5
+        else:
+            lo = hi - 0.5
+    box(M2, x - 0.145, lo, x + 0.145, hi)
+
+
+def m3pad(x, y, left=0.36, right=0.36):   # Metal3 landing 0.2 tall, 0.72 long (area)
+    box(M3, x - left, y - 0.10, x + right, y + 0.10)
+
+
+def track(layer, x1, x2, y):
+    box(layer, x1 - 0.145, y - 0.10, x2 + 0.145, y + 0.10)
+
+
+def rail(x1, x2, name):
+    box(M2, x1, 0, x2, H)
+    label(M2, name, x1, H / 2 - 0.2, x2, H / 2 + 0.2)
+
+
+# --- N select
+# PB_N: bottom strip from the left edge to xn2's gate; up at that gate to Metal4 (T4), over to xp2
+m1h(0, n1.g[0] + 0.13, B0)
+label(M1, "PB_N", 0, B0 - 0.08, 0.30, B0 + 0.08)
+gcon(n1.g[0], B0)
+pstub(n1.g[0], B0, 0.95)
+via(1, n1.g[0], B0)
+m2v(n1.g[0], B0, T4)
+via(2, n1.g[0], T4)
+m3pad(n1.g[0], T4, left=0.66, right=0.145)
+via(3, n1.g[0], T4, land=False)
+track(M4, n1.g[0], p3.g[3], T4)
+# PA_N: top strip to xn1's gate; Metal3 T4 over to xp1
+m1h(0, n1.g[1] + 0.13, U0)
+label(M1, "PA_N", 0, U0 - 0.08, 0.30, U0 + 0.08)
+gcon(n1.g[1], U0)
+pstub(n1.g[1], 1.35, U0)
+upad(n1.g[1])
+m2v(n1.g[1], U0 - 0.30, UV)
+via(2, n1.g[1], U0)
+track(M3, n1.g[1], p3.g[2], T4)
+# rs: n1's two rs regions and xn3's gate (contact moved under xn3's VSS region) on B1; Metal4 on TW east
+strip(n1.r[0], B1 - 0.08, 1.10)
+strip(n1.r[2], B1 - 0.08, 1.10)
+m1h(n1.r[0] - 0.08, n2.r[0] + 0.13, B1)
+gcon(n2.r[0], B1)
+poly(n2.r[0] - 0.15, B1 + 0.02, n2.g[0] + 0.065, B1 + 0.15)
+pstub(n2.g[0], B1 + 0.10, 0.80)
+XRS = 2.00               # rs up to Metal4 between n1 and n2
+via(1, XRS, B1)
+m2v(XRS, B1, TW)
+via(2, XRS, TW)
+m3pad(XRS, TW)
+via(3, XRS, TW, land=False)
+track(M4, XRS, p2.g[1], TW)
+# rs_n: xn3's drain to xn7's gate (contact under xn7's VSS region) on B1, down to B0 and east on B0 to
+# xp6, xp3's drain, the wordline pull-up and pull-down gates
+strip(n2.r[1], B1 - 0.08, 1.0)
+m1h(n2.r[1] - 0.08, n3.r[0] + 0.13, B1)
+gcon(n3.r[0], B1)
+poly(n3.r[0] - 0.15, B1 + 0.02, n3.g[0] + 0.065, B1 + 0.15)
+pstub(n3.g[0], B1 + 0.10, 0.95)
+XRN = 3.20
+box(M1, XRN - 0.08, B0 - 0.08, XRN + 0.08, B1 + 0.08)
+m1h(XRN - 0.08, nb.r[1] + 0.13, B0)
+# VSS (N select): U1 across the VSS regions; a substrate tie above xn3; Metal4 T0 east to the footer
+for x in (n1.r[1], n3.r[0], n3.r[2]):
+    strip(x, 1.2, U1 + 0.08)
+strip(n2.r[0], 1.3, U1 + 0.08)
+m1h(n1.r[1] - 0.08, n3.r[2] + 0.08, U1)
+ptap = pcell("ptap1", w="0.34u", l="0.51u")   # pSD 0.30 above xn3's gate (pSD.j), to the edge: 0.26 um2
+XP = n2.x0 - 0.15
+top.insert(pya.DCellInstArray(ptap.cell_index(), pya.DTrans(0, False, XP, 1.70)))
+box(PSD, XP - 0.03, 1.67, XP + 0.37, H)          # to the edge: merges with the mirrored row's
+box(M1, XP + 0.09, U1, XP + 0.25, 1.98)
+XVS = n3.r[0]
+via(1, XVS, U1)
+m2v(XVS, T0, U1)
+via(2, XVS, T0)
+m3pad(XVS, T0)
+via(3, XVS, T0, land=False)
+# asl: xn7/xn8's drain, xn9's and xn11's gates, xp7's drain, xp9/xp11's gates, all on B1
+strip(n3.r[1], B1 - 0.08, 1.10)
+gcon(n3.g[2], B1)
+pstub(n3.g[2], B1, 0.95)
+poly(n4.g[0] - 0.065, B1 - 0.15, n4.g[1] + 0.065, B1 + 0.15)
+gcon(n4.r[1], B1)
+for g in n4.g:
+    pstub(g, B1, 0.95)
+strip(p3.r[0], B1 - 0.08, 1.0)
+poly(p1.g[0] - 0.065, B1 - 0.15, p1.g[1] + 0.065, B1 + 0.15)
+gcon(p1.r[1], B1)
+for g in p1.g:
+    pstub(g, B1, 0.80)
+m1h(n3.r[1] - 0.08, p1.r[1] + 0.13, B1)
+# ASEL_N: a full-height Metal2 line on xn8's gate contact (top band), Metal1 U0 on to xp7's gate
+gcon(n3.g[1], U0)
+pstub(n3.g[1], 1.35, U0)
+gcon(p3.g[0], U0)
+pstub(p3.g[0], 1.50, U0)
+m1h(n3.g[1] - 0.13, p3.g[0] + 0.13, U0)
+upad(n3.g[1])
+rail(n3.g[1] - 0.145, n3.g[1] + 0.145, "ASEL_N")
+# aln: xn9's drain on U1 to xp9's drain, up to U0 and on to xp10's gate; Metal3 T4 on to xn10's gates
+strip(n3.r[3], 1.2, U1 + 0.08)
+strip(p1.r[2], 1.3, U0 + 0.08)
+m1h(n3.r[3] - 0.08, p1.r[2] + 0.08, U1)
+m1h(p1.r[2] - 0.08, p2.g[0] + 0.13, U0)
+gcon(p2.g[0], U0)
+pstub(p2.g[0], 1.70, U0)
+upad(p2.g[0])
+m2v(p2.g[0], U0 - 0.30, UV)
+via(2, p2.g[0], U0)
+# FT: xn11a's drain up to Metal3 T3, to xp11's drain and the footer's gate contact (top band, column GX)
+box(M1, n4.r[2] - 0.145, 1.00, n4.r[2] + 0.145, 1.32)
+via(1, n4.r[2], TW)
+m2v(n4.r[2], TW, T3)
+via(2, n4.r[2], T3)
+via(1, p1.r[0], 1.20)
+m2v(p1.r[0], 1.20, T3)
+via(2, p1.r[0], T3)
+track(M3, n4.r[2], GX, T3)
+# VNEG from xn11b: Metal4 T1 east to the VNEG line
+box(M1, n4.r[0] - 0.145, 1.00, n4.r[0] + 0.145, 1.32)
+via(1, n4.r[0], TW)
+m2v(n4.r[0], T1, TW)
+via(2, n4.r[0], T1)
+m3pad(n4.r[0], T1)
+via(3, n4.r[0], T1, land=False)
+
+box(M1, n4.r[1] - 0.14, 1.03, n4.r[1] + 0.14, 1.37)    # n11: Metal1 area (M1.d)
+
+# --- P select
+for x in (p3.r[1], p3.r[3]):                          # n7, n1: Metal1 area
+    box(M1, x - 0.11, 0.95, x + 0.11, 1.37)
+# xp1 and xp2's gates (top band), reached from Metal3 T4 and Metal4 T4
+gcon(p3.g[2], U0)
+pstub(p3.g[2], 1.50, U0)
+upad(p3.g[2])
+m2v(p3.g[2], U0 - 0.30, UV)
+via(2, p3.g[2], U0)
+gcon(p3.g[3], U0)
+pstub(p3.g[3], 1.50, U0)
+upad(p3.g[3])
+box(M2, p3.g[3] - 0.145, 1.70, p3.g[3] + 0.19, 2.20)
+via(2, p3.g[3], U0)
+m3pad(p3.g[3], T4, left=0.145, right=0.58)
+via(3, p3.g[3], T4, land=False)
+# xp6's gate (rs_n, bottom band)
+gcon(p3.g[1], B0)
+pstub(p3.g[1], B0, 0.80)
+# rs to xp2's drain and xp3's gate from Metal4 TW
+via(1, p3.r[4], TW)
+box(M2, p3.r[4] - 0.145, 0.62, p3.r[4] + 0.145, 1.34)
+via(2, p3.r[4], TW)
+m3pad(p3.r[4], TW)
+via(3, p3.r[4], TW, land=False)
+via(3, p2.g[1], TW, land=False)
+m3pad(p2.g[1], TW)
+via(2, p2.g[1], TW)
+m2v(p2.g[1], TW, UV)
+upad(p2.g[1])
+gcon(p2.g[1], U0)
+pstub(p2.g[1], 1.70, U0)
+# rs_n at xp3's drain: down to B0
+strip(p2.r[2], B0, 0.80)
+# VDD: Metal3 T1 from xp1/xp6's source to the wordline pull-up's sources, the n-well tie and the VDD line
+for x in (p3.r[2], p1.r[1]):
+    box(M1, x - 0.105, 0.945, x + 0.105, 1.155)
+    via(1, x, 1.05)
+    m2v(x, T1, 1.05)
+    via(2, x, T1)
+strip(p2.r[1], 0.555, 0.80)
+via(1, p2.r[1], T1)
+box(M2, p2.r[1] - 0.145, 0.34, p2.r[1] + 0.145, 0.84)
+via(2, p2.r[1], T1)
+# n-well tie (Activ, three contacts, Metal1) between the select PMOS and the pull-up
+box(ACT, XT, 0.66, XT + 0.30, 1.66)
+for k in range(3):
+    box(CONT, XT + 0.07, 0.75 + 0.34 * k, XT + 0.23, 0.91 + 0.34 * k)
+box(M1, XT + 0.07, 0.70, XT + 0.23, 1.64)
+via(1, XT + 0.15, 0.80)
+box(M2, XT + 0.005, 0.40, XT + 0.295, 0.90)
+via(2, XT + 0.15, T1)
+for x in (pa.r[0], pa.r[4]):
+    via(1, x, T1)
+    box(M2, x - 0.145, 0.40, x + 0.145, 0.90)
+    via(2, x, T1)
+track(M3, p3.r[2], pa.r[4], T1)
+rail(pa.r[4] - 0.145, pa.r[4] + 0.145, "VDD")
+# SW from xp10's drain: Metal3 T0 to xn10a's drain
+box(M1, p2.r[0] - 0.08, 0.74, p2.r[0] + 0.08, 0.95)
+via(1, p2.r[0], 0.85)
+m2v(p2.r[0], T0, 0.85)
+via(2, p2.r[0], T0)
+track(M3, p2.r[0], nb.r[6], T0)
+via(2, nb.r[6], T0)
+m2v(nb.r[6], T0, T0 + 0.20)
+via(1, nb.r[6], B0)
+
+# --- wordline pull-up: VDD-[rs_n]-n4-[WLEN_N]-WL-[WLEN_N]-n4-[rs_n]-VDD
+for g in (pa.g[0], pa.g[3]):
+    gcon(g, B0)
+    pstub(g, B0, 0.45)
+poly(pa.g[1] - 0.065, 1.93, pa.g[2] + 0.065, 2.10)     # WLEN_N bar, contact over the WL region
+gcon(pa.r[2], U0)
+for g in (pa.g[1], pa.g[2]):
+    pstub(g, 1.85, 2.10)
+for x in (pa.r[1], pa.r[3]):                           # n4: the two stack nodes joined on Metal2
+    box(M1, x - 0.105, 1.555, x + 0.105, 1.765)
+    via(1, x, 1.66)
+box(M2, pa.r[1] - 0.145, 1.56, pa.r[3] + 0.145, 1.76)
+via(1, pa.r[2], TW)                                   # WL up to Metal3 TW
+box(M2, pa.r[2] - 0.19, TW - 0.19, pa.r[2] + 0.19, TW + 0.19)
+via(2, pa.r[2], TW)
+box(M3, pa.r[2] - 0.145, TW - 0.10, WC, TW + 0.10)    # to the right edge exactly
+label(M3, "WL", WC - 0.30, TW - 0.10, WC, TW + 0.10)
+
+# --- wordline pull-downs: WL-[rs_n]-n6-[rs_n]-VNEG-[WLEN_N]-WL-[WLEN_N]-VNEG-[aln]-n10-[aln]-SW
+poly(nb.g[0] - 0.065, 0.26, nb.g[1] + 0.065, 0.39)    # rs_n bar, contact under n6
+gcon(nb.r[1], B0)
+for g in nb.g[0:2]:
+    pstub(g, 0.30, 0.75)
+for (ga, gb, xc) in ((nb.g[2], nb.g[3], nb.r[3]), (nb.g[4], nb.g[5], nb.r[5])):   # WLEN_N, aln bars on top
+    poly(ga - 0.065, 1.93, gb + 0.065, 2.10)
+    gcon(xc, U0)
+    pstub(ga, 1.60, 2.10)
+    pstub(gb, 1.60, 2.10)
+m1h(pa.r[2] - 0.13, nb.r[3] + 0.13, U0)                # WLEN_N
+upad(nb.r[3], small=True)
+rail(nb.r[3] - 0.145, nb.r[3] + 0.145, "WLEN_N")
+upad(nb.r[5])                                   # aln from Metal3 T4
+m2v(nb.r[5], U0 - 0.30, UV)
+via(2, nb.r[5], U0)
+track(M3, p2.g[0], nb.r[5], T4)
+strip(nb.r[0], 1.4, U1N + 0.08)                       # the two WL regions joined on U1
+strip(nb.r[3], 1.4, U1N + 0.08)
+m1h(nb.r[0] - 0.08, nb.r[3] + 0.08, U1N)
+via(1, nb.r[0], TW)
+box(M2, nb.r[0] - 0.19, TW - 0.19, nb.r[0] + 0.19, TW + 0.19)
+via(2, nb.r[0], TW)
+for x in (nb.r[2], nb.r[4]):                          # VNEG down to Metal4 T1
+    via(1, x, 0.96)
+    m2v(x, T1, 0.96)
+    via(2, x, T1)
+    m3pad(x, T1)
+    via(3, x, T1, land=False)
+strip(nb.r[6], B0, 0.90)                              # SW to the switch's gate contact (bottom band)
+m1h(nb.r[6] - 0.08, GX + 0.08, B0)
+
+# --- column GX: SW contact (bottom), FT contact (top), substrate tie between them
+gcon(GX, B0, tall=True)
+poly(GX - 0.15, 0.09, xsw.g[3] + 0.065, 0.22)         # SW bar under the footer and the switch
+for g in xsw.g:
+    pstub(g, 0.09, 0.40)
+gcon(GX, U0, tall=True)
+box(M1, GX - 0.145, 1.84, GX + 0.145, 2.21)
+poly(GX - 0.15, 1.93, xft.g[1] + 0.065, 2.23)         # FT bar over the footer
+for g in xft.g:
+    pstub(g, 1.80, 2.10)
+upad(GX)
+m2v(GX, T3, UV)
+via(2, GX, T3)
+ptap2 = pcell("ptap1", w="0.30u", l="1.00u")
+top.insert(pya.DCellInstArray(ptap2.cell_index(), pya.DTrans(0, False, GX - 0.15, 0.66)))
+box(M1, GX - 0.08, 0.66, GX + 0.08, 1.20)
+via(1, GX, 0.90)
+box(M2, GX - 0.145, 0.14, GX + 0.145, 1.00)
+via(2, GX, T0)
+box(M3, GX - 0.145, 0.14, GX + 0.145, 0.64)
+via(3, GX, T0, land=False)
+
+# --- footer and switch
+for x in (xft.r[0], xft.r[2]):                        # CVSS: the footer's drains and the switch's
+    strip(x, B0, 0.75)                                # first one on B0, the switch's on U0
+strip(xsw.r[0], B0, 0.40)
+m1h(xft.r[0] - 0.08, xsw.r[0] + 0.08, B0)
+for x in (xsw.r[0], xsw.r[2], xsw.r[4]):
+    strip(x, 1.7, U0 + 0.08)
+m1h(xsw.r[0] - 0.08, xsw.r[4] + 0.145, U0)
+via(1, xft.r[1], TW)                                  # VSS line on the footer's source
+box(M2, xft.r[1] - 0.19, TW - 0.19, xft.r[1] + 0.19, TW + 0.19)
+rail(xft.r[1] - 0.145, xft.r[1] + 0.145, "VSS")
+via(2, xft.r[1], T0)
+m3pad(xft.r[1], T0)
+via(3, xft.r[1], T0, land=False)
+track(M4, XVS, xft.r[1], T0)
+# VNEG line over the switch's VNEG regions, four Via1 on each
+VNX = (xsw.r[1] - 0.15, xsw.r[3] + 0.10)
+rail(VNX[0], VNX[1], "VNEG")
+for x in (xsw.r[1], xsw.r[3]):
+    box(M1, x - 0.145, 0.375, x + 0.145, 1.815)
+    for y in (0.48, 0.89, 1.30, 1.71):
+        box(V1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+XVN = xsw.r[2]
+via(2, XVN, T1)
+m3pad(XVN, T1)
+via(3, XVN, T1, land=False)
+track(M4, n4.r[0], XVN, T1)
+# CVSS stack on the switch's last drain: Metal1 to Metal4, the output on Metal4
+XS = xsw.r[4]
+box(M1, XS - 0.145, 0.32, XS + 0.145, U0 + 0.08)
+box(M2, XS - 0.145, 0.20, XS + 0.145, 2.12)
+for y in (0.45, 0.86, 1.27, 1.68):
+    box(V1, XS - 0.095, y - 0.095, XS + 0.095, y + 0.095)
+box(M3, XS - 0.145, 0.14, XS + 0.145, 0.81)
+box(M3, XS - 0.145, 1.47, XS + 0.145, 2.18)
+for y in (0.30, 0.71, 1.57, 1.98):
+    box(V2, XS - 0.095, y - 0.095, XS + 0.095, y + 0.095)
+    box(V3, XS - 0.095, y - 0.095, XS + 0.095, y + 0.095)
+box(M4, XS - 0.145, 0.20, WC, 2.12)
+label(M4, "CVSS", WC - 0.30, 0.20, WC, 2.12)
+# n-well: one column over all PMOS and the tie
+box(NWELL, P0 - 0.31, 0, pa.x1 + 0.31, H)
+top.transform(pya.DTrans(-WC, 0))
+
+# ---------------------------------------------------------------- the gap cell (array's middle tap row)
+# 1.10 um high: the vertical lines and the n-well column run on; a substrate tie on the VSS line and an
+# n-well tie on the VDD line (each 0.25 um from the gap's edges, clear of the rows' bands)
+GAPH = 1.10
+gap = ly.create_cell("sram_rowdrv_gap")
+for (x1, x2) in ((n3.g[1] - 0.145, n3.g[1] + 0.145), (pa.r[4] - 0.145, pa.r[4] + 0.145),
+                 (nb.r[3] - 0.145, nb.r[3] + 0.145), (xft.r[1] - 0.145, xft.r[1] + 0.145), VNX):
+    box(M2, x1 - WC, 0, x2 - WC, GAPH, gap)
+box(NWELL, P0 - 0.31 - WC, 0, pa.x1 + 0.31 - WC, GAPH, gap)
+ptg = pcell("ptap1", w="0.50u", l="0.60u")
+XG = xft.r[1] - WC
+gap.insert(pya.DCellInstArray(ptg.cell_index(), pya.DTrans(0, False, XG - 0.25, 0.25)))
+box(M1, XG - 0.145, 0.30, XG + 0.145, 0.80, gap)
+box(V1, XG - 0.095, 0.455, XG + 0.095, 0.645, gap)
+XN = pa.r[4] - WC                                       # n-well tie on the VDD line
+box(ACT, XN - 0.15, 0.30, XN + 0.15, 0.80, gap)      # 0.31 inside the n-well (NW.e 0.24)
+box(CONT, XN - 0.08, 0.40, XN + 0.08, 0.56, gap)
+box(M1, XN - 0.145, 0.33, XN + 0.145, 0.77, gap)
+box(V1, XN - 0.095, 0.455, XN + 0.095, 0.645, gap)
+
+# ---------------------------------------------------------------- pair and stack
+# pair: row 0 and row 1 mirrored in y about its own middle, as the array's rows; stack: rows 6, 7,
+# the gap, rows 8, 9 (the bank's middle), for DRC of every abutment and tools/layout_rules.py
+
+
+def row_trans(y0, mirrored):
+    return pya.DTrans(pya.DTrans.M0, 0, y0 + H) if mirrored else pya.DTrans(0, False, 0, y0)
+
+
+pair = ly.create_cell("sram_rowdrv_pair")
+pair.insert(pya.DCellInstArray(top.cell_index(), row_trans(0, False)))
+pair.insert(pya.DCellInstArray(top.cell_index(), row_trans(H, True)))
+stack = ly.create_cell("sram_rowdrv_stack")
+y = 0.0
+for r in (6, 7, "gap", 8, 9):
+    if r == "gap":
+        stack.insert(pya.DCellInstArray(gap.cell_index(), pya.DTrans(0, False, 0, y)))
+        y += GAPH
+    else:
+        stack.insert(pya.DCellInstArray(top.cell_index(), row_trans(y, r % 2 == 1)))
+        y += H
+
+os.makedirs(OUT, exist_ok=True)
+opt = pya.SaveLayoutOptions()
+opt.write_context_info = False          # plain GDS: PCells written as ordinary cells
+opt.select_all_cells()
+ly.write(os.path.join(OUT, "sram_rowdrv.gds"), opt)
+print(f"sram_rowdrv: {WC:.2f} x {H:.2f} um = {WC * H:.1f} um2; gap cell {WC:.2f} x {GAPH:.2f} um")

@@ -634,3 +634,31 @@ solver's options are unchanged.
   133.1 mV (ff_hot 0.9 V), 131.1 mV (ff_hot 1.1 V), 157.5 / 186.9 mV (ss_cold 0.9 / 1.32 V),
   183.6 mV (ss_cold 1.05 V, HV low); stress at most 1.537 V (`signoff sim signoff/sram16x16.toml
   rowread --corner ff_hot,ss_cold --at vdd=0.9,1.05,1.1,1.32 -j 6`, commit 787638d).
+
+## Row driver drawn (layout/sram_rowdrv.py): 25.2 um wide, not 20
+- Symptom: the first floorplan, with the small select devices in two tiers (the lower tier's gate
+  contacts under it, the upper tier's over it) and the row at most 20 um wide, could not be wired:
+  at the edge between the select NMOS and the select PMOS nine nets cross (PA_N, PB_N, rs, rs_n,
+  asl, aln, FT, VNEG, VSS) with five Metal3 tracks and the Metal1 bands taken by gate contacts;
+  and two tiers of 0.42 um PMOS do not fit at all: their gate poly ends meet 0.04 um apart in the
+  middle of the row (Gat.b 0.18 um) once both tiers' contacts sit in the bands.
+- Cause: with NMOS and PMOS side by side along the row every gate and drain net of the select logic
+  crosses the well edge as a horizontal wire, and 2.32 um of height holds five 0.2 um tracks a layer.
+- Fix (first cut): the small devices in one band centred on the row, with Metal1 on four levels
+  beside them (B0, B1, U1, U0), the select wiring on Metal1 where it stays local, Metal3 and Metal4
+  tracks for the rest (PB_N, rs, VSS and VNEG on Metal4). DRC (kit deck, deep and flat) and LVS clean,
+  layout_rules PASS on the row and on a stack of four rows with the gap cell. The cost is width:
+  25.18 x 2.32 um (58.4 um2) against the 20 um that the bank's budget gives the driver column; open.
+
+## Row driver: DRC findings while drawing
+- Symptom: the kit's deck found, in turn: M1.b between a Via1's 0.21 um landing on the top band and
+  Metal1 on U1; M1.d (area under 0.09 um2) at lone contact landings and the stacks' internal nodes;
+  pSD.j (pSD 0.30 um from an NFET gate) at the substrate tie over xn3; V1.b and V2.b at via columns
+  drawn at 0.40 um pitch; Mn.c1 (Metal2 end cap) at xp2's gate stack; NW.e (0.24 um of n-well around
+  a tie) at the gap cell's n-well tie; and the WL Metal3 ran 0.145 um past the cell's right edge.
+- Cause: rules met at the first drawing of each structure (the PCells draw their own Metal1, pSD and
+  n-well; the rest is drawn by hand).
+- Fix: U1 at y 1.63 and the top-band vias at 2.10 with 0.32 um tall landings; landings and internal
+  strips widened; the tie raised to 0.30 um above xn3's channel with its pSD run to the row edge (it
+  merges with the mirrored row's); via pitch 0.41 um; Metal2 0.29 wide at via ends; the gap tie
+  0.31 um inside the well; WL cut at the edge. Every check named in the first note then passed.
