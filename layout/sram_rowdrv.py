@@ -82,7 +82,7 @@ def pcell(name, **params):
 
 class Dev:
     """A PCell placed with its lower left Activ corner at (x, y); r[k], g[k]: x centres of its
-    source/drain regions and gates (from the PCell's own contacts and poly); y0, y1: its channel."""
+    source/drain regions and gates (from the PCell's own contacts and poly); x0, x1: its Activ."""
 
     def __init__(self, kind, w, ng, x, y):
         c = pcell(kind, w=f"{w:.2f}u", l="0.13u", ng=str(ng))
@@ -91,11 +91,7 @@ class Dev:
         gs = sorted({round((s.dbbox().left + s.dbbox().right) / 2, 3) for s in c.each_shape(L(POLY))})
         self.r = [x + v for v in cs]
         self.g = [x + v for v in gs]
-        fw = w / ng
-        self.y0, self.y1 = (y + 0.075 - fw / 2 + 0.075, y + 0.075 + fw / 2 + 0.075) if fw < 0.3 else (y, y + fw)
-        self.x0, self.x1 = x, x + c.dbbox().width() - (0.62 if kind == "pmos" else 0)
-        self.ytop = y + max(fw, 0.3)     # top of the Activ (a narrow finger has 0.3 um pads)
-        self.ybot = y
+        self.x0, self.x1 = x, x + c.dbbox().width() - (0.62 if kind == "pmos" else 0)   # (pmos: n-well 0.31)
 
 
 # ---------------------------------------------------------------- placement (u: um from the left edge)
@@ -105,23 +101,23 @@ YC = 1.16
 L0 = 0.60                # left margin: the input strips only (the bank's Via1 lands there)
 
 
-def yo(kind, fw):
+def yo(fw):
     """origin y that centres a finger of width fw on the row (narrow fingers have 0.3 um pads)"""
     return YC - max(fw, 0.3) / 2
 
 
 # N select: n1 rs-[PB_N]-VSS-[PA_N]-rs (xn2 xn1); n2 VSS-[rs]-rs_n (xn3); n3 VSS-[rs_n]-asl-[ASEL_N]-VSS-[asl]-aln
-# (xn7 xn8 xn9); n4 FT-[asl]-n11-[asl]-VNEG (xn11a xn11b)
-n1 = Dev("nmos", 0.30, 2, L0, yo("n", 0.15))
-n2 = Dev("nmos", 0.42, 1, n1.x1 + 0.21, yo("n", 0.42))
-n3 = Dev("nmos", 0.45, 3, n2.x1 + 0.21, yo("n", 0.15))
-n4 = Dev("nmos", 0.30, 2, n3.x1 + 0.21, yo("n", 0.15))
+# (xn7 xn8 xn9); n4 VNEG-[asl]-n11-[asl]-FT (xn11b xn11a)
+n1 = Dev("nmos", 0.30, 2, L0, yo(0.15))
+n2 = Dev("nmos", 0.42, 1, n1.x1 + 0.21, yo(0.42))
+n3 = Dev("nmos", 0.45, 3, n2.x1 + 0.21, yo(0.15))
+n4 = Dev("nmos", 0.30, 2, n3.x1 + 0.21, yo(0.15))
 P0 = n4.x1 + 0.62        # NW.d 0.31 from N+ Activ, NW.c 0.31 around P+ Activ
 # P select: p3 asl-[ASEL_N]-n7-[rs_n]-VDD-[PA_N]-n1-[PB_N]-rs (xp7 xp6 xp1 xp2); p1 FT-[asl]-VDD-[asl]-aln
 # (xp11 xp9); p2 SW-[aln]-VDD-[rs]-rs_n (xp10, xp3: 0.84 um, one finger each)
-p3 = Dev("pmos", 1.68, 4, P0, yo("p", 0.42))
-p1 = Dev("pmos", 0.84, 2, p3.x1 + 0.21, yo("p", 0.42))
-p2 = Dev("pmos", 1.68, 2, p1.x1 + 0.21, yo("p", 0.84))
+p3 = Dev("pmos", 1.68, 4, P0, yo(0.42))
+p1 = Dev("pmos", 0.84, 2, p3.x1 + 0.21, yo(0.42))
+p2 = Dev("pmos", 1.68, 2, p1.x1 + 0.21, yo(0.84))
 XT = p2.x1 + 0.36       # n-well tie column (0.36 from the PMOS pSD edges, pSD.d 0.18 + 0.18)
 # wordline pull-up VDD-[rs_n]-n4-[WLEN_N]-WL-[WLEN_N]-n4-[rs_n]-VDD: xp4 and xp5 as two 1.2 um fingers each
 pa = Dev("pmos", 4.80, 4, XT + 0.30 + 0.36, 0.56)
@@ -251,7 +247,7 @@ m1h(n2.r[1] - 0.08, n3.r[0] + 0.13, B1)
 gcon(n3.r[0], B1)
 poly(n3.r[0] - 0.15, B1 + 0.02, n3.g[0] + 0.065, B1 + 0.15)
 pstub(n3.g[0], B1 + 0.10, 0.95)
-XRN = 3.20
+XRN = 3.20               # rs_n from B1 down to B0 between n2 and n3
 box(M1, XRN - 0.08, B0 - 0.08, XRN + 0.08, B1 + 0.08)
 m1h(XRN - 0.08, nb.r[1] + 0.13, B0)
 # VSS (N select): U1 across the VSS regions; a substrate tie above xn3; Metal4 T0 east to the footer
