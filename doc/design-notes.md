@@ -646,9 +646,13 @@ solver's options are unchanged.
   crosses the well edge as a horizontal wire, and 2.32 um of height holds five 0.2 um tracks a layer.
 - Fix (first cut): the small devices in one band centred on the row, with Metal1 on four levels
   beside them (B0, B1, U1, U0), the select wiring on Metal1 where it stays local, Metal3 and Metal4
-  tracks for the rest (PB_N, rs, VSS and VNEG on Metal4). DRC (kit deck, deep and flat) and LVS clean,
-  layout_rules PASS on the row and on a stack of four rows with the gap cell. The cost is width:
-  25.18 x 2.32 um (58.4 um2) against the 20 um that the bank's budget gives the driver column; open.
+  tracks for the rest (PB_N, rs, VSS and VNEG on Metal4). `signoff run signoff/sram_rowdrv.toml`:
+  SIGNOFF PASS (DRC, LVS 25 devices and 9 ports, wl_rise_time 734 ps at ss_cold against 800); the
+  kit's deck (libs.tech/klayout/tech/drc/run_drc.py, one thread, deep and flat) finds nothing in the
+  pair, the gap cell and the stack of rows 6, 7, gap, 8, 9; `make rules` PASS on the row and the
+  stack. The cost is width: 25.18 x 2.32 um (58.4 um2) against the 20 um that the bank's budget
+  gives the driver column; open (two tiers for the select NMOS would save about 2.8 um, for the
+  select PMOS about 1.5 um, with a contact scheme that wires them).
 
 ## Row driver: DRC findings while drawing
 - Symptom: the kit's deck found, in turn: M1.b between a Via1's 0.21 um landing on the top band and
