@@ -15,21 +15,26 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 # um, what the wire is). Per-um figure: about 0.15 fF/um for a minimum-width Metal1/Metal2 line
 # between neighbours, 0.2 fF/um for the wider Metal3 VNEG line. The drawn blocks' own lines come
 # from their extracted layouts: the array's (BL, BLB, WL, CVSS over the cells), the columns' (the
-# bitlines into each column, PCHB, SAEN and WEN across the columns); only the runs outside them
-# stand here.
+# bitlines into each column, PCHB, SAEN and WEN across the columns), the row drivers' (WL and CVSS
+# to the array's edge, VNEG, WLEN_N and ASEL_N along the drivers); only the runs outside them stand
+# here. The bank's end bands (about 2.5 um below row 0 and above row 15) and its middle tap row (1.1
+# um) lie in no block.
 CELL_W, CELL_H = 3.32, 2.32   # um, the drawn bitcell's pitch (layout/sram_array.py)
 WIRES = [
-    ("WL{r}", 5, 0.15, "wordline, from its row driver to the array's edge"),
-    ("CVSS{r}", 5, 0.15, "row cell-ground line, from its footer and switch to the array's edge"),
-    ("VNEG", ROWS * CELL_H + 60, 0.20, "node B: Metal3 along the row drivers and to the assist"),
+    ("VNEG", 60 + 2 * 2.5 + 1.1, 0.20, "node B: from the drivers' column to the assist, and its runs in "
+     "the bank's end bands and gap (along the drivers: drawn)"),
     ("PCHB", 30, 0.15, "precharge line from its buffer to the columns (across them: drawn)"),
     ("SAEN", 30, 0.15, "sense enable from its buffer to the columns (across them: drawn)"),
     ("WEN", 30, 0.15, "write enable from its buffer to the columns (across them: drawn)"),
-    ("WLEN_N", ROWS * CELL_H + 30, 0.15, "wordline enable along the row drivers"),
-    ("ASEL_N", ROWS * CELL_H + 30, 0.15, "assist select along the row drivers"),
+    ("WLEN_N", 30 + 2 * 2.5 + 1.1, 0.15, "wordline enable from its buffer to the drivers, and its runs in "
+     "the bank's end bands and gap (along the drivers: drawn)"),
+    ("ASEL_N", 30 + 2 * 2.5 + 1.1, 0.15, "assist select from its buffer to the drivers, and its runs in "
+     "the bank's end bands and gap (along the drivers: drawn)"),
     ("WLOFF", 40, 0.15, "wordline-off line from its detector to the phase buffers"),
-    ("PA_N{i}", ROWS * CELL_H, 0.15, "predecoded line along the row drivers"),
-    ("PB_N{i}", ROWS * CELL_H, 0.15, "predecoded line along the row drivers"),
+    ("PA_N{i}", ROWS * CELL_H + 1.1, 0.15, "predecoded line along the row drivers, drawn by the bank "
+     "script and so in no block's extraction"),
+    ("PB_N{i}", ROWS * CELL_H + 1.1, 0.15, "predecoded line along the row drivers, drawn by the bank "
+     "script and so in no block's extraction"),
 ]
 
 # Wires from the sequencer (placed beside the row drivers' end of the core) to the core's inputs:
