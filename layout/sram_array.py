@@ -8,6 +8,9 @@
 # beyond the dummy rows and one tap row (GAP high) between rows 7 and 8, which halves the latch-up
 # distances (LU.a, LU.b). Each row's two Metal1 CVSS lines are joined at both ends of the row by a
 # pad with a Via1-Via3 stack up to a Metal4 strap over the row (Metal5 stays free).
+# Edges that the bank abuts (layout/sram_bank.py): at the left edge (x = XVSS) each row's WL on
+# Metal3 (through a channel in the left pad stack) and its Metal4 strap, for sram_rowdrv; at the
+# top edge the bitlines on Metal2 (run through the top tap row), for sram_col.
 import os
 import pya
 
@@ -224,12 +227,13 @@ def xblb(c):
     return X0 + c * W + (XL if c % 2 else W - XL)
 
 
-# bitlines (and the dummy columns' lines) run on through the dummy rows to the macro edge and
-# across the middle tap row
+# bitlines (and the dummy columns' lines) run on through the dummy rows and across the middle tap
+# row; the real columns' lines also through the top tap row to the array's top edge, where the
+# abutted sram_col takes them on Metal2 (the bank, layout/sram_bank.py)
 for c in range(-1, COLS + 1):
     for x in (xbl(c), xblb(c)):
         box(arr, M2, x - 0.1, Y0 - HD, x + 0.1, Y0)
-        box(arr, M2, x - 0.1, YT, x + 0.1, YT + HD)
+        box(arr, M2, x - 0.1, YT, x + 0.1, YT + HD + (1.2 if 0 <= c < COLS else 0))
         box(arr, M2, x - 0.1, YG, x + 0.1, YG + GAP)
 
 # tap rows beyond the dummy rows: an n-well tie on every n-well column, ptap1 at every column
@@ -296,6 +300,24 @@ for r in range(ROWS):
     for x1, x2 in ((XA - XE, XA - 0.21), (XB + 0.21, XB + XE)):
         m1 = (XA - XE, XA) if x1 < XA else (XB, XB + XE)
         box(arr, M1, m1[0], yb + YLINE[0], m1[1], yt - YLINE[0])
+        if x1 < XA:
+            # left end, where sram_rowdrv abuts at XVSS: the Metal2 pad and the Metal3 pad (two
+            # pieces, a channel for the wordline between them, 0.24 from it: M3.e beside a piece
+            # 0.405 high) run to the edge; 2 x 3 Via1 as on the right, 3 Via2 and 3 Via3 in each
+            # Metal3 piece, so the end keeps 6 vias a level (4.5 ohm)
+            box(arr, M2, XVSS, yb + 0.41, x2, yt - 0.41)
+            for y1, y2, vy in ((yb + 0.41, yb + H / 2 - 0.345, yb + 0.52),
+                               (yb + H / 2 + 0.345, yt - 0.41, yt - 0.71)):
+                box(arr, M3, XVSS, y1, x2, y2)
+                for vx in (XVSS + 0.05, XVSS + 0.46, x2 - 0.24):
+                    for via in (V2, V3):
+                        box(arr, via, vx, vy, vx + 0.19, vy + 0.19)
+            box(arr, M3, XVSS, yb + H / 2 - 0.1, XA, yb + H / 2 + 0.1)
+            for vx in (x1 + 0.05, x2 - 0.24):
+                for k in range(3):
+                    vy = yb + H / 2 - 0.505 + 0.41 * k
+                    box(arr, V1, vx, vy, vx + 0.19, vy + 0.19)
+            continue
         box(arr, M2, x1, yb + 0.41, x2, yt - 0.41)
         box(arr, M3, x1, yb + 0.41, x2, yt - 0.41)
         for vx in (x1 + 0.05, x2 - 0.24):
@@ -303,7 +325,8 @@ for r in range(ROWS):
                 vy = yb + H / 2 - 0.505 + 0.41 * k
                 for via in (V1, V2, V3):
                     box(arr, via, vx, vy, vx + 0.19, vy + 0.19)
-    box(arr, M4, XA - XE, yb + 0.2, XB + XE, yt - 0.2)
+    # the Metal4 strap runs to the left edge (XVSS), where the row driver's CVSS meets it
+    box(arr, M4, XVSS, yb + 0.2, XB + XE, yt - 0.2)
     label(arr, M1, f"CVSS{r}", XA - 0.6, yb + YLINE[0] + 0.3, XA - 0.3, yt - YLINE[0] - 0.3)
     label(arr, M3, f"WL{r}", XA, yb + H / 2 - 0.1, XA + 0.3, yb + H / 2 + 0.1)
 # VDD: the Metal3 lines at every row edge, joined by a strap right of the array

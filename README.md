@@ -101,7 +101,7 @@ fault was caught (below).
 | own | b_overshoot | 11.4 mV | <= 20 mV | ff_hot 1.32 V | rowread | core, extracted | met at every corner, 0.9 and 1.32 V |
 | own | model_midread | 2.58 % | <= 15 % | tt (1.73 at the best corner), when the transistors' mean differential reaches 40 % of its value at sense enable | model | model against the extracted core | met at every corner |
 | own | model_cell_ground | 2.0 mV | <= 10 mV | ff_hot (0.15 at the best corner), cell ground at sense enable | model | model against the extracted core | met at every corner |
-| array | bl_read_time | 319 ps | <= 330 ps | ss_cold 0.9 V (156 at ff_hot) | array_read | extracted array alone | met (signoff/sram_array.toml: SIGNOFF PASS) |
+| array | bl_read_time | 322 ps | <= 330 ps | ss_cold 0.9 V (158 at ff_hot) | array_read | extracted array alone | met (signoff/sram_array.toml: SIGNOFF PASS) |
 
 Planted faults, each a patch that signoff applies to a copy (tests/faults/), each aimed at a row of
 one condition so that it takes one run; all caught in that run: assist_wrong_phase (the plate-A

@@ -161,7 +161,7 @@ From the CI run recorded in README.md (commit 787638d; every row met, every plan
 | own | b_overshoot | 11.4 mV | <= 20 mV | ff_hot, 1.32 V | rowread | core, extracted |
 | own | model_midread | 2.58 % | <= 15 % | tt (1.73 at the best corner), when the transistors' differential reaches 40 % of its value at SAE | model | model against the extracted core |
 | own | model_cell_ground | 2.0 mV | <= 10 mV | ff_hot (0.15 at the best corner) | model | model against the extracted core |
-| array | bl_read_time | 319 ps | <= 330 ps | ss_cold 0.9 V (156 at ff_hot) | array_read | extracted array alone |
+| array | bl_read_time | 322 ps | <= 330 ps | ss_cold 0.9 V (158 at ff_hot) | array_read | extracted array alone |
 
 ![cell ground in one read](img/cell_ground_read.png)
 
