@@ -24,7 +24,7 @@ stim:
 # the committed generated files must equal what their generators type out now
 generated: all
 	$(PYTHON) tools/ffbank.py netlist
-	git diff --exit-code -- netlist/sram_array.sp netlist/sram_core.sp netlist/sram16x16.sp \
+	git diff --exit-code -- netlist/sram_array.sp netlist/sram_core.sp netlist/sram_bank.sp netlist/sram16x16.sp \
 	  benches/sram16x16_split.inc benches/stim benches/ffbank
 
 unit: deps generated
