@@ -84,16 +84,19 @@ DYNOUT  ?= build/dyngain
 dyngain:
 	$(PYTHON) tools/dyngain.py $(DYNOUT) -j $(XJOBS)
 
-# layout: the drawn array (layout/sram_array.py, KLayout with the kit's PCells) into build/gds/;
-# rules: the project's own LU.b and wide-metal spacing measurement on it (tools/layout_rules.py,
-# KLayout's Python module); layout-png: doc/img/sram_array.png and doc/img/sram_bitcell.png from
-# that GDS (layout/png.py, KLayout's LayoutView in batch mode).
+# layout: the drawn array (layout/sram_array.py, KLayout with the kit's PCells) into build/gds/, and
+# last the bank (layout/sram_bank.py: the array, columns and row drivers by abutment, from their GDS);
+# rules: the project's own LU.b and wide-metal spacing measurement on them (tools/layout_rules.py,
+# KLayout's Python module); layout-png: doc/img/sram_array.png, sram_bitcell.png and sram_bank.png
+# from that GDS (layout/png.py, KLayout's LayoutView in batch mode).
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE   ?= /opt/eda/bin/python3
 layout:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/sram_array.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/sram_bank.py
 rules: layout
 	$(PYTHON_EXE) tools/layout_rules.py build/gds/sram_array.gds
+	$(PYTHON_EXE) tools/layout_rules.py build/gds/sram_bank.gds --top sram_bank
 layout-png: layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/png.py
 

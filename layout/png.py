@@ -1,4 +1,5 @@
-# png: doc/img/sram_array.png and doc/img/sram_bitcell.png from build/gds (KLayout LayoutView, batch).
+# png: doc/img/sram_array.png, doc/img/sram_bitcell.png and doc/img/sram_bank.png from build/gds
+# (KLayout LayoutView, batch).
 # Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/png.py
 import os
 import pya
@@ -7,7 +8,7 @@ ROOT = os.getcwd()
 LYP = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (31, 0), (14, 0), (49, 0), (50, 0)}
 
-for name, px in (("sram_array", 640), ("sram_bitcell", 480)):
+for name, px in (("sram_array", 640), ("sram_bitcell", 480), ("sram_bank", 800)):
     gds = os.path.join(ROOT, "build", "gds", name + ".gds")
     if not os.path.isfile(gds):
         raise RuntimeError(f"{gds} is missing: run make layout first")
