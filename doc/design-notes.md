@@ -634,3 +634,38 @@ solver's options are unchanged.
   133.1 mV (ff_hot 0.9 V), 131.1 mV (ff_hot 1.1 V), 157.5 / 186.9 mV (ss_cold 0.9 / 1.32 V),
   183.6 mV (ss_cold 1.05 V, HV low); stress at most 1.537 V (`signoff sim signoff/sram16x16.toml
   rowread --corner ff_hot,ss_cold --at vdd=0.9,1.05,1.1,1.32 -j 6`, commit 787638d).
+
+## Bank: the array's edges and the bank by abutment (layout/sram_bank.py)
+- The array's left edge now gives each row's WL on Metal3 and its Metal4 strap at x = -4.82, where
+  sram_rowdrv abuts; the WL passes through a channel in the left CVSS pad stack. The Metal3 pad is
+  two pieces 0.405 um high, 0.245 um from the WL (M3.e: 0.24 beside a line wider than 0.39 um over
+  a run above 1 um), and the Metal2 and Metal3 pads run on to the edge, so the end keeps six vias a
+  level (Via1 2 x 3, Via2 and Via3 3 in each piece): 4.5 ohm, as before. The bitlines run through
+  the top tap row to y 43.27. Cost in the extraction (`signoff run signoff/sram_array.toml`): WL
+  +0.55 fF, CVSS +0.75 fF, BL +0.13 to 0.19 fF; bl_read_time 214 / 319 / 156 -> 216 / 322 / 158 ps
+  (tt / ss_cold / ff_hot, bound 330).
+- Symptom: the first edge failed DRC (V2.a, V3.a, and Via2/Via3 off the 5 nm grid, 384 each).
+  Cause: the vias were centred on pieces whose middle lay on a 2.5 nm point. Fix: vias placed
+  from the pieces' edges.
+- Symptom: the bank's DRC found M1.b and M1.e at the two outer ends of the column row. Cause: the
+  column's VDD net crosses its edge twice (two rails joined by a vertical strap), and the script
+  took the bounding box of the net's cross-section at the edge, filling the notch between the two
+  rails outside the column. Fix: each crossing joined on its own.
+- Symptom: M2.d (area 0.12 um2) on the Metal2 pad of the Metal1-to-Metal3 stack that joins the
+  columns' VDD rail to the array's VDD strap. Fix: a stack's middle pads at least 0.4 x 0.4 um.
+- Symptom: M2.b (0.205 um) between the predecoded lines at 0.45 um pitch. Cause: a 0.29 um Metal2
+  pad around each Via1. Fix: the via sits in the 0.2 um line (0.005 at its sides, M2.c; the
+  endcap along the line), the pad on Metal1 only.
+- Symptom: the bank script stopped ("Object has been destroyed") on the row driver's GDS. Cause:
+  that file's pair cell was pruned as a spare top cell before the blocks were placed, and took
+  sram_rowdrv with it. Fix: spare top cells pruned after placement.
+
+## Bank: the bench stalled at ss_cold
+- Symptom: bank_rw (two writes and two reads through the whole bank, about 2,900 devices) ran 20 ns
+  in 22 s at tt and ff_hot, but at ss_cold had not passed its first 20 ps after 2 minutes (nor 3 ns
+  after 5), with ngspice's default solver.
+- Cause: not found; the same deck with KLU passed 20 ps in under 8 s, and with reltol 1e-3 and KLU
+  (the options of sram16x16.toml) the whole run took 20 s.
+- Fix: signoff/sram_bank.toml takes sram16x16.toml's options, "reltol=1e-3 klu". Also met:
+  signoff wants a binding row measured by a bench in a configuration of kind analog (the area row
+  alone is refused), hence bank_rw.
