@@ -4,10 +4,12 @@
 * bits (of 32) that differ from what was written, each sampled 50 ps before the end of its read.
 * Inputs are ideal sources with 100 ps edges (the phase buffers and predecoder are not in the
 * bank). Assist off: VNEG held at VSS and ASEL_N high, so every row's footer holds its CVSS.
-* Phases of tp each: write (PCH, WLA), write (PCH, WLA), read (PCH, WLA, SAE), read (PCH, WLA, SAE);
-* the wordline enable falls 0.1 ns after PCHB rises and the precharge starts 0.2 ns after it rises.
+* Phases of tp = 5 ns each (one CLK4 period at 50 MHz, the macro's faster rate): write (PCH, WLA),
+* write (PCH, WLA), read (PCH, WLA, SAE), read (PCH, WLA, SAE); DOUT is sampled at the end of SAE,
+* 10 ns after the WLA edge (R1 allows 15). The wordline enable falls 0.1 ns after PCHB rises and
+* the precharge starts 0.2 ns after the wordline enable rises.
 .include $ROOT/netlist/sram_bank.sp
-.param tp=2n tr=0.1n
+.param tp=5n tr=0.1n
 vdd vdd 0 {vdd}
 vneg vneg 0 0
 vasel asel_n 0 {vdd}
@@ -74,14 +76,14 @@ cl15 dout15 0 23f
 .control
 set num_threads=1
 save vdd dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
-tran 10p 20n 0 100p
+tran 10p 50n 0 100p
 let half = v(vdd)[0] / 2
 * the pattern written to row 5, bit c first; row 10 holds its complement
 compose pat values 1 1 0 0 0 0 1 1 1 0 1 0 0 1 0 1
 let errors = 0
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran a5 find v(dout$c) at=13.95n
-  meas tran a10 find v(dout$c) at=19.95n
+  meas tran a5 find v(dout$c) at=34.95n
+  meas tran a10 find v(dout$c) at=49.95n
   let errors = errors + abs((a5 gt half) - pat[$c]) + abs((a10 gt half) - (1 - pat[$c]))
 end
 echo "bit_errors = $&errors"

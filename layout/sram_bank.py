@@ -107,7 +107,7 @@ drv = load("sram_rowdrv.gds", ["sram_rowdrv", "sram_rowdrv_gap"])
 rd, gap = drv["sram_rowdrv"], drv["sram_rowdrv_gap"]
 
 ab = arr.dbbox()
-if abs(ab.left - XE) > 1e-3 or abs(ab.bottom - YB) > 1e-3 or abs(ab.top - YT) > 1e-3 or abs(ab.right - XR) > 1e-3:
+if max(abs(ab.left - XE), abs(ab.bottom - YB), abs(ab.top - YT), abs(ab.right - XR)) > 1e-3:
     raise RuntimeError(f"sram_array's box {ab} is not the agreed x {XE}..{XR}, y {YB}..{YT}")
 
 
@@ -127,7 +127,7 @@ def lines(cell, edge):
             if not s.is_text():
                 continue
             p = s.dtext.trans.disp
-            pt = pya.Region(pya.Box(pya.DBox(p.x - 0.001, p.y - 0.001, p.x + 0.001, p.y + 0.001).to_itype(ly.dbu)))
+            pt = pya.Region(pya.DBox(p.x - 0.001, p.y - 0.001, p.x + 0.001, p.y + 0.001).to_itype(ly.dbu))
             shape = metal.interacting(pt)
             if shape.is_empty():
                 raise RuntimeError(f"{cell.name}: label {s.text_string} is on no {MET[m]}")
@@ -192,17 +192,20 @@ def xd(b):
 Y0, YN = ry(0), ry(ROWS - 1) + H         # the driver column's bottom and top
 XL = XE - WD                             # its left edge
 
-# ---- predecoded lines: vertical Metal2, 0.2 wide at 0.45 pitch, 0.3 left of the drivers; one
-# Via1 a row, on the Metal1 strip carried over from the driver's left edge
+# ---- predecoded lines: vertical Metal2, 0.2 wide at 0.41 pitch (M2.b 0.21), 0.3 left of the
+# drivers; one Via1 a row, on the Metal1 strip carried over from the driver's left edge
 PRE = [f"PA_N{i}" for i in range(4)] + [f"PB_N{i}" for i in range(4)]
-xpre = {n: round((XL - 0.40 - 0.45 * k) / 0.005) * 0.005 for k, n in enumerate(PRE)}
+xpre = {n: round((XL - 0.40 - 0.41 * k) / 0.005) * 0.005 for k, n in enumerate(PRE)}
 for n in PRE:
     box(2, xpre[n] - 0.1, YB, xpre[n] + 0.1, YN)
     label(2, n, xpre[n] - 0.1, YB, xpre[n] + 0.1, YB + 0.4)
 for r in range(ROWS):
     for s, n in (("PA_N", f"PA_N{r % 4}"), ("PB_N", f"PB_N{r // 4}")):
         m, b = strip[s]
-        y1, y2 = (ry(r) + H - b.top, ry(r) + H - b.bottom) if r % 2 else (ry(r) + b.bottom, ry(r) + b.top)
+        if r % 2:
+            y1, y2 = ry(r) + H - b.top, ry(r) + H - b.bottom
+        else:
+            y1, y2 = ry(r) + b.bottom, ry(r) + b.top
         if m != 1:
             raise RuntimeError(f"sram_rowdrv's {s} strip is on Metal{m}, not Metal1")
         # the strip on to its line, ending in a pad 0.05 beyond the via at its ends (V1.c1) and
@@ -223,35 +226,38 @@ for n, (m, b) in rline.items():
         label(m, n, x1, YB, x2, YB + 0.4)
 
 
-def supply_join(n, ext_top):
-    """Join the columns' supply line n to the driver column's (left) and, for VDD, to the array's
-    VDD strap (right)."""
+def supply_join(n, other):
+    """Join each of the columns' supply lines n to the driver column's line n (left, across the
+    empty corner above the drivers) and, for VDD, to the array's VDD strap (right)."""
     m_d, b_d = rline[n]
     x1, x2 = xd(b_d)
+    mo, bo = rline[other]
     for m_c, b_c in cline[n]:
         y1, y2 = YT + b_c.bottom, YT + b_c.top
-        box(m_d, x1, YN, x2, y2)                 # the driver's line up to the column line
-        m_e = m_c
-        if m_c == m_d or any(mm == m_c and xd(bb)[1] > x1 for nn, (mm, bb) in rline.items() if nn != n):
+        # the column line runs left on its own metal over the drivers' other lines, which end at
+        # the top row, except the other supply's, which rises to the columns too
+        if m_c == m_d or (m_c == mo and xd(bo)[1] > x1):
             raise RuntimeError(f"the columns' {n} on Metal{m_c} would cross the drivers' lines")
-        box(m_e, x1, y1, 0, y2)                  # the column line on to it
-        stack(m_e, m_d, x1, y1, x2, y2)
+        box(m_d, x1, YN, x2, y2)                 # the driver's line up to the column line
+        box(m_c, x1, y1, 0, y2)                  # the column line on to it
+        stack(m_c, m_d, x1, y1, x2, y2)
         if n == "VDD":
-            box(m_c, W * COLS, y1, XR, y2)       # right: over to the array's VDD strap (Metal3)
-            box(3, XR - 0.40, ext_top, XR, y2)
+            # right: on to the array's VDD strap (Metal3, x 57.60..58.00, up to y 40.97)
+            box(m_c, W * COLS, y1, XR, y2)
+            box(3, XR - 0.40, YN, XR, y2)
             stack(m_c, 3, XR - 0.40, y1, XR, y2)
 
 
-supply_join("VDD", 40.77)
-supply_join("VSS", None)
-# the driver column's VSS to the array's tap-row VSS lines (Metal1 y 0.05..0.21 and 43.11..43.27)
+supply_join("VDD", "VSS")
+supply_join("VSS", "VDD")
+# the driver column's VSS to the array's tap-row VSS lines (Metal1, y 0.05..0.21 and 43.11..43.27),
+# each through a via stack 0.3 um high at the line
 m_d, b_d = rline["VSS"]
 x1, x2 = xd(b_d)
-for y1, y2 in ((YB, YB + 0.16), (YT - 0.16, YT)):
+for y1, y2, ys in ((YB, YB + 0.16, YB), (YT - 0.16, YT, YT - 0.30)):
     box(1, x1, y1, XE, y2)
-    if y2 > YN:
-        box(m_d, x1, YN, x2, y2)
-    stack(1, m_d, x1, y1 if y1 < 1 else y2 - 0.30, x2, y1 + 0.30 if y1 < 1 else y2)
+    box(m_d, x1, min(ys, YN), x2, max(ys + 0.30, YN))
+    stack(1, m_d, x1, ys, x2, ys + 0.30)
 
 # ---- the bank's ports: labels on metal in the top cell
 for n, port in (("PCHB", "PCHB"), ("SAE", "SAEN"), ("WEN", "WEN")):
@@ -260,7 +266,10 @@ for n, port in (("PCHB", "PCHB"), ("SAE", "SAEN"), ("WEN", "WEN")):
 for c in range(COLS):
     for n in ("DIN", "DOUT"):
         m, b = ctop[n]
-        x1, x2 = (W * (c + 1) - b.right, W * (c + 1) - b.left) if c % 2 else (W * c + b.left, W * c + b.right)
+        if c % 2:
+            x1, x2 = W * (c + 1) - b.right, W * (c + 1) - b.left
+        else:
+            x1, x2 = W * c + b.left, W * c + b.right
         label(m, f"{n}{c}", x1, YT + HC - 0.3, x2, YT + HC)
 label(3, "VDD", XR - 0.40, ry(0) - 0.2, XR, ry(0) + 0.2)
 label(1, "VSS", XE, YB, XE + 0.3, YB + 0.16)
