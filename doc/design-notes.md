@@ -669,3 +669,24 @@ solver's options are unchanged.
 - Fix: signoff/sram_bank.toml takes sram16x16.toml's options, "reltol=1e-3 klu". Also met:
   signoff wants a binding row measured by a bench in a configuration of kind analog (the area row
   alone is refused), hence bank_rw.
+
+## Bank: DOUT not settled in a 2 ns phase at ss_cold
+- Symptom: bank_rw on the extracted bank (the column of 39c39d4, the row driver of 52dda0c) read 4
+  bits wrong at ss_cold, 0 at tt and ff_hot; the schematic bank read none wrong. DOUT stood at 0.40
+  to 0.82 V where 0.9 V was due, 2 ns after SAE.
+- Cause: the bench, not the bank: its phases were 2 ns, and the drawn column's SAE-to-DOUT at
+  ss_cold, 0.9 V is longer than that with its wiring extracted; the macro's phase is 5 ns at
+  50 MHz, and R1 allows 15 ns from the WLA edge.
+- Fix: bank_rw runs at 5 ns phases and samples DOUT at the end of SAE (10 ns after the WLA edge):
+  0 bits wrong at tt, ss_cold and ff_hot (`signoff run signoff/sram_bank.toml -j 2`, 123 s).
+
+## Bank: over its area budget (open)
+- Symptom: sram_bank.area_um2 = 5,931 against 5,500 (`signoff run signoff/sram_bank.toml`):
+  91.41 x 64.88 um, x -33.41..58.00, y 0.05..64.93.
+- Cause: the blocks around the array: the row driver is 25.18 um wide (20 agreed), the column
+  21.66 um high (22 agreed), the predecoded lines take 3.65 um; the corner above the drivers and
+  left of the columns (28.8 x 21.7 um) is empty but inside the box. Even at the agreed maxima the
+  box would be 86.47 x 65.22 um = 5,640 um2.
+- Fix: not yet. With the column as drawn, the row driver must come to about 18.3 um (or the
+  column and driver together lose about 430 um2 of box); the predecoded lines are at their
+  minimum pitch (0.41 um).
