@@ -684,9 +684,9 @@ solver's options are unchanged.
 - Symptom: sram_bank.area_um2 = 5,931 against 5,500 (`signoff run signoff/sram_bank.toml`):
   91.41 x 64.88 um, x -33.41..58.00, y 0.05..64.93.
 - Cause: the blocks around the array: the row driver is 25.18 um wide (20 agreed), the column
-  21.66 um high (22 agreed), the predecoded lines take 3.65 um; the corner above the drivers and
+  21.66 um high (22 agreed), the predecoded lines take 3.41 um; the corner above the drivers and
   left of the columns (28.8 x 21.7 um) is empty but inside the box. Even at the agreed maxima the
-  box would be 86.47 x 65.22 um = 5,640 um2.
-- Fix: not yet. With the column as drawn, the row driver must come to about 18.3 um (or the
+  box would be 86.23 x 65.22 um = 5,624 um2.
+- Fix: not yet. With the column as drawn, the row driver must come to about 18.5 um (or the
   column and driver together lose about 430 um2 of box); the predecoded lines are at their
   minimum pitch (0.41 um).
