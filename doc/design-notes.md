@@ -685,8 +685,8 @@ solver's options are unchanged.
   91.41 x 64.88 um, x -33.41..58.00, y 0.05..64.93.
 - Cause: the blocks around the array: the row driver is 25.18 um wide (20 agreed), the column
   21.66 um high (22 agreed), the predecoded lines take 3.41 um; the corner above the drivers and
-  left of the columns (33.4 x 21.7 um, crossed only by the supply joins) is empty but inside the box. Even at the agreed maxima the
-  box would be 86.23 x 65.22 um = 5,624 um2.
+  left of the columns (33.4 x 21.7 um, crossed only by the supply joins) is empty but inside the
+  box. Even at the agreed maxima the box would be 86.23 x 65.22 um = 5,624 um2.
 - Fix: not yet. With the column as drawn, the row driver must come to about 18.5 um (or the
   column and driver together lose about 430 um2 of box); the predecoded lines are at their
   minimum pitch (0.41 um).
