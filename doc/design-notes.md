@@ -678,15 +678,26 @@ solver's options are unchanged.
   ss_cold, 0.9 V is longer than that with its wiring extracted; the macro's phase is 5 ns at
   50 MHz, and R1 allows 15 ns from the WLA edge.
 - Fix: bank_rw runs at 5 ns phases and samples DOUT at the end of SAE (10 ns after the WLA edge):
-  0 bits wrong at tt, ss_cold and ff_hot (`signoff run signoff/sram_bank.toml -j 2`, 123 s).
+  0 bits wrong at tt, ss_cold and ff_hot (`signoff run signoff/sram_bank.toml -j 2`, 123 s, with
+  the row driver of 52dda0c).
+
+## Bank: "timestep too small" at ff_hot in the bench
+- Symptom: with the row driver of b1c892f, bank_rw stopped at ff_hot at 1.6 ns ("Timestep too
+  small", node xbank.xcol11_xdo_qlb); with that of 52dda0c it had run.
+- Cause: nothing preset the latches: the operating point put the DOUT latches (and the 254 cells
+  never written) at their metastable points, and one latch's late fall stopped the step control.
+- Fix: .ic on every cell (row 5 at the complement of what it is written, row 10 at the pattern, so
+  every written bit must flip; the rest 0) and on each DOUT latch: 0 bits wrong at the three
+  corners, the configuration in 135 s (`signoff run signoff/sram_bank.toml -j 2`). The ff_hot run
+  still prints one "singular matrix" warning before its gmin stepping, which then completes.
 
 ## Bank: over its area budget (open)
-- Symptom: sram_bank.area_um2 = 5,931 against 5,500 (`signoff run signoff/sram_bank.toml`):
-  91.41 x 64.88 um, x -33.41..58.00, y 0.05..64.93.
-- Cause: the blocks around the array: the row driver is 25.18 um wide (20 agreed), the column
+- Symptom: sram_bank.area_um2 = 5,872 against 5,500 (`signoff run signoff/sram_bank.toml`):
+  90.50 x 64.88 um, x -32.51..58.00, y 0.05..64.93.
+- Cause: the blocks around the array: the row driver is 24.27 um wide (20 agreed), the column
   21.66 um high (22 agreed), the predecoded lines take 3.41 um; the corner above the drivers and
-  left of the columns (33.4 x 21.7 um, crossed only by the supply joins) is empty but inside the
+  left of the columns (32.5 x 21.7 um, crossed only by the supply joins) is empty but inside the
   box. Even at the agreed maxima the box would be 86.23 x 65.22 um = 5,624 um2.
 - Fix: not yet. With the column as drawn, the row driver must come to about 18.5 um (or the
-  column and driver together lose about 430 um2 of box); the predecoded lines are at their
+  column and driver together lose about 370 um2 of box); the predecoded lines are at their
   minimum pitch (0.41 um).
