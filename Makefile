@@ -24,7 +24,7 @@ stim:
 # the committed generated files must equal what their generators type out now
 generated: all
 	$(PYTHON) tools/ffbank.py netlist
-	git diff --exit-code -- netlist/sram_array.sp netlist/sram_core.sp netlist/sram16x16.sp \
+	git diff --exit-code -- netlist/sram_array.sp netlist/sram_core.sp netlist/sram_bank.sp netlist/sram16x16.sp \
 	  benches/sram16x16_split.inc benches/stim benches/ffbank
 
 unit: deps generated
@@ -96,10 +96,11 @@ dyngain:
 
 # layout: the drawn array (layout/sram_array.py), column periphery (layout/sram_col.py: sram_col and
 # the mirrored pair sram_col_pair) and row driver (layout/sram_rowdrv.py), KLayout with the kit's
-# PCells, into build/gds/; rules: the project's own LU.a, LU.b and wide-metal spacing measurement on
-# them (tools/layout_rules.py, KLayout's Python module; the driver alone and a stack of four rows with
-# the gap cell); layout-png: doc/img/sram_array.png, doc/img/sram_bitcell.png,
-# doc/img/sram_col_pair.png and doc/img/sram_rowdrv_pair.png from those GDS (layout/png.py,
+# PCells, into build/gds/, and last the bank (layout/sram_bank.py: the array, columns and row drivers
+# by abutment, from their GDS); rules: the project's own LU.a, LU.b and wide-metal spacing
+# measurement on them (tools/layout_rules.py, KLayout's Python module; the driver alone and a stack
+# of four rows with the gap cell); layout-png: doc/img/sram_array.png, sram_bitcell.png,
+# sram_col_pair.png, sram_rowdrv_pair.png and sram_bank.png from those GDS (layout/png.py,
 # KLayout's LayoutView in batch mode).
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE   ?= /opt/eda/bin/python3
@@ -107,12 +108,14 @@ layout:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/sram_array.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/sram_col.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/sram_rowdrv.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/sram_bank.py
 rules: layout
 	$(PYTHON_EXE) tools/layout_rules.py build/gds/sram_array.gds
 	$(PYTHON_EXE) tools/layout_rules.py build/gds/sram_col.gds
 	$(PYTHON_EXE) tools/layout_rules.py build/gds/sram_col_pair.gds
 	$(PYTHON_EXE) tools/layout_rules.py build/gds/sram_rowdrv.gds --top sram_rowdrv
 	$(PYTHON_EXE) tools/layout_rules.py build/gds/sram_rowdrv.gds --top sram_rowdrv_stack
+	$(PYTHON_EXE) tools/layout_rules.py build/gds/sram_bank.gds --top sram_bank
 layout-png: layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/png.py
 

@@ -1,5 +1,5 @@
-# png: doc/img/sram_array.png, doc/img/sram_bitcell.png, doc/img/sram_col_pair.png and
-# doc/img/sram_rowdrv_pair.png from build/gds
+# png: doc/img/sram_array.png, doc/img/sram_bitcell.png, doc/img/sram_col_pair.png,
+# doc/img/sram_rowdrv_pair.png and doc/img/sram_bank.png from build/gds
 # (KLayout LayoutView, batch).
 # Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/png.py
 import os
@@ -11,7 +11,8 @@ SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (31
 
 # (GDS, cell shown, width in pixels); the row driver's GDS holds the pair cell beside the row
 for name, cell, px in (("sram_array", None, 640), ("sram_bitcell", None, 480),
-                       ("sram_col_pair", None, 240), ("sram_rowdrv", "sram_rowdrv_pair", 800)):
+                       ("sram_col_pair", None, 240), ("sram_rowdrv", "sram_rowdrv_pair", 800),
+                       ("sram_bank", None, 800)):
     gds = os.path.join(ROOT, "build", "gds", name + ".gds")
     if not os.path.isfile(gds):
         raise RuntimeError(f"{gds} is missing: run make layout first")

@@ -715,3 +715,70 @@ solver's options are unchanged.
   strips widened; the tie raised to 0.30 um above xn3's channel with its pSD run to the row edge (it
   merges with the mirrored row's); via pitch 0.41 um; Metal2 0.29 wide at via ends; the gap tie
   0.31 um inside the well; WL cut at the edge. Every check named in the first note then passed.
+
+## Bank: the array's edges and the bank by abutment (layout/sram_bank.py)
+- The array's left edge now gives each row's WL on Metal3 and its Metal4 strap at x = -4.82, where
+  sram_rowdrv abuts; the WL passes through a channel in the left CVSS pad stack. The Metal3 pad is
+  two pieces 0.405 um high, 0.245 um from the WL (M3.e: 0.24 beside a line wider than 0.39 um over
+  a run above 1 um), and the Metal2 and Metal3 pads run on to the edge, so the end keeps six vias a
+  level (Via1 2 x 3, Via2 and Via3 3 in each piece): 4.5 ohm, as before. The bitlines run through
+  the top tap row to y 43.27. Cost in the extraction (`signoff run signoff/sram_array.toml`): WL
+  +0.55 fF, CVSS +0.75 fF, BL +0.13 to 0.19 fF; bl_read_time 214 / 319 / 156 -> 216 / 322 / 158 ps
+  (tt / ss_cold / ff_hot, bound 330).
+- Symptom: the first edge failed DRC (V2.a, V3.a, and Via2/Via3 off the 5 nm grid, 384 each).
+  Cause: the vias were centred on pieces whose middle lay on a 2.5 nm point. Fix: vias placed
+  from the pieces' edges.
+- Symptom: the bank's DRC found M1.b and M1.e at the two outer ends of the column row. Cause: the
+  column's VDD net crosses its edge twice (two rails joined by a vertical strap), and the script
+  took the bounding box of the net's cross-section at the edge, filling the notch between the two
+  rails outside the column. Fix: each crossing joined on its own.
+- Symptom: M2.d (area 0.12 um2) on the Metal2 pad of the Metal1-to-Metal3 stack that joins the
+  columns' VDD rail to the array's VDD strap. Fix: a stack's middle pads at least 0.4 x 0.4 um.
+- Symptom: M2.b (0.205 um) between the predecoded lines at 0.45 um pitch. Cause: a 0.29 um Metal2
+  pad around each Via1. Fix: the via sits in the 0.2 um line (0.005 at its sides, M2.c; the
+  endcap along the line), the pad on Metal1 only.
+- Symptom: the bank script stopped ("Object has been destroyed") on the row driver's GDS. Cause:
+  that file's pair cell was pruned as a spare top cell before the blocks were placed, and took
+  sram_rowdrv with it. Fix: spare top cells pruned after placement.
+
+## Bank: the bench stalled at ss_cold
+- Symptom: bank_rw (two writes and two reads through the whole bank, about 2,900 devices) ran 20 ns
+  in 22 s at tt and ff_hot, but at ss_cold had not passed its first 20 ps after 2 minutes (nor 3 ns
+  after 5), with ngspice's default solver.
+- Cause: not found; the same deck with KLU passed 20 ps in under 8 s, and with reltol 1e-3 and KLU
+  (the options of sram16x16.toml) the whole run took 20 s.
+- Fix: signoff/sram_bank.toml takes sram16x16.toml's options, "reltol=1e-3 klu". Also met:
+  signoff wants a binding row measured by a bench in a configuration of kind analog (the area row
+  alone is refused), hence bank_rw.
+
+## Bank: DOUT not settled in a 2 ns phase at ss_cold
+- Symptom: bank_rw on the extracted bank (the column of 39c39d4, the row driver of 52dda0c) read 4
+  bits wrong at ss_cold, 0 at tt and ff_hot; the schematic bank read none wrong. DOUT stood at 0.40
+  to 0.82 V where 0.9 V was due, 2 ns after SAE.
+- Cause: the bench, not the bank: its phases were 2 ns, and the drawn column's SAE-to-DOUT at
+  ss_cold, 0.9 V is longer than that with its wiring extracted; the macro's phase is 5 ns at
+  50 MHz, and R1 allows 15 ns from the WLA edge.
+- Fix: bank_rw runs at 5 ns phases and samples DOUT at the end of SAE (10 ns after the WLA edge):
+  0 bits wrong at tt, ss_cold and ff_hot (`signoff run signoff/sram_bank.toml -j 2`, 123 s, with
+  the row driver of 52dda0c).
+
+## Bank: "timestep too small" at ff_hot in the bench
+- Symptom: with the row driver of b1c892f, bank_rw stopped at ff_hot at 1.6 ns ("Timestep too
+  small", node xbank.xcol11_xdo_qlb); with that of 52dda0c it had run.
+- Cause: nothing preset the latches: the operating point put the DOUT latches (and the 254 cells
+  never written) at their metastable points, and one latch's late fall stopped the step control.
+- Fix: .ic on every cell (row 5 at the complement of what it is written, row 10 at the pattern, so
+  every written bit must flip; the rest 0) and on each DOUT latch: 0 bits wrong at the three
+  corners, the configuration in 135 s (`signoff run signoff/sram_bank.toml -j 2`). The ff_hot run
+  still prints one "singular matrix" warning before its gmin stepping, which then completes.
+
+## Bank: over its area budget (open)
+- Symptom: sram_bank.area_um2 = 5,872 against 5,500 (`signoff run signoff/sram_bank.toml`):
+  90.50 x 64.88 um, x -32.51..58.00, y 0.05..64.93.
+- Cause: the blocks around the array: the row driver is 24.27 um wide (20 agreed), the column
+  21.66 um high (22 agreed), the predecoded lines take 3.41 um; the corner above the drivers and
+  left of the columns (32.5 x 21.7 um, crossed only by the supply joins) is empty but inside the
+  box. Even at the agreed maxima the box would be 86.23 x 65.22 um = 5,624 um2.
+- Fix: not yet. With the column as drawn, the row driver must come to about 18.5 um (or the
+  column and driver together lose about 370 um2 of box); the predecoded lines are at their
+  minimum pitch (0.41 um).
