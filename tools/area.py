@@ -1,15 +1,17 @@
 #!/usr/bin/env python3
-"""The macro's area table: the drawn array from its layout, the MIM capacitors from their sizes,
+"""The macro's area table: the drawn bank from its layout, the MIM capacitors from their sizes,
 the periphery not drawn yet estimated from its devices, the sequencer from the flow's die.
 
-  drawn array     bounding box of the top cell sram_array in build/gds/sram_array.gds (`make
-                  layout`), read with KLayout's Python module (run this script with $PYTHON_EXE,
-                  or give --array-um W H)
+  drawn bank      bounding box of the top cell sram_bank in build/gds/sram_bank.gds (`make layout`:
+                  the array, 16 columns and 16 row drivers by abutment, the predecoded lines, ties
+                  and dummies), and of sram_array in build/gds/sram_array.gds for its share; read
+                  with KLayout's Python module (run this script with $PYTHON_EXE, or give
+                  --bank-um W H and --array-um W H)
   MIM             every cap_cmim of netlist/sram_assist.sp as the kit's cmim PCell draws it:
                   Metal5 0.6 um beyond the MIM plate on each side (the PCell at w = l = 10.6 and
                   11 um draws 11.8 and 12.2 um squares). Counted twice over: beside the blocks, and
                   over them (Metal5 to TopMetal1 above the periphery, where the plan puts them)
-  periphery est.  each block of sram_core except the array, by device: a kit cell at its LEF
+  periphery est.  each block of sram_core outside the bank, by device: a kit cell at its LEF
                   size; a hand-placed MOS at the footprint that the kit's own cells give a device
                   of its size: A = ALPHA * ng * (L + 0.35 um) * (W/ng + 0.5 um) + BETA, one poly
                   pitch per finger by the finger's width plus contact and gap, and a share of rails
@@ -33,6 +35,7 @@ KIT_SC = "ihp-sg13g2/libs.ref/sg13g2_stdcell"
 MIM_ENCL = 0.6          # um: the cmim PCell's Metal5 beyond the MIM plate, each side
 PITCH_EXTRA = 0.35      # um: a finger's poly pitch beyond L (contact and spaces)
 WIDTH_EXTRA = 0.5       # um: a finger's height beyond W (diffusion end, gap to the next row)
+BANK = ("sram_array", "sram_col", "sram_rowdrv")   # drawn, placed by layout/sram_bank.py
 CALIBRATION = ["sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_inv_8", "sg13g2_nand2_1",
                "sg13g2_nand3_1", "sg13g2_nor2_1", "sg13g2_and2_1", "sg13g2_o21ai_1", "sg13g2_buf_1",
                "sg13g2_buf_8", "sg13g2_mux4_1", "sg13g2_dfrbpq_1", "sg13g2_lgcp_1"]
@@ -136,8 +139,8 @@ def calibrate():
 
 
 def periphery(alpha, beta):
-    """Per block of sram_core, one instance with what it holds (sram_col's blocks included):
-    [kit cells um2, MOS count, MOS est. um2, kit cell count]. The array and cap_cmim are left out."""
+    """Per block of sram_core outside the bank, one instance with what it holds: [kit cells um2,
+    MOS count, MOS est. um2, kit cell count]. The drawn blocks (BANK) and cap_cmim are left out."""
     paths = sorted(NETLIST.glob("sram_*.sp"))
     subs = read_subckts(paths)
     if "sram_core" not in subs:
@@ -147,7 +150,7 @@ def periphery(alpha, beta):
 
     def walk(name, mult, top):
         for model, params in subs[name]:
-            if model == "sram_array" or model == "cap_cmim":
+            if model in BANK or model == "cap_cmim":
                 continue
             if model in subs:
                 walk(model, mult, top if top != "sram_core" else model)
@@ -166,7 +169,7 @@ def periphery(alpha, beta):
 
     # each distinct block under sram_core once; the table multiplies by its instance count
     for model, params in subs["sram_core"]:
-        if model == "sram_array" or model in blocks:
+        if model in BANK or model in blocks:
             continue
         if model not in subs:
             raise AreaError(f"sram_core: {model} has no subcircuit in netlist/")
@@ -187,21 +190,22 @@ def mim():
     return len(caps), plate, foot
 
 
-def array_bbox(gds):
+def bbox(gds, name):
     try:
         import klayout.db as kdb
     except ImportError:
         try:
             import pya as kdb
         except ImportError as exc:
-            raise AreaError("no KLayout Python module: run with $PYTHON_EXE, or give --array-um") from exc
+            raise AreaError("no KLayout Python module: run with $PYTHON_EXE, or give --bank-um and "
+                            "--array-um") from exc
     if not pathlib.Path(gds).is_file():
         raise AreaError(f"{gds} missing: `make layout` draws it")
     ly = kdb.Layout()
     ly.read(str(gds))
-    cell = ly.cell("sram_array")
+    cell = ly.cell(name)
     if cell is None:
-        raise AreaError(f"{gds}: no top cell sram_array")
+        raise AreaError(f"{gds}: no cell {name}")
     b = cell.dbbox()
     return b.width(), b.height()
 
@@ -218,25 +222,34 @@ def seq_die(path):
 
 
 def table(args):
+    gdsdir = pathlib.Path(args.gds_dir)
+    if args.bank_um:
+        bw, bh = args.bank_um
+        b_src = "given on the command line"
+    else:
+        bw, bh = bbox(gdsdir / "sram_bank.gds", "sram_bank")
+        b_src = f"bounding box of sram_bank in {os.path.relpath(gdsdir / 'sram_bank.gds', ROOT)}"
     if args.array_um:
         aw, ah = args.array_um
         a_src = "given on the command line"
     else:
-        aw, ah = array_bbox(args.gds)
-        a_src = f"bounding box of sram_array in {os.path.relpath(args.gds, ROOT)}"
+        aw, ah = bbox(gdsdir / "sram_array.gds", "sram_array")
+        a_src = f"bounding box of sram_array in {os.path.relpath(gdsdir / 'sram_array.gds', ROOT)}"
     alpha, beta, lo, hi = calibrate()
     blocks = periphery(alpha, beta)
     ncap, plate, foot = mim()
     rows = []
-    a_arr = aw * ah
-    rows.append(("sram_array (drawn, with ties and dummies)", f"{a_arr:,.0f}",
+    a_bank = bw * bh
+    rows.append(("bank (drawn: sram_array, 16 sram_col, 16 sram_rowdrv, predecoded lines, ties)",
+                 f"{a_bank:,.0f}", f"{bw:.2f} x {bh:.2f} um, {b_src}"))
+    rows.append(("of which sram_array (drawn, with ties and dummies)", f"{aw * ah:,.0f}",
                  f"{aw:.2f} x {ah:.2f} um, {a_src}"))
     names = {"sram_phasebuf": "phase buffers", "sram_assist": "assist (its devices; Cb, Cx below)",
              "sram_predec": "predecoder", "sram_rowdrv": "row drivers", "sram_col": "columns",
              "sram_wloff": "wordline-off detector"}
     per = {}
     for model, params in read_subckts([NETLIST / "sram_core.sp"])["sram_core"]:
-        if model != "sram_array":
+        if model not in BANK:
             per[model] = per.get(model, 0) + 1
     total_per = 0.0
     for blk, n in per.items():
@@ -245,8 +258,9 @@ def table(args):
         total_per += a
         rows.append((f"{names.get(blk, blk)} ({blk} x {n}) est.", f"{a:,.0f}",
                      f"{n * nmos} MOS at {n * est:,.0f} um2 est., {n * ncells} kit cells at {n * kit:,.0f} um2"))
-    rows.append(("periphery, sum est.", f"{total_per:,.0f}", "cells and devices only, no routing"))
-    rows.append(("periphery placed at 70 % est.", f"{total_per / 0.7:,.0f}", "the sum over 0.7, as a placed block"))
+    rows.append(("periphery outside the bank, sum est.", f"{total_per:,.0f}", "cells and devices only, no routing"))
+    rows.append(("periphery outside the bank placed at 70 % est.", f"{total_per / 0.7:,.0f}",
+                 "the sum over 0.7, as a placed block"))
     rows.append((f"MIM, Cb and Cx ({ncap} cap_cmim)", f"{foot:,.0f}",
                  f"Metal5 footprint of the kit's PCell ({plate:,.0f} um2 of MIM plate)"))
     if args.seq_def:
@@ -256,9 +270,9 @@ def table(args):
     else:
         a_seq = None
         rows.append(("sram_seq (routed die)", "pending", "pending: flow/run.sh's routed sram_seq (6_final.def)"))
-    base = a_arr + total_per / 0.7 + (a_seq or 0.0)
+    base = a_bank + total_per / 0.7 + (a_seq or 0.0)
     tail = "" if a_seq is not None else ", sequencer pending"
-    rows.append(("macro, MIM over the periphery and array est.", f"{base:,.0f}", "array + periphery placed + sequencer" + tail))
+    rows.append(("macro, MIM over the periphery and array est.", f"{base:,.0f}", "bank + periphery placed + sequencer" + tail))
     rows.append(("macro, MIM beside the blocks est.", f"{base + foot:,.0f}", "the above + MIM footprint" + tail))
     out = ["| part | area (um2) | how |", "|---|---:|---|"]
     out += [f"| {a} | {b} | {c} |" for a, b, c in rows]
@@ -266,14 +280,15 @@ def table(args):
     out.append(f"Device estimate (est.): a MOS takes {alpha:.2f} x ng x (L + {PITCH_EXTRA} um) x (W/ng + "
                f"{WIDTH_EXTRA} um) + {beta:.2f} um2, fitted on {len(CALIBRATION)} kit cells, whose LEF "
                f"areas it gives within {lo * 100:+.0f} % to {hi * 100:+.0f} %. The 70 % row stands in for "
-               "placement and routing inside the periphery; the wiring between the periphery and the array "
-               "is in no figure here.")
+               "placement and routing inside the periphery outside the bank; the wiring between it and the "
+               "bank is in no figure here.")
     return "\n".join(out) + "\n"
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description="the macro's area table")
-    ap.add_argument("--gds", default=str(ROOT / "build" / "gds" / "sram_array.gds"))
+    ap.add_argument("--gds-dir", default=str(ROOT / "build" / "gds"))
+    ap.add_argument("--bank-um", nargs=2, type=float, metavar=("W", "H"))
     ap.add_argument("--array-um", nargs=2, type=float, metavar=("W", "H"))
     ap.add_argument("--seq-def", help="the routed sram_seq's DEF (flow/run.sh WORK: results/.../6_final.def)")
     ap.add_argument("--doc", help="replace the area block of this markdown file")
