@@ -84,9 +84,15 @@ class Dev:
     """A PCell placed with its lower left Activ corner at (x, y); r[k], g[k]: x centres of its
     source/drain regions and gates (from the PCell's own contacts and poly); x0, x1: its Activ."""
 
-    def __init__(self, kind, w, ng, x, y):
+    def __init__(self, kind, w, ng, x, y, flat=False):
         c = pcell(kind, w=f"{w:.2f}u", l="0.13u", ng=str(ng))
-        top.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(0, False, x, y)))
+        inst = top.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(0, False, x, y)))
+        if flat:                    # its shapes into the cell itself, to be edited (share())
+            inst.flatten()
+            if c.parent_cells() == 0:
+                del pcells[next(k for k, v in pcells.items() if v is c)]
+                c.delete()
+                c = ly.create_cell(kind, "SG13_dev", {"w": f"{w:.2f}u", "l": "0.13u", "ng": str(ng)})
         cs = sorted({round((s.dbbox().left + s.dbbox().right) / 2, 3) for s in c.each_shape(L(CONT))})
         gs = sorted({round((s.dbbox().left + s.dbbox().right) / 2, 3) for s in c.each_shape(L(POLY))})
         self.r = [x + v for v in cs]
@@ -98,7 +104,7 @@ class Dev:
 # Small devices sit in one band centred on the row (y 1.16), so that Metal1 runs above and below
 # them (levels B0, B1 below; U1, U0 above); the large ones fill the row.
 YC = 1.16
-L0 = 0.60                # left margin: the input strips only (the bank's Via1 lands there)
+L0 = 0.20                # left margin: the input strips reach the edge (the bank's Via1 lands beyond it)
 
 
 def yo(fw):
@@ -130,7 +136,30 @@ GX = nb.x1 + 0.36        # column between nb and the footer: SW contact (bottom)
 xft = Dev("nmos", 2.00, 2, GX + 0.36, 0.66)
 # assist switch xsw CVSS-[SW]-VNEG-[SW]-CVSS-[SW]-VNEG-[SW]-CVSS: four 1.5 um fingers (6.0 um), as tall
 # as the row allows; its gates join in a poly bar under it, contacted in the column GX
-xsw = Dev("nmos", 6.00, 4, xft.x1 + 0.21, 0.32)
+# shares its first CVSS region with the footer's last (share())
+xsw = Dev("nmos", 6.00, 4, xft.r[2] - 0.15, 0.32, flat=True)
+
+
+def share(a, b):
+    """Device b's first source/drain region is device a's last (the same net): b (flattened) loses
+    its contacts and Metal1 there, and its Activ starts 0.23 before its first gate (Act.c), so
+    that the joined Activ steps from a's height to b's 0.15 from a's last gate (Gat.d 0.07); a's
+    contacts serve both."""
+    xr = b.r[0]
+    for spec in (CONT, M1, (8, 2)):
+        for s in list(top.shapes(L(spec)).each()):
+            bb = s.dbbox()
+            if abs((bb.left + bb.right) / 2 - xr) < 0.01:
+                top.shapes(L(spec)).erase(s)
+    for s in list(top.shapes(L(ACT)).each()):
+        bb = s.dbbox()
+        if abs(bb.left - b.x0) < 0.001:
+            top.shapes(L(ACT)).erase(s)
+            if bb.right - bb.left > 0.31:
+                box(ACT, b.g[0] - 0.065 - 0.23, bb.bottom, bb.right, bb.top)
+
+
+share(xft, xsw)
 WC = xsw.x1 + 0.30       # cell width: 0.3 um at the right edge kept free
 
 
@@ -214,7 +243,7 @@ pstub(n1.g[0], B0, 0.95)
 via(1, n1.g[0], B0)
 m2v(n1.g[0], B0, T4)
 via(2, n1.g[0], T4)
-m3pad(n1.g[0], T4, left=0.66, right=0.145)
+box(M3, n1.g[0] - 0.145, 1.62, n1.g[0] + 0.215, T4 + 0.10)   # landing 0.36 x 0.56 (area), clear of PA_N's
 via(3, n1.g[0], T4, land=False)
 track(M4, n1.g[0], p3.g[3], T4)
 # PA_N: top strip to xn1's gate; Metal3 T4 over to xp1
@@ -233,7 +262,7 @@ m1h(n1.r[0] - 0.08, n2.r[0] + 0.13, B1)
 gcon(n2.r[0], B1)
 poly(n2.r[0] - 0.15, B1 + 0.02, n2.g[0] + 0.065, B1 + 0.15)
 pstub(n2.g[0], B1 + 0.10, 0.80)
-XRS = 2.00               # rs up to Metal4 between n1 and n2
+XRS = L0 + 1.40          # rs up to Metal4 between n1 and n2
 via(1, XRS, B1)
 m2v(XRS, B1, TW)
 via(2, XRS, TW)
@@ -247,7 +276,7 @@ m1h(n2.r[1] - 0.08, n3.r[0] + 0.13, B1)
 gcon(n3.r[0], B1)
 poly(n3.r[0] - 0.15, B1 + 0.02, n3.g[0] + 0.065, B1 + 0.15)
 pstub(n3.g[0], B1 + 0.10, 0.95)
-XRN = 3.20               # rs_n from B1 down to B0 between n2 and n3
+XRN = L0 + 2.60          # rs_n from B1 down to B0 between n2 and n3
 box(M1, XRN - 0.08, B0 - 0.08, XRN + 0.08, B1 + 0.08)
 m1h(XRN - 0.08, nb.r[1] + 0.13, B0)
 # VSS (N select): U1 across the VSS regions; a substrate tie above xn3; Metal4 T0 east to the footer
@@ -460,9 +489,9 @@ via(3, GX, T0, land=False)
 # --- footer and switch
 for x in (xft.r[0], xft.r[2]):                        # CVSS: the footer's drains and the switch's
     strip(x, B0, 0.75)                                # first one on B0, the switch's on U0
-strip(xsw.r[0], B0, 0.40)
 m1h(xft.r[0] - 0.08, xsw.r[0] + 0.08, B0)
-for x in (xsw.r[0], xsw.r[2], xsw.r[4]):
+strip(xsw.r[0], 1.2, U0 + 0.08)                       # the shared region (the footer's contacts)
+for x in (xsw.r[2], xsw.r[4]):
     strip(x, 1.7, U0 + 0.08)
 m1h(xsw.r[0] - 0.08, xsw.r[4] + 0.145, U0)
 via(1, xft.r[1], TW)                                  # VSS line on the footer's source
