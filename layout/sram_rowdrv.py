@@ -43,6 +43,17 @@ V3, M4 = (49, 0), (50, 0)
 PIN = {M1: (8, 2), M2: (10, 2), M3: (30, 2), M4: (50, 2)}
 TXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25), M4: (50, 25)}
 
+# The bank's eight predecoded lines run over the cell (the bank script draws them, not this cell):
+# vertical Metal2, BUS_W wide, at BUS_X (cell x, right edge 0), each 0.21 um or more from the cell's
+# own Metal2 in the row and the gap cell. The strips: Metal3, 0.2 um wide, centred at STRIP_Y (an
+# unmirrored row; a mirrored row has them at H - y); PA_N's runs under the four PA_N lines, PB_N's
+# under the four PB_N lines; a row's Via2 (0.19 um) goes where its line crosses its strip, centred
+# on both. The script checks the clearances and the strips' reach.
+BUS_LAYER, BUS_VIA, BUS_W = "Metal2", "Via2", 0.20
+BUS_X = {"PB_N0": -22.21, "PB_N1": -21.80, "PB_N2": -19.94, "PB_N3": -19.53,
+         "PA_N0": -18.46, "PA_N1": -17.43, "PA_N2": -17.02, "PA_N3": -16.61}
+STRIP_LAYER, STRIP_Y = "Metal3", {"PA_N": 2.08, "PB_N": 1.67}
+
 ly = pya.Layout()
 ly.dbu = 0.001
 ly.technology_name = "sg13g2"
@@ -104,7 +115,7 @@ class Dev:
 # Small devices sit in one band centred on the row (y 1.16), so that Metal1 runs above and below
 # them (levels B0, B1 below; U1, U0 above); the large ones fill the row.
 YC = 1.16
-L0 = 0.20                # left margin: the input strips reach the edge (the bank's Via1 lands beyond it)
+L0 = 0.0                 # no left margin: the predecoded lines run over the cell (BUS_X)
 
 
 def yo(fw):
@@ -235,26 +246,28 @@ def rail(x1, x2, name):
 
 
 # --- N select
-# PB_N: bottom strip from the left edge to xn2's gate; up at that gate to Metal4 (T4), over to xp2
-m1h(0, n1.g[0] + 0.13, B0)
-label(M1, "PB_N", 0, B0 - 0.08, 0.30, B0 + 0.08)
+# PB_N: xn2's gate (bottom band) up to its strip, Metal3 T3, which runs east under the four PB_N tracks
+# to XPB, up there to Metal4 T4 and on to xp2
+m1h(n1.g[0] - 0.13, n1.g[0] + 0.45, B0)              # Metal1 area (M1.d)
 gcon(n1.g[0], B0)
 pstub(n1.g[0], B0, 0.95)
 via(1, n1.g[0], B0)
-m2v(n1.g[0], B0, T4)
-via(2, n1.g[0], T4)
-box(M3, n1.g[0] - 0.145, 1.62, n1.g[0] + 0.215, T4 + 0.10)   # landing 0.36 x 0.56 (area), clear of PA_N's
-via(3, n1.g[0], T4, land=False)
-track(M4, n1.g[0], p3.g[3], T4)
-# PA_N: top strip to xn1's gate; Metal3 T4 over to xp1
-m1h(0, n1.g[1] + 0.13, U0)
-label(M1, "PA_N", 0, U0 - 0.08, 0.30, U0 + 0.08)
+m2v(n1.g[0], B0, T3)
+via(2, n1.g[0], T3)
+XPB = L0 + 4.80          # the PB_N strip's east end: 0.26 past the last PB_N track, clear of FT's Metal3
+track(M3, n1.g[0], XPB, T3)
+label(M3, "PB_N", n1.g[0] - 0.145, T3 - 0.10, n1.g[0] + 0.155, T3 + 0.10)
+via(3, XPB, T3, land=False)
+box(M4, XPB - 0.145, T3 - 0.10, XPB + 0.145, T4 + 0.10)
+track(M4, XPB, p3.g[3], T4)
+# PA_N: xn1's gate (top band) up to its strip, Metal3 T4, which runs east under the four PA_N tracks to xp1
 gcon(n1.g[1], U0)
 pstub(n1.g[1], 1.35, U0)
 upad(n1.g[1])
 m2v(n1.g[1], U0 - 0.30, UV)
 via(2, n1.g[1], U0)
 track(M3, n1.g[1], p3.g[2], T4)
+label(M3, "PA_N", n1.g[1] - 0.145, T4 - 0.10, n1.g[1] + 0.155, T4 + 0.10)
 # rs: n1's two rs regions and xn3's gate (contact moved under xn3's VSS region) on B1; Metal4 on TW east
 strip(n1.r[0], B1 - 0.08, 1.10)
 strip(n1.r[2], B1 - 0.08, 1.10)
@@ -550,6 +563,35 @@ box(CONT, XN - 0.08, 0.40, XN + 0.08, 0.56, gap)
 box(M1, XN - 0.145, 0.33, XN + 0.145, 0.77, gap)
 box(V1, XN - 0.095, 0.455, XN + 0.095, 0.645, gap)
 
+# ---------------------------------------------------------------- the bus's tracks, checked
+def region(cell, spec):
+    return pya.Region(cell.begin_shapes_rec(L(spec))).merged()
+
+
+for c in (top, gap):
+    m2 = region(c, M2)
+    for n, x in BUS_X.items():
+        keep = pya.Region(pya.DBox(x - BUS_W / 2 - 0.21, 0, x + BUS_W / 2 + 0.21, H).to_itype(ly.dbu))
+        if not (m2 & keep).is_empty():
+            raise RuntimeError(f"{c.name}: Metal2 within 0.21 um of the {n} line at x {x}")
+m3 = region(top, M3)
+for n, x in BUS_X.items():
+    y = STRIP_Y[n[:4]]
+    land = pya.Region(pya.DBox(x - 0.145, y - 0.10, x + 0.145, y + 0.10).to_itype(ly.dbu))
+    if not (land - m3).is_empty():
+        raise RuntimeError(f"the {n[:4]} strip does not reach the {n} line at x {x}")
+
+
+def bus(cell, rows, y1):
+    """The eight lines over rows (y0, mirrored, index) and a row's two Via2, as the bank draws them."""
+    for n, x in BUS_X.items():
+        box(M2, x - BUS_W / 2, 0, x + BUS_W / 2, y1, cell)
+    for y0, mir, r in rows:
+        for n in (f"PA_N{r % 4}", f"PB_N{r // 4}"):
+            y = y0 + (H - STRIP_Y[n[:4]] if mir else STRIP_Y[n[:4]])
+            box((29, 0), BUS_X[n] - 0.095, y - 0.095, BUS_X[n] + 0.095, y + 0.095, cell)
+
+
 # ---------------------------------------------------------------- pair and stack
 # pair: row 0 and row 1 mirrored in y about its own middle, as the array's rows; stack: rows 6, 7,
 # the gap, rows 8, 9 (the bank's middle), for DRC of every abutment and tools/layout_rules.py
@@ -564,13 +606,18 @@ pair.insert(pya.DCellInstArray(top.cell_index(), row_trans(0, False)))
 pair.insert(pya.DCellInstArray(top.cell_index(), row_trans(H, True)))
 stack = ly.create_cell("sram_rowdrv_stack")
 y = 0.0
+rows = []
 for r in (6, 7, "gap", 8, 9):
     if r == "gap":
         stack.insert(pya.DCellInstArray(gap.cell_index(), pya.DTrans(0, False, 0, y)))
         y += GAPH
     else:
         stack.insert(pya.DCellInstArray(top.cell_index(), row_trans(y, r % 2 == 1)))
+        rows.append((y, r % 2 == 1, r))
         y += H
+# the bank's lines and vias over the pair (rows 0, 1) and the stack, for DRC of the interface
+bus(pair, [(0, False, 12), (H, True, 13)], 2 * H)    # vias of rows 12, 13 (PB_N3; the stack has PB_N1, 2)
+bus(stack, rows, y)
 
 os.makedirs(OUT, exist_ok=True)
 opt = pya.SaveLayoutOptions()
