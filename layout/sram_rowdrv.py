@@ -50,8 +50,8 @@ TXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25), M4: (50, 25)}
 # under the four PB_N lines; a row's Via2 (0.19 um) goes where its line crosses its strip, centred
 # on both. The script checks the clearances and the strips' reach.
 BUS_LAYER, BUS_VIA, BUS_W = "Metal2", "Via2", 0.20
-BUS_X = {"PB_N0": -22.21, "PB_N1": -21.80, "PB_N2": -19.94, "PB_N3": -19.53,
-         "PA_N0": -18.46, "PA_N1": -17.43, "PA_N2": -17.02, "PA_N3": -16.61}
+BUS_X = {"PB_N0": -21.84, "PB_N1": -21.43, "PB_N2": -19.57, "PB_N3": -19.16,
+         "PA_N0": -18.09, "PA_N1": -17.06, "PA_N2": -16.65, "PA_N3": -16.24}
 STRIP_LAYER, STRIP_Y = "Metal3", {"PA_N": 2.08, "PB_N": 1.67}
 
 ly = pya.Layout()
@@ -135,10 +135,11 @@ P0 = n4.x1 + 0.62        # NW.d 0.31 from N+ Activ, NW.c 0.31 around P+ Activ
 p3 = Dev("pmos", 1.68, 4, P0, yo(0.42))
 p1 = Dev("pmos", 0.84, 2, p3.x1 + 0.21, yo(0.42))
 p2 = Dev("pmos", 1.68, 2, p1.x1 + 0.21, yo(0.84))
-XT = p2.x1 + 0.36       # n-well tie column (0.36 from the PMOS pSD edges, pSD.d 0.18 + 0.18)
 # wordline pull-up VDD-[rs_n]-n4-[WLEN_N]-WL-[WLEN_N]-n4-[rs_n]-VDD: xp4 and xp5 as two 1.2 um fingers each
-pa = Dev("pmos", 4.80, 4, XT + 0.30 + 0.36, 0.56)
-NB0 = pa.x1 + 0.62
+pa = Dev("pmos", 4.80, 4, p2.x1 + 0.21, 0.56)
+XT = pa.x1 + 0.21        # n-well tie right of the pull-up, on its VDD region (pSD.d1 0.03 from its pSD)
+NWR = XT + 0.30 + 0.24   # the n-well's right edge (NW.e 0.24 around the tie)
+NB0 = NWR + 0.31         # NW.d
 # wordline pull-downs on VNEG, 0.6 um fingers: WL-[rs_n]-n6-[rs_n]-VNEG-[WLEN_N]-WL-[WLEN_N]-VNEG-[aln]-n10-[aln]-SW
 # (xn6a xn6b, xn5 as two 0.6 um fingers, xn10b xn10a)
 nb = Dev("nmos", 3.60, 6, NB0, 0.86)
@@ -403,14 +404,12 @@ strip(p2.r[1], 0.555, 0.80)
 via(1, p2.r[1], T1)
 box(M2, p2.r[1] - 0.145, 0.34, p2.r[1] + 0.145, 0.84)
 via(2, p2.r[1], T1)
-# n-well tie (Activ, three contacts, Metal1) between the select PMOS and the pull-up
+# n-well tie (Activ, three contacts, Metal1) right of the pull-up, joined to its VDD region on Metal1
 box(ACT, XT, 0.66, XT + 0.30, 1.66)
 for k in range(3):
     box(CONT, XT + 0.07, 0.75 + 0.34 * k, XT + 0.23, 0.91 + 0.34 * k)
 box(M1, XT + 0.07, 0.70, XT + 0.23, 1.64)
-via(1, XT + 0.15, 0.80)
-box(M2, XT + 0.005, 0.40, XT + 0.295, 0.90)
-via(2, XT + 0.15, T1)
+box(M1, pa.r[4], 1.08, XT + 0.15, 1.24)
 for x in (pa.r[0], pa.r[4]):
     via(1, x, T1)
     box(M2, x - 0.145, 0.40, x + 0.145, 0.90)
@@ -540,7 +539,7 @@ for y in (0.30, 0.71, 1.57, 1.98):
 box(M4, XS - 0.145, 0.20, WC, 2.12)
 label(M4, "CVSS", WC - 0.30, 0.20, WC, 2.12)
 # n-well: one column over all PMOS and the tie
-box(NWELL, P0 - 0.31, 0, pa.x1 + 0.31, H)
+box(NWELL, P0 - 0.31, 0, NWR, H)
 top.transform(pya.DTrans(-WC, 0))
 
 # ---------------------------------------------------------------- the gap cell (array's middle tap row)
@@ -551,7 +550,7 @@ gap = ly.create_cell("sram_rowdrv_gap")
 for (x1, x2) in ((n3.g[1] - 0.145, n3.g[1] + 0.145), (pa.r[4] - 0.145, pa.r[4] + 0.145),
                  (nb.r[3] - 0.145, nb.r[3] + 0.145), (xft.r[1] - 0.145, xft.r[1] + 0.145), VNX):
     box(M2, x1 - WC, 0, x2 - WC, GAPH, gap)
-box(NWELL, P0 - 0.31 - WC, 0, pa.x1 + 0.31 - WC, GAPH, gap)
+box(NWELL, P0 - 0.31 - WC, 0, NWR - WC, GAPH, gap)
 ptg = pcell("ptap1", w="0.50u", l="0.60u")
 XG = xft.r[1] - WC
 gap.insert(pya.DCellInstArray(ptg.cell_index(), pya.DTrans(0, False, XG - 0.25, 0.25)))
@@ -564,6 +563,12 @@ box(M1, XN - 0.145, 0.33, XN + 0.145, 0.77, gap)
 box(V1, XN - 0.095, 0.455, XN + 0.095, 0.645, gap)
 
 # ---------------------------------------------------------------- the bus's tracks, checked
+# placed in the gaps of the cell's Metal2 over the select NMOS and the well gap (um from the left edge)
+XL_BUS = {"PB_N0": 1.86, "PB_N1": 2.27, "PB_N2": 4.13, "PB_N3": 4.54,
+          "PA_N0": 5.61, "PA_N1": 6.64, "PA_N2": 7.05, "PA_N3": 7.46}
+if any(abs(BUS_X[n] - (XL_BUS[n] - WC)) > 1e-6 for n in BUS_X):
+    raise RuntimeError("BUS_X in the header is not the tracks' place: "
+                       + ", ".join(f'"{n}": {XL_BUS[n] - WC:.2f}' for n in XL_BUS))
 def region(cell, spec):
     return pya.Region(cell.begin_shapes_rec(L(spec))).merged()
 
