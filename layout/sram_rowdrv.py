@@ -50,8 +50,8 @@ TXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25), M4: (50, 25)}
 # under the four PB_N lines; a row's Via2 (0.19 um) goes where its line crosses its strip, centred
 # on both. The script checks the clearances and the strips' reach.
 BUS_LAYER, BUS_VIA, BUS_W = "Metal2", "Via2", 0.20
-BUS_X = {"PB_N0": -21.84, "PB_N1": -21.43, "PB_N2": -19.57, "PB_N3": -19.16,
-         "PA_N0": -18.09, "PA_N1": -17.06, "PA_N2": -16.65, "PA_N3": -16.24}
+BUS_X = {"PB_N0": -21.33, "PB_N1": -20.92, "PB_N2": -19.06, "PB_N3": -18.65,
+         "PA_N0": -17.58, "PA_N1": -16.55, "PA_N2": -16.14, "PA_N3": -15.73}
 STRIP_LAYER, STRIP_Y = "Metal3", {"PA_N": 2.08, "PB_N": 1.67}
 
 ly = pya.Layout()
@@ -142,8 +142,34 @@ NWR = XT + 0.30 + 0.24   # the n-well's right edge (NW.e 0.24 around the tie)
 NB0 = NWR + 0.31         # NW.d
 # wordline pull-downs on VNEG, 0.6 um fingers: WL-[rs_n]-n6-[rs_n]-VNEG-[WLEN_N]-WL-[WLEN_N]-VNEG-[aln]-n10-[aln]-SW
 # (xn6a xn6b, xn5 as two 0.6 um fingers, xn10b xn10a)
-nb = Dev("nmos", 3.60, 6, NB0, 0.86)
-GX = nb.x1 + 0.36        # column between nb and the footer: SW contact (bottom), FT contact (top), a substrate tie
+# (xn6a xn6b, xn5 as one 1.2 um finger, xn10b xn10a): VNEG-[rs_n]-n6-[rs_n]-WL | WL-[WLEN_N]-VNEG |
+# VNEG-[aln]-n10-[aln]-SW, the regions between the three shared (tall_between())
+nb6 = Dev("nmos", 1.20, 2, NB0, 0.86)
+x5 = Dev("nmos", 1.20, 1, nb6.r[2] - 0.15, 0.56, flat=True)
+
+
+def tall_between(d):
+    """A one-finger device d (flattened) between two shorter ones that share its two regions: d
+    loses its contacts and Metal1 there, and its Activ ends 0.23 beyond its gate on each side
+    (Act.c), 0.15 from the neighbours' gates (Gat.d 0.07); their contacts serve it."""
+    for spec in (CONT, M1, (8, 2)):
+        for s in list(top.shapes(L(spec)).each()):
+            bb = s.dbbox()
+            if min(abs((bb.left + bb.right) / 2 - x) for x in d.r) < 0.01:
+                top.shapes(L(spec)).erase(s)
+    y = None
+    for s in list(top.shapes(L(ACT)).each()):
+        bb = s.dbbox()
+        if bb.left > d.x0 - 0.001 and bb.right < d.x1 + 0.001:
+            top.shapes(L(ACT)).erase(s)
+            if y is None or bb.top - bb.bottom > y[1] - y[0]:
+                y = (bb.bottom, bb.top)
+    box(ACT, d.g[0] - 0.295, y[0], d.g[0] + 0.295, y[1])
+
+
+tall_between(x5)
+n10 = Dev("nmos", 1.20, 2, x5.r[1] - 0.15, 0.86)
+GX = n10.x1 + 0.36        # column between nb and the footer: SW contact (bottom), FT contact (top), a substrate tie
 # footer xft CVSS-[FT]-VSS-[FT]-CVSS, two 1.0 um fingers
 xft = Dev("nmos", 2.00, 2, GX + 0.36, 0.66)
 # assist switch xsw CVSS-[SW]-VNEG-[SW]-CVSS-[SW]-VNEG-[SW]-CVSS: four 1.5 um fingers (6.0 um), as tall
@@ -177,7 +203,6 @@ WC = xsw.x1 + 0.30       # cell width: 0.3 um at the right edge kept free
 
 # ---------------------------------------------------------------- wiring
 B0, B1, U1, U0 = 0.24, 0.62, 1.63, 2.08          # Metal1 levels (0.16 wide): bands and the two inner tracks
-U1N = 1.72               # U1 over the pull-downs (their drains end at 1.46)
 UV = 2.10                # Via1 on the top band: its Metal1 1.89..2.21, 0.18 above U1
 T0, T1, TW, T3, T4 = 0.24, 0.65, 1.16, 1.67, 2.08  # Metal3 / Metal4 tracks (0.2 wide)
 
@@ -292,7 +317,7 @@ poly(n3.r[0] - 0.15, B1 + 0.02, n3.g[0] + 0.065, B1 + 0.15)
 pstub(n3.g[0], B1 + 0.10, 0.95)
 XRN = L0 + 2.60          # rs_n from B1 down to B0 between n2 and n3
 box(M1, XRN - 0.08, B0 - 0.08, XRN + 0.08, B1 + 0.08)
-m1h(XRN - 0.08, nb.r[1] + 0.13, B0)
+m1h(XRN - 0.08, nb6.r[1] + 0.13, B0)
 # VSS (N select): U1 across the VSS regions; a substrate tie above xn3; Metal4 T0 east to the footer
 for x in (n1.r[1], n3.r[0], n3.r[2]):
     strip(x, 1.2, U1 + 0.08)
@@ -421,10 +446,10 @@ box(M1, p2.r[0] - 0.08, 0.74, p2.r[0] + 0.08, 0.95)
 via(1, p2.r[0], 0.85)
 m2v(p2.r[0], T0, 0.85)
 via(2, p2.r[0], T0)
-track(M3, p2.r[0], nb.r[6], T0)
-via(2, nb.r[6], T0)
-m2v(nb.r[6], T0, T0 + 0.20)
-via(1, nb.r[6], B0)
+track(M3, p2.r[0], n10.r[2], T0)
+via(2, n10.r[2], T0)
+m2v(n10.r[2], T0, T0 + 0.20)
+via(1, n10.r[2], B0)
 
 # --- wordline pull-up: VDD-[rs_n]-n4-[WLEN_N]-WL-[WLEN_N]-n4-[rs_n]-VDD
 for g in (pa.g[0], pa.g[3]):
@@ -444,37 +469,35 @@ via(2, pa.r[2], TW)
 box(M3, pa.r[2] - 0.145, TW - 0.10, WC, TW + 0.10)    # to the right edge exactly
 label(M3, "WL", WC - 0.30, TW - 0.10, WC, TW + 0.10)
 
-# --- wordline pull-downs: WL-[rs_n]-n6-[rs_n]-VNEG-[WLEN_N]-WL-[WLEN_N]-VNEG-[aln]-n10-[aln]-SW
-poly(nb.g[0] - 0.065, 0.26, nb.g[1] + 0.065, 0.39)    # rs_n bar, contact under n6
-gcon(nb.r[1], B0)
-for g in nb.g[0:2]:
+# --- wordline pull-downs: VNEG-[rs_n]-n6-[rs_n]-WL-[WLEN_N]-VNEG-[aln]-n10-[aln]-SW
+poly(nb6.g[0] - 0.065, 0.26, nb6.g[1] + 0.065, 0.39)  # rs_n bar, contact under n6
+gcon(nb6.r[1], B0)
+for g in nb6.g:
     pstub(g, 0.30, 0.75)
-for (ga, gb, xc) in ((nb.g[2], nb.g[3], nb.r[3]), (nb.g[4], nb.g[5], nb.r[5])):   # WLEN_N, aln bars on top
-    poly(ga - 0.065, 1.93, gb + 0.065, 2.10)
-    gcon(xc, U0)
-    pstub(ga, 1.60, 2.10)
-    pstub(gb, 1.60, 2.10)
-m1h(pa.r[2] - 0.13, nb.r[3] + 0.13, U0)                # WLEN_N
-upad(nb.r[3], small=True)
-rail(nb.r[3] - 0.145, nb.r[3] + 0.145, "WLEN_N")
-upad(nb.r[5])                                   # aln from Metal3 T4
-m2v(nb.r[5], U0 - 0.30, UV)
-via(2, nb.r[5], U0)
-track(M3, p2.g[0], nb.r[5], T4)
-strip(nb.r[0], 1.4, U1N + 0.08)                       # the two WL regions joined on U1
-strip(nb.r[3], 1.4, U1N + 0.08)
-m1h(nb.r[0] - 0.08, nb.r[3] + 0.08, U1N)
-via(1, nb.r[0], TW)
-box(M2, nb.r[0] - 0.19, TW - 0.19, nb.r[0] + 0.19, TW + 0.19)
-via(2, nb.r[0], TW)
-for x in (nb.r[2], nb.r[4]):                          # VNEG down to Metal4 T1
+gcon(x5.g[0], U0)                                     # WLEN_N on xn5's gate, over it
+pstub(x5.g[0], 1.80, 2.10)
+poly(n10.g[0] - 0.065, 1.93, n10.g[1] + 0.065, 2.10)  # aln bar on top, contact over n10
+gcon(n10.r[1], U0)
+for g in n10.g:
+    pstub(g, 1.60, 2.10)
+m1h(pa.r[2] - 0.13, x5.g[0] + 0.13, U0)               # WLEN_N, its line over n6
+upad(nb6.r[1], small=True)
+rail(nb6.r[1] - 0.145, nb6.r[1] + 0.145, "WLEN_N")
+upad(n10.r[1])                                        # aln from Metal3 T4
+m2v(n10.r[1], U0 - 0.30, UV)
+via(2, n10.r[1], U0)
+track(M3, p2.g[0], n10.r[1], T4)
+via(1, x5.r[0], TW)                                   # WL up to Metal3 TW
+box(M2, x5.r[0] - 0.145, TW - 0.25, x5.r[0] + 0.145, TW + 0.25)
+via(2, x5.r[0], TW)
+for x in (nb6.r[0], x5.r[1]):                         # VNEG down to Metal4 T1
     via(1, x, 0.96)
     m2v(x, T1, 0.96)
     via(2, x, T1)
     m3pad(x, T1)
     via(3, x, T1, land=False)
-strip(nb.r[6], B0, 0.90)                              # SW to the switch's gate contact (bottom band)
-m1h(nb.r[6] - 0.08, GX + 0.08, B0)
+strip(n10.r[2], B0, 0.90)                             # SW to the switch's gate contact (bottom band)
+m1h(n10.r[2] - 0.08, GX + 0.08, B0)
 
 # --- column GX: SW contact (bottom), FT contact (top), substrate tie between them
 gcon(GX, B0, tall=True)
@@ -548,7 +571,7 @@ top.transform(pya.DTrans(-WC, 0))
 GAPH = 1.10
 gap = ly.create_cell("sram_rowdrv_gap")
 for (x1, x2) in ((n3.g[1] - 0.145, n3.g[1] + 0.145), (pa.r[4] - 0.145, pa.r[4] + 0.145),
-                 (nb.r[3] - 0.145, nb.r[3] + 0.145), (xft.r[1] - 0.145, xft.r[1] + 0.145), VNX):
+                 (nb6.r[1] - 0.145, nb6.r[1] + 0.145), (xft.r[1] - 0.145, xft.r[1] + 0.145), VNX):
     box(M2, x1 - WC, 0, x2 - WC, GAPH, gap)
 box(NWELL, P0 - 0.31 - WC, 0, NWR - WC, GAPH, gap)
 ptg = pcell("ptap1", w="0.50u", l="0.60u")
