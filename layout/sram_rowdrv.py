@@ -50,8 +50,8 @@ TXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25), M4: (50, 25)}
 # under the four PB_N lines; a row's Via2 (0.19 um) goes where its line crosses its strip, centred
 # on both. The script checks the clearances and the strips' reach.
 BUS_LAYER, BUS_VIA, BUS_W = "Metal2", "Via2", 0.20
-BUS_X = {"PB_N0": -21.33, "PB_N1": -20.92, "PB_N2": -19.06, "PB_N3": -18.65,
-         "PA_N0": -17.58, "PA_N1": -16.55, "PA_N2": -16.14, "PA_N3": -15.73}
+BUS_X = {"PB_N0": -20.82, "PB_N1": -20.41, "PB_N2": -18.55, "PB_N3": -18.14,
+         "PA_N0": -17.07, "PA_N1": -16.04, "PA_N2": -15.63, "PA_N3": -15.22}
 STRIP_LAYER, STRIP_Y = "Metal3", {"PA_N": 2.08, "PB_N": 1.67}
 
 ly = pya.Layout()
@@ -169,11 +169,12 @@ def tall_between(d):
 
 tall_between(x5)
 n10 = Dev("nmos", 1.20, 2, x5.r[1] - 0.15, 0.86)
-GX = n10.x1 + 0.36        # column between nb and the footer: SW contact (bottom), FT contact (top), a substrate tie
+# the footer 0.21 from the pull-downs (Act.b): the switch's gate contact sits under xn10's SW region, the
+# footer's over its own VSS region
 # footer xft CVSS-[FT]-VSS-[FT]-CVSS, two 1.0 um fingers
-xft = Dev("nmos", 2.00, 2, GX + 0.36, 0.66)
+xft = Dev("nmos", 2.00, 2, n10.x1 + 0.21, 0.66)
 # assist switch xsw CVSS-[SW]-VNEG-[SW]-CVSS-[SW]-VNEG-[SW]-CVSS: four 1.5 um fingers (6.0 um), as tall
-# as the row allows; its gates join in a poly bar under it, contacted in the column GX
+# as the row allows; its gates join in a poly bar under it and the footer, contacted under xn10's SW region
 # shares its first CVSS region with the footer's last (share())
 xsw = Dev("nmos", 6.00, 4, xft.r[2] - 0.15, 0.32, flat=True)
 
@@ -324,7 +325,7 @@ for x in (n1.r[1], n3.r[0], n3.r[2]):
 strip(n2.r[0], 1.3, U1 + 0.08)
 m1h(n1.r[1] - 0.08, n3.r[2] + 0.08, U1)
 ptap = pcell("ptap1", w="0.34u", l="0.51u")   # pSD 0.30 above xn3's gate (pSD.j), to the edge: 0.26 um2
-XP = n2.x0 - 0.15
+XP = n3.r[0] - 0.17       # over xn7's VSS region: the cell's one substrate tie (LU.b: 20 um to the switch)
 top.insert(pya.DCellInstArray(ptap.cell_index(), pya.DTrans(0, False, XP, 1.70)))
 box(PSD, XP - 0.03, 1.67, XP + 0.37, H)          # to the edge: merges with the mirrored row's
 box(M1, XP + 0.09, U1, XP + 0.25, 1.98)
@@ -366,7 +367,7 @@ pstub(p2.g[0], 1.70, U0)
 upad(p2.g[0])
 m2v(p2.g[0], U0 - 0.30, UV)
 via(2, p2.g[0], U0)
-# FT: xn11a's drain up to Metal3 T3, to xp11's drain and the footer's gate contact (top band, column GX)
+# FT: xn11a's drain up to Metal3 T3, to xp11's drain and over xn10's SW region (top band), on to the footer
 box(M1, n4.r[2] - 0.145, 1.00, n4.r[2] + 0.145, 1.32)
 via(1, n4.r[2], TW)
 m2v(n4.r[2], TW, T3)
@@ -374,7 +375,7 @@ via(2, n4.r[2], T3)
 via(1, p1.r[0], 1.20)
 m2v(p1.r[0], 1.20, T3)
 via(2, p1.r[0], T3)
-track(M3, n4.r[2], GX, T3)
+track(M3, n4.r[2], n10.r[2], T3)
 # VNEG from xn11b: Metal4 T1 east to the VNEG line
 box(M1, n4.r[0] - 0.145, 1.00, n4.r[0] + 0.145, 1.32)
 via(1, n4.r[0], TW)
@@ -497,29 +498,20 @@ for x in (nb6.r[0], x5.r[1]):                         # VNEG down to Metal4 T1
     m3pad(x, T1)
     via(3, x, T1, land=False)
 strip(n10.r[2], B0, 0.90)                             # SW to the switch's gate contact (bottom band)
-m1h(n10.r[2] - 0.08, GX + 0.08, B0)
 
-# --- column GX: SW contact (bottom), FT contact (top), substrate tie between them
-gcon(GX, B0, tall=True)
-poly(GX - 0.15, 0.09, xsw.g[3] + 0.065, 0.22)         # SW bar under the footer and the switch
+# --- the switch's and the footer's gate contacts
+gcon(n10.r[2], B0)                                    # SW: under xn10's SW region
+poly(n10.r[2] - 0.15, 0.09, xsw.g[3] + 0.065, 0.22)   # SW bar under the footer and the switch
 for g in xsw.g:
     pstub(g, 0.09, 0.40)
-gcon(GX, U0, tall=True)
-box(M1, GX - 0.145, 1.84, GX + 0.145, 2.21)
-poly(GX - 0.15, 1.93, xft.g[1] + 0.065, 2.23)         # FT bar over the footer
+upad(n10.r[2])                                        # FT: Metal3 T3 down over xn10's SW region, Metal1
+m2v(n10.r[2], T3, UV)                                 # U0 on to the footer's FT bar, contacted over its
+via(2, n10.r[2], T3)                                  # VSS region
+m1h(n10.r[2] - 0.145, xft.r[1] + 0.13, U0)
+gcon(xft.r[1], U0)
+poly(xft.g[0] - 0.065, 1.93, xft.g[1] + 0.065, 2.10)
 for g in xft.g:
     pstub(g, 1.80, 2.10)
-upad(GX)
-m2v(GX, T3, UV)
-via(2, GX, T3)
-ptap2 = pcell("ptap1", w="0.30u", l="1.00u")
-top.insert(pya.DCellInstArray(ptap2.cell_index(), pya.DTrans(0, False, GX - 0.15, 0.66)))
-box(M1, GX - 0.08, 0.66, GX + 0.08, 1.20)
-via(1, GX, 0.90)
-box(M2, GX - 0.145, 0.14, GX + 0.145, 1.00)
-via(2, GX, T0)
-box(M3, GX - 0.145, 0.14, GX + 0.145, 0.64)
-via(3, GX, T0, land=False)
 
 # --- footer and switch
 for x in (xft.r[0], xft.r[2]):                        # CVSS: the footer's drains and the switch's
