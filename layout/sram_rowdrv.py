@@ -5,21 +5,27 @@
 # the upper mirrored in y as the array's rows are, and the gap cell sram_rowdrv_gap for the array's
 # middle tap row); prints the cell size.
 #
-# Frame: y 0..2.32 (one row), x -W..0, the right edge abutting the array's left edge (0.3 um there kept
-# free). Every gate crosses the row (vertical poly), so fingers run along it. Left to right: the select
-# NMOS (xn1-xn3, xn7-xn9, xn11), the n-well column (select PMOS xp1-xp3, xp6, xp7, xp9-xp11, its tie,
-# the wordline pull-up xp4/xp5), the wordline pull-downs (xn5, xn6, xn10), a contact column (GX), the
-# footer xft and the assist switch xsw, the CVSS stack up to Metal4.
+# Frame: y 0..2.32 (one row), x -W..0 (W 22.68), the right edge abutting the array's left edge (0.3 um
+# there kept free). Every gate crosses the row (vertical poly), so fingers run along it. Left to right:
+# the select NMOS (xn1-xn3, xn7-xn9, xn11), the n-well column (select PMOS xp1-xp3, xp6, xp7, xp9-xp11,
+# the wordline pull-up xp4/xp5, the n-well tie), the wordline pull-downs (xn6, xn5, xn10), the footer
+# xft and the assist switch xsw, the CVSS stack up to Metal4. Regions of one net shared between
+# devices of different finger widths: xn6/xn5/xn10 (WL, VNEG) and xft/xsw (CVSS).
 # The small devices sit centred on the row, so that Metal1 runs beside them on four levels: B0 (y 0.24,
 # the bottom band, also the large devices' gate contacts), B1 (0.62), U1 (1.63) and U0 (2.08, the top
 # band). Mirrored rows put these bands 0.18 um (poly) and 0.32 um (Metal1) from their neighbour's.
 # Metal3 and Metal4 tracks 0.2 wide at y 0.24, 0.65, 1.16, 1.67, 2.08 carry what crosses the cell; WL
 # leaves on Metal3 at y 1.16, CVSS on Metal4 y 0.20..2.12. Metal5 stays free.
 # Vertical lines through the full height (abutting rows join them), Metal2: ASEL_N, VDD, WLEN_N, VSS,
-# VNEG (1.27 um wide over the switch). PA_N and PB_N: Metal1 strips at the left edge (top and bottom
-# band), 0.6 um of strip left of the first device for the bank's Via1.
-# Substrate ties: one over xn3 and one in column GX (LU.b: 20 um); n-well tie: a column between the
-# select PMOS and the pull-up (LU.a). The gap cell carries the lines and one tie of each kind.
+# VNEG (1.27 um wide over the switch).
+# The bank's eight predecoded lines run over the cell, not beside it (BUS_X below): the cell keeps
+# eight Metal2 tracks free over its left 7.6 um; the inputs PA_N and PB_N are Metal3 strips (T4 and
+# T3) that run under their four tracks, each labelled at its gate's via stack; the bank puts one Via2
+# a row where the row's line crosses its strip. The pair and stack cells draw the lines and vias (DRC
+# of the interface); the row cell does not (its LVS would see eight more nets).
+# Substrate tie: one, over xn7's VSS region (LU.b 19.46 um to the switch's far end in the row alone;
+# the neighbours' bring it to 5.3 um in the stack); n-well tie: right of the pull-up, on its VDD
+# region (LU.a 8.16 um). The gap cell carries the lines and one tie of each kind.
 #
 # Line resistance as drawn (estimate: C-only extraction shows none; the kit's typical sheet
 # resistances, libs.tech/parasitics/itf/sg13g2_typ.itf: Metal1 0.110, Metal2-4 0.088 ohm/sq, Via 9 ohm):
@@ -140,9 +146,8 @@ pa = Dev("pmos", 4.80, 4, p2.x1 + 0.21, 0.56)
 XT = pa.x1 + 0.21        # n-well tie right of the pull-up, on its VDD region (pSD.d1 0.03 from its pSD)
 NWR = XT + 0.30 + 0.24   # the n-well's right edge (NW.e 0.24 around the tie)
 NB0 = NWR + 0.31         # NW.d
-# wordline pull-downs on VNEG, 0.6 um fingers: WL-[rs_n]-n6-[rs_n]-VNEG-[WLEN_N]-WL-[WLEN_N]-VNEG-[aln]-n10-[aln]-SW
-# (xn6a xn6b, xn5 as two 0.6 um fingers, xn10b xn10a)
-# (xn6a xn6b, xn5 as one 1.2 um finger, xn10b xn10a): VNEG-[rs_n]-n6-[rs_n]-WL | WL-[WLEN_N]-VNEG |
+# wordline pull-downs on VNEG (xn6a xn6b 0.6 um, xn5 as one 1.2 um finger, xn10b xn10a 0.6 um):
+# VNEG-[rs_n]-n6-[rs_n]-WL | WL-[WLEN_N]-VNEG |
 # VNEG-[aln]-n10-[aln]-SW, the regions between the three shared (tall_between())
 nb6 = Dev("nmos", 1.20, 2, NB0, 0.86)
 x5 = Dev("nmos", 1.20, 1, nb6.r[2] - 0.15, 0.56, flat=True)
@@ -169,9 +174,8 @@ def tall_between(d):
 
 tall_between(x5)
 n10 = Dev("nmos", 1.20, 2, x5.r[1] - 0.15, 0.86)
-# the footer 0.21 from the pull-downs (Act.b): the switch's gate contact sits under xn10's SW region, the
-# footer's over its own VSS region
-# footer xft CVSS-[FT]-VSS-[FT]-CVSS, two 1.0 um fingers
+# footer xft CVSS-[FT]-VSS-[FT]-CVSS, two 1.0 um fingers, 0.21 from the pull-downs (Act.b); its gate
+# contact over its VSS region
 xft = Dev("nmos", 2.00, 2, n10.x1 + 0.21, 0.66)
 # assist switch xsw CVSS-[SW]-VNEG-[SW]-CVSS-[SW]-VNEG-[SW]-CVSS: four 1.5 um fingers (6.0 um), as tall
 # as the row allows; its gates join in a poly bar under it and the footer, contacted under xn10's SW region
@@ -584,6 +588,8 @@ XL_BUS = {"PB_N0": 1.86, "PB_N1": 2.27, "PB_N2": 4.13, "PB_N3": 4.54,
 if any(abs(BUS_X[n] - (XL_BUS[n] - WC)) > 1e-6 for n in BUS_X):
     raise RuntimeError("BUS_X in the header is not the tracks' place: "
                        + ", ".join(f'"{n}": {XL_BUS[n] - WC:.2f}' for n in XL_BUS))
+
+
 def region(cell, spec):
     return pya.Region(cell.begin_shapes_rec(L(spec))).merged()
 
@@ -609,12 +615,13 @@ def bus(cell, rows, y1):
     for y0, mir, r in rows:
         for n in (f"PA_N{r % 4}", f"PB_N{r // 4}"):
             y = y0 + (H - STRIP_Y[n[:4]] if mir else STRIP_Y[n[:4]])
-            box((29, 0), BUS_X[n] - 0.095, y - 0.095, BUS_X[n] + 0.095, y + 0.095, cell)
+            box(V2, BUS_X[n] - 0.095, y - 0.095, BUS_X[n] + 0.095, y + 0.095, cell)
 
 
 # ---------------------------------------------------------------- pair and stack
-# pair: row 0 and row 1 mirrored in y about its own middle, as the array's rows; stack: rows 6, 7,
-# the gap, rows 8, 9 (the bank's middle), for DRC of every abutment and tools/layout_rules.py
+# pair: two rows, the upper mirrored in y about its own middle, as the array's rows; stack: rows 6, 7,
+# the gap, rows 8, 9 (the bank's middle), for DRC of every abutment and tools/layout_rules.py; both
+# with the bank's eight lines and each row's two Via2 (bus())
 
 
 def row_trans(y0, mirrored):

@@ -654,6 +654,40 @@ solver's options are unchanged.
   gives the driver column; open (two tiers for the select NMOS would save about 2.8 um, for the
   select PMOS about 1.5 um, with a contact scheme that wires them).
 
+## Row driver, attempt 2 of the width: 22.68 um with the predecode bus, not 20
+- Symptom: the first cut (25.18 um) plus the bank's eight predecoded lines beside it (about 3.7 um)
+  made the driver column about 28.9 um; the bank's 5,500 um2 allows 21.9 um (64.88 um tall), the
+  interface 20.
+- Tried and kept (each DRC 0 on the pair and the stack, LVS match): the eight lines over the cell,
+  not beside it: vertical Metal2 in eight gaps of the cell's own Metal2 over the select NMOS and the
+  well gap (BUS_X in layout/sram_rowdrv.py, checked by the script for 0.21 um clearance in the row
+  and the gap cell); PA_N and PB_N became Metal3 strips (T4, T3) under their four lines, the bank's
+  Via2 on them (-3.7 um against the bank's bus, -0.6 um of left margin). The switch shares its first
+  CVSS region with the footer (-0.51). The n-well tie moved from its column between the select PMOS
+  and the pull-up to the right of the pull-up, on its VDD region by Metal1 (-0.37). xn5 as one 1.2
+  um finger between the two 0.6 um pull-down stacks, sharing WL and VNEG with them (-0.51). The
+  contact column between the pull-downs and the footer dropped: the switch's gate contacted under
+  xn10's SW region, the footer's over its VSS region, the second substrate tie dropped and the one
+  left moved over xn7's VSS region (-0.51; LU.b 19.46 um in the row alone, 5.33 um in the stack).
+- Where two finger widths share a region, the taller device is flattened, loses its contacts there
+  and its Activ ends 0.23 um beyond its gate (Act.c: a first try at 0.07 um gave four Act.c errors),
+  0.15 um from the shorter one's gate (Gat.d 0.07).
+- Result: 22.68 x 2.32 um, bus included (from 25.18 plus 3.7); doc/img/sram_rowdrv_pair.png from
+  `make layout-png` (layout/png.py) shows the pair with the bank's lines and vias; the bank about
+  (22.68 + 62.82) x 64.88 = 5,547 um2, 47 um2 over its 5,500. `signoff run signoff/sram_rowdrv.toml
+  -j 2`: SIGNOFF PASS (DRC 0, LVS 25 devices and 9 ports, wl_rise_time 717 ps at ss_cold against
+  800; tt 512 ps, ff_hot 204 ps; wiring 33.9 fF); `tools/layout_rules.py` on sram_rowdrv and
+  sram_rowdrv_stack: PASS (LU.a 8.16 um, LU.b 19.46 / 5.33 um).
+- What stands in the way of 20 um: the select logic (16 small gates, 12.4 um of the width) and the
+  bus share the left 7.6 um: the eight tracks take 3.3 um of Metal2-free width and every gap in the
+  strips' reach holds a track, so chaining the select NMOS (xn3 flipped to share VSS with xn1/xn2
+  and xn7, -1.0 um) or moving xn11 beside xn6 to share VNEG (-0.5 um) closes gaps that hold tracks.
+  The next step is the select logic in two tiers with its gate contacts between the tiers' Metal2
+  stubs, so that each tier's Metal2 lines up in x and the tracks keep their gaps (see the first
+  row-driver note for why the 0.42 um PMOS tiers did not fit as drawn then). Not tried: the right
+  edge's 0.3 um (the array's left edge decides it), an abutted n-well tie (pSD.f; it would save 0.17
+  um).
+
 ## Row driver: DRC findings while drawing
 - Symptom: the kit's deck found, in turn: M1.b between a Via1's 0.21 um landing on the top band and
   Metal1 on U1; M1.d (area under 0.09 um2) at lone contact landings and the stacks' internal nodes;
