@@ -5,21 +5,27 @@
 # the upper mirrored in y as the array's rows are, and the gap cell sram_rowdrv_gap for the array's
 # middle tap row); prints the cell size.
 #
-# Frame: y 0..2.32 (one row), x -W..0, the right edge abutting the array's left edge (0.3 um there kept
-# free). Every gate crosses the row (vertical poly), so fingers run along it. Left to right: the select
-# NMOS (xn1-xn3, xn7-xn9, xn11), the n-well column (select PMOS xp1-xp3, xp6, xp7, xp9-xp11, its tie,
-# the wordline pull-up xp4/xp5), the wordline pull-downs (xn5, xn6, xn10), a contact column (GX), the
-# footer xft and the assist switch xsw, the CVSS stack up to Metal4.
+# Frame: y 0..2.32 (one row), x -W..0 (W 22.68), the right edge abutting the array's left edge (0.3 um
+# there kept free). Every gate crosses the row (vertical poly), so fingers run along it. Left to right:
+# the select NMOS (xn1-xn3, xn7-xn9, xn11), the n-well column (select PMOS xp1-xp3, xp6, xp7, xp9-xp11,
+# the wordline pull-up xp4/xp5, the n-well tie), the wordline pull-downs (xn6, xn5, xn10), the footer
+# xft and the assist switch xsw, the CVSS stack up to Metal4. Regions of one net shared between
+# devices of different finger widths: xn6/xn5/xn10 (WL, VNEG) and xft/xsw (CVSS).
 # The small devices sit centred on the row, so that Metal1 runs beside them on four levels: B0 (y 0.24,
 # the bottom band, also the large devices' gate contacts), B1 (0.62), U1 (1.63) and U0 (2.08, the top
 # band). Mirrored rows put these bands 0.18 um (poly) and 0.32 um (Metal1) from their neighbour's.
 # Metal3 and Metal4 tracks 0.2 wide at y 0.24, 0.65, 1.16, 1.67, 2.08 carry what crosses the cell; WL
 # leaves on Metal3 at y 1.16, CVSS on Metal4 y 0.20..2.12. Metal5 stays free.
 # Vertical lines through the full height (abutting rows join them), Metal2: ASEL_N, VDD, WLEN_N, VSS,
-# VNEG (1.27 um wide over the switch). PA_N and PB_N: Metal1 strips at the left edge (top and bottom
-# band), 0.6 um of strip left of the first device for the bank's Via1.
-# Substrate ties: one over xn3 and one in column GX (LU.b: 20 um); n-well tie: a column between the
-# select PMOS and the pull-up (LU.a). The gap cell carries the lines and one tie of each kind.
+# VNEG (1.27 um wide over the switch).
+# The bank's eight predecoded lines run over the cell, not beside it (BUS_X below): the cell keeps
+# eight Metal2 tracks free over its left 7.6 um; the inputs PA_N and PB_N are Metal3 strips (T4 and
+# T3) that run under their four tracks, each labelled at its gate's via stack; the bank puts one Via2
+# a row where the row's line crosses its strip. The pair and stack cells draw the lines and vias (DRC
+# of the interface); the row cell does not (its LVS would see eight more nets).
+# Substrate tie: one, over xn7's VSS region (LU.b 19.46 um to the switch's far end in the row alone;
+# the neighbours' bring it to 5.3 um in the stack); n-well tie: right of the pull-up, on its VDD
+# region (LU.a 8.16 um). The gap cell carries the lines and one tie of each kind.
 #
 # Line resistance as drawn (estimate: C-only extraction shows none; the kit's typical sheet
 # resistances, libs.tech/parasitics/itf/sg13g2_typ.itf: Metal1 0.110, Metal2-4 0.088 ohm/sq, Via 9 ohm):
@@ -42,6 +48,17 @@ M1, V1, M2, V2, M3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
 V3, M4 = (49, 0), (50, 0)
 PIN = {M1: (8, 2), M2: (10, 2), M3: (30, 2), M4: (50, 2)}
 TXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25), M4: (50, 25)}
+
+# The bank's eight predecoded lines run over the cell (the bank script draws them, not this cell):
+# vertical Metal2, BUS_W wide, at BUS_X (cell x, right edge 0), each 0.21 um or more from the cell's
+# own Metal2 in the row and the gap cell. The strips: Metal3, 0.2 um wide, centred at STRIP_Y (an
+# unmirrored row; a mirrored row has them at H - y); PA_N's runs under the four PA_N lines, PB_N's
+# under the four PB_N lines; a row's Via2 (0.19 um) goes where its line crosses its strip, centred
+# on both. The script checks the clearances and the strips' reach.
+BUS_LAYER, BUS_VIA, BUS_W = "Metal2", "Via2", 0.20
+BUS_X = {"PB_N0": -20.82, "PB_N1": -20.41, "PB_N2": -18.55, "PB_N3": -18.14,
+         "PA_N0": -17.07, "PA_N1": -16.04, "PA_N2": -15.63, "PA_N3": -15.22}
+STRIP_LAYER, STRIP_Y = "Metal3", {"PA_N": 2.08, "PB_N": 1.67}
 
 ly = pya.Layout()
 ly.dbu = 0.001
@@ -84,9 +101,15 @@ class Dev:
     """A PCell placed with its lower left Activ corner at (x, y); r[k], g[k]: x centres of its
     source/drain regions and gates (from the PCell's own contacts and poly); x0, x1: its Activ."""
 
-    def __init__(self, kind, w, ng, x, y):
+    def __init__(self, kind, w, ng, x, y, flat=False):
         c = pcell(kind, w=f"{w:.2f}u", l="0.13u", ng=str(ng))
-        top.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(0, False, x, y)))
+        inst = top.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(0, False, x, y)))
+        if flat:                    # its shapes into the cell itself, to be edited (share())
+            inst.flatten()
+            if c.parent_cells() == 0:
+                del pcells[next(k for k, v in pcells.items() if v is c)]
+                c.delete()
+                c = ly.create_cell(kind, "SG13_dev", {"w": f"{w:.2f}u", "l": "0.13u", "ng": str(ng)})
         cs = sorted({round((s.dbbox().left + s.dbbox().right) / 2, 3) for s in c.each_shape(L(CONT))})
         gs = sorted({round((s.dbbox().left + s.dbbox().right) / 2, 3) for s in c.each_shape(L(POLY))})
         self.r = [x + v for v in cs]
@@ -98,7 +121,7 @@ class Dev:
 # Small devices sit in one band centred on the row (y 1.16), so that Metal1 runs above and below
 # them (levels B0, B1 below; U1, U0 above); the large ones fill the row.
 YC = 1.16
-L0 = 0.60                # left margin: the input strips only (the bank's Via1 lands there)
+L0 = 0.0                 # no left margin: the predecoded lines run over the cell (BUS_X)
 
 
 def yo(fw):
@@ -118,25 +141,73 @@ P0 = n4.x1 + 0.62        # NW.d 0.31 from N+ Activ, NW.c 0.31 around P+ Activ
 p3 = Dev("pmos", 1.68, 4, P0, yo(0.42))
 p1 = Dev("pmos", 0.84, 2, p3.x1 + 0.21, yo(0.42))
 p2 = Dev("pmos", 1.68, 2, p1.x1 + 0.21, yo(0.84))
-XT = p2.x1 + 0.36       # n-well tie column (0.36 from the PMOS pSD edges, pSD.d 0.18 + 0.18)
 # wordline pull-up VDD-[rs_n]-n4-[WLEN_N]-WL-[WLEN_N]-n4-[rs_n]-VDD: xp4 and xp5 as two 1.2 um fingers each
-pa = Dev("pmos", 4.80, 4, XT + 0.30 + 0.36, 0.56)
-NB0 = pa.x1 + 0.62
-# wordline pull-downs on VNEG, 0.6 um fingers: WL-[rs_n]-n6-[rs_n]-VNEG-[WLEN_N]-WL-[WLEN_N]-VNEG-[aln]-n10-[aln]-SW
-# (xn6a xn6b, xn5 as two 0.6 um fingers, xn10b xn10a)
-nb = Dev("nmos", 3.60, 6, NB0, 0.86)
-GX = nb.x1 + 0.36        # column between nb and the footer: SW contact (bottom), FT contact (top), a substrate tie
-# footer xft CVSS-[FT]-VSS-[FT]-CVSS, two 1.0 um fingers
-xft = Dev("nmos", 2.00, 2, GX + 0.36, 0.66)
+pa = Dev("pmos", 4.80, 4, p2.x1 + 0.21, 0.56)
+XT = pa.x1 + 0.21        # n-well tie right of the pull-up, on its VDD region (pSD.d1 0.03 from its pSD)
+NWR = XT + 0.30 + 0.24   # the n-well's right edge (NW.e 0.24 around the tie)
+NB0 = NWR + 0.31         # NW.d
+# wordline pull-downs on VNEG (xn6a xn6b 0.6 um, xn5 as one 1.2 um finger, xn10b xn10a 0.6 um):
+# VNEG-[rs_n]-n6-[rs_n]-WL | WL-[WLEN_N]-VNEG |
+# VNEG-[aln]-n10-[aln]-SW, the regions between the three shared (tall_between())
+nb6 = Dev("nmos", 1.20, 2, NB0, 0.86)
+x5 = Dev("nmos", 1.20, 1, nb6.r[2] - 0.15, 0.56, flat=True)
+
+
+def tall_between(d):
+    """A one-finger device d (flattened) between two shorter ones that share its two regions: d
+    loses its contacts and Metal1 there, and its Activ ends 0.23 beyond its gate on each side
+    (Act.c), 0.15 from the neighbours' gates (Gat.d 0.07); their contacts serve it."""
+    for spec in (CONT, M1, (8, 2)):
+        for s in list(top.shapes(L(spec)).each()):
+            bb = s.dbbox()
+            if min(abs((bb.left + bb.right) / 2 - x) for x in d.r) < 0.01:
+                top.shapes(L(spec)).erase(s)
+    y = None
+    for s in list(top.shapes(L(ACT)).each()):
+        bb = s.dbbox()
+        if bb.left > d.x0 - 0.001 and bb.right < d.x1 + 0.001:
+            top.shapes(L(ACT)).erase(s)
+            if y is None or bb.top - bb.bottom > y[1] - y[0]:
+                y = (bb.bottom, bb.top)
+    box(ACT, d.g[0] - 0.295, y[0], d.g[0] + 0.295, y[1])
+
+
+tall_between(x5)
+n10 = Dev("nmos", 1.20, 2, x5.r[1] - 0.15, 0.86)
+# footer xft CVSS-[FT]-VSS-[FT]-CVSS, two 1.0 um fingers, 0.21 from the pull-downs (Act.b); its gate
+# contact over its VSS region
+xft = Dev("nmos", 2.00, 2, n10.x1 + 0.21, 0.66)
 # assist switch xsw CVSS-[SW]-VNEG-[SW]-CVSS-[SW]-VNEG-[SW]-CVSS: four 1.5 um fingers (6.0 um), as tall
-# as the row allows; its gates join in a poly bar under it, contacted in the column GX
-xsw = Dev("nmos", 6.00, 4, xft.x1 + 0.21, 0.32)
+# as the row allows; its gates join in a poly bar under it and the footer, contacted under xn10's SW region
+# shares its first CVSS region with the footer's last (share())
+xsw = Dev("nmos", 6.00, 4, xft.r[2] - 0.15, 0.32, flat=True)
+
+
+def share(a, b):
+    """Device b's first source/drain region is device a's last (the same net): b (flattened) loses
+    its contacts and Metal1 there, and its Activ starts 0.23 before its first gate (Act.c), so
+    that the joined Activ steps from a's height to b's 0.15 from a's last gate (Gat.d 0.07); a's
+    contacts serve both."""
+    xr = b.r[0]
+    for spec in (CONT, M1, (8, 2)):
+        for s in list(top.shapes(L(spec)).each()):
+            bb = s.dbbox()
+            if abs((bb.left + bb.right) / 2 - xr) < 0.01:
+                top.shapes(L(spec)).erase(s)
+    for s in list(top.shapes(L(ACT)).each()):
+        bb = s.dbbox()
+        if abs(bb.left - b.x0) < 0.001:
+            top.shapes(L(ACT)).erase(s)
+            if bb.right - bb.left > 0.31:
+                box(ACT, b.g[0] - 0.065 - 0.23, bb.bottom, bb.right, bb.top)
+
+
+share(xft, xsw)
 WC = xsw.x1 + 0.30       # cell width: 0.3 um at the right edge kept free
 
 
 # ---------------------------------------------------------------- wiring
 B0, B1, U1, U0 = 0.24, 0.62, 1.63, 2.08          # Metal1 levels (0.16 wide): bands and the two inner tracks
-U1N = 1.72               # U1 over the pull-downs (their drains end at 1.46)
 UV = 2.10                # Via1 on the top band: its Metal1 1.89..2.21, 0.18 above U1
 T0, T1, TW, T3, T4 = 0.24, 0.65, 1.16, 1.67, 2.08  # Metal3 / Metal4 tracks (0.2 wide)
 
@@ -206,26 +277,28 @@ def rail(x1, x2, name):
 
 
 # --- N select
-# PB_N: bottom strip from the left edge to xn2's gate; up at that gate to Metal4 (T4), over to xp2
-m1h(0, n1.g[0] + 0.13, B0)
-label(M1, "PB_N", 0, B0 - 0.08, 0.30, B0 + 0.08)
+# PB_N: xn2's gate (bottom band) up to its strip, Metal3 T3, which runs east under the four PB_N tracks
+# to XPB, up there to Metal4 T4 and on to xp2
+m1h(n1.g[0] - 0.13, n1.g[0] + 0.45, B0)              # Metal1 area (M1.d)
 gcon(n1.g[0], B0)
 pstub(n1.g[0], B0, 0.95)
 via(1, n1.g[0], B0)
-m2v(n1.g[0], B0, T4)
-via(2, n1.g[0], T4)
-m3pad(n1.g[0], T4, left=0.66, right=0.145)
-via(3, n1.g[0], T4, land=False)
-track(M4, n1.g[0], p3.g[3], T4)
-# PA_N: top strip to xn1's gate; Metal3 T4 over to xp1
-m1h(0, n1.g[1] + 0.13, U0)
-label(M1, "PA_N", 0, U0 - 0.08, 0.30, U0 + 0.08)
+m2v(n1.g[0], B0, T3)
+via(2, n1.g[0], T3)
+XPB = L0 + 4.80          # the PB_N strip's east end: 0.26 past the last PB_N track, clear of FT's Metal3
+track(M3, n1.g[0], XPB, T3)
+label(M3, "PB_N", n1.g[0] - 0.145, T3 - 0.10, n1.g[0] + 0.155, T3 + 0.10)
+via(3, XPB, T3, land=False)
+box(M4, XPB - 0.145, T3 - 0.10, XPB + 0.145, T4 + 0.10)
+track(M4, XPB, p3.g[3], T4)
+# PA_N: xn1's gate (top band) up to its strip, Metal3 T4, which runs east under the four PA_N tracks to xp1
 gcon(n1.g[1], U0)
 pstub(n1.g[1], 1.35, U0)
 upad(n1.g[1])
 m2v(n1.g[1], U0 - 0.30, UV)
 via(2, n1.g[1], U0)
 track(M3, n1.g[1], p3.g[2], T4)
+label(M3, "PA_N", n1.g[1] - 0.145, T4 - 0.10, n1.g[1] + 0.155, T4 + 0.10)
 # rs: n1's two rs regions and xn3's gate (contact moved under xn3's VSS region) on B1; Metal4 on TW east
 strip(n1.r[0], B1 - 0.08, 1.10)
 strip(n1.r[2], B1 - 0.08, 1.10)
@@ -233,7 +306,7 @@ m1h(n1.r[0] - 0.08, n2.r[0] + 0.13, B1)
 gcon(n2.r[0], B1)
 poly(n2.r[0] - 0.15, B1 + 0.02, n2.g[0] + 0.065, B1 + 0.15)
 pstub(n2.g[0], B1 + 0.10, 0.80)
-XRS = 2.00               # rs up to Metal4 between n1 and n2
+XRS = L0 + 1.40          # rs up to Metal4 between n1 and n2
 via(1, XRS, B1)
 m2v(XRS, B1, TW)
 via(2, XRS, TW)
@@ -247,16 +320,16 @@ m1h(n2.r[1] - 0.08, n3.r[0] + 0.13, B1)
 gcon(n3.r[0], B1)
 poly(n3.r[0] - 0.15, B1 + 0.02, n3.g[0] + 0.065, B1 + 0.15)
 pstub(n3.g[0], B1 + 0.10, 0.95)
-XRN = 3.20               # rs_n from B1 down to B0 between n2 and n3
+XRN = L0 + 2.60          # rs_n from B1 down to B0 between n2 and n3
 box(M1, XRN - 0.08, B0 - 0.08, XRN + 0.08, B1 + 0.08)
-m1h(XRN - 0.08, nb.r[1] + 0.13, B0)
+m1h(XRN - 0.08, nb6.r[1] + 0.13, B0)
 # VSS (N select): U1 across the VSS regions; a substrate tie above xn3; Metal4 T0 east to the footer
 for x in (n1.r[1], n3.r[0], n3.r[2]):
     strip(x, 1.2, U1 + 0.08)
 strip(n2.r[0], 1.3, U1 + 0.08)
 m1h(n1.r[1] - 0.08, n3.r[2] + 0.08, U1)
 ptap = pcell("ptap1", w="0.34u", l="0.51u")   # pSD 0.30 above xn3's gate (pSD.j), to the edge: 0.26 um2
-XP = n2.x0 - 0.15
+XP = n3.r[0] - 0.17       # over xn7's VSS region: the cell's one substrate tie (LU.b: 20 um to the switch)
 top.insert(pya.DCellInstArray(ptap.cell_index(), pya.DTrans(0, False, XP, 1.70)))
 box(PSD, XP - 0.03, 1.67, XP + 0.37, H)          # to the edge: merges with the mirrored row's
 box(M1, XP + 0.09, U1, XP + 0.25, 1.98)
@@ -298,7 +371,7 @@ pstub(p2.g[0], 1.70, U0)
 upad(p2.g[0])
 m2v(p2.g[0], U0 - 0.30, UV)
 via(2, p2.g[0], U0)
-# FT: xn11a's drain up to Metal3 T3, to xp11's drain and the footer's gate contact (top band, column GX)
+# FT: xn11a's drain up to Metal3 T3, to xp11's drain and over xn10's SW region (top band), on to the footer
 box(M1, n4.r[2] - 0.145, 1.00, n4.r[2] + 0.145, 1.32)
 via(1, n4.r[2], TW)
 m2v(n4.r[2], TW, T3)
@@ -306,7 +379,7 @@ via(2, n4.r[2], T3)
 via(1, p1.r[0], 1.20)
 m2v(p1.r[0], 1.20, T3)
 via(2, p1.r[0], T3)
-track(M3, n4.r[2], GX, T3)
+track(M3, n4.r[2], n10.r[2], T3)
 # VNEG from xn11b: Metal4 T1 east to the VNEG line
 box(M1, n4.r[0] - 0.145, 1.00, n4.r[0] + 0.145, 1.32)
 via(1, n4.r[0], TW)
@@ -361,14 +434,12 @@ strip(p2.r[1], 0.555, 0.80)
 via(1, p2.r[1], T1)
 box(M2, p2.r[1] - 0.145, 0.34, p2.r[1] + 0.145, 0.84)
 via(2, p2.r[1], T1)
-# n-well tie (Activ, three contacts, Metal1) between the select PMOS and the pull-up
+# n-well tie (Activ, three contacts, Metal1) right of the pull-up, joined to its VDD region on Metal1
 box(ACT, XT, 0.66, XT + 0.30, 1.66)
 for k in range(3):
     box(CONT, XT + 0.07, 0.75 + 0.34 * k, XT + 0.23, 0.91 + 0.34 * k)
 box(M1, XT + 0.07, 0.70, XT + 0.23, 1.64)
-via(1, XT + 0.15, 0.80)
-box(M2, XT + 0.005, 0.40, XT + 0.295, 0.90)
-via(2, XT + 0.15, T1)
+box(M1, pa.r[4], 1.08, XT + 0.15, 1.24)
 for x in (pa.r[0], pa.r[4]):
     via(1, x, T1)
     box(M2, x - 0.145, 0.40, x + 0.145, 0.90)
@@ -380,10 +451,10 @@ box(M1, p2.r[0] - 0.08, 0.74, p2.r[0] + 0.08, 0.95)
 via(1, p2.r[0], 0.85)
 m2v(p2.r[0], T0, 0.85)
 via(2, p2.r[0], T0)
-track(M3, p2.r[0], nb.r[6], T0)
-via(2, nb.r[6], T0)
-m2v(nb.r[6], T0, T0 + 0.20)
-via(1, nb.r[6], B0)
+track(M3, p2.r[0], n10.r[2], T0)
+via(2, n10.r[2], T0)
+m2v(n10.r[2], T0, T0 + 0.20)
+via(1, n10.r[2], B0)
 
 # --- wordline pull-up: VDD-[rs_n]-n4-[WLEN_N]-WL-[WLEN_N]-n4-[rs_n]-VDD
 for g in (pa.g[0], pa.g[3]):
@@ -403,66 +474,55 @@ via(2, pa.r[2], TW)
 box(M3, pa.r[2] - 0.145, TW - 0.10, WC, TW + 0.10)    # to the right edge exactly
 label(M3, "WL", WC - 0.30, TW - 0.10, WC, TW + 0.10)
 
-# --- wordline pull-downs: WL-[rs_n]-n6-[rs_n]-VNEG-[WLEN_N]-WL-[WLEN_N]-VNEG-[aln]-n10-[aln]-SW
-poly(nb.g[0] - 0.065, 0.26, nb.g[1] + 0.065, 0.39)    # rs_n bar, contact under n6
-gcon(nb.r[1], B0)
-for g in nb.g[0:2]:
+# --- wordline pull-downs: VNEG-[rs_n]-n6-[rs_n]-WL-[WLEN_N]-VNEG-[aln]-n10-[aln]-SW
+poly(nb6.g[0] - 0.065, 0.26, nb6.g[1] + 0.065, 0.39)  # rs_n bar, contact under n6
+gcon(nb6.r[1], B0)
+for g in nb6.g:
     pstub(g, 0.30, 0.75)
-for (ga, gb, xc) in ((nb.g[2], nb.g[3], nb.r[3]), (nb.g[4], nb.g[5], nb.r[5])):   # WLEN_N, aln bars on top
-    poly(ga - 0.065, 1.93, gb + 0.065, 2.10)
-    gcon(xc, U0)
-    pstub(ga, 1.60, 2.10)
-    pstub(gb, 1.60, 2.10)
-m1h(pa.r[2] - 0.13, nb.r[3] + 0.13, U0)                # WLEN_N
-upad(nb.r[3], small=True)
-rail(nb.r[3] - 0.145, nb.r[3] + 0.145, "WLEN_N")
-upad(nb.r[5])                                   # aln from Metal3 T4
-m2v(nb.r[5], U0 - 0.30, UV)
-via(2, nb.r[5], U0)
-track(M3, p2.g[0], nb.r[5], T4)
-strip(nb.r[0], 1.4, U1N + 0.08)                       # the two WL regions joined on U1
-strip(nb.r[3], 1.4, U1N + 0.08)
-m1h(nb.r[0] - 0.08, nb.r[3] + 0.08, U1N)
-via(1, nb.r[0], TW)
-box(M2, nb.r[0] - 0.19, TW - 0.19, nb.r[0] + 0.19, TW + 0.19)
-via(2, nb.r[0], TW)
-for x in (nb.r[2], nb.r[4]):                          # VNEG down to Metal4 T1
+gcon(x5.g[0], U0)                                     # WLEN_N on xn5's gate, over it
+pstub(x5.g[0], 1.80, 2.10)
+poly(n10.g[0] - 0.065, 1.93, n10.g[1] + 0.065, 2.10)  # aln bar on top, contact over n10
+gcon(n10.r[1], U0)
+for g in n10.g:
+    pstub(g, 1.60, 2.10)
+m1h(pa.r[2] - 0.13, x5.g[0] + 0.13, U0)               # WLEN_N, its line over n6
+upad(nb6.r[1], small=True)
+rail(nb6.r[1] - 0.145, nb6.r[1] + 0.145, "WLEN_N")
+upad(n10.r[1])                                        # aln from Metal3 T4
+m2v(n10.r[1], U0 - 0.30, UV)
+via(2, n10.r[1], U0)
+track(M3, p2.g[0], n10.r[1], T4)
+via(1, x5.r[0], TW)                                   # WL up to Metal3 TW
+box(M2, x5.r[0] - 0.145, TW - 0.25, x5.r[0] + 0.145, TW + 0.25)
+via(2, x5.r[0], TW)
+for x in (nb6.r[0], x5.r[1]):                         # VNEG down to Metal4 T1
     via(1, x, 0.96)
     m2v(x, T1, 0.96)
     via(2, x, T1)
     m3pad(x, T1)
     via(3, x, T1, land=False)
-strip(nb.r[6], B0, 0.90)                              # SW to the switch's gate contact (bottom band)
-m1h(nb.r[6] - 0.08, GX + 0.08, B0)
+strip(n10.r[2], B0, 0.90)                             # SW to the switch's gate contact (bottom band)
 
-# --- column GX: SW contact (bottom), FT contact (top), substrate tie between them
-gcon(GX, B0, tall=True)
-poly(GX - 0.15, 0.09, xsw.g[3] + 0.065, 0.22)         # SW bar under the footer and the switch
+# --- the switch's and the footer's gate contacts
+gcon(n10.r[2], B0)                                    # SW: under xn10's SW region
+poly(n10.r[2] - 0.15, 0.09, xsw.g[3] + 0.065, 0.22)   # SW bar under the footer and the switch
 for g in xsw.g:
     pstub(g, 0.09, 0.40)
-gcon(GX, U0, tall=True)
-box(M1, GX - 0.145, 1.84, GX + 0.145, 2.21)
-poly(GX - 0.15, 1.93, xft.g[1] + 0.065, 2.23)         # FT bar over the footer
+upad(n10.r[2])                                        # FT: Metal3 T3 down over xn10's SW region, Metal1
+m2v(n10.r[2], T3, UV)                                 # U0 on to the footer's FT bar, contacted over its
+via(2, n10.r[2], T3)                                  # VSS region
+m1h(n10.r[2] - 0.145, xft.r[1] + 0.13, U0)
+gcon(xft.r[1], U0)
+poly(xft.g[0] - 0.065, 1.93, xft.g[1] + 0.065, 2.10)
 for g in xft.g:
     pstub(g, 1.80, 2.10)
-upad(GX)
-m2v(GX, T3, UV)
-via(2, GX, T3)
-ptap2 = pcell("ptap1", w="0.30u", l="1.00u")
-top.insert(pya.DCellInstArray(ptap2.cell_index(), pya.DTrans(0, False, GX - 0.15, 0.66)))
-box(M1, GX - 0.08, 0.66, GX + 0.08, 1.20)
-via(1, GX, 0.90)
-box(M2, GX - 0.145, 0.14, GX + 0.145, 1.00)
-via(2, GX, T0)
-box(M3, GX - 0.145, 0.14, GX + 0.145, 0.64)
-via(3, GX, T0, land=False)
 
 # --- footer and switch
 for x in (xft.r[0], xft.r[2]):                        # CVSS: the footer's drains and the switch's
     strip(x, B0, 0.75)                                # first one on B0, the switch's on U0
-strip(xsw.r[0], B0, 0.40)
 m1h(xft.r[0] - 0.08, xsw.r[0] + 0.08, B0)
-for x in (xsw.r[0], xsw.r[2], xsw.r[4]):
+strip(xsw.r[0], 1.2, U0 + 0.08)                       # the shared region (the footer's contacts)
+for x in (xsw.r[2], xsw.r[4]):
     strip(x, 1.7, U0 + 0.08)
 m1h(xsw.r[0] - 0.08, xsw.r[4] + 0.145, U0)
 via(1, xft.r[1], TW)                                  # VSS line on the footer's source
@@ -498,7 +558,7 @@ for y in (0.30, 0.71, 1.57, 1.98):
 box(M4, XS - 0.145, 0.20, WC, 2.12)
 label(M4, "CVSS", WC - 0.30, 0.20, WC, 2.12)
 # n-well: one column over all PMOS and the tie
-box(NWELL, P0 - 0.31, 0, pa.x1 + 0.31, H)
+box(NWELL, P0 - 0.31, 0, NWR, H)
 top.transform(pya.DTrans(-WC, 0))
 
 # ---------------------------------------------------------------- the gap cell (array's middle tap row)
@@ -507,9 +567,9 @@ top.transform(pya.DTrans(-WC, 0))
 GAPH = 1.10
 gap = ly.create_cell("sram_rowdrv_gap")
 for (x1, x2) in ((n3.g[1] - 0.145, n3.g[1] + 0.145), (pa.r[4] - 0.145, pa.r[4] + 0.145),
-                 (nb.r[3] - 0.145, nb.r[3] + 0.145), (xft.r[1] - 0.145, xft.r[1] + 0.145), VNX):
+                 (nb6.r[1] - 0.145, nb6.r[1] + 0.145), (xft.r[1] - 0.145, xft.r[1] + 0.145), VNX):
     box(M2, x1 - WC, 0, x2 - WC, GAPH, gap)
-box(NWELL, P0 - 0.31 - WC, 0, pa.x1 + 0.31 - WC, GAPH, gap)
+box(NWELL, P0 - 0.31 - WC, 0, NWR - WC, GAPH, gap)
 ptg = pcell("ptap1", w="0.50u", l="0.60u")
 XG = xft.r[1] - WC
 gap.insert(pya.DCellInstArray(ptg.cell_index(), pya.DTrans(0, False, XG - 0.25, 0.25)))
@@ -521,9 +581,47 @@ box(CONT, XN - 0.08, 0.40, XN + 0.08, 0.56, gap)
 box(M1, XN - 0.145, 0.33, XN + 0.145, 0.77, gap)
 box(V1, XN - 0.095, 0.455, XN + 0.095, 0.645, gap)
 
+# ---------------------------------------------------------------- the bus's tracks, checked
+# placed in the gaps of the cell's Metal2 over the select NMOS and the well gap (um from the left edge)
+XL_BUS = {"PB_N0": 1.86, "PB_N1": 2.27, "PB_N2": 4.13, "PB_N3": 4.54,
+          "PA_N0": 5.61, "PA_N1": 6.64, "PA_N2": 7.05, "PA_N3": 7.46}
+if any(abs(BUS_X[n] - (XL_BUS[n] - WC)) > 1e-6 for n in BUS_X):
+    raise RuntimeError("BUS_X in the header is not the tracks' place: "
+                       + ", ".join(f'"{n}": {XL_BUS[n] - WC:.2f}' for n in XL_BUS))
+
+
+def region(cell, spec):
+    return pya.Region(cell.begin_shapes_rec(L(spec))).merged()
+
+
+for c in (top, gap):
+    m2 = region(c, M2)
+    for n, x in BUS_X.items():
+        keep = pya.Region(pya.DBox(x - BUS_W / 2 - 0.21, 0, x + BUS_W / 2 + 0.21, H).to_itype(ly.dbu))
+        if not (m2 & keep).is_empty():
+            raise RuntimeError(f"{c.name}: Metal2 within 0.21 um of the {n} line at x {x}")
+m3 = region(top, M3)
+for n, x in BUS_X.items():
+    y = STRIP_Y[n[:4]]
+    land = pya.Region(pya.DBox(x - 0.145, y - 0.10, x + 0.145, y + 0.10).to_itype(ly.dbu))
+    if not (land - m3).is_empty():
+        raise RuntimeError(f"the {n[:4]} strip does not reach the {n} line at x {x}")
+
+
+def bus(cell, rows, y1):
+    """The eight lines over rows (y0, mirrored, index) and a row's two Via2, as the bank draws them."""
+    for n, x in BUS_X.items():
+        box(M2, x - BUS_W / 2, 0, x + BUS_W / 2, y1, cell)
+    for y0, mir, r in rows:
+        for n in (f"PA_N{r % 4}", f"PB_N{r // 4}"):
+            y = y0 + (H - STRIP_Y[n[:4]] if mir else STRIP_Y[n[:4]])
+            box(V2, BUS_X[n] - 0.095, y - 0.095, BUS_X[n] + 0.095, y + 0.095, cell)
+
+
 # ---------------------------------------------------------------- pair and stack
-# pair: row 0 and row 1 mirrored in y about its own middle, as the array's rows; stack: rows 6, 7,
-# the gap, rows 8, 9 (the bank's middle), for DRC of every abutment and tools/layout_rules.py
+# pair: two rows, the upper mirrored in y about its own middle, as the array's rows; stack: rows 6, 7,
+# the gap, rows 8, 9 (the bank's middle), for DRC of every abutment and tools/layout_rules.py; both
+# with the bank's eight lines and each row's two Via2 (bus())
 
 
 def row_trans(y0, mirrored):
@@ -535,13 +633,18 @@ pair.insert(pya.DCellInstArray(top.cell_index(), row_trans(0, False)))
 pair.insert(pya.DCellInstArray(top.cell_index(), row_trans(H, True)))
 stack = ly.create_cell("sram_rowdrv_stack")
 y = 0.0
+rows = []
 for r in (6, 7, "gap", 8, 9):
     if r == "gap":
         stack.insert(pya.DCellInstArray(gap.cell_index(), pya.DTrans(0, False, 0, y)))
         y += GAPH
     else:
         stack.insert(pya.DCellInstArray(top.cell_index(), row_trans(y, r % 2 == 1)))
+        rows.append((y, r % 2 == 1, r))
         y += H
+# the bank's lines and vias over the pair (rows 0, 1) and the stack, for DRC of the interface
+bus(pair, [(0, False, 12), (H, True, 13)], 2 * H)    # vias of rows 12, 13 (PB_N3; the stack has PB_N1, 2)
+bus(stack, rows, y)
 
 os.makedirs(OUT, exist_ok=True)
 opt = pya.SaveLayoutOptions()
