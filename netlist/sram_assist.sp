@@ -70,13 +70,14 @@ xp7 PLATEA2 PCHB VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 * HV high: holds plate A2 at VDD while B falls under it (Cb2 x B's fall over the plate fall, tens
 * of uA; 2 um keeps the plate within a few tens of mV and back by SAE, a hand estimate)
 xp8 PLATEA2 hvn  VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=2
-* Cb1: 4 x 9.35 um x 9.35 um, about 0.53 pF: 9.2 um before the array's Metal4 straps, whose
-* capacitance on B (the read row's CVSS, the unselected wordlines) and on the bitlines took the
-* level 6 to 8 % shallower; 9.35 um puts it back near the middle of the 120..200 mV window
-xcb1 VNEG PLATEA cap_cmim w=9.35u l=9.35u
-xcb2 VNEG PLATEA cap_cmim w=9.35u l=9.35u
-xcb3 VNEG PLATEA cap_cmim w=9.35u l=9.35u
-xcb4 VNEG PLATEA cap_cmim w=9.35u l=9.35u
+* Cb1: 4 x 9.9 um x 9.9 um, about 0.59 pF: 9.2 um before the array's Metal4 straps (level 6 to 8 %
+* shallower), 9.35 um before the drawn row drivers, whose VNEG wiring (about 9 fF a row, 140 fF in
+* all, against the 19 fF that the estimate had) took it 12 % shallower again; 9.9 um puts the level
+* back between the 120 mV floor at ff_hot 0.9 V and the 200 mV of the top row at ss_cold 1.32 V
+xcb1 VNEG PLATEA cap_cmim w=9.9u l=9.9u
+xcb2 VNEG PLATEA cap_cmim w=9.9u l=9.9u
+xcb3 VNEG PLATEA cap_cmim w=9.9u l=9.9u
+xcb4 VNEG PLATEA cap_cmim w=9.9u l=9.9u
 * Cb2: 7.6 um x 7.6 um, about 0.088 pF
 xcb5 VNEG PLATEA2 cap_cmim w=7.6u l=7.6u
 * Cx divider: 6 x 11 um x 11 um, about 1.1 pF; the rows' wordlines and junctions add about 0.8 pF

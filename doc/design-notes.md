@@ -816,3 +816,23 @@ solver's options are unchanged.
 - Fix: not yet. With the column as drawn, the row driver must come to about 18.5 um (or the
   column and driver together lose about 370 um2 of box); the predecoded lines are at their
   minimum pitch (0.41 um).
+
+## The drawn row drivers took the boost level 12 % shallower
+- Symptom: with sram_rowdrv extracted in the core (its layout key in sram16x16.toml), the read
+  row's cell ground at sense enable fell from 133.1 to 117.2 mV at ff_hot 0.9 V (under the
+  locked 120 mV) and from 157.5 to 142.6 mV at ss_cold 0.9 V (`signoff sim signoff/sram16x16.toml
+  rowread --corner ff_hot --at vdd=0.9` and `--corner ss_cold`, the drawn column and driver
+  extracted, Cb1 9.35 um).
+- Cause: the capacitance that the drawn drivers put on B. The extracted driver has about 9 fF of
+  wire on VNEG a row (`signoff extract signoff/sram_rowdrv.toml sram_rowdrv`: 4.3 fF to VSS, 1.5 fF
+  to CVSS, 1.2 fF to rs, 0.6 fF to WL; the 1.27 um Metal2 line over the switch and the Metal4 runs
+  of the pull-downs' sources), 140 fF over 16 rows, where the core's estimate had 19 fF. The same
+  core with the schematic driver and 150 fF more on VNEG gave 117.5 mV (the same 0.3 mV), so the
+  wiring is the whole of it.
+- Fix: Cb1 4 x 9.9 um (was 9.35 um; +63 fF). The level with the drawn blocks: 130.6 mV (ff_hot 0.9
+  and 1.1 V), 174.2 mV (ss_cold 1.0 V), 191.8 mV (ss_cold 1.32 V, the own row cell_ground_top at
+  most 200), stress at most 1.574 V (`signoff sim signoff/sram16x16.toml rowread --corner ff_hot
+  --at vdd=0.9,1.1` and `--corner ss_cold --at vdd=1.0,1.32`). 9.8 um gave 127.8 / 187.2 mV. The
+  level's spread across corners is a little wider than before (130.6 to 191.8 against 131.1 to
+  186.9), since the added capacitance does not scale with the corner. Narrowing the driver's VNEG
+  wiring would give back part of the capacitance; not done here.
