@@ -8,6 +8,7 @@
 # CVSS (Metal4); column c at x 3.32 c (odd columns mirrored in x), its bottom at y = 43.27 on BL and
 # BLB (Metal2). The blocks' own lines are found from their labels, so this script assumes only the
 # label names of netlist/sram_col.sp and netlist/sram_rowdrv.sp, and lines that cross their cell.
+import ast
 import os
 import pya
 
@@ -16,12 +17,35 @@ GDS = os.path.join(ROOT, "build", "gds")
 ROWS, COLS = 16, 16
 W, H = 3.32, 2.32               # column and row pitch
 XE, YB, YT = -4.82, 0.05, 43.27     # the array's left, bottom and top edges
+XD = XE                         # the row drivers' right edge
 XR = 58.00                      # its right edge
 MID, GAP = 8, 1.10              # the middle tap row lies below row MID
 
 
 def ry(r):
     return 2.55 + H * r + (GAP if r >= MID else 0.0)
+
+
+def constants(path, names):
+    """The named constants of a block's script (literals in its header), read without running it."""
+    got = {}
+    for node in ast.parse(open(path).read()).body:
+        if isinstance(node, ast.Assign) and len(node.targets) == 1:
+            t, v = node.targets[0], node.value
+            pairs = zip(t.elts, v.elts) if isinstance(t, ast.Tuple) and isinstance(v, ast.Tuple) else [(t, v)]
+            for tn, tv in pairs:
+                if isinstance(tn, ast.Name) and tn.id in names:
+                    got[tn.id] = ast.literal_eval(tv)
+    if set(got) != set(names):
+        raise RuntimeError(f"{path} does not define {sorted(set(names) - set(got))}")
+    return got
+
+
+# the predecoded bus over the row drivers: its tracks and strips as layout/sram_rowdrv.py names them
+_bus = constants(os.path.join(ROOT, "layout", "sram_rowdrv.py"),
+                 ["BUS_LAYER", "BUS_VIA", "BUS_W", "BUS_X", "STRIP_LAYER"])
+BUS_LAYER, BUS_VIA, BUS_W, BUS_X, STRIP_LAYER = (_bus[k] for k in
+                                                 ("BUS_LAYER", "BUS_VIA", "BUS_W", "BUS_X", "STRIP_LAYER"))
 
 
 # metals and vias (sg13g2.map): drawing, pin and text purposes
@@ -160,7 +184,6 @@ cline = {n: find(col, pya.DBox(0, 0, 0.01, HC), n) for n in ("PCHB", "SAE", "WEN
 ctop = {n: find(col, pya.DBox(0, HC - 0.01, W, HC), n)[0] for n in ("DIN", "DOUT")}
 # row driver: vertical lines at its bottom edge, the predecode strips at its left edge
 rline = {n: find(rd, pya.DBox(rb.left, 0, 0, 0.01), n)[0] for n in ("VDD", "VSS", "VNEG", "WLEN_N", "ASEL_N")}
-strip = {n: find(rd, pya.DBox(rb.left, 0, rb.left + 0.01, H), n)[0] for n in ("PA_N", "PB_N")}
 for n, (m, b) in rline.items():          # the gap cell carries each line through, labelled or not
     gmet = pya.Region(gap.begin_shapes_rec(ly.find_layer(*MET[m])))
     for y in (0, GAP - 0.01):
@@ -171,9 +194,9 @@ for n, (m, b) in rline.items():          # the gap cell carries each line throug
 # ---- placement by abutment
 top.insert(pya.DCellInstArray(arr.cell_index(), pya.DTrans(0, False, 0, 0)))
 for r in range(ROWS):
-    t = pya.DTrans(pya.DTrans.M0, XE, ry(r) + H) if r % 2 else pya.DTrans(0, False, XE, ry(r))
+    t = pya.DTrans(pya.DTrans.M0, XD, ry(r) + H) if r % 2 else pya.DTrans(0, False, XD, ry(r))
     top.insert(pya.DCellInstArray(rd.cell_index(), t))
-top.insert(pya.DCellInstArray(gap.cell_index(), pya.DTrans(0, False, XE, ry(MID) - GAP)))
+top.insert(pya.DCellInstArray(gap.cell_index(), pya.DTrans(0, False, XD, ry(MID) - GAP)))
 for c in range(COLS):
     t = pya.DTrans(pya.DTrans.M90, W * (c + 1), YT) if c % 2 else pya.DTrans(0, False, W * c, YT)
     top.insert(pya.DCellInstArray(col.cell_index(), t))
@@ -186,35 +209,34 @@ for c in list(ly.top_cells()):
 
 def xd(b):
     """A row driver's vertical line in bank x."""
-    return XE + b.left, XE + b.right
+    return XD + b.left, XD + b.right
 
 
 Y0, YN = ry(0), ry(ROWS - 1) + H         # the driver column's bottom and top
-XL = XE - WD                             # its left edge
 
-# ---- predecoded lines: vertical Metal2, 0.2 wide at 0.41 pitch (M2.b 0.21), 0.3 left of the
-# drivers; one Via1 a row, on the Metal1 strip carried over from the driver's left edge
+# ---- predecoded lines: vertical Metal2 over the drivers, on the tracks that sram_rowdrv keeps free
+# for them (BUS_X, BUS_W in its header), through the gap cell and the end bands; one Via2 a row where
+# the row's line crosses its Metal3 strip (the strip found from its label, its cross-section under the
+# track giving the via's height)
 PRE = [f"PA_N{i}" for i in range(4)] + [f"PB_N{i}" for i in range(4)]
-xpre = {n: round((XL - 0.40 - 0.41 * k) / 0.005) * 0.005 for k, n in enumerate(PRE)}
+if set(PRE) != set(BUS_X) or BUS_LAYER != "Metal2" or BUS_VIA != "Via2" or STRIP_LAYER != "Metal3":
+    raise RuntimeError("sram_rowdrv's bus is not eight Metal2 lines on Metal3 strips through Via2")
+xpre = {n: XD + BUS_X[n] for n in PRE}
 for n in PRE:
-    box(2, xpre[n] - 0.1, YB, xpre[n] + 0.1, YN)
-    label(2, n, xpre[n] - 0.1, YB, xpre[n] + 0.1, YB + 0.4)
+    box(2, xpre[n] - BUS_W / 2, YB, xpre[n] + BUS_W / 2, YN)
+    label(2, n, xpre[n] - BUS_W / 2, YB, xpre[n] + BUS_W / 2, YB + 0.4)
+vy = {}
+for n in PRE:
+    m, b = find(rd, pya.DBox(BUS_X[n] - BUS_W / 2, 0, BUS_X[n] + BUS_W / 2, H), n[:4])[0]
+    if m != 3 or b.width() < BUS_W - 1e-6 or b.height() < 0.20 - 1e-6:
+        raise RuntimeError(f"sram_rowdrv's {n[:4]} strip does not hold a Via2 under the {n} line: {b}")
+    vy[n] = (b.bottom + b.top) / 2
 for r in range(ROWS):
     for s, n in (("PA_N", f"PA_N{r % 4}"), ("PB_N", f"PB_N{r // 4}")):
-        m, b = strip[s]
-        if r % 2:
-            y1, y2 = ry(r) + H - b.top, ry(r) + H - b.bottom
-        else:
-            y1, y2 = ry(r) + b.bottom, ry(r) + b.top
-        if m != 1:
-            raise RuntimeError(f"sram_rowdrv's {s} strip is on Metal{m}, not Metal1")
-        # the strip on to its line, ending in a pad 0.05 beyond the via at its ends (V1.c1) and
-        # 0.01 at its sides; the 0.2 um line holds the via with 0.005 at its sides (M2.c)
-        yc = round((y1 + y2) / 2 / 0.005) * 0.005
-        hp = max(y2 - y1, 0.21) / 2
-        box(1, xpre[n] - 0.145, y1, XL, y2)
-        box(1, xpre[n] - 0.145, yc - hp, xpre[n] + 0.145, yc + hp)
-        box(0, xpre[n] - 0.095, yc - 0.095, xpre[n] + 0.095, yc + 0.095, VIA[1])
+        # the via centred on the line (0.005 at its sides, M2.c) and on the strip (M3.c)
+        yc = ry(r) + (H - vy[n] if r % 2 else vy[n])
+        yc = round(yc / 0.005) * 0.005
+        box(0, xpre[n] - 0.095, yc - 0.095, xpre[n] + 0.095, yc + 0.095, VIA[2])
 
 # ---- the driver column's vertical lines: down through the bottom band (labels, the VSS join), VDD
 # and VSS up through the top band to the columns' supply lines
