@@ -8,9 +8,11 @@
 # beyond the dummy rows and one tap row (GAP high) between rows 7 and 8, which halves the latch-up
 # distances (LU.a, LU.b). Each row's two Metal1 CVSS lines are joined at both ends of the row by a
 # pad with a Via1-Via3 stack up to a Metal4 strap over the row (Metal5 stays free).
-# Edges that the bank abuts (layout/sram_bank.py): at the left edge (x = XVSS) each row's WL on
-# Metal3 (through a channel in the left pad stack) and its Metal4 strap, for sram_rowdrv; at the
-# top edge the bitlines on Metal2 (run through the top tap row), for sram_col.
+# Edges that the bank abuts (layout/sram_bank.py): at the left edge (x = XLE, the left CVSS pads'
+# edge) each row's WL on Metal3 (through a channel in the left pad stack) and its pad stack up to the
+# Metal4 strap, for sram_rowdrv, which overlaps the pads by 0.595 um (CV1_Y below); at the top edge
+# the bitlines on Metal2 (run through the top tap row), for sram_col. The three tap rows' Metal1 VSS
+# lines are joined by a strap at the right edge, under the VDD strap.
 import os
 import pya
 
@@ -181,8 +183,18 @@ XA, XB = X0 - W, XR + W  # outer edges of the dummy columns
 # Via3 (9 ohm each, process specification 2.14), the Metal4 strap over the row from pad to pad
 XS = 0.70               # stack pads: two vias side by side with 0.05 enclosure (V*.c1)
 XE = 0.21 + XS          # pads reach XE beyond the dummy column (0.21: M3.b to the wordline's end)
-XVSS = XA - XE - 0.59   # VSS strap, 0.3 wide, 0.29 left of the CVSS pads (M1.e 0.22 beside a pad)
+XLE = XA - XE           # the left edge: the left CVSS pads' (the row driver overlaps it, below)
 XVDD = XB + XE + 0.25   # VDD strap on Metal3 (M3.e 0.24 beside the CVSS pads)
+XVSS = XVDD + 0.10      # VSS strap on Metal1, 0.3 wide, under the VDD strap, 0.35 right of the CVSS pads
+#                         (M1.e 0.22 beside a pad), its right edge the array's
+# Left CVSS ends: sram_rowdrv's CVSS column (Metal1 to Metal4, 0.29 wide, 0.305 from the driver's right
+# edge) lies on the pads' first 0.29 um, and the driver's 0.3 um keep-out (WL on Metal3, CVSS on
+# Metal4 only) over the next 0.3, so the driver overlaps the array by 0.595 um (layout/sram_bank.py).
+# The first via column is at the driver's own via heights (row-relative y, unmirrored row), so that
+# the two coincide; the second, 0.41 to the right, holds four more of each level.
+CV1_Y = (0.45, 0.86, 1.27, 1.68)                        # Via1, both columns (the driver's)
+CV2_Y = ((0.30, 0.71, 1.98), (0.30, 0.71, 1.61, 2.02))  # Via2 and Via3, first column (the driver's
+#                                                         but 1.57, out of the upper piece) and second
 
 
 def ry(r):
@@ -266,10 +278,10 @@ for top in (False, True):
         arr.insert(pya.DCellInstArray(ptap.cell_index(), t))
         bx(M1, xb - 0.08, ye - 1.2, xb + 0.08, yp + 0.28)
     ys = sorted((ym(ye - 1.2), ym(ye - 1.04)))
-    box(arr, M1, XVSS, ys[0], XB + 0.25, ys[1])
+    box(arr, M1, XLE, ys[0], XVSS + 0.3, ys[1])
     if not top:
-        label(arr, M1, "VSS", XVSS, ys[0], XVSS + 0.3, ys[1])
-# VSS strap joining the three tap rows, outside the CVSS pads
+        label(arr, M1, "VSS", XLE, ys[0], XLE + 0.3, ys[1])
+# VSS strap joining the three tap rows, right of the CVSS pads (the left edge is the row driver's)
 box(arr, M1, XVSS, Y0 - HD - 1.2, XVSS + 0.3, YT + HD + 1.2)
 
 # middle tap row (YG to YG + GAP, between rows MID - 1 and MID, which face it with their VDD edges):
@@ -291,7 +303,7 @@ for c in range(-1, COLS + 1):
 for c in range(-1, COLS + 2):
     xb = X0 + c * W
     arr.insert(pya.DCellInstArray(ptap.cell_index(), pya.DTrans(0, False, xb - 0.25, YG + 0.02)))
-box(arr, M1, XVSS, YG + 0.09, XB + 0.25, YG + 0.35)
+box(arr, M1, XLE, YG + 0.09, XVSS + 0.3, YG + 0.35)
 box(arr, M3, XA, YG - 0.2, XVDD + 0.4, YG + GAP + 0.2)
 
 # CVSS: each row's two lines joined at both ends by a Metal1 pad, stacked up to the row's Metal4 strap
@@ -301,22 +313,25 @@ for r in range(ROWS):
         m1 = (XA - XE, XA) if x1 < XA else (XB, XB + XE)
         box(arr, M1, m1[0], yb + YLINE[0], m1[1], yt - YLINE[0])
         if x1 < XA:
-            # left end, where sram_rowdrv abuts at XVSS: the Metal2 pad and the Metal3 pad (two
-            # pieces, a channel for the wordline between them, 0.24 from it: M3.e beside a piece
-            # 0.405 high) run to the edge; 2 x 3 Via1 as on the right, 3 Via2 and 3 Via3 in each
-            # Metal3 piece, so the end keeps 6 vias a level (4.5 ohm)
-            box(arr, M2, XVSS, yb + 0.41, x2, yt - 0.41)
-            for y1, y2, vy in ((yb + 0.41, yb + H / 2 - 0.345, yb + 0.52),
-                               (yb + H / 2 + 0.345, yt - 0.41, yt - 0.71)):
-                box(arr, M3, XVSS, y1, x2, y2)
-                for vx in (XVSS + 0.05, XVSS + 0.46, x2 - 0.24):
+            # left end (XLE), where sram_rowdrv overlaps (see CV1_Y): the Metal2 pad and two Metal3
+            # pieces (a channel for the wordline between them, 0.245 from it: M3.e beside a piece
+            # wider than 0.39 over a run above 1 um) 0.2 from the row's edges; 2 x 4 Via1, 3 + 4
+            # Via2 and Via3; the row's y mirrored as its cells are
+            def yr(v1, v2):
+                return (yt - v2, yt - v1) if r % 2 else (yb + v1, yb + v2)
+            box(arr, M2, XLE, yb + 0.20, x2, yt - 0.20)
+            for v1, v2 in ((0.20, H / 2 - 0.345), (H / 2 + 0.345, H - 0.20)):
+                y1_, y2_ = yr(v1, v2)
+                box(arr, M3, XLE, y1_, x2, y2_)
+            box(arr, M3, XLE, yb + H / 2 - 0.1, XA, yb + H / 2 + 0.1)
+            for k, vx in enumerate((XLE + 0.05, XLE + 0.46)):
+                for v in CV1_Y:
+                    y1_, _ = yr(v - 0.095, v + 0.095)
+                    box(arr, V1, vx, y1_, vx + 0.19, y1_ + 0.19)
+                for v in CV2_Y[k]:
+                    y1_, _ = yr(v - 0.095, v + 0.095)
                     for via in (V2, V3):
-                        box(arr, via, vx, vy, vx + 0.19, vy + 0.19)
-            box(arr, M3, XVSS, yb + H / 2 - 0.1, XA, yb + H / 2 + 0.1)
-            for vx in (x1 + 0.05, x2 - 0.24):
-                for k in range(3):
-                    vy = yb + H / 2 - 0.505 + 0.41 * k
-                    box(arr, V1, vx, vy, vx + 0.19, vy + 0.19)
+                        box(arr, via, vx, y1_, vx + 0.19, y1_ + 0.19)
             continue
         box(arr, M2, x1, yb + 0.41, x2, yt - 0.41)
         box(arr, M3, x1, yb + 0.41, x2, yt - 0.41)
@@ -325,8 +340,8 @@ for r in range(ROWS):
                 vy = yb + H / 2 - 0.505 + 0.41 * k
                 for via in (V1, V2, V3):
                     box(arr, via, vx, vy, vx + 0.19, vy + 0.19)
-    # the Metal4 strap runs to the left edge (XVSS), where the row driver's CVSS meets it
-    box(arr, M4, XVSS, yb + 0.2, XB + XE, yt - 0.2)
+    # the Metal4 strap runs to the left edge (XLE), where the row driver's CVSS meets it
+    box(arr, M4, XLE, yb + 0.2, XB + XE, yt - 0.2)
     label(arr, M1, f"CVSS{r}", XA - 0.6, yb + YLINE[0] + 0.3, XA - 0.3, yt - YLINE[0] - 0.3)
     label(arr, M3, f"WL{r}", XA, yb + H / 2 - 0.1, XA + 0.3, yb + H / 2 + 0.1)
 # VDD: the Metal3 lines at every row edge, joined by a strap right of the array

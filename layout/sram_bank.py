@@ -1,13 +1,16 @@
 # sram_bank: sram_array with 16 sram_col above it and 16 sram_rowdrv left of it, placed by abutment
-# (no router), with the eight predecoded lines, the supply joins and the bank's port labels.
+# (the drivers overlapping the array's left CVSS pads; no router), with the eight predecoded lines over
+# the drivers, the supply joins and the bank's port labels.
 # Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/sram_bank.py
 # Reads build/gds/sram_array.gds, sram_col.gds and sram_rowdrv.gds (with sram_rowdrv_gap); writes
 # build/gds/sram_bank.gds and prints the bank's bounding-box area (ties included).
-# Geometry (fixed with the column and row-driver scripts): the array's box is x -4.82..58.00,
-# y 0.05..43.27; row r at y ry(r) (odd rows mirrored in y), driven from x = -4.82 on WL (Metal3) and
-# CVSS (Metal4); column c at x 3.32 c (odd columns mirrored in x), its bottom at y = 43.27 on BL and
-# BLB (Metal2). The blocks' own lines are found from their labels, so this script assumes only the
-# label names of netlist/sram_col.sp and netlist/sram_rowdrv.sp, and lines that cross their cell.
+# Geometry (fixed with the column and row-driver scripts): the array's box is x -4.23..58.00,
+# y 0.05..43.27; row r at y ry(r) (odd rows mirrored in y), its driver's right edge 0.595 um inside the
+# array (x -3.635), its CVSS column on the array's first pad column, WL (Metal3) and CVSS (Metal4)
+# through its 0.3 um keep-out; column c at x 3.32 c (odd columns mirrored in x), its bottom at
+# y = 43.27 on BL and BLB (Metal2). The blocks' own lines are found from their labels, so this script
+# assumes only the label names of netlist/sram_col.sp and netlist/sram_rowdrv.sp, lines that cross
+# their cell, and the bus's named constants in the header of layout/sram_rowdrv.py.
 import ast
 import os
 import pya
@@ -16,8 +19,7 @@ ROOT = os.environ.get("SRAM_ROOT", os.getcwd())
 GDS = os.path.join(ROOT, "build", "gds")
 ROWS, COLS = 16, 16
 W, H = 3.32, 2.32               # column and row pitch
-XE, YB, YT = -4.82, 0.05, 43.27     # the array's left, bottom and top edges
-XD = XE                         # the row drivers' right edge
+XE, YB, YT = -4.23, 0.05, 43.27     # the array's left, bottom and top edges
 XR = 58.00                      # its right edge
 MID, GAP = 8, 1.10              # the middle tap row lies below row MID
 
@@ -179,6 +181,15 @@ if rb.right > 1e-3 or rb.bottom < -1e-3 or rb.top > H + 1e-3:
 if rb.width() > 20.0 + 1e-3:
     print(f"note: sram_rowdrv is {rb.width():.2f} um wide, more than the 20 um agreed")
 HC, WD = cb.top, -rb.left
+# the drivers overlap the array: the driver's CVSS column (its Metal4 CVSS shape's left end, 0.595 um
+# from its right edge, Metal1 to Metal4 with its vias) lies on the array's first pad column at XE,
+# whose vias are at the driver's heights (CV1_Y, CV2_Y in layout/sram_array.py); the driver's 0.3 um
+# keep-out (WL on Metal3, CVSS on Metal4) lies over the pads' next 0.3 um
+m4 = pya.Region(rd.begin_shapes_rec(ly.find_layer(*MET[4]))).merged()
+cv = [p.bbox().to_dtype(ly.dbu) for p in m4.each() if p.bbox().to_dtype(ly.dbu).right > -1e-3]
+if len(cv) != 1 or find(rd, pya.DBox(-0.01, 0, 0, H), "CVSS")[0][0] != 4:
+    raise RuntimeError("sram_rowdrv has not one Metal4 CVSS shape at its right edge")
+XD = XE - cv[0].left                     # the row drivers' right edge
 # column: shared lines at its left edge; DIN, DOUT at its top edge
 cline = {n: find(col, pya.DBox(0, 0, 0.01, HC), n) for n in ("PCHB", "SAE", "WEN", "VDD", "VSS")}
 ctop = {n: find(col, pya.DBox(0, HC - 0.01, W, HC), n)[0] for n in ("DIN", "DOUT")}

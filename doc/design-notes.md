@@ -806,7 +806,7 @@ solver's options are unchanged.
   corners, the configuration in 135 s (`signoff run signoff/sram_bank.toml -j 2`). The ff_hot run
   still prints one "singular matrix" warning before its gmin stepping, which then completes.
 
-## Bank: over its area budget (open)
+## Bank: over its area budget (attempts 1 and 2; closed by attempt 3, two notes below)
 - Symptom: sram_bank.area_um2 = 5,872 against 5,500 (`signoff run signoff/sram_bank.toml`):
   90.50 x 64.88 um, x -32.51..58.00, y 0.05..64.93.
 - Cause: the blocks around the array: the row driver is 24.27 um wide (20 agreed), the column
@@ -815,4 +815,55 @@ solver's options are unchanged.
   box. Even at the agreed maxima the box would be 86.23 x 65.22 um = 5,624 um2.
 - Fix: not yet. With the column as drawn, the row driver must come to about 18.5 um (or the
   column and driver together lose about 370 um2 of box); the predecoded lines are at their
-  minimum pitch (0.41 um).
+  minimum pitch (0.41 um). Attempt 1 (the first row driver, 25.18 um) and attempt 2 (22.68 um with
+  the bus over the cell) are the row-driver notes above; attempt 3 is below.
+
+## Bank: the layout script stopped on the narrowed row driver
+- Symptom: `make layout` failed in layout/sram_bank.py: "sram_rowdrv: no PA_N line crosses
+  (-22.68,0;-22.67,2.32)".
+- Cause: the script still took PA_N and PB_N as Metal1 strips at the driver's left edge and drew
+  the eight predecoded lines beside the cell with a Via1 a row; the driver of ec26312 carries them
+  over the cell (BUS_X) on Metal3 strips (T4, T3) and wants a Via2 where each row's line crosses
+  its strip.
+- Fix: the bank reads BUS_X, BUS_W and the layers from the header of layout/sram_rowdrv.py (as
+  literals, without running it), draws the lines at those x over the drivers, through the gap cell
+  and the end bands (y 0.05 to the top row), and puts one Via2 a row centred on the line and on
+  the strip's cross-section under it (found from the strip's label, checked to hold the via). The
+  planted fault bank_predecode_slip: its patch context mended (its text unchanged and still true:
+  the PB_N via on PB_N<r mod 4>). `signoff run signoff/sram_bank.toml -j 2`: DRC 0, LVS 2,416
+  devices and 48 ports match, bank_rw 0 bits wrong at tt, ss_cold, ff_hot, the fault caught by
+  LVS; area 5,547.2 um2 (85.50 x 64.88 um), the one failure; 142 s.
+
+## Bank: over its area budget, attempt 3: the drivers over the array's left CVSS pads
+- Symptom: 5,547 um2 with the 22.68 um driver, 47 um2 (0.73 um of width, or 0.55 um of height)
+  over the 5,500.
+- Cause: from the driver's CVSS column (its switch's Metal1-to-Metal4 stack) to the array's dummy
+  column lay 2.10 um holding two via stacks of the same net (the driver's, 0.29 um, and the array's
+  left pads, 0.91 um), the driver's 0.3 um keep-out (only WL on Metal3, CVSS on Metal4) and the
+  array's Metal1 VSS strap with its gap (0.59 um). With the strap there the driver can overlap
+  only 0.12 um (M1.b between its CVSS Metal1 and the strap), and the driver's vias would land 0.10
+  um from the array's leftmost Via2/Via3 column (V2.b 0.22) from 0.19 um of overlap on.
+- Fix (layout/sram_array.py, layout/sram_bank.py; no device changed, no block moved but the
+  drivers): the VSS strap that joins the three tap rows moved to the array's right edge, on
+  Metal1 under the VDD strap (x 57.70..58.00, 0.35 um from the right pads; inside the old box), the
+  tap rows' VSS lines run on to it; the array's left edge is now its pads' (x -4.23, XLE). The left
+  pads' first via column is at the driver's own via heights (CV1_Y, CV2_Y; mirrored with the row),
+  and the driver overlaps the array by 0.595 um (taken by the bank from the driver's Metal4 CVSS
+  shape), so its CVSS column lies on that column (identical vias coincide) and its keep-out over the
+  pads' next 0.3 um; the driver's Metal1, Metal2 and Metal3 CVSS merge with the pads'. The left
+  end keeps more vias than before: Via1 2 x 4 (was 6), Via2 and Via3 7 each (was 6; 8 in the bank
+  with the driver's own), its Metal2 and Metal3 0.2 um from the row edges. The driver's nearest
+  other nets: its VNEG Metal1 0.22 um (M1.e) and VNEG Metal2 0.265 um (M2.e) from the pads.
+- Result: the bank 84.31 x 64.88 um = 5,470.4 um2 (x -26.32..58.00), 1.19 um narrower; the array
+  62.23 x 43.22 um = 2,689.6 um2 (was 2,715). `signoff run signoff/sram_array.toml -j 2`: SIGNOFF
+  PASS (DRC 0, LVS 1,536 devices and 66 ports, bl_read_time 321.2 ps at ss_cold against 330, was
+  322; 157.3 ps at ff_hot; the fault cvss_strap_short caught, its patch context mended), 45 s.
+  `signoff run signoff/sram_bank.toml -j 2`: SIGNOFF PASS (DRC 0, LVS 2,416 devices and 48 ports,
+  area 5,470.4 um2 against 5,500, bank_rw 0 bits wrong at tt, ss_cold, ff_hot, the fault
+  bank_predecode_slip caught by LVS), 146 s. doc/img/sram_bank.png and sram_array.png from
+  `make layout-png`. `make rules`
+  (tools/layout_rules.py on the array, column, column pair, driver, driver stack and bank): PASS;
+  the bank's LU.a 10.38 um, LU.b 11.53 um. sram_col and sram_rowdrv unchanged.
+- Not needed, not tried: the column's bottom 0.3 um keep-out and VSS rail over the array's top tap
+  row (about 0.3 to 0.5 um of height), which stays the next reserve.
+
