@@ -14,17 +14,15 @@
 # the bitlines on Metal2 (run through the top tap row), for sram_col. The three tap rows' Metal1 VSS
 # lines are joined by a strap at the right edge, under the VDD strap.
 import os
+import sys
+
 import pya
 
-ROWS, COLS = 16, 16
-OUT = os.path.join(os.environ.get("SRAM_ROOT", os.getcwd()), "build", "gds")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit import (ACT, CONT, M1, M2, M3, M4, NWELL, OUT, PIN, POLY, PSD, TXT, V1, V2, V3,  # noqa: E402
+                 Kit)
 
-# kit layers (sg13g2.map): drawing, pin and text purposes
-ACT, POLY, CONT, NWELL, PSD = (1, 0), (5, 0), (6, 0), (31, 0), (14, 0)
-M1, V1, M2, V2, M3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
-V3, M4 = (49, 0), (50, 0)
-PIN = {M1: (8, 2), M2: (10, 2), M3: (30, 2)}
-TXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25)}
+ROWS, COLS = 16, 16
 
 # cell frame (um)
 W, H = 3.32, 2.32       # 7.70 um2
@@ -34,16 +32,8 @@ XP2 = W - XP1           # second pull-up column; 0.44 between them for two poly 
 YC = 0.54               # CVSS pad centre: its line below at 0.18 from the pull-up's VDD pad (M1.b)
 YLINE = (0.09, 0.25)    # CVSS line: 0.18 from the next row's line (M1.b)
 
-ly = pya.Layout()
-ly.dbu = 0.001
-ly.technology_name = "sg13g2"
-li = {}
-
-
-def L(spec):
-    if spec not in li:
-        li[spec] = ly.layer(spec[0], spec[1])
-    return li[spec]
+kit = Kit()
+ly, L, pcell = kit.ly, kit.L, kit.pcell
 
 
 def box(cell, spec, x1, y1, x2, y2):
@@ -53,13 +43,6 @@ def box(cell, spec, x1, y1, x2, y2):
 def label(cell, spec, text, x1, y1, x2, y2):
     box(cell, PIN[spec], x1, y1, x2, y2)
     cell.shapes(L(TXT[spec])).insert(pya.DText(text, pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
-
-
-def pcell(name, **params):
-    c = ly.create_cell(name, "SG13_dev", {k: v for k, v in params.items()})
-    if c is None:
-        raise RuntimeError(f"PCell {name} not found: is KLAYOUT_PATH the kit's klayout folder?")
-    return c
 
 
 # devices, one PCell at a time; all turned 90 degrees so that diffusion runs up the column

@@ -13,10 +13,14 @@
 # their cell, and the bus's named constants in the header of layout/sram_rowdrv.py.
 import ast
 import os
+import sys
+
 import pya
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit import OUT as GDS, Kit  # noqa: E402
+
 ROOT = os.environ.get("SRAM_ROOT", os.getcwd())
-GDS = os.path.join(ROOT, "build", "gds")
 ROWS, COLS = 16, 16
 W, H = 3.32, 2.32               # column and row pitch
 XE, YB, YT = -4.23, 0.05, 43.27     # the array's left, bottom and top edges
@@ -57,14 +61,9 @@ PIN = {1: (8, 2), 2: (10, 2), 3: (30, 2), 4: (50, 2), 5: (67, 2)}
 TXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25)}
 LEVEL = {v: k for k, v in TXT.items()}
 
-ly = pya.Layout()
-ly.dbu = 0.001
-ly.technology_name = "sg13g2"
+kit = Kit()
+ly, L = kit.ly, kit.L
 top = ly.create_cell("sram_bank")
-
-
-def L(spec):
-    return ly.layer(spec[0], spec[1])
 
 
 def box(m, x1, y1, x2, y2, spec=None):

@@ -18,31 +18,21 @@
 # horizontally; Metal4 carries four vertical spines: VDD (x 0.45), VSS (0.95) joining the rails, and
 # DINB (1.405), DIN (1.915) from the data inverter at the top down to the write driver.
 import os
+import sys
+
 import pya
 
-OUT = os.path.join(os.environ.get("SRAM_ROOT", os.getcwd()), "build", "gds")
-
-# kit layers (sg13g2.map): drawing, pin and text purposes
-ACT, POLY, CONT, NWELL, PSD = (1, 0), (5, 0), (6, 0), (31, 0), (14, 0)
-M1, V1, M2, V2, M3, V3, M4 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)
-PIN = {M1: (8, 2), M2: (10, 2), M3: (30, 2)}
-TXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25)}
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit import (ACT, CONT, M1, M2, M3, M4, NWELL, OUT, PIN, POLY, PSD, TXT, V1, V2, V3,  # noqa: E402
+                 Kit)
 
 W = 3.32                # column pitch (the bitcell's width)
 XBL, XBLB = 0.37, 2.95  # bitline centres, as in the array
 XC = W / 2
 
-ly = pya.Layout()
-ly.dbu = 0.001
-ly.technology_name = "sg13g2"
+kit = Kit()
+ly, L, pcell = kit.ly, kit.L, kit.pcell
 top = ly.create_cell("sram_col")
-li = {}
-
-
-def L(spec):
-    if spec not in li:
-        li[spec] = ly.layer(spec[0], spec[1])
-    return li[spec]
 
 
 def box(spec, x1, y1, x2, y2):
@@ -52,19 +42,6 @@ def box(spec, x1, y1, x2, y2):
 def label(spec, text, x1, y1, x2, y2):
     box(PIN[spec], x1, y1, x2, y2)
     top.shapes(L(TXT[spec])).insert(pya.DText(text, pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
-
-
-PCELLS = {}
-
-
-def pcell(name, **params):
-    key = (name,) + tuple(sorted(params.items()))
-    if key not in PCELLS:
-        c = ly.create_cell(name, "SG13_dev", params)
-        if c is None:
-            raise RuntimeError(f"PCell {name} not found: is KLAYOUT_PATH the kit's klayout folder?")
-        PCELLS[key] = c
-    return PCELLS[key]
 
 
 class Dev:

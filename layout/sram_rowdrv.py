@@ -37,17 +37,15 @@
 #   to the Metal4 output (2.3 ohm a level): about 7.5 ohm from the switch to the pin, 7 % of the
 #   switch's 100 ohm (15 mV at 2 mA).
 import os
+import sys
+
 import pya
 
-OUT = os.path.join(os.environ.get("SRAM_ROOT", os.getcwd()), "build", "gds")
-H = 2.32
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit import (ACT, CONT, M1, M2, M3, M4, NWELL, OUT, PIN, POLY, PSD, TXT, V1, V2, V3,  # noqa: E402
+                 Kit)
 
-# kit layers (sg13g2.map): drawing, pin and text purposes
-ACT, POLY, CONT, NWELL, PSD = (1, 0), (5, 0), (6, 0), (31, 0), (14, 0)
-M1, V1, M2, V2, M3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
-V3, M4 = (49, 0), (50, 0)
-PIN = {M1: (8, 2), M2: (10, 2), M3: (30, 2), M4: (50, 2)}
-TXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25), M4: (50, 25)}
+H = 2.32
 
 # The bank's eight predecoded lines run over the cell (the bank script draws them, not this cell):
 # vertical Metal2, BUS_W wide, at BUS_X (cell x, right edge 0), each 0.21 um or more from the cell's
@@ -60,18 +58,8 @@ BUS_X = {"PB_N0": -20.82, "PB_N1": -20.41, "PB_N2": -18.55, "PB_N3": -18.14,
          "PA_N0": -17.07, "PA_N1": -16.04, "PA_N2": -15.63, "PA_N3": -15.22}
 STRIP_LAYER, STRIP_Y = "Metal3", {"PA_N": 2.08, "PB_N": 1.67}
 
-ly = pya.Layout()
-ly.dbu = 0.001
-ly.technology_name = "sg13g2"
-li = {}
-
-
-def L(spec):
-    if spec not in li:
-        li[spec] = ly.layer(spec[0], spec[1])
-    return li[spec]
-
-
+kit = Kit()
+ly, L, pcell = kit.ly, kit.L, kit.pcell
 top = ly.create_cell("sram_rowdrv")
 
 
@@ -84,19 +72,6 @@ def label(spec, text, x1, y1, x2, y2, cell=None):
     (cell or top).shapes(L(TXT[spec])).insert(pya.DText(text, pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
 
 
-pcells = {}
-
-
-def pcell(name, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in pcells:
-        c = ly.create_cell(name, "SG13_dev", params)
-        if c is None:
-            raise RuntimeError(f"PCell {name} not found: is KLAYOUT_PATH the kit's klayout folder?")
-        pcells[key] = c
-    return pcells[key]
-
-
 class Dev:
     """A PCell placed with its lower left Activ corner at (x, y); r[k], g[k]: x centres of its
     source/drain regions and gates (from the PCell's own contacts and poly); x0, x1: its Activ."""
@@ -107,7 +82,7 @@ class Dev:
         if flat:                    # its shapes into the cell itself, to be edited (share())
             inst.flatten()
             if c.parent_cells() == 0:
-                del pcells[next(k for k, v in pcells.items() if v is c)]
+                kit.forget(c)
                 c.delete()
                 c = ly.create_cell(kind, "SG13_dev", {"w": f"{w:.2f}u", "l": "0.13u", "ng": str(ng)})
         cs = sorted({round((s.dbbox().left + s.dbbox().right) / 2, 3) for s in c.each_shape(L(CONT))})

@@ -223,18 +223,14 @@ def seq_die(path):
 
 def table(args):
     gdsdir = pathlib.Path(args.gds_dir)
-    if args.bank_um:
-        bw, bh = args.bank_um
-        b_src = "given on the command line"
-    else:
-        bw, bh = bbox(gdsdir / "sram_bank.gds", "sram_bank")
-        b_src = f"bounding box of sram_bank in {os.path.relpath(gdsdir / 'sram_bank.gds', ROOT)}"
-    if args.array_um:
-        aw, ah = args.array_um
-        a_src = "given on the command line"
-    else:
-        aw, ah = bbox(gdsdir / "sram_array.gds", "sram_array")
-        a_src = f"bounding box of sram_array in {os.path.relpath(gdsdir / 'sram_array.gds', ROOT)}"
+
+    def size(given, name):
+        if given:
+            return given[0], given[1], "given on the command line"
+        gds = gdsdir / f"{name}.gds"
+        return (*bbox(gds, name), f"bounding box of {name} in {os.path.relpath(gds, ROOT)}")
+    bw, bh, b_src = size(args.bank_um, "sram_bank")
+    aw, ah, a_src = size(args.array_um, "sram_array")
     alpha, beta, lo, hi = calibrate()
     blocks = periphery(alpha, beta)
     ncap, plate, foot = mim()
