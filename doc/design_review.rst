@@ -393,7 +393,10 @@ array (doc/runs/ci_time.txt names the run).
      - serious
      - The array keeps its own layout key; the periphery, when drawn, gets keys of its own
      - model_agreement and the mid-read rows on the extracted array (CI)
-     - holds for this drawing (the periphery is not drawn yet)
+     - fixed: sram_array, sram_col and sram_rowdrv each have their layout key in sram16x16.toml and
+       are extracted apart; the model bench runs the extracted array, columns and drivers, the .ic
+       presets keep their names; the bank is checked whole in signoff/sram_bank.toml (DRC, LVS
+       against netlist/sram_bank.sp). Model rows on the drawn blocks: see the README's results
    * - Q2
      - A depth not proportional to VDD can leave the window between 0.9 and 1.32 V; threshold-set
        limits go the wrong way over corners
@@ -423,4 +426,8 @@ array (doc/runs/ci_time.txt names the run).
        its shield over the periphery; the tap row's 1.10 um gap to be repeated in the driver
        column
      - the drawing's layers (layout/sram_array.py leaves Metal5 empty); the bank's LVS when drawn
-     - in the array: Metal4 straps only, Metal5 empty; the driver column is not drawn yet
+     - fixed for the bank: over the array Metal4 is the straps' alone and Metal5 is empty; the driver
+       column repeats the 1.10 um tap row (sram_rowdrv_gap) and every row abuts its driver (the
+       bank's LVS matches). The drivers use Metal4 inside their own column (their CVSS output and
+       some crossings) and the columns carry four Metal4 spines, so Cb's Metal4 shield over the
+       periphery must leave those; Metal5 stays free over every drawn block

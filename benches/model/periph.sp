@@ -38,9 +38,11 @@ meas tran t_wl90 when v(xp.wl9)=$&w90 td=$&t_wla rise=1
 meas tran t_wl97 when v(xp.wl9)=$&w97 td=$&t_wla rise=1
 let p90 = 0.9 * v(vdd)[0]
 let p10 = 0.1 * v(vdd)[0]
-meas tran t_pa when v(xp.xas.platea)=$&half fall=1
-meas tran t_pa90 when v(xp.xas.platea)=$&p90 fall=1
-meas tran t_pa10 when v(xp.xas.platea)=$&p10 fall=1
+* plate A's fall in the read, so its crossings are taken after WLA (plate A charges up from 0 V in
+* the first PCH and can cross a level downward on the way, as at sf_cold with Cb1 at 9.9 um)
+meas tran t_pa when v(xp.xas.platea)=$&half td=$&t_wla fall=1
+meas tran t_pa90 when v(xp.xas.platea)=$&p90 td=$&t_wla fall=1
+meas tran t_pa10 when v(xp.xas.platea)=$&p10 td=$&t_wla fall=1
 meas tran va_start max v(xp.xas.platea) from=$&t_wla to=$&t_pa90
 meas tran vb_start max v(xp.vneg) from=$&t_wla to=$&t_pa90
 meas tran va_end find v(xp.xas.platea) at=22.25n

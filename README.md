@@ -244,9 +244,12 @@ columns mirror in x and rows in y, so neighbouring rows share VDD lines only; ea
 cell-ground lines, 0.18 um from the next row's; a dummy cell column at each side and a dummy band
 above and below, every dummy node on VDD so LVS drops them; tap rows with substrate and n-well ties
 above and below, and a 1.10 um tap row between rows 7 and 8 (the row pitch elsewhere unchanged;
-abutted row drivers repeat the gap). Each row's two Metal1 cell-ground lines are strapped by a
-Metal4 line (61.58 x 1.92 um) tied at both ends by Via1 to Via3 stacks outside the dummy columns;
-Metal5 stays free for Cx. Array 62.82 x 43.22 um = 2,715 um2 with ties and dummies.
+the abutted row drivers repeat the gap). Each row's two Metal1 cell-ground lines are strapped by a
+Metal4 line tied at both ends by Via1 to Via3 stacks outside the dummy columns; Metal5 stays free
+for Cx. For the bank the left edge ends at those pads, with each row's wordline (Metal3, through a
+channel in the pad stack) and strap reaching it, the bitlines run through the top tap row to the
+top edge, and the tap rows' VSS lines are joined by a strap on the right edge under the VDD strap.
+Array 62.23 x 43.22 um = 2,690 um2 with ties and dummies.
 signoff/sram_array.toml: DRC clean (the kit's deck), LVS matched, its own row on the extracted
 bitline, and the fault cvss_strap_short caught by LVS. tools/layout_rules.py measures LU.a (worst
 10.38 um), LU.b (worst 10.44 um) and the wide-metal spacing on the GDS in CI (19.87 and 19.78 um
@@ -258,19 +261,60 @@ maximum and 2.0 mA (31.6 mV).
 
 ![array](doc/img/sram_array.png) ![bitcell](doc/img/sram_bitcell.png)
 
+## The drawn periphery and the bank
+
+The blocks that sit on the array's pitch are drawn, each by a short KLayout script from the kit's
+PCells, and each has a configuration of its own (kind analog; tt, ss_cold, ff_hot; the kit's DRC
+deck, LVS, capacitance extraction, one row with its bound argued from the schematic's figure):
+- layout/sram_col.py: sram_col, one column's precharge and equaliser, write driver, sense amplifier
+  and output latch, 3.32 x 21.66 um, columns mirrored as the array's. The sense amplifier's input
+  pair is a 2 x 2 common centroid of 0.25/0.20 um fingers with a dummy gate at each end of each row.
+  signoff/sram_col.toml, row sae_dout_time: SAE to DOUT on the extracted column with 0.5 V of
+  bitline differential and the macro's DOUT load, 952 / 1,614 / 319 ps at tt / ss_cold / ff_hot
+  against 1,680 ps (the schematic's 1,082 ps at ss_cold, plus its drawn wire).
+- layout/sram_rowdrv.py: sram_rowdrv, one row's wordline stage, footer and assist switch (four 1.5
+  um fingers along the row), 22.68 x 2.32 um with the eight predecoded lines running over it; rows
+  mirrored as the array's; sram_rowdrv_gap repeats the array's 1.10 um tap row in the driver column.
+  signoff/sram_rowdrv.toml, row wl_rise_time: WLEN_N's fall to the wordline's 90 % into 32 access
+  gates and the array's extracted 29.3 fF of wire, 512 / 717 / 204 ps against 800 ps.
+- layout/sram_bank.py: the array, 16 columns and 16 row drivers placed by abutment (the drivers
+  overlap the array's CVSS pads by 0.595 um), the predecoded lines with one Via2 a row, the supplies
+  joined, every port labelled. signoff/sram_bank.toml checks it whole against netlist/sram_bank.sp
+  (generated): DRC clean, LVS matched, the bank's area 84.31 x 64.88 um = 5,470 um2 against its
+  5,500 um2 budget (row area), a write and read-back of two rows through the extracted bank with 0
+  bits wrong at the three corners (bench bank_rw), and the planted layout fault bank_predecode_slip
+  (one row's predecoded vias on the wrong line) caught by LVS.
+tools/layout_rules.py measures LU.a and LU.b on every drawn block and on the bank in CI (the bank's
+worst: 10.38 and 11.53 um against 20). Figures from `signoff run` on each configuration (commit
+77fb0fc; the GDS of 6ed76ae is the same shape by shape).
+
+In the macro's configuration sram_array, sram_col and sram_rowdrv each keep their own layout key and
+are extracted apart (review Q1): every whole-circuit bench and the model bench run the three
+extracted netlists, and the .ic presets keep their names. The estimated wire loads that the
+drawing replaces (the bitlines into the columns, WL and CVSS to the array, PCHB, SAEN and WEN across
+the columns, VNEG, WLEN_N and ASEL_N along the drivers) left netlist/sram_core.sp; the stubs to the
+blocks that are not drawn stay, as do the predecoded lines (drawn by the bank script, so in no
+block's extraction). The drawn drivers put about 140 fF of wiring on VNEG where the estimate had 19
+fF, which took the boost level 12 % shallower; Cb1 went from 4 x 9.35 to 4 x 9.9 um
+(doc/design-notes.md).
+
+![column pair](doc/img/sram_col_pair.png) ![row-driver pair](doc/img/sram_rowdrv_pair.png)
+
+![bank](doc/img/sram_bank.png)
+
 ## Layout of the repository
 
 | folder | what |
 |---|---|
-| netlist/ | one block a file, hand-written SPICE; sram_array, sram_core and sram16x16 are typed out by tools/gen_netlists.py, sram_seq (the routed sequencer) by tools/seq_spice.py |
+| netlist/ | one block a file, hand-written SPICE; sram_array, sram_core, sram_bank and sram16x16 are typed out by tools/gen_netlists.py, sram_seq (the routed sequencer) by tools/seq_spice.py |
 | rtl/ | sram_seq.sv, the sequencer (synthesisable SystemVerilog) |
 | flow/ | the stock ORFS flow for sram_seq: config.mk, the SDC, run.sh and its hook scripts |
 | model/ | sram_core_model.sv, the real-number model of the core |
-| layout/ | sram_array.py (the drawn array, KLayout Python from the kit's PCells), png.py (the layout pictures), cvss_ladder.py (the straps' resistance and the far cell's offset, doc/runs/cvss_strap.txt) |
-| benches/ | plain ngspice decks: access, pattern, avgcur, reset (the macro), rowread, standby, snm, wtv, array_read; column and dyngain (design benches); model/ (the model bench's decks), ffbank/ (the flip-flop bank), plots/ (the datasheet's waveform decks); idle and seq_release (recorded runs, records.toml); seq_sample (the sequencer's setup and hold, `make seq-sample`) and hold (the macro with inputs only inside the stated window); crossings.toml; stim/ (generated by tools/stimgen.py) |
+| layout/ | the drawn blocks, KLayout Python from the kit's PCells: sram_array.py, sram_col.py, sram_rowdrv.py, and sram_bank.py (the three by abutment); kit.py (the layers and PCells they share); png.py (the layout pictures); cvss_ladder.py (the straps' resistance and the far cell's offset, doc/runs/cvss_strap.txt) |
+| benches/ | plain ngspice decks: access, pattern, avgcur, reset (the macro), rowread, standby, snm, wtv; array_read, col_read, rowdrv_wl, bank_rw (the drawn blocks' configurations); column and dyngain (design benches); model/ (the model bench's decks), ffbank/ (the flip-flop bank), plots/ (the datasheet's waveform decks); idle and seq_release (recorded runs, records.toml); seq_sample (the sequencer's setup and hold, `make seq-sample`) and hold (the macro with inputs only inside the stated window); crossings.toml; stim/ (generated by tools/stimgen.py) |
 | tools/ | measurement code (butterfly margin, write trip, read check, layout rules), the model bench, the generators, the flip-flop bank, plots and area scripts, the crossings and dynamic-gain runners, the CPU-time summary |
 | tests/ | pytest tests of the measurement code; logic/ (the sequencer's Icarus benches); faults/ the planted faults; cases/ inputs |
-| signoff/ | sram16x16.toml (the project's part), sram16x16.limits.toml (locked copy), sram_array.toml (the drawn array), pending |
+| signoff/ | sram16x16.toml (the project's part), sram16x16.limits.toml (locked copy), sram_array.toml, sram_col.toml, sram_rowdrv.toml and sram_bank.toml (the drawn blocks and the bank), pending |
 | doc/ | datasheet.md, design_review.rst, design-notes.md, runs/ (recorded runs, each with its command), img/ (the datasheet's plots and the layout pictures) |
 
 ## Commands
@@ -278,14 +322,16 @@ maximum and 2.0 mA (31.6 mV).
 - `make test`: the unit tests (pytest), then `signoff run` on each configuration in signoff/. This is
   the test command; `.ci/run` calls it and then prints the analysis time by bench, `signoff/pending`
   and its wall time.
-- `make signoff`: the sign-off alone (it draws the array first: `make layout rules`).
+- `make signoff`: the sign-off alone (it draws the blocks first: `make layout rules`); the macro's
+  configuration runs in the background while the drawn blocks' four run one after another.
 - `make logic`: the sequencer's Icarus benches; `make flow`: the sequencer through ORFS, failing if
   netlist/sram_seq.sp differs; `make seq-netlist`: that netlist from the last `make flow`.
 - `make model`: the model bench at the five corners.
 - `make seq-sample`: setup and hold of CS, WE, A and DIN on the sequencer's gate netlist,
   doc/runs/seq_sampling.txt (about 40 minutes at two jobs). Not part of CI.
-- `make layout`: build/gds/sram_array.gds; `make rules`: the project's own LU.a, LU.b and
-  wide-metal spacing measurement on it; `make layout-png`: the layout pictures.
+- `make layout`: build/gds/ (the array, column, row driver and the bank); `make rules`: the
+  project's own LU.a, LU.b and wide-metal spacing measurement on each; `make layout-png`: the layout
+  pictures.
 - `make ffbank`: the flip-flop bank's recorded run (doc/runs/ffbank.txt, about 40 minutes);
   `make plots`: the datasheet's plots (matplotlib); `make area`: the area table into the datasheet;
   `make idle`: the whole macro's idle current, CLK4 running and stopped.

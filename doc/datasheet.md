@@ -187,9 +187,10 @@ signoff/sram16x16.toml wtv --corner sf_cold --at vdd=0.9 --samples 0 --out build
 
 ## Area
 
-From `$PYTHON_EXE tools/area.py` (the drawn array's bounding box from build/gds/sram_array.gds; the
-MIM from netlist/sram_assist.sp; the periphery estimated from its devices; the table below is its
-output, pasted by `tools/area.py --doc doc/datasheet.md`). Figures marked est. are estimates.
+From `$PYTHON_EXE tools/area.py` (the drawn bank's bounding box from build/gds/sram_bank.gds and the
+array's from build/gds/sram_array.gds; the MIM from netlist/sram_assist.sp; the periphery outside
+the bank estimated from its devices; the sequencer's routed die; the table below is its output,
+pasted by `tools/area.py --doc doc/datasheet.md`). Figures marked est. are estimates.
 
 <!-- area:begin -->
 | part | area (um2) | how |
@@ -213,12 +214,23 @@ Device estimate (est.): a MOS takes 1.59 x ng x (L + 0.35 um) x (W/ng + 0.5 um) 
 
 The MIM capacitors (Cb and Cx of the assist) can sit on Metal5 to TopMetal1 over the periphery and
 the array (with a VSS shield under plate A where it crosses signal lines); the table gives the
-macro both ways. The periphery is not drawn: its figure is cell area from a per-device estimate,
-over 0.7 as a placed block, and stands until the periphery is drawn.
+macro both ways. The bank (array, columns, row drivers) is drawn; the rest of the periphery
+(phase buffers, assist devices, wordline-off detector, predecoder) is not: its figure is cell area
+from a per-device estimate, over 0.7 as a placed block, and stands until it is drawn. The bank
+came out larger than its blocks' estimate (columns and row drivers 1,307 um2 est., 1,867 placed;
+drawn, the bank less the array is 2,780 um2), so the macro's estimate grew with it.
 
 ![array](img/sram_array.png) ![bitcell](img/sram_bitcell.png)
 
-The drawn array (62.82 x 43.22 um with ties, dummies, the middle tap row and the Metal4 CVSS straps) and its cell (`make layout-png`).
+The drawn array (62.23 x 43.22 um with ties, dummies, the middle tap row and the Metal4 CVSS straps) and its cell (`make layout-png`).
+
+![bank](img/sram_bank.png)
+
+The drawn bank, 84.31 x 64.88 um = 5,470 um2 (budget 5,500): the array, 16 sram_col above it and 16
+sram_rowdrv left of it with the predecoded lines over them (layout/sram_bank.py; signoff/sram_bank.toml:
+DRC clean, LVS matched). The column pair and the row-driver pair:
+
+![column pair](img/sram_col_pair.png) ![row-driver pair](img/sram_rowdrv_pair.png)
 
 ## Power
 

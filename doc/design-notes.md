@@ -889,3 +889,28 @@ solver's options are unchanged.
 - Not needed, not tried: the column's bottom 0.3 um keep-out and VSS rail over the array's top tap
   row (about 0.3 to 0.5 um of height), which stays the next reserve.
 
+
+## Model bench: plate A's crossings taken before the read at sf_cold
+- Symptom: the CI run of 6ed76ae (the drawn blocks extracted, Cb1 at 9.9 um) stopped the model
+  bench at sf_cold: "periph: the waveform does not cover the fit's intervals"; the model's three
+  rows had no value there.
+- Cause: benches/model/periph.sp took plate A's 90, 50 and 10 % falls as the first crossings of
+  the run. Plate A starts from 0 V (uic) and charges in the first PCH; at sf_cold it crossed 10 % of
+  VDD downward on the way (at 1.2 ns), so t_pa10 came before WLA.
+- Fix: the three measures start at WLA (td), as the wordline's do. sf_cold then gives 0.98 % /
+  6.57 % / 0.03 mV, tt 0.99 % / 5.38 % / 0.05 mV (`signoff sim signoff/sram16x16.toml model --corner
+  sf_cold,tt -j 2`). The cell ground's agreement is now a few tens of uV at some corners, which
+  signoff took for a figure missing its prefix; the model bench lists cvss_error_mv in as_printed
+  (tools/model_bench.py prints it in mV).
+
+## The planted model fault no longer reached the simulation once the column was drawn
+- Symptom: in the same CI run the fault precharge_on_sense_enable was not caught: the row
+  model_agreement_typical stayed met (0.99 %).
+- Cause: its patch rewired the precharge in netlist/sram_col.sp, the column's schematic; with
+  sram_col drawn and extracted, every bench simulates the layout's netlist, so the patched
+  schematic reached no simulation (and the model bench's bitline simulation now takes sram_col
+  too, so a slip inside the column would reach the model's parameters as well).
+- Fix: the same slip one level up, where the model's block simulations do not take it: the
+  patch wires each column's precharge pin to SAEN in the core (the generator's column line and
+  netlist/sram_core.sp). On a copy with the patch: bl_diff_error_pct 1,986 % at tt (`signoff sim
+  signoff/sram16x16.toml model --corner tt`), against 0.99 % without it.
