@@ -396,7 +396,9 @@ array (doc/runs/ci_time.txt names the run).
      - fixed: sram_array, sram_col and sram_rowdrv each have their layout key in sram16x16.toml and
        are extracted apart; the model bench runs the extracted array, columns and drivers, the .ic
        presets keep their names; the bank is checked whole in signoff/sram_bank.toml (DRC, LVS
-       against netlist/sram_bank.sp). Model rows on the drawn blocks: see the README's results
+       against netlist/sram_bank.sp). Model rows on the drawn blocks (CI of fabaa98):
+       model_agreement 0.88 to 1.00 %, model_midread 4.99 to 6.57 %, model_cell_ground 0.02 to
+       0.96 mV
    * - Q2
      - A depth not proportional to VDD can leave the window between 0.9 and 1.32 V; threshold-set
        limits go the wrong way over corners

@@ -5,7 +5,7 @@ the 0.9 V always-on rail of a power-management chip: it holds sequencing and tri
 flip-flop banks built from sg13g2_stdcell. It reads and writes from 0.9 to 1.32 V and from -40 to
 85 C, at 40 MHz at 0.9 V, one access every four periods of its clock CLK4. The 6T cell is sized for
 write (cell ratio 1, weak pull-up). A ground-lowering read assist pulls the read row's cell ground
-133 to 187 mV below ground by sense enable: a shared cap_cmim boost capacitor is charged, then
+131 to 192 mV below ground by sense enable: a shared cap_cmim boost capacitor is charged, then
 pulsed negative onto the selected row's cell-ground line. A static pin HV, which the chip ties with
 its rail (low on a 0.9 V rail, high on a 1.2 V rail), holds a part of the boost capacitor still at
 the top supply, so the depth stays within 120 to 200 mV from 0.9 to 1.32 V. What the assist buys is
@@ -13,18 +13,21 @@ small and is stated below, measured ("What the assist buys"). The datasheet is
 [doc/datasheet.md](doc/datasheet.md).
 
 Status: every part of the specification is built: the analog core on transistors with the 16 x 16
-array drawn (layout/sram_array.py, KLayout Python from the kit's PCells) and extracted, the
-sequencer sram_seq (SystemVerilog, through the stock OpenROAD flow; its routed gate netlist runs as
-SPICE in the whole-circuit benches), the real-number model and the datasheet. Every row of the
-locked specification and every row of the project's own is met (CI below: SIGNOFF PASS for both
-configurations), with no row of a check on `signoff/pending`. The review of the built macro (G1 to G10) and of
-the plan after it (Q1 to Q5) is answered in doc/design_review.rst: the boost depth held within 120
-to 200 mV at every supply by the HV setting, one sample of each input in the sequencer, the model
-right while the bitlines move, the array strapped on Metal4 and tapped in the middle, every corner
-at 1.32 V, the wordline held low in PCH. CI takes 32 to 34 minutes on 8 cores (doc/runs/ci_time.txt). One
-budget is open, on `signoff/pending` as the project's own key: the sequencer draws 93.9 uA
-against its 85 uA (R7 is met at 175.0 of 200 uA). The
-periphery and the assist's capacitors are not drawn (their area is estimated, and marked so).
+array, its 16 columns and 16 row drivers drawn (layout/, KLayout Python from the kit's PCells) and
+extracted, the bank of the three checked whole, the sequencer sram_seq (SystemVerilog, through the
+stock OpenROAD flow; its routed gate netlist runs as SPICE in the whole-circuit benches), the
+real-number model and the datasheet. Every row of the locked specification and every row of the
+project's own is met (CI below: SIGNOFF PASS for all five configurations), with no row of a check
+on `signoff/pending`. The review of the built macro (G1 to G10) and of the plan after it (Q1 to
+Q5) is answered in doc/design_review.rst: the boost depth held within 120 to 200 mV at every supply
+by the HV setting, one sample of each input in the sequencer, the model right while the bitlines
+move, the array strapped on Metal4 and tapped in the middle, every corner at 1.32 V, the wordline
+held low in PCH, the drawn blocks extracted apart and the bank checked whole. CI takes about 34
+minutes on 8 cores (doc/runs/ci_time.txt). One budget is open, on `signoff/pending` as the
+project's own key: the sequencer draws 95.8 uA against its 85 uA (R7 is met at 189.6 of 200 uA).
+The rest of the periphery (phase buffers, assist, predecoder, wordline-off detector), the assist's
+capacitors and the sequencer's place beside the bank are not drawn (their area is estimated, and
+marked so).
 
 ## Block diagram
 
@@ -65,26 +68,26 @@ down, so a reset never precharges under a high wordline (R4.1).
 
 ## Results
 
-Figures from the CI run of commit 787638d in a clean clone (`.ci/run`, i.e. `signoff run` on
-signoff/sram16x16.toml and signoff/sram_array.toml; 2,018 s wall on 8 cores, SIGNOFF PASS for
-both; doc/runs/ci_time.txt; again on commit 93ec6b5, the last that changed code: 1,901 s, every
-figure the same). "extracted" = the drawn array extracted (capacitance only) with the
-periphery as schematic transistors with junction areas and estimated wire loads; "macro" = that
-core with the sequencer's routed gate netlist (netlist/sram_seq.sp, with its extracted net
-capacitance); "schematic" = the bitcell alone. signoff labels every sram16x16 row "met on the
-schematic", since the periphery is not drawn. Every row was met in that run, and every planted
-fault was caught (below).
+Figures from the CI run of commit fabaa98 in a clean clone (`.ci/run`, i.e. `signoff run` on
+signoff/sram16x16.toml and the four configurations of the drawn blocks, sram_array, sram_col,
+sram_rowdrv and sram_bank; 2,061 s wall on 8 cores, SIGNOFF PASS for all five;
+doc/runs/ci_time.txt). "extracted" = the drawn array, columns and row drivers extracted
+(capacitance only), with the rest of the periphery as schematic transistors with junction areas
+and estimated wire loads; "macro" = that core with the sequencer's routed gate netlist
+(netlist/sram_seq.sp, with its extracted net capacitance); "schematic" = the bitcell alone. signoff
+labels every sram16x16 row "met on the schematic", since part of the periphery is not drawn. Every
+row was met in that run, and every planted fault was caught (below).
 
 | req | row | worst figure | limit | where (corner, conditions) | bench | netlist | status |
 |---|---|---|---|---|---|---|---|
 | R4 | pattern_errors | 0 bit errors | 0 | all five corners, 0.9 V, 40 MHz | pattern | macro, extracted | met |
 | main | func_typical | 0 bit errors | 0 | tt, 0.9 V (the pattern's run) | pattern | macro, extracted | met |
 | main | func_corners | 0 bit errors | 0 | all five corners, 1.32 V | access | macro, extracted | met |
-| R1 | dout_delay | 9.23 ns | <= 15 ns | ss_cold (7.61 at ff_hot), 0.9 V, 40 MHz, slowest read of the pattern, from the CLK4 rising edge that starts WLA | pattern | macro, extracted | met |
-| R5 | cell_ground | 133.1 .. 186.9 mV | 120 .. 300 mV | ff_hot 0.9 V .. ss_cold 1.32 V; both backgrounds | rowread | core, extracted | met |
+| R1 | dout_delay | 10.88 ns | <= 15 ns | ss_cold (7.92 at ff_hot), 0.9 V, 40 MHz, slowest read of the pattern, from the CLK4 rising edge that starts WLA | pattern | macro, extracted | met |
+| R5 | cell_ground | 130.8 .. 192.1 mV | 120 .. 300 mV | ff_hot 0.9 V .. ss_cold 1.32 V; both backgrounds | rowread | core, extracted | met |
 | R6 | standby | 0.336 uA | <= 2 uA | ff_hot, 1.32 V, 85 C, the array | standby | extracted | met |
-| R7 | avg_current | 175.0 uA | <= 200 uA | tt, 1.2 V, 50 MHz alternating; the sequencer's share 93.9 uA | avgcur | macro, extracted | met |
-| M1 | model_agreement | 0.61 % | <= 15 % | fs_hot (0.23 at the best corner), bitline differential at sense enable | model | model against the extracted core | met |
+| R7 | avg_current | 189.6 uA | <= 200 uA | tt, 1.2 V, 50 MHz alternating; the sequencer's share 95.8 uA | avgcur | macro, extracted | met |
+| M1 | model_agreement | 1.00 % | <= 15 % | ss_cold (0.88 at the best corner), bitline differential at sense enable | model | model against the extracted core | met |
 | seq | seq_bench, seq_reset | 0 failures, 0 unknowns | 0 | Icarus, from the pins | logic | RTL with the model | met |
 | seq | seq_route | 0 violations | 0 | routed | flow | ORFS | met |
 | seq | seq_setup_slow / fast | 0.505 / 1.015 ns | >= 0 | slow / fast Liberty, 200 MHz, 5 % derate | flow | routed | met |
@@ -93,23 +96,27 @@ fault was caught (below).
 | R2 | read_margin_deepest_* (goal) | 41.4 mV mean - 4 sigma | >= 20 mV | ff_hot (worst; fs_hot 50.8), 0.9 V, cell ground 300 mV, 200 samples | snm | schematic | met at every corner |
 | R3 | write_margin_* (goal) | 109.0 mV mean - 4 sigma | >= 80 mV | sf_cold (worst), 0.9 V, 200 samples | wtv | schematic | met at every corner |
 | S1 | read_margin_lv_* (stretch) | 67.7 mV mean - 4 sigma | > 0 (stretch) | fs_hot (worst), 0.8 V, cell ground 107 mV | snm | schematic | above zero at every corner (printed, gates nothing) |
-| own | cell_ground_top | 186.9 mV | <= 200 mV | ss_cold 1.32 V, HV high (157.4 at ff_hot) | rowread | core, extracted | met at every corner |
-| own | cell_ground_mid | 131.1 .. 175.0 mV | 120 .. 200 mV | ff_hot 1.1 V .. ss_cold 1.0 V; 1.0 V HV low, 1.1 and 1.2 V HV high; ss_cold and ff_hot | rowread | core, extracted | met |
+| own | cell_ground_top | 192.1 mV | <= 200 mV | ss_cold 1.32 V, HV high (155.4 at ff_hot) | rowread | core, extracted | met at every corner |
+| own | cell_ground_mid | 130.9 .. 174.5 mV | 120 .. 200 mV | ff_hot 1.1 V .. ss_cold 1.0 V; 1.0 V HV low, 1.1 and 1.2 V HV high; ss_cold and ff_hot | rowread | core, extracted | met |
 | own | read_margin_top_* (goal) | 26.5 mV mean - 4 sigma | >= 20 mV | ff_hot (worst; fs_hot 41.8), 1.32 V, cell ground 200 mV, 200 samples | snm | schematic | met at every corner |
-| own | stress | 1.537 V | <= 1.65 V (lv MOS rating) | ss_cold 1.32 V (1.079 at 0.9 V) | rowread | core, extracted | met at every corner, 0.9 and 1.32 V |
-| own | read_wl_delay | 2.10 ns | <= 2.5 ns | ss_cold 0.9 V, slowest read of the pattern, from the sequencer's WLA output | pattern | macro, extracted | met |
-| own | b_overshoot | 11.4 mV | <= 20 mV | ff_hot 1.32 V | rowread | core, extracted | met at every corner, 0.9 and 1.32 V |
-| own | model_midread | 2.58 % | <= 15 % | tt (1.73 at the best corner), when the transistors' mean differential reaches 40 % of its value at sense enable | model | model against the extracted core | met at every corner |
-| own | model_cell_ground | 2.0 mV | <= 10 mV | ff_hot (0.15 at the best corner), cell ground at sense enable | model | model against the extracted core | met at every corner |
-| array | bl_read_time | 322 ps | <= 330 ps | ss_cold 0.9 V (158 at ff_hot) | array_read | extracted array alone | met (signoff/sram_array.toml: SIGNOFF PASS) |
+| own | stress | 1.575 V | <= 1.65 V (lv MOS rating) | ss_cold 1.32 V (1.109 at 0.9 V) | rowread | core, extracted | met at every corner, 0.9 and 1.32 V |
+| own | read_wl_delay | 2.11 ns | <= 2.5 ns | ss_cold 0.9 V, slowest read of the pattern, from the sequencer's WLA output | pattern | macro, extracted | met |
+| own | b_overshoot | 10.1 mV | <= 20 mV | ff_hot 1.32 V | rowread | core, extracted | met at every corner, 0.9 and 1.32 V |
+| own | model_midread | 6.57 % | <= 15 % | sf_cold (4.99 at the best corner), when the transistors' mean differential reaches 40 % of its value at sense enable | model | model against the extracted core | met at every corner |
+| own | model_cell_ground | 0.96 mV | <= 10 mV | fs_hot (0.02 at the best corner), cell ground at sense enable | model | model against the extracted core | met at every corner |
+| array | bl_read_time | 321 ps | <= 330 ps | ss_cold 0.9 V (157 at ff_hot) | array_read | extracted array alone | met (signoff/sram_array.toml: SIGNOFF PASS) |
+| col | sae_dout_time | 1,614 ps | <= 1,680 ps | ss_cold 0.9 V (319 at ff_hot 1.32 V), 0.5 V bitline differential, the macro's DOUT load | col_read | extracted column alone | met (signoff/sram_col.toml: SIGNOFF PASS) |
+| rowdrv | wl_rise_time | 717 ps | <= 800 ps | ss_cold 0.9 V (204 at ff_hot 1.32 V), WLEN_N's fall to the wordline's 90 % | rowdrv_wl | extracted driver alone | met (signoff/sram_rowdrv.toml: SIGNOFF PASS) |
+| bank | area, bank_rw_errors | 5,470 um2; 0 bits wrong | <= 5,500 um2; 0 | the drawing's bounding box; tt, ss_cold, ff_hot | lvs; bank_rw | the bank extracted whole | met (signoff/sram_bank.toml: SIGNOFF PASS) |
 
 Planted faults, each a patch that signoff applies to a copy (tests/faults/), each aimed at a row of
 one condition so that it takes one run; all caught in that run: assist_wrong_phase (the plate-A
-pulse driver's input on the WLA line) takes the cell ground to -12.8 mV at tt 0.9 V (own row
+pulse driver's input on the WLA line) takes the cell ground to -20.6 mV at tt 0.9 V (own row
 cell_ground_typical, the locked cell_ground's window at that condition: both backgrounds
-outside); precharge_on_sense_enable gives 2,458 % on model_agreement_typical (tt);
-seq_phase_slip, 1,247 failures of seq_bench; cvss_strap_short is caught by the array's LVS
-(signoff/sram_array.toml). The three faults took 0.9 minutes.
+outside); precharge_on_sense_enable (each column's precharge pin on SAEN in the core's wiring)
+gives 1,986 % on model_agreement_typical (tt); seq_phase_slip, 1,247 failures of seq_bench;
+cvss_strap_short is caught by the array's LVS (signoff/sram_array.toml), bank_predecode_slip by the
+bank's LVS (signoff/sram_bank.toml). The three faults of sram16x16 took 80 s.
 
 Recorded runs (doc/runs/, each with its command): the sequencer's setup and hold
 (seq_sampling.txt), the CVSS straps' resistance (cvss_strap.txt), reset inside an access
@@ -174,7 +181,10 @@ error mid-read, when the transistors' mean differential first reaches 40 % of it
 enable (own row model_midread, at most 15 %), and the model's cell ground at sense enable against
 the core's (own row model_cell_ground, at most 10 mV). Each parameter line says whether it comes
 from the schematic or the extracted layout. The model file's defaults are one such run's figures
-at tt, 0.9 V; its header names the run.
+at tt, 0.9 V; its header names the run. With the columns and row drivers drawn and extracted the
+mid-read error rose from 1.7 to 2.6 % to 5.0 to 6.6 % (the model bench at tt: 1.3 % with the
+schematic column, 5.4 % with the extracted one); the cause is not traced (giving the columns' WEN
+the nets on B in the bitline simulation changed nothing).
 
 ## Against the flip-flop bank it replaces
 
@@ -186,10 +196,10 @@ not the pi wire and loaded buffer of benches/macro_tb.inc now, and it was not re
 
 | figure | flip-flop bank | sram16x16 | corner |
 |---|---|---|---|
-| area | 16,382 um2 of cells (about 23,400 placed at 70 %), from the kit's LEF | 8,827 um2 est. with the MIM over the blocks (10,243 beside): drawn array 2,715, routed sequencer 3,519, periphery 2,593 est. (doc/datasheet.md, Area) | |
+| area | 16,382 um2 of cells (about 23,400 placed at 70 %), from the kit's LEF | 9,717 um2 est. with the MIM over the blocks (11,180 beside): drawn bank 5,470 (array, columns, row drivers), routed sequencer 3,519, the rest of the periphery 727 est. (doc/datasheet.md, Area) | |
 | standby supply current, clock stopped | 8.26 uA, the whole bank | 1.98 uA, the whole macro (benches/idle.sp, recorded on commit 34664ec); 0.336 uA the array (CI standby) | ff_hot, 1.32 V, 85 C |
-| clock to DOUT | 3.97 ns, CLK pin to DOUT of a write to the selected word | 9.23 ns, the CLK4 edge that starts WLA to DOUT (CI dout_delay); the request is sampled T/2 = 3.1 ns before it | ss_cold, 0.9 V |
-| average supply current, alternating writes and reads, 50 M accesses/s | 102.3 uA (50 MHz clock) | 175.0 uA (CI avg_current), of which the sequencer 93.9 uA at its 200 MHz CLK4 | tt, 1.2 V |
+| clock to DOUT | 3.97 ns, CLK pin to DOUT of a write to the selected word | 10.88 ns, the CLK4 edge that starts WLA to DOUT (CI dout_delay); the request is sampled T/2 = 3.1 ns before it | ss_cold, 0.9 V |
+| average supply current, alternating writes and reads, 50 M accesses/s | 102.3 uA (50 MHz clock) | 189.6 uA (CI avg_current), of which the sequencer 95.8 uA at its 200 MHz CLK4 | tt, 1.2 V |
 
 The macro beats the bank on area (1.9 times less, with the MIM over the blocks) and standby (4.2
 times less), and loses on clock-to-output (the four-phase access) and on
@@ -216,23 +226,24 @@ Measured, not assumed (doc/design_review.rst, F5):
   at 1.32 V (F1).
 - Read current: the bitline of the one-cell bench falls 100 mV in 83 against 88 ps at ff_hot (same
   run): about 5 % faster.
-- Costs: Cb1, Cb2 and Cx are 4 + 1 + 6 cap_cmim units (about 0.53 + 0.09 + 1.1 pF, 1,133 um2 of
+- Costs: Cb1, Cb2 and Cx are 4 + 1 + 6 cap_cmim units (about 0.59 + 0.09 + 1.1 pF, 1,176 um2 of
   MIM plate, not drawn yet), the plates' charge of each read (about 0.56 pC at 0.9 V with HV low,
-  0.70 pC at 1.32 V with HV high), the HV pin, and the device stress: VDD plus the depth of B and
-  the bitlines reaches 1.537 V at ss_cold 1.32 V, 113 mV under the 1.65 V rating (own row stress,
-  CI).
+  0.70 pC at 1.32 V with HV high, measured with Cb1 at 9.35 um; about 12 % more with 9.9 um,
+  scaled), the HV pin, and the device stress: VDD plus the depth of B and the bitlines reaches
+  1.575 V at ss_cold 1.32 V, 75 mV under the 1.65 V rating (own row stress, CI).
 - The depth against supply: with one fixed capacitor ratio the depth followed VDD (211 to 250 mV at
   1.32 V), and the read margin at ff_hot 1.32 V fell to 16.6 mV mean - 4 sigma at 244 mV. With HV
-  high at the top supply it is 157.4 to 186.9 mV at 1.32 V (CI), where the margin with the cell
+  high at the top supply it is 155.4 to 192.1 mV at 1.32 V (CI), where the margin with the cell
   ground held at 200 mV is 26.5 mV mean - 4 sigma at ff_hot (own goals read_margin_top_*, CI).
 
 ## Supply current by phase
 
 From an ideal source, the macro with its sequencer (CI access runs, info lines; by CLK4 period, a
 read of word 0 and the write of word 0 after it; peaks on the simulator's time points): at ff_hot
-1.32 V a read draws 4.42 pC and a write 3.72 pC, and the largest peak is 5.07 mA in the PCH period
-of a write (the sequencer capturing the word, and the precharge after the read before it; CI of
-787638d). At tt 0.9 V, from the CI run of 7310d1a, when the access bench ran at 0.9 V: 2.36 and
+1.32 V a read draws 4.79 pC and a write 3.96 pC, and the largest peak is 5.14 mA in the WLA period
+of a read (the wordline, the plates' fall and the bitlines), with 5.07 mA in the PCH period of a
+write (the sequencer capturing the word, and the precharge after the read before it; CI of
+fabaa98). At tt 0.9 V, from the CI run of 7310d1a, when the access bench ran at 0.9 V: 2.36 and
 2.55 pC, 1.02 mA.
 The supply's integrator should hold its droop under these steps; doc/datasheet.md has the table.
 
@@ -285,8 +296,8 @@ deck, LVS, capacitance extraction, one row with its bound argued from the schema
   bits wrong at the three corners (bench bank_rw), and the planted layout fault bank_predecode_slip
   (one row's predecoded vias on the wrong line) caught by LVS.
 tools/layout_rules.py measures LU.a and LU.b on every drawn block and on the bank in CI (the bank's
-worst: 10.38 and 11.53 um against 20). Figures from `signoff run` on each configuration (commit
-77fb0fc; the GDS of 6ed76ae is the same shape by shape).
+worst: 10.38 and 11.53 um against 20). Figures from `signoff run` on each configuration in the
+CI run of fabaa98 (the same as the runs of 77fb0fc).
 
 In the macro's configuration sram_array, sram_col and sram_rowdrv each keep their own layout key and
 are extracted apart (review Q1): every whole-circuit bench and the model bench run the three
