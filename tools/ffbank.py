@@ -473,15 +473,15 @@ def run_logs(out, bench):
     return logs, figs, infos, runtime
 
 
-# the macro's figures (README.md's CI run of commit 787638d, the recorded idle run, tools/area.py)
+# the macro's figures (README.md's CI run of commit fabaa98, the recorded idle run, tools/area.py)
 MACRO = {
-    "area": "8,827 um2 est. with the MIM over the blocks: 2,715 drawn array, 3,519 routed sequencer, "
-            "2,593 periphery est. (tools/area.py; doc/datasheet.md)",
-    "standby": "1.98 uA, whole macro, CLK4 stopped (benches/idle.sp, recorded on commit 34664ec); "
-               "0.336 uA the array (CI)",
-    "delay": "9.23 ns from the CLK4 edge that starts WLA (CI pattern, macro, ss_cold 0.9 V); "
+    "area": "9,717 um2 est. with the MIM over the blocks: 5,470 drawn bank (array, columns, row drivers), "
+            "3,519 routed sequencer, 727 rest of the periphery est. (tools/area.py; doc/datasheet.md)",
+    "standby": "1.98 uA, whole macro, CLK4 stopped (benches/idle.sp, recorded on commit fabaa98, the "
+               "drawn blocks extracted); 0.336 uA the array (CI)",
+    "delay": "10.88 ns from the CLK4 edge that starts WLA (CI pattern, macro, ss_cold 0.9 V); "
              "the inputs are set up T/2 = 3.1 ns before it",
-    "avgcur": "175.0 uA, the sequencer 93.9 uA of it (CI avgcur, macro, tt 1.2 V, 50 M accesses/s)",
+    "avgcur": "189.6 uA, the sequencer 95.8 uA of it (CI avgcur, macro, tt 1.2 V, 50 M accesses/s)",
 }
 
 

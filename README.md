@@ -192,19 +192,20 @@ A bench of the project's own in the same kit (benches/ffbank/, tools/ffbank.py; 
 256 sg13g2_dfrbpq_1, 16 sg13g2_lgcp_1 word clock gates, 80 sg13g2_mux4_1 as the read multiplexer,
 with a write decoder and buffers, the same input drive. A recorded run, not a row; its DOUT load is
 the one the macro's benches had then (a kit buffer through 20 fF, the buffer's output unloaded),
-not the pi wire and loaded buffer of benches/macro_tb.inc now, and it was not rerun.
+not the pi wire and loaded buffer of benches/macro_tb.inc now; rerun on 26 December with that same
+netlist (`python3 tools/ffbank.py run build/w_ds/ffbank -j 2`), the same figures.
 
 | figure | flip-flop bank | sram16x16 | corner |
 |---|---|---|---|
 | area | 16,382 um2 of cells (about 23,400 placed at 70 %), from the kit's LEF | 9,717 um2 est. with the MIM over the blocks (11,180 beside): drawn bank 5,470 (array, columns, row drivers), routed sequencer 3,519, the rest of the periphery 727 est. (doc/datasheet.md, Area) | |
-| standby supply current, clock stopped | 8.26 uA, the whole bank | 1.98 uA, the whole macro (benches/idle.sp, recorded on commit 34664ec); 0.336 uA the array (CI standby) | ff_hot, 1.32 V, 85 C |
+| standby supply current, clock stopped | 8.26 uA, the whole bank | 1.98 uA, the whole macro (benches/idle.sp, recorded on commit fabaa98 with the drawn blocks extracted; the same on 34664ec); 0.336 uA the array (CI standby) | ff_hot, 1.32 V, 85 C |
 | clock to DOUT | 3.97 ns, CLK pin to DOUT of a write to the selected word | 10.88 ns, the CLK4 edge that starts WLA to DOUT (CI dout_delay); the request is sampled T/2 = 3.1 ns before it | ss_cold, 0.9 V |
 | average supply current, alternating writes and reads, 50 M accesses/s | 102.3 uA (50 MHz clock) | 189.6 uA (CI avg_current), of which the sequencer 95.8 uA at its 200 MHz CLK4 | tt, 1.2 V |
 
-The macro beats the bank on area (1.9 times less, with the MIM over the blocks) and standby (4.2
-times less), and loses on clock-to-output (the four-phase access) and on
-average current at this rate (1.7 times more: the sequencer's CLK4 at four times the access rate and
-the assist's plate charge).
+The macro beats the bank on area (1.7 times less with the MIM over the blocks, 1.5 times beside
+them; the bank drawn, the rest of the periphery estimated) and standby (4.2 times less), and loses
+on clock-to-output (the four-phase access) and on average current at this rate (1.9 times more: the
+sequencer's CLK4 at four times the access rate and the assist's plate charge).
 
 ## What the assist buys, and what it costs
 

@@ -242,8 +242,8 @@ DRC clean, LVS matched). The column pair and the row-driver pair:
 |---|---|---|---|
 | average supply current, alternating writes and reads, 50 M accesses/s, the core with its phases from the bench (before the sequencer) | 73.7 uA | tt, 1.2 V, 27 C | the CI run of commit 19c5a98 (doc/runs/ci_time.txt), avgcur, extracted |
 | the same, with the sequencer (whole macro, row avg_current) | 189.6 uA, of which the sequencer 95.8 uA (its budget 85 uA: open, doc/design_review.rst P7) | tt, 1.2 V, 27 C | CI avgcur, extracted |
-| idle (CS low), CLK4 running at 200 MHz | 19.4 uA (the sequencer 19.4 uA, the core 0.03 uA) / 25.8 uA | tt 1.2 V / ff_hot 1.32 V | benches/idle.sp, `signoff sim benches/records.toml idle --corner tt --at vdd=1.2` and `--corner ff_hot`, commit 34664ec (24.0 / 31.8 uA before the sequencer's single sampling) |
-| idle, CLK4 stopped low (settled: 1.4 to 1.6 us against 1.8 to 2.0 us after the stop) | 0.038 uA / 1.98 uA (core 1.07, sequencer 0.92) | tt 1.2 V / ff_hot 1.32 V | the same runs |
+| idle (CS low), CLK4 running at 200 MHz | 19.4 uA (the sequencer 19.4 uA, the core 0.02 uA) / 25.8 uA | tt 1.2 V / ff_hot 1.32 V | benches/idle.sp, `signoff sim benches/records.toml idle --corner tt --at vdd=1.2` and `--corner ff_hot --at vdd=1.32`, commit fabaa98 (the drawn blocks extracted; the same figures on 34664ec; 24.0 / 31.8 uA before the sequencer's single sampling) |
+| idle, CLK4 stopped low (settled: 1.4 to 1.6 us against 1.8 to 2.0 us after the stop) | 0.037 uA / 1.98 uA (core 1.07, sequencer 0.91) | tt 1.2 V / ff_hot 1.32 V | the same runs |
 | standby, array (clock stopped, checkerboard) | 0.336 uA | ff_hot, 1.32 V, 85 C | CI standby, extracted |
 | supply charge, one read (four CLK4 periods) | 2.36 pC at tt 0.9 V (the CI run of 7310d1a) / 4.79 pC at ff_hot 1.32 V (CI of fabaa98) | tt 0.9 V / ff_hot 1.32 V | CI access, macro, extracted (info lines) |
 | supply charge, one write | 2.55 pC at tt 0.9 V (the same) / 3.96 pC at ff_hot 1.32 V (CI of fabaa98) | tt 0.9 V / ff_hot 1.32 V | the same runs |
@@ -317,7 +317,7 @@ sf_cold 146.9, fs_hot 143.8 mV); the margins were not rerun at those levels.
 
 The bank: 256 sg13g2_dfrbpq_1, 16 sg13g2_lgcp_1 word clock gates, 80 sg13g2_mux4_1 (a 16:1 read
 multiplexer per bit), a write decoder and buffers of the kit, simulated in the same kit with the
-same input drive (1 kohm, 100 ps edges) and the DOUT load the macro's benches had then (a kit buffer through 20 fF; not rerun with the pi wire of benches/macro_tb.inc); doc/runs/ffbank.txt (tools/ffbank.py,
+same input drive (1 kohm, 100 ps edges) and the DOUT load the macro's benches had then (a kit buffer through 20 fF, not the pi wire of benches/macro_tb.inc; rerun on 26 December with that same netlist, the same figures); doc/runs/ffbank.txt (tools/ffbank.py,
 benches/ffbank/) says how each figure is defined and the commands. A recorded run, not a CI row:
 nominal devices, one run at each corner, `python3 tools/ffbank.py run build/w_ds/ffbank -j 2`
 (ff_standby_long rerun at a 4 ns maximum step), then `python3 tools/ffbank.py report build/w_ds/ffbank`.
@@ -326,7 +326,7 @@ nominal devices, one run at each corner, `python3 tools/ffbank.py run build/w_ds
 | figure | flip-flop bank | sram16x16 | corner |
 |---|---|---|---|
 | area | 16,382 um2 of cells (about 23,400 placed at 70 %), from the kit's LEF | 9,717 um2 est. with the MIM over the blocks (11,180 beside): drawn bank 5,470 (array, columns, row drivers), routed sequencer 3,519, the rest of the periphery 727 est. (doc/datasheet.md, Area) | |
-| standby supply current, clock stopped | 8.26 uA, the whole bank | 1.98 uA, the whole macro (benches/idle.sp, recorded on commit 34664ec); 0.336 uA the array (CI standby) | ff_hot, 1.32 V, 85 C |
+| standby supply current, clock stopped | 8.26 uA, the whole bank | 1.98 uA, the whole macro (benches/idle.sp, recorded on commit fabaa98 with the drawn blocks extracted; the same on 34664ec); 0.336 uA the array (CI standby) | ff_hot, 1.32 V, 85 C |
 | clock to DOUT | 3.97 ns, CLK pin to DOUT of a write to the selected word | 10.88 ns, the CLK4 edge that starts WLA to DOUT (CI dout_delay); the request is sampled T/2 = 3.1 ns before it | ss_cold, 0.9 V |
 | average supply current, alternating writes and reads, 50 M accesses/s | 102.3 uA (50 MHz clock) | 189.6 uA (CI avg_current), of which the sequencer 95.8 uA at its 200 MHz CLK4 | tt, 1.2 V |
 | address to DOUT | 2.45 ns (the bank reads without a clock) | no such path: a read is a clocked access | ss_cold, 0.9 V |
