@@ -165,8 +165,14 @@ def lines(cell, edge):
     return res
 
 
+_lines = {}
+
+
 def find(cell, edge, name):
-    got = [(m, b) for n, m, b in lines(cell, edge) if n == name and b is not None]
+    key = (cell.cell_index(), edge.left, edge.bottom, edge.right, edge.top)
+    if key not in _lines:                # one reading of the cell's labels and metal an edge
+        _lines[key] = lines(cell, edge)
+    got = [(m, b) for n, m, b in _lines[key] if n == name and b is not None]
     if not got:
         raise RuntimeError(f"{cell.name}: no {name} line crosses {edge}")
     return got

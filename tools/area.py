@@ -241,8 +241,7 @@ def table(args):
     rows.append(("of which sram_array (drawn, with ties and dummies)", f"{aw * ah:,.0f}",
                  f"{aw:.2f} x {ah:.2f} um, {a_src}"))
     names = {"sram_phasebuf": "phase buffers", "sram_assist": "assist (its devices; Cb, Cx below)",
-             "sram_predec": "predecoder", "sram_rowdrv": "row drivers", "sram_col": "columns",
-             "sram_wloff": "wordline-off detector"}
+             "sram_predec": "predecoder", "sram_wloff": "wordline-off detector"}
     per = {}
     for model, params in read_subckts([NETLIST / "sram_core.sp"])["sram_core"]:
         if model not in BANK:

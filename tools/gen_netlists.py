@@ -4,7 +4,8 @@ cell-ground line per row), netlist/sram_core.sp (the blocks wired together, with
 wire loads kept here, outside sram_array, so that the array's own netlist stays free of ideal
 elements), netlist/sram_bank.sp (the drawn bank's schematic: array, columns and row drivers as
 in sram_core, no wire loads) and netlist/sram16x16.sp (the sequencer's gate netlist and the
-core, with the estimated wires between them). Run: python3 tools/gen_netlists.py  (the Makefile's `netlists` target)."""
+core, with the estimated wires between them).
+Run: python3 tools/gen_netlists.py  (the Makefile's `netlists` target)."""
 import pathlib
 import sys
 
@@ -21,20 +22,22 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 # here. The bank's end bands (about 2.5 um below row 0 and above row 15) and its middle tap row (1.1
 # um) lie in no block.
 CELL_W, CELL_H = 3.32, 2.32   # um, the drawn bitcell's pitch (layout/sram_array.py)
+GAP = 1.1                     # um, the middle tap row (layout/sram_array.py)
+BANK_ONLY = 2 * 2.5 + GAP     # um of a vertical line in the bank's end bands and gap, in no block
 WIRES = [
-    ("VNEG", 60 + 2 * 2.5 + 1.1, 0.20, "node B: from the drivers' column to the assist, and its runs in "
+    ("VNEG", 60 + BANK_ONLY, 0.20, "node B: from the drivers' column to the assist, and its runs in "
      "the bank's end bands and gap (along the drivers: drawn)"),
     ("PCHB", 30, 0.15, "precharge line from its buffer to the columns (across them: drawn)"),
     ("SAEN", 30, 0.15, "sense enable from its buffer to the columns (across them: drawn)"),
     ("WEN", 30, 0.15, "write enable from its buffer to the columns (across them: drawn)"),
-    ("WLEN_N", 30 + 2 * 2.5 + 1.1, 0.15, "wordline enable from its buffer to the drivers, and its runs in "
+    ("WLEN_N", 30 + BANK_ONLY, 0.15, "wordline enable from its buffer to the drivers, and its runs in "
      "the bank's end bands and gap (along the drivers: drawn)"),
-    ("ASEL_N", 30 + 2 * 2.5 + 1.1, 0.15, "assist select from its buffer to the drivers, and its runs in "
+    ("ASEL_N", 30 + BANK_ONLY, 0.15, "assist select from its buffer to the drivers, and its runs in "
      "the bank's end bands and gap (along the drivers: drawn)"),
     ("WLOFF", 40, 0.15, "wordline-off line from its detector to the phase buffers"),
-    ("PA_N{i}", ROWS * CELL_H + 1.1, 0.15, "predecoded line along the row drivers, drawn by the bank "
+    ("PA_N{i}", ROWS * CELL_H + GAP, 0.15, "predecoded line along the row drivers, drawn by the bank "
      "script and so in no block's extraction"),
-    ("PB_N{i}", ROWS * CELL_H + 1.1, 0.15, "predecoded line along the row drivers, drawn by the bank "
+    ("PB_N{i}", ROWS * CELL_H + GAP, 0.15, "predecoded line along the row drivers, drawn by the bank "
      "script and so in no block's extraction"),
 ]
 
