@@ -15,7 +15,8 @@
 # the bottom band, also the large devices' gate contacts), B1 (0.62), U1 (1.63) and U0 (2.08, the top
 # band). Mirrored rows put these bands 0.18 um (poly) and 0.32 um (Metal1) from their neighbour's.
 # Metal3 and Metal4 tracks 0.2 wide at y 0.24, 0.65, 1.16, 1.67, 2.08 carry what crosses the cell; WL
-# leaves on Metal3 at y 1.16, CVSS on Metal4 y 0.20..2.12. Metal5 stays free.
+# leaves on Metal3 at y 1.16, CVSS on Metal4 y 0.20..2.12. Metal5 stays free. The pull-up's stack
+# node n4 runs on Metal3 at y 2.08 from the pull-up to the select pull-down's middle region.
 # Vertical lines through the full height (abutting rows join them), Metal2: ASEL_N, VDD, WLEN_N, VSS,
 # VNEG (1.27 um wide over the switch).
 # The bank's eight predecoded lines run over the cell, not beside it (BUS_X below): the cell keeps
@@ -121,8 +122,9 @@ pa = Dev("pmos", 4.80, 4, p2.x1 + 0.21, 0.56)
 XT = pa.x1 + 0.21        # n-well tie right of the pull-up, on its VDD region (pSD.d1 0.03 from its pSD)
 NWR = XT + 0.30 + 0.24   # the n-well's right edge (NW.e 0.24 around the tie)
 NB0 = NWR + 0.31         # NW.d
+XW = pa.r[4] + 0.56      # WLEN_N's vertical line: 0.27 from VDD's, over the n-well tie
 # wordline pull-downs on VNEG (xn6a xn6b 0.6 um, xn5 as one 1.2 um finger, xn10b xn10a 0.6 um):
-# VNEG-[rs_n]-n6-[rs_n]-WL | WL-[WLEN_N]-VNEG |
+# VNEG-[rs_n]-n4-[rs_n]-WL | WL-[WLEN_N]-VNEG |
 # VNEG-[aln]-n10-[aln]-SW, the regions between the three shared (tall_between())
 nb6 = Dev("nmos", 1.20, 2, NB0, 0.86)
 x5 = Dev("nmos", 1.20, 1, nb6.r[2] - 0.15, 0.56, flat=True)
@@ -336,7 +338,8 @@ pstub(p3.g[0], 1.50, U0)
 m1h(n3.g[1] - 0.13, p3.g[0] + 0.13, U0)
 upad(n3.g[1])
 rail(n3.g[1] - 0.145, n3.g[1] + 0.145, "ASEL_N")
-# aln: xn9's drain on U1 to xp9's drain, up to U0 and on to xp10's gate; Metal3 T4 on to xn10's gates
+# aln: xn9's drain on U1 to xp9's drain, up to U0 and on to xp10's gate; Metal4 T4 on to xn10's gates
+# (Metal3 T4 east of xp10 carries the pull-up's stack node n4)
 strip(n3.r[3], 1.2, U1 + 0.08)
 strip(p1.r[2], 1.3, U0 + 0.08)
 m1h(n3.r[3] - 0.08, p1.r[2] + 0.08, U1)
@@ -346,6 +349,8 @@ pstub(p2.g[0], 1.70, U0)
 upad(p2.g[0])
 m2v(p2.g[0], U0 - 0.30, UV)
 via(2, p2.g[0], U0)
+m3pad(p2.g[0], T4)
+via(3, p2.g[0], T4, land=False)
 # FT: xn11a's drain up to Metal3 T3, to xp11's drain and over xn10's SW region (top band), on to the footer
 box(M1, n4.r[2] - 0.145, 1.00, n4.r[2] + 0.145, 1.32)
 via(1, n4.r[2], TW)
@@ -449,8 +454,8 @@ via(2, pa.r[2], TW)
 box(M3, pa.r[2] - 0.145, TW - 0.10, WC, TW + 0.10)    # to the right edge exactly
 label(M3, "WL", WC - 0.30, TW - 0.10, WC, TW + 0.10)
 
-# --- wordline pull-downs: VNEG-[rs_n]-n6-[rs_n]-WL-[WLEN_N]-VNEG-[aln]-n10-[aln]-SW
-poly(nb6.g[0] - 0.065, 0.26, nb6.g[1] + 0.065, 0.39)  # rs_n bar, contact under n6
+# --- wordline pull-downs: VNEG-[rs_n]-n4-[rs_n]-WL-[WLEN_N]-VNEG-[aln]-n10-[aln]-SW
+poly(nb6.g[0] - 0.065, 0.26, nb6.g[1] + 0.065, 0.39)  # rs_n bar, contact under the stack node
 gcon(nb6.r[1], B0)
 for g in nb6.g:
     pstub(g, 0.30, 0.75)
@@ -460,13 +465,23 @@ poly(n10.g[0] - 0.065, 1.93, n10.g[1] + 0.065, 2.10)  # aln bar on top, contact 
 gcon(n10.r[1], U0)
 for g in n10.g:
     pstub(g, 1.60, 2.10)
-m1h(pa.r[2] - 0.13, x5.g[0] + 0.13, U0)               # WLEN_N, its line over n6
-upad(nb6.r[1], small=True)
-rail(nb6.r[1] - 0.145, nb6.r[1] + 0.145, "WLEN_N")
-upad(n10.r[1])                                        # aln from Metal3 T4
+m1h(pa.r[2] - 0.13, x5.g[0] + 0.13, U0)               # WLEN_N, its line over the pull-downs
+upad(XW)                                              # its vertical line between VDD's and the pull-downs
+rail(XW - 0.145, XW + 0.145, "WLEN_N")
+upad(n10.r[1])                                        # aln from Metal4 T4
 m2v(n10.r[1], U0 - 0.30, UV)
 via(2, n10.r[1], U0)
-track(M3, p2.g[0], n10.r[1], T4)
+m3pad(n10.r[1], T4)
+via(3, n10.r[1], T4, land=False)
+track(M4, p2.g[0], n10.r[1], T4)
+# n4: the pull-up's stack node joined to the pull-down stack's middle region (one node, n4): up from
+# its Metal2 join at pa.r[3] to Metal3 T4, east to the pull-downs, down to the middle region's contacts
+box(M2, pa.r[3] - 0.145, 1.56, pa.r[3] + 0.145, T4 + 0.10)
+via(2, pa.r[3], T4)
+track(M3, pa.r[3], nb6.r[1], T4)
+via(2, nb6.r[1], T4)
+box(M2, nb6.r[1] - 0.145, TW - 0.145, nb6.r[1] + 0.145, T4 + 0.10)
+via(1, nb6.r[1], TW)
 via(1, x5.r[0], TW)                                   # WL up to Metal3 TW
 box(M2, x5.r[0] - 0.145, TW - 0.25, x5.r[0] + 0.145, TW + 0.25)
 via(2, x5.r[0], TW)
@@ -542,7 +557,7 @@ top.transform(pya.DTrans(-WC, 0))
 GAPH = 1.10
 gap = ly.create_cell("sram_rowdrv_gap")
 for (x1, x2) in ((n3.g[1] - 0.145, n3.g[1] + 0.145), (pa.r[4] - 0.145, pa.r[4] + 0.145),
-                 (nb6.r[1] - 0.145, nb6.r[1] + 0.145), (xft.r[1] - 0.145, xft.r[1] + 0.145), VNX):
+                 (XW - 0.145, XW + 0.145), (xft.r[1] - 0.145, xft.r[1] + 0.145), VNX):
     box(M2, x1 - WC, 0, x2 - WC, GAPH, gap)
 box(NWELL, P0 - 0.31 - WC, 0, NWR - WC, GAPH, gap)
 ptg = pcell("ptap1", w="0.50u", l="0.60u")

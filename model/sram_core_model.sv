@@ -38,11 +38,10 @@
 // DIN as it is (x included); an access with WE unknown leaves word A unknown, a write with A
 // unknown every word.
 // Parameters: the defaults are the block simulations' figures at tt, 0.9 V, 27 C (HV low), from
-// the model bench's tt run in the CI run of commit 787638d (`.ci/run` in a clean clone; its
-// build/signoff/sram16x16/spec/model/tt/model_params.svh) on the present design: the assist with
-// Cb1 (4 x 9.35 um), Cb2 and HV, B's reset gate to VSS first, the drawn array with its CVSS straps
-// and middle tap row;
-// tools/model_bench.py derives them at each corner and sets them by defparam. The memory starts
+// the model bench's tt run on the present design (`signoff sim signoff/sram16x16.toml model
+// --corner tt`, its model_params.svh): the assist with Cb1 (4 x 9.9 um), Cb2 and HV, the drawn
+// array, columns and row drivers extracted, the row drivers' stack node n4 on the select
+// pull-down; tools/model_bench.py derives them at each corner and sets them by defparam. The memory starts
 // at 0; +MEM=<file> loads it ($readmemh, word 0 first). +MODEL_TRACE prints each read's bitline
 // differentials at the latches' decision, +MODEL_WAVE the sixteen differentials at every step.
 `timescale 1ns/1ps
@@ -51,14 +50,14 @@ module sram_core_model (input logic PCH, WLA, SAE, OUT, WE, input logic [3:0] A,
   // supply
   parameter real VDD     = 0.9;         // V
   // timing from the phase edges, ns
-  parameter real T_WL10  = 1.1151;      // WLA edge to the read wordline at 10 %
-  parameter real T_WL    = 1.3013;      // WLA edge to the read wordline at 50 %
-  parameter real T_WL90  = 1.5772;      // WLA edge to the read wordline at 90 %
-  parameter real T_WL97  = 1.7281;      // WLA edge to the read wordline at 97 %
-  parameter real T_PA    = 1.5845;      // WLA edge to plate A at 50 %
-  parameter real T_FALL  = 0.98513;     // plate A fall, 100 to 0 % (linear)
-  parameter real T_WLOFF = 0.723;       // falling WLA edge to the wordline off
-  parameter real T_SAEN  = 0.3085;      // SAE edge to the latches' enable at 50 %
+  parameter real T_WL10  = 1.1216;      // WLA edge to the read wordline at 10 %
+  parameter real T_WL    = 1.3154;      // WLA edge to the read wordline at 50 %
+  parameter real T_WL90  = 1.603;       // WLA edge to the read wordline at 90 %
+  parameter real T_WL97  = 1.761;       // WLA edge to the read wordline at 97 %
+  parameter real T_PA    = 1.6297;      // WLA edge to plate A at 50 %
+  parameter real T_FALL  = 1.0874;      // plate A fall, 100 to 0 % (linear)
+  parameter real T_WLOFF = 0.7287;      // falling WLA edge to the wordline off
+  parameter real T_SAEN  = 0.3526;      // SAE edge to the latches' enable at 50 %
   // cell read current
   parameter real I_RD    = 1.6871e-05;  // A, bitline at VDD, cell ground at VSS
   parameter real K_CG    = 6.3855;      // 1/V, relative rise of the read current per volt of lowering
@@ -66,22 +65,22 @@ module sram_core_model (input logic PCH, WLA, SAE, OUT, WE, input logic [3:0] A,
   parameter real V_T     = 0.408;       // V, wordline level where the read current starts
   parameter real ALPHA   = 1.536;       // the read current's power of the wordline overdrive
   // bitlines
-  parameter real C_BL    = 2.0049e-14;  // F, one bitline with its column, all couplings included
-  parameter real K_IN    = 0.0010591;   // coupling to the other line of the column, share of C_BL
-  parameter real K_NB    = 0.1904;      // coupling to the facing line of the next column, share of C_BL
-  parameter real K_BW    = 0.30048;     // coupling to the 15 unselected wordlines (on B), share of C_BL
-  parameter real K_WL    = 0.019571;    // coupling to the read row's wordline, share of C_BL
-  parameter real V_PK    = 0.018011;    // V, step of every bitline as the precharge lets go
+  parameter real C_BL    = 2.194e-14;   // F, one bitline with its column, all couplings included
+  parameter real K_IN    = 0.018967;    // coupling to the other line of the column, share of C_BL
+  parameter real K_NB    = 0.17757;     // coupling to the facing line of the next column, share of C_BL
+  parameter real K_BW    = 0.2742;      // coupling to the 15 unselected wordlines (on B), share of C_BL
+  parameter real K_WL    = 0.017861;    // coupling to the read row's wordline, share of C_BL
+  parameter real V_PK    = 0.022253;    // V, step of every bitline as the precharge lets go
   // assist
-  parameter real V_A0    = 0.9009;      // V, plate A as it starts to fall (its driver lifts it above VDD)
-  parameter real C_B     = 6.7274e-13;  // F, boost caps whose plates fall: HV low Cb1 + Cb2, high Cb1
-  parameter real C_X     = 2.2254e-12;  // F, all else on B (HV high: Cb2 too, plate A2 at VDD)
-  parameter real V_BR    = 0.0002126;   // V, step of B as its reset lets go
-  parameter real R_SW    = 130.94;      // ohm, the read row's assist switch
+  parameter real V_A0    = 0.90142;     // V, plate A as it starts to fall (its driver lifts it above VDD)
+  parameter real C_B     = 7.6019e-13;  // F, boost caps whose plates fall: HV low Cb1 + Cb2, high Cb1
+  parameter real C_X     = 2.4042e-12;  // F, all else on B (HV high: Cb2 too, plate A2 at VDD)
+  parameter real V_BR    = 0.00079292;  // V, step of B as its reset lets go
+  parameter real R_SW    = 131.37;      // ohm, the read row's assist switch
   parameter real I_LEAK  = 2.6299e-09;  // A, unselected cells' leakage into the 16 low lines
-  parameter real I_LB    = 3.2742e-07;  // A, the periphery's leakage into B at level V_LB
-  parameter real V_LB    = -0.11976;    // V, the level of B at which I_LB is taken
-  parameter real V_L     = 0.040943;    // V, the depth over which it grows e-fold (0: constant)
+  parameter real I_LB    = 2.4024e-08;  // A, the periphery's leakage into B at level V_LB
+  parameter real V_LB    = -0.13481;    // V, the level of B at which I_LB is taken
+  parameter real V_L     = 0.017235;    // V, the depth over which it grows e-fold (0: constant)
   // integration step, ns: a step moves a bitline by at most a quarter of its distance to the
   // cell ground (ff_hot, 1.32 V)
   parameter real T_STEP  = 0.02;
