@@ -4,11 +4,11 @@ Design review: findings and their status
 The plan was reviewed before any design work (findings D1 to D7), a second reading of the plan added
 the cases R4.1 to R4.4 (found by reading, nothing simulated), the first cut's netlists and waveforms
 were reviewed (F1 to F8), and the changed plan was read again (P1 to P7); the built macro was
-reviewed (G1 to G10) and the plan after that review read again (Q1 to Q5); all are taken over from
-the project's design-review record. Each row: the failing case, its severity, the fix or the reason for
-none, the test or run that covers it, and its status now. A status names the run that shows it;
-"open" means no run shows it yet. "CI" is `signoff run signoff/sram16x16.toml` on the extracted
-array (doc/runs/ci_time.txt names the run).
+reviewed (G1 to G10) and the plan after that review read again (Q1 to Q5); all these are taken over
+from the project's design-review record. G11 was found later, in the first read after idling. Each
+row: the failing case, its severity, the fix or the reason for none, the test or run that covers it,
+and its status now. A status names the run that shows it; "open" means no run shows it yet. "CI" is
+`signoff run signoff/sram16x16.toml` on the extracted array (doc/runs/ci_time.txt names the run).
 
 .. list-table::
    :header-rows: 1
@@ -387,6 +387,13 @@ array (doc/runs/ci_time.txt names the run).
      - fixed: rowread 19.1 mV at tt 0.9 V, 36.5 mV at ff_hot 1.32 V (was 52.3, 94.4; commit
        c4d6988); access at 1.32 V, rows 0 and 15: 23.7 to 35.5 mV over the five corners (CI; 76.4 mV
        at fs_hot before the change)
+   * - G11
+     - First read after idling: unselected drivers' pull-up stack node empties onto wordlines on B,
+       118.9 mV at ff_hot 1.05 V, HV high
+     - moderate
+     - Stack node on the select pull-down's middle node
+     - firstread (cell_ground_first_read)
+     - fixed: 127.5 mV (CI)
    * - Q1
      - A drawn bank listed in place of the array would hide the extracted array that the model
        bench parses
@@ -406,8 +413,9 @@ array (doc/runs/ci_time.txt names the run).
      - A static pin set by the chip with its rail, no threshold; both settings checked at the
        boundary
      - cell_ground_mid at 1.0, 1.1, 1.2 V (ss_cold, ff_hot); rowread at 1.05 V with each setting
-     - fixed: 135.5 to 179.7 mV at 1.0 to 1.2 V; at 1.05 V HV low 188.7 mV (ss_cold), HV high
-       129.8 mV (ff_hot); either setting reads right at 0.9 and 1.32 V (doc/design-notes.md)
+     - fixed: 140.0 to 177.6 mV at 1.0 to 1.2 V (CI); at 1.05 V HV low 186.5 mV (ss_cold), HV high
+       127.5 mV (ff_hot, the first read after idling: CI cell_ground_first_read); either setting
+       reads right at 0.9 and 1.32 V (doc/datasheet.md, "Supply setting HV")
    * - Q3
      - 45 minutes out of reach if the faults' tail stays 7 to 10 minutes behind the pattern
      - serious

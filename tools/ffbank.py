@@ -473,15 +473,15 @@ def run_logs(out, bench):
     return logs, figs, infos, runtime
 
 
-# the macro's figures (README.md's CI run of commit fabaa98, the recorded idle run, tools/area.py)
+# the macro's figures (README.md's CI run of commit 47e1a8d, the recorded idle run, tools/area.py)
 MACRO = {
     "area": "9,717 um2 est. with the MIM over the blocks: 5,470 drawn bank (array, columns, row drivers), "
             "3,519 routed sequencer, 727 rest of the periphery est. (tools/area.py; doc/datasheet.md)",
-    "standby": "1.98 uA, whole macro, CLK4 stopped (benches/idle.sp, recorded on commit fabaa98, the "
+    "standby": "2.09 uA, whole macro, CLK4 stopped (benches/idle.sp, recorded on commit 47e1a8d, the "
                "drawn blocks extracted); 0.336 uA the array (CI)",
-    "delay": "10.88 ns from the CLK4 edge that starts WLA (CI pattern, macro, ss_cold 0.9 V); "
+    "delay": "10.87 ns from the CLK4 edge that starts WLA (CI pattern, macro, ss_cold 0.9 V); "
              "the inputs are set up T/2 = 3.1 ns before it",
-    "avgcur": "189.6 uA, the sequencer 95.8 uA of it (CI avgcur, macro, tt 1.2 V, 50 M accesses/s)",
+    "avgcur": "190.1 uA, the sequencer 95.8 uA of it (CI avgcur, macro, tt 1.2 V, 50 M accesses/s)",
 }
 
 

@@ -5,7 +5,7 @@ the 0.9 V always-on rail of a power-management chip: it holds sequencing and tri
 flip-flop banks built from sg13g2_stdcell. It reads and writes from 0.9 to 1.32 V and from -40 to
 85 C, at 40 MHz at 0.9 V, one access every four periods of its clock CLK4. The 6T cell is sized for
 write (cell ratio 1, weak pull-up). A ground-lowering read assist pulls the read row's cell ground
-131 to 192 mV below ground by sense enable: a shared cap_cmim boost capacitor is charged, then
+128 to 197 mV below ground by sense enable: a shared cap_cmim boost capacitor is charged, then
 pulsed negative onto the selected row's cell-ground line. A static pin HV, which the chip ties with
 its rail (low on a 0.9 V rail, high on a 1.2 V rail), holds a part of the boost capacitor still at
 the top supply, so the depth stays within 120 to 200 mV from 0.9 to 1.32 V. What the assist buys is
@@ -18,13 +18,15 @@ extracted, the bank of the three checked whole, the sequencer sram_seq (SystemVe
 stock OpenROAD flow; its routed gate netlist runs as SPICE in the whole-circuit benches), the
 real-number model and the datasheet. Every row of the locked specification and every row of the
 project's own is met (CI below: SIGNOFF PASS for all five configurations), with no row of a check
-on `signoff/pending`. The review of the built macro (G1 to G10) and of the plan after it (Q1 to
+on `signoff/pending`. The review of the built macro (G1 to G11) and of the plan after it (Q1 to
 Q5) is answered in doc/design_review.rst: the boost depth held within 120 to 200 mV at every supply
 by the HV setting, one sample of each input in the sequencer, the model right while the bitlines
 move, the array strapped on Metal4 and tapped in the middle, every corner at 1.32 V, the wordline
-held low in PCH, the drawn blocks extracted apart and the bank checked whole. CI takes about 34
-minutes on 8 cores (doc/runs/ci_time.txt). One budget is open, on `signoff/pending` as the
-project's own key: the sequencer draws 95.8 uA against its 85 uA (R7 is met at 189.6 of 200 uA).
+held low in PCH, the drawn blocks extracted apart and the bank checked whole, and the row
+drivers' pull-up stack node kept from emptying onto B in the first read after idling (G11). CI took 46 minutes on 8 cores in its last run, on a machine
+about a third slower than the runs before it, where it took 34 (doc/runs/ci_time.txt). Two budgets
+are open, on `signoff/pending` as the project's own keys: the sequencer draws 95.8 uA against its
+85 uA (R7 is met at 190.1 of 200 uA), and CI's 46 minutes exceed the 45 aimed at.
 The rest of the periphery (phase buffers, assist, predecoder, wordline-off detector), the assist's
 capacitors and the sequencer's place beside the bank are not drawn (their area is estimated, and
 marked so).
@@ -56,21 +58,22 @@ marked so).
 
 One access is four periods T of CLK4 (6.25 ns at 40 MHz): PCH (bitlines precharged; for a read the
 row's cell ground joins node B, held at VSS), WLA (precharge and B's reset off, then the wordline
-rises and, one gate later, plate A falls over 0.3 to 1.2 ns, so B goes 133..187 mV below VSS while
-the cells discharge one bitline of each column into it; for a write the drivers pull one bitline),
-SAE (wordline off, sense amplifiers fire into SR latches), OUT (DOUT held; the row's switch opens,
-then B's reset comes on and plate A is recharged by a current-limited pull-up). The order is built
-into the circuit (doc/design_review.rst, D1, F1 to F3). The sequencer takes a request (CS with WE,
-A, DIN) at the CLK4 falling edge inside PCH, half a period before the rising edge that starts WLA,
-and parks in PCH with none. RST_N low forces PCH at once; precharge, B's reset and the cell
-ground's return then wait for sram_wloff, which reports the wordline enable off and every wordline
-down, so a reset never precharges under a high wordline (R4.1).
+rises and, one gate later, plate A falls over 0.3 to 1.2 ns, so the read row's cell ground, on B,
+goes 128 to 197 mV below VSS by sense enable while the cells discharge one bitline of each column
+into it; for a write the drivers pull one bitline), SAE (wordline off, sense amplifiers fire into SR
+latches), OUT (DOUT held; the row's switch opens, then B's reset comes on and plate A is recharged
+by a current-limited pull-up). The order is built into the circuit (doc/design_review.rst, D1, F1 to
+F3). The sequencer takes a request (CS with WE, A, DIN) at the CLK4 falling edge inside PCH, half a
+period before the rising edge that starts WLA, and parks in PCH with none. RST_N low forces PCH at
+once; precharge, B's reset and the cell ground's return then wait for sram_wloff, which reports the
+wordline enable off and every wordline down, so a reset never precharges under a high wordline
+(R4.1).
 
 ## Results
 
-Figures from the CI run of commit fabaa98 in a clean clone (`.ci/run`, i.e. `signoff run` on
+Figures from the CI run of commit 47e1a8d in a clean clone (`.ci/run`, i.e. `signoff run` on
 signoff/sram16x16.toml and the four configurations of the drawn blocks, sram_array, sram_col,
-sram_rowdrv and sram_bank; 2,061 s wall on 8 cores, SIGNOFF PASS for all five;
+sram_rowdrv and sram_bank; 2,773 s wall on 8 cores, SIGNOFF PASS for all five;
 doc/runs/ci_time.txt). "extracted" = the drawn array, columns and row drivers extracted
 (capacitance only), with the rest of the periphery as schematic transistors with junction areas
 and estimated wire loads; "macro" = that core with the sequencer's routed gate netlist
@@ -83,10 +86,10 @@ row was met in that run, and every planted fault was caught (below).
 | R4 | pattern_errors | 0 bit errors | 0 | all five corners, 0.9 V, 40 MHz | pattern | macro, extracted | met |
 | main | func_typical | 0 bit errors | 0 | tt, 0.9 V (the pattern's run) | pattern | macro, extracted | met |
 | main | func_corners | 0 bit errors | 0 | all five corners, 1.32 V | access | macro, extracted | met |
-| R1 | dout_delay | 10.88 ns | <= 15 ns | ss_cold (7.92 at ff_hot), 0.9 V, 40 MHz, slowest read of the pattern, from the CLK4 rising edge that starts WLA | pattern | macro, extracted | met |
-| R5 | cell_ground | 130.8 .. 192.1 mV | 120 .. 300 mV | ff_hot 0.9 V .. ss_cold 1.32 V; both backgrounds | rowread | core, extracted | met |
+| R1 | dout_delay | 10.87 ns | <= 15 ns | ss_cold (7.92 at ff_hot), 0.9 V, 40 MHz, slowest read of the pattern, from the CLK4 rising edge that starts WLA | pattern | macro, extracted | met |
+| R5 | cell_ground | 137.7 .. 197.4 mV | 120 .. 300 mV | ff_hot 0.9 V .. ss_cold 1.32 V; both backgrounds | rowread | core, extracted | met |
 | R6 | standby | 0.336 uA | <= 2 uA | ff_hot, 1.32 V, 85 C, the array | standby | extracted | met |
-| R7 | avg_current | 189.6 uA | <= 200 uA | tt, 1.2 V, 50 MHz alternating; the sequencer's share 95.8 uA | avgcur | macro, extracted | met |
+| R7 | avg_current | 190.1 uA | <= 200 uA | tt, 1.2 V, 50 MHz alternating; the sequencer's share 95.8 uA | avgcur | macro, extracted | met |
 | M1 | model_agreement | 1.00 % | <= 15 % | ss_cold (0.88 at the best corner), bitline differential at sense enable | model | model against the extracted core | met |
 | seq | seq_bench, seq_reset | 0 failures, 0 unknowns | 0 | Icarus, from the pins | logic | RTL with the model | met |
 | seq | seq_route | 0 violations | 0 | routed | flow | ORFS | met |
@@ -96,27 +99,28 @@ row was met in that run, and every planted fault was caught (below).
 | R2 | read_margin_deepest_* (goal) | 41.4 mV mean - 4 sigma | >= 20 mV | ff_hot (worst; fs_hot 50.8), 0.9 V, cell ground 300 mV, 200 samples | snm | schematic | met at every corner |
 | R3 | write_margin_* (goal) | 109.0 mV mean - 4 sigma | >= 80 mV | sf_cold (worst), 0.9 V, 200 samples | wtv | schematic | met at every corner |
 | S1 | read_margin_lv_* (stretch) | 67.7 mV mean - 4 sigma | > 0 (stretch) | fs_hot (worst), 0.8 V, cell ground 107 mV | snm | schematic | above zero at every corner (printed, gates nothing) |
-| own | cell_ground_top | 192.1 mV | <= 200 mV | ss_cold 1.32 V, HV high (155.4 at ff_hot) | rowread | core, extracted | met at every corner |
-| own | cell_ground_mid | 130.9 .. 174.5 mV | 120 .. 200 mV | ff_hot 1.1 V .. ss_cold 1.0 V; 1.0 V HV low, 1.1 and 1.2 V HV high; ss_cold and ff_hot | rowread | core, extracted | met |
+| own | cell_ground_top | 197.4 mV | <= 200 mV | ss_cold 1.32 V, HV high (166.4 at ff_hot) | rowread | core, extracted | met at every corner |
+| own | cell_ground_mid | 140.0 .. 177.6 mV | 120 .. 200 mV | ff_hot 1.1 V .. ss_cold 1.2 V; 1.0 V HV low, 1.1 and 1.2 V HV high; ss_cold and ff_hot | rowread | core, extracted | met |
+| own | cell_ground_first_read | 127.5 mV | 120 .. 300 mV | ff_hot 1.05 V, HV high: the first read after idling in PCH, word 0 of the checkerboard over the checkerboard | firstread | core, extracted | met |
 | own | read_margin_top_* (goal) | 26.5 mV mean - 4 sigma | >= 20 mV | ff_hot (worst; fs_hot 41.8), 1.32 V, cell ground 200 mV, 200 samples | snm | schematic | met at every corner |
-| own | stress | 1.575 V | <= 1.65 V (lv MOS rating) | ss_cold 1.32 V (1.109 at 0.9 V) | rowread | core, extracted | met at every corner, 0.9 and 1.32 V |
-| own | read_wl_delay | 2.11 ns | <= 2.5 ns | ss_cold 0.9 V, slowest read of the pattern, from the sequencer's WLA output | pattern | macro, extracted | met |
+| own | stress | 1.578 V | <= 1.65 V (lv MOS rating) | ss_cold 1.32 V (1.109 at 0.9 V) | rowread | core, extracted | met at every corner, 0.9 and 1.32 V |
+| own | read_wl_delay | 2.12 ns | <= 2.5 ns | ss_cold 0.9 V, slowest read of the pattern, from the sequencer's WLA output | pattern | macro, extracted | met |
 | own | b_overshoot | 10.1 mV | <= 20 mV | ff_hot 1.32 V | rowread | core, extracted | met at every corner, 0.9 and 1.32 V |
-| own | model_midread | 6.57 % | <= 15 % | sf_cold (4.99 at the best corner), when the transistors' mean differential reaches 40 % of its value at sense enable | model | model against the extracted core | met at every corner |
-| own | model_cell_ground | 0.96 mV | <= 10 mV | fs_hot (0.02 at the best corner), cell ground at sense enable | model | model against the extracted core | met at every corner |
+| own | model_midread | 5.60 % | <= 15 % | sf_cold (4.98 at the best corner), when the transistors' mean differential reaches 40 % of its value at sense enable | model | model against the extracted core | met at every corner |
+| own | model_cell_ground | 0.74 mV | <= 10 mV | ff_hot (0.15 at the best corner), cell ground at sense enable | model | model against the extracted core | met at every corner |
 | array | bl_read_time | 321 ps | <= 330 ps | ss_cold 0.9 V (157 at ff_hot) | array_read | extracted array alone | met (signoff/sram_array.toml: SIGNOFF PASS) |
 | col | sae_dout_time | 1,614 ps | <= 1,680 ps | ss_cold 0.9 V (319 at ff_hot 1.32 V), 0.5 V bitline differential, the macro's DOUT load | col_read | extracted column alone | met (signoff/sram_col.toml: SIGNOFF PASS) |
-| rowdrv | wl_rise_time | 717 ps | <= 800 ps | ss_cold 0.9 V (204 at ff_hot 1.32 V), WLEN_N's fall to the wordline's 90 % | rowdrv_wl | extracted driver alone | met (signoff/sram_rowdrv.toml: SIGNOFF PASS) |
+| rowdrv | wl_rise_time | 714 ps | <= 800 ps | ss_cold 0.9 V (204 at ff_hot 1.32 V), WLEN_N's fall to the wordline's 90 % | rowdrv_wl | extracted driver alone | met (signoff/sram_rowdrv.toml: SIGNOFF PASS) |
 | bank | area, bank_rw_errors | 5,470 um2; 0 bits wrong | <= 5,500 um2; 0 | the drawing's bounding box; tt, ss_cold, ff_hot | lvs; bank_rw | the bank extracted whole | met (signoff/sram_bank.toml: SIGNOFF PASS) |
 
 Planted faults, each a patch that signoff applies to a copy (tests/faults/), each aimed at a row of
 one condition so that it takes one run; all caught in that run: assist_wrong_phase (the plate-A
-pulse driver's input on the WLA line) takes the cell ground to -20.6 mV at tt 0.9 V (own row
+pulse driver's input on the WLA line) takes the cell ground to -13.5 mV at tt 0.9 V (own row
 cell_ground_typical, the locked cell_ground's window at that condition: both backgrounds
 outside); precharge_on_sense_enable (each column's precharge pin on SAEN in the core's wiring)
-gives 1,986 % on model_agreement_typical (tt); seq_phase_slip, 1,247 failures of seq_bench;
+gives 1,938 % on model_agreement_typical (tt); seq_phase_slip, 1,247 failures of seq_bench;
 cvss_strap_short is caught by the array's LVS (signoff/sram_array.toml), bank_predecode_slip by the
-bank's LVS (signoff/sram_bank.toml). The three faults of sram16x16 took 80 s.
+bank's LVS (signoff/sram_bank.toml). The three faults of sram16x16 took 119 s.
 
 Recorded runs (doc/runs/, each with its command): the sequencer's setup and hold
 (seq_sampling.txt), the CVSS straps' resistance (cvss_strap.txt), reset inside an access
@@ -198,12 +202,12 @@ netlist (`python3 tools/ffbank.py run build/w_ds/ffbank -j 2`), the same figures
 | figure | flip-flop bank | sram16x16 | corner |
 |---|---|---|---|
 | area | 16,382 um2 of cells (about 23,400 placed at 70 %), from the kit's LEF | 9,717 um2 est. with the MIM over the blocks (11,180 beside): drawn bank 5,470 (array, columns, row drivers), routed sequencer 3,519, the rest of the periphery 727 est. (doc/datasheet.md, Area) | |
-| standby supply current, clock stopped | 8.26 uA, the whole bank | 1.98 uA, the whole macro (benches/idle.sp, recorded on commit fabaa98 with the drawn blocks extracted; the same on 34664ec); 0.336 uA the array (CI standby) | ff_hot, 1.32 V, 85 C |
-| clock to DOUT | 3.97 ns, CLK pin to DOUT of a write to the selected word | 10.88 ns, the CLK4 edge that starts WLA to DOUT (CI dout_delay); the request is sampled T/2 = 3.1 ns before it | ss_cold, 0.9 V |
-| average supply current, alternating writes and reads, 50 M accesses/s | 102.3 uA (50 MHz clock) | 189.6 uA (CI avg_current), of which the sequencer 95.8 uA at its 200 MHz CLK4 | tt, 1.2 V |
+| standby supply current, clock stopped | 8.26 uA, the whole bank | 2.09 uA, the whole macro (benches/idle.sp, recorded on commit 47e1a8d with the drawn blocks extracted); 0.336 uA the array (CI standby) | ff_hot, 1.32 V, 85 C |
+| clock to DOUT | 3.97 ns, CLK pin to DOUT of a write to the selected word | 10.87 ns, the CLK4 edge that starts WLA to DOUT (CI dout_delay); the request is sampled T/2 = 3.1 ns before it | ss_cold, 0.9 V |
+| average supply current, alternating writes and reads, 50 M accesses/s | 102.3 uA (50 MHz clock) | 190.1 uA (CI avg_current), of which the sequencer 95.8 uA at its 200 MHz CLK4 | tt, 1.2 V |
 
 The macro beats the bank on area (1.7 times less with the MIM over the blocks, 1.5 times beside
-them; the bank drawn, the rest of the periphery estimated) and standby (4.2 times less), and loses
+them; the bank drawn, the rest of the periphery estimated) and standby (4.0 times less), and loses
 on clock-to-output (the four-phase access) and on average current at this rate (1.9 times more: the
 sequencer's CLK4 at four times the access rate and the assist's plate charge).
 
@@ -231,21 +235,20 @@ Measured, not assumed (doc/design_review.rst, F5):
   MIM plate, not drawn yet), the plates' charge of each read (about 0.56 pC at 0.9 V with HV low,
   0.70 pC at 1.32 V with HV high, measured with Cb1 at 9.35 um; about 12 % more with 9.9 um,
   scaled), the HV pin, and the device stress: VDD plus the depth of B and the bitlines reaches
-  1.575 V at ss_cold 1.32 V, 75 mV under the 1.65 V rating (own row stress, CI).
+  1.578 V at ss_cold 1.32 V, 72 mV under the 1.65 V rating (own row stress, CI).
 - The depth against supply: with one fixed capacitor ratio the depth followed VDD (211 to 250 mV at
   1.32 V), and the read margin at ff_hot 1.32 V fell to 16.6 mV mean - 4 sigma at 244 mV. With HV
-  high at the top supply it is 155.4 to 192.1 mV at 1.32 V (CI), where the margin with the cell
+  high at the top supply it is 166.4 to 197.4 mV at 1.32 V (CI), where the margin with the cell
   ground held at 200 mV is 26.5 mV mean - 4 sigma at ff_hot (own goals read_margin_top_*, CI).
 
 ## Supply current by phase
 
 From an ideal source, the macro with its sequencer (CI access runs, info lines; by CLK4 period, a
 read of word 0 and the write of word 0 after it; peaks on the simulator's time points): at ff_hot
-1.32 V a read draws 4.79 pC and a write 3.96 pC, and the largest peak is 5.14 mA in the WLA period
+1.32 V a read draws 4.81 pC and a write 3.98 pC, and the largest peak is 5.14 mA in the WLA period
 of a read (the wordline, the plates' fall and the bitlines), with 5.07 mA in the PCH period of a
-write (the sequencer capturing the word, and the precharge after the read before it; CI of
-fabaa98). At tt 0.9 V, from the CI run of 7310d1a, when the access bench ran at 0.9 V: 2.36 and
-2.55 pC, 1.02 mA.
+write (the sequencer capturing the word, and the precharge after the read before it; CI). At tt 0.9
+V, from the CI run of 7310d1a, when the access bench ran at 0.9 V: 2.36 and 2.55 pC, 1.02 mA.
 The supply's integrator should hold its droop under these steps; doc/datasheet.md has the table.
 
 ## The drawn array
@@ -288,7 +291,9 @@ deck, LVS, capacitance extraction, one row with its bound argued from the schema
   um fingers along the row), 22.68 x 2.32 um with the eight predecoded lines running over it; rows
   mirrored as the array's; sram_rowdrv_gap repeats the array's 1.10 um tap row in the driver column.
   signoff/sram_rowdrv.toml, row wl_rise_time: WLEN_N's fall to the wordline's 90 % into 32 access
-  gates and the array's extracted 29.3 fF of wire, 512 / 717 / 204 ps against 800 ps.
+  gates and the array's extracted 29.3 fF of wire, 511 / 714 / 204 ps against 800 ps. The wordline
+  pull-up's stack node is also the middle node of the select pull-down, so in the unselected rows
+  it sits on VNEG with the wordline and gives B no charge when WLEN_N falls (review G11).
 - layout/sram_bank.py: the array, 16 columns and 16 row drivers placed by abutment (the drivers
   overlap the array's CVSS pads by 0.595 um), the predecoded lines with one Via2 a row, the supplies
   joined, every port labelled. signoff/sram_bank.toml checks it whole against netlist/sram_bank.sp
@@ -298,7 +303,7 @@ deck, LVS, capacitance extraction, one row with its bound argued from the schema
   (one row's predecoded vias on the wrong line) caught by LVS.
 tools/layout_rules.py measures LU.a and LU.b on every drawn block and on the bank in CI (the bank's
 worst: 10.38 and 11.53 um against 20). Figures from `signoff run` on each configuration in the
-CI run of fabaa98 (the same as the runs of 77fb0fc).
+CI run of 47e1a8d.
 
 In the macro's configuration sram_array, sram_col and sram_rowdrv each keep their own layout key and
 are extracted apart (review Q1): every whole-circuit bench and the model bench run the three
@@ -323,7 +328,7 @@ fF, which took the boost level 12 % shallower; Cb1 went from 4 x 9.35 to 4 x 9.9
 | flow/ | the stock ORFS flow for sram_seq: config.mk, the SDC, run.sh and its hook scripts |
 | model/ | sram_core_model.sv, the real-number model of the core |
 | layout/ | the drawn blocks, KLayout Python from the kit's PCells: sram_array.py, sram_col.py, sram_rowdrv.py, and sram_bank.py (the three by abutment); kit.py (the layers and PCells they share); png.py (the layout pictures); cvss_ladder.py (the straps' resistance and the far cell's offset, doc/runs/cvss_strap.txt) |
-| benches/ | plain ngspice decks: access, pattern, avgcur, reset (the macro), rowread, standby, snm, wtv; array_read, col_read, rowdrv_wl, bank_rw (the drawn blocks' configurations); column and dyngain (design benches); model/ (the model bench's decks), ffbank/ (the flip-flop bank), plots/ (the datasheet's waveform decks); idle and seq_release (recorded runs, records.toml); seq_sample (the sequencer's setup and hold, `make seq-sample`) and hold (the macro with inputs only inside the stated window); crossings.toml; stim/ (generated by tools/stimgen.py) |
+| benches/ | plain ngspice decks: access, pattern, avgcur, reset (the macro), rowread, firstread, standby, snm, wtv; array_read, col_read, rowdrv_wl, bank_rw (the drawn blocks' configurations); column and dyngain (design benches); model/ (the model bench's decks), ffbank/ (the flip-flop bank), plots/ (the datasheet's waveform decks); idle and seq_release (recorded runs, records.toml); seq_sample (the sequencer's setup and hold, `make seq-sample`) and hold (the macro with inputs only inside the stated window); crossings.toml; stim/ (generated by tools/stimgen.py) |
 | tools/ | measurement code (butterfly margin, write trip, read check, layout rules), the model bench, the generators, the flip-flop bank, plots and area scripts, the crossings and dynamic-gain runners, the CPU-time summary |
 | tests/ | pytest tests of the measurement code; logic/ (the sequencer's Icarus benches); faults/ the planted faults; cases/ inputs |
 | signoff/ | sram16x16.toml (the project's part), sram16x16.limits.toml (locked copy), sram_array.toml, sram_col.toml, sram_rowdrv.toml and sram_bank.toml (the drawn blocks and the bank), pending |

@@ -6,12 +6,12 @@ of a flip-flop bank built from sg13g2_stdcell. A ground-lowering read assist pul
 cell ground below VSS during each read; what that buys and costs is measured below.
 
 Every figure names the run that made it. "CI" is the sign-off run recorded in README.md (`.ci/run`:
-`signoff run` on signoff/sram16x16.toml and signoff/sram_array.toml in a clean clone of commit
-787638d, SIGNOFF PASS for both, doc/runs/ci_time.txt). "extracted" = the drawn array extracted
-(capacitance only) with the
-periphery as schematic transistors with junction areas and estimated wire loads; "macro" = that
-core driven by the sequencer's routed gate netlist (netlist/sram_seq.sp) from the pins;
-"schematic" = schematic transistors.
+`signoff run` on signoff/sram16x16.toml and the four configurations of the drawn blocks in a clean
+clone of commit 47e1a8d, SIGNOFF PASS for all five, doc/runs/ci_time.txt); a figure from an earlier
+CI run names its commit. "extracted" = the drawn array, columns and row drivers extracted
+(capacitance only) with the rest of the periphery as schematic transistors with junction areas and
+estimated wire loads; "macro" = that core driven by the sequencer's routed gate netlist
+(netlist/sram_seq.sp) from the pins; "schematic" = schematic transistors.
 
 | | |
 |---|---|
@@ -21,7 +21,7 @@ core driven by the sequencer's routed gate netlist (netlist/sram_seq.sp) from th
 | access rate | 40 MHz at 0.9 V (CLK4 160 MHz, T = 6.25 ns); 50 MHz at 1.2 V (CLK4 200 MHz, T = 5 ns) |
 | devices | sg13_lv MOS, cap_cmim, sg13g2_stdcell gates in the periphery and the sequencer |
 | cell | 6T, cell ratio 1, 3.32 x 2.32 um (7.70 um2), drawn from the kit's PCells under its logic rules |
-| read assist | the read row's cell ground below VSS at sense enable: 130.8 to 157.6 mV at 0.9 V (HV low), 155.4 to 192.1 mV at 1.32 V (HV high), the five corners (CI cell_ground, cell_ground_top); every process and temperature end and MIM corner in doc/runs/crossings.txt |
+| read assist | the read row's cell ground below VSS at sense enable: 137.7 to 158.9 mV at 0.9 V (HV low), 166.4 to 197.4 mV at 1.32 V (HV high), the five corners (CI cell_ground, cell_ground_top); 127.5 mV in the first read after idling, at ff_hot 1.05 V with HV high (CI cell_ground_first_read); every process and temperature end and MIM corner in doc/runs/crossings.txt (an earlier version) |
 
 ## Pins
 
@@ -35,39 +35,44 @@ core driven by the sequencer's routed gate netlist (netlist/sram_seq.sp) from th
 | WE | in | 1 write, 0 read | sampled with CS |
 | A[3:0] | in | word address | sampled with CS |
 | DIN[15:0] | in | write data | sampled with CS |
-| HV | in, static | supply setting of the read assist: tie low on a 0.9 V rail (VDD 0.9 to 1.05 V), high on a 1.2 V rail (VDD 1.05 to 1.32 V); high holds the second part of the boost capacitor (Cb2, 14 % of it) at VDD, so the cell ground goes about 0.8 times as deep at the same supply. Both settings hold the cell ground within 120 to 200 mV at 1.05 V (rowread, ss_cold and ff_hot); either setting reads right at any supply from 0.9 to 1.32 V, outside its own range with the cell ground outside that window (see "Supply setting HV") | set with the supply; not changed during an access |
-| DOUT[15:0] | out | read data, held by an SR latch until the next read's SAE phase (a write leaves it; unknown after power-up until the first read) | valid dout_delay after the CLK4 rising edge that starts the read's WLA |
+| HV | in, static | supply setting of the read assist: tie low on a 0.9 V rail (VDD 0.9 to 1.05 V), high on a 1.2 V rail (VDD 1.05 to 1.32 V); high holds the second part of the boost capacitor (Cb2, 14 % of it) at VDD, so the cell ground goes about 0.8 times as deep at the same supply. Both settings hold the cell ground within 120 to 200 mV at 1.05 V (rowread and firstread, ss_cold and ff_hot); either setting reads right at any supply from 0.9 to 1.32 V, outside its own range with the cell ground outside that window (see "Supply setting HV") | set with the supply; not changed during an access |
+| DOUT[15:0] | out | read data, held by an SR latch until the next read's SAE phase (a write leaves it; unknown after power-up until the first read). The timing and supply-current figures hold with each DOUT loaded as the macro benches load it: a kit sg13g2_buf_1 input through about 20 fF of wire (a pi of 10 fF, 65 ohm and 10 fF, about 130 um of Metal2; benches/macro_tb.inc). The DOUT drivers charge that load from VDD, so a longer route adds to the average supply current (R7) | valid dout_delay after the CLK4 rising edge that starts the read's WLA, with that load |
 
 ## Supply setting HV
 
 The read assist's depth is a fixed fraction of the supply for each setting of HV, so the chip sets
 HV with its rail: low on a 0.9 V rail, high on a 1.2 V rail. Levels of the read row's cell ground
-below VSS at sense enable (rowread, both backgrounds, the worse given; ss_cold is the deepest
-corner, ss, -40 C, MIM at wcs; ff_hot the shallowest, ff, 85 C, MIM at bcs), with the drawn array,
-columns and row drivers extracted. 0.9, 1.0, 1.1, 1.2 and 1.32 V: the CI run of fabaa98 (rows
-cell_ground, cell_ground_mid, cell_ground_top); 1.05 V: `signoff sim signoff/sram16x16.toml rowread
---corner ss_cold,ff_hot --at vdd=1.05 [--at hv=1] -j 1` on the same commit (the benches set HV low at
-1.05 V; --at hv=1 forces it high); every process and temperature end and MIM corner at 0.9 and
-1.32 V in doc/runs/crossings.txt (recorded before the drawn periphery and Cb1's resize, not rerun):
+below VSS at sense enable, with the drawn array, columns and row drivers extracted. rowread reads
+A5C3 of row 9 over both backgrounds (the worse given; ss_cold is the deepest corner, ss, -40 C, MIM
+at wcs; ff_hot the shallowest, ff, 85 C, MIM at bcs); firstread is the first read after the macro
+idles in PCH, of word 0 of the checkerboard over the checkerboard, which sits 4 to 8 mV shallower
+than rowread at the same condition and bounds the window from below. 0.9, 1.0, 1.1, 1.2 and 1.32 V
+rowread, and firstread at ff_hot 1.05 V HV high: the CI run of 47e1a8d (rows cell_ground,
+cell_ground_mid, cell_ground_top, cell_ground_first_read); the rest: `signoff sim
+signoff/sram16x16.toml rowread --corner ss_cold,ff_hot --at vdd=1.05 [--at hv=1] -j 2`, `signoff
+sim signoff/sram16x16.toml firstread --corner ss_cold,ff_hot --at vdd=0.9,1.05 --at hv=0 -j 4` and
+the same with `--at vdd=0.9,1.32` (HV high, the row's own hv = 1) on the same commit (rowread sets
+HV low at 1.05 V and below; --at hv forces it):
 
-| VDD | HV | ss_cold | ff_hot |
-|---|---|---|---|
-| 0.9 V | low | 157.6 mV | 130.8 mV |
-| 1.0 V | low | 174.5 mV | 145.1 mV |
-| 1.05 V | low | 184.3 mV | 152.6 mV |
-| 1.05 V | high | 153.4 mV | 124.8 mV |
-| 1.1 V | high | 160.3 mV | 130.9 mV |
-| 1.2 V | high | 173.4 mV | 141.8 mV |
-| 1.32 V | high | 192.1 mV | 155.4 mV |
+| VDD | HV | rowread, ss_cold | rowread, ff_hot | firstread, ff_hot |
+|---|---|---|---|---|
+| 0.9 V | low | 158.9 mV | 137.7 mV | 133.3 mV |
+| 1.0 V | low | 176.5 mV | 152.8 mV | |
+| 1.05 V | low | 186.5 mV | 160.7 mV | 154.6 mV |
+| 1.05 V | high | 156.4 mV | 133.5 mV | 127.5 mV |
+| 1.1 V | high | 163.6 mV | 140.0 mV | |
+| 1.2 V | high | 177.6 mV | 151.8 mV | |
+| 1.32 V | high | 197.4 mV | 166.4 mV | 160.2 mV |
 
 Both settings hold the window of 120 to 200 mV at 1.05 V, where the benches switch (they set HV high
-above 1.05 V). Scaled from these runs in proportion to VDD (not simulated between them), HV low
-holds it up to about 1.14 V and HV high from about 1.01 V. A wrong setting still reads: with HV high
-at 0.9 V the level is 120.0 mV at tt and 106.9 mV at ff_hot, with HV low at 1.32 V 230.9 mV at
-ss_cold (stress 1.614 V, under the 1.65 V rating) and 189.4 mV at ff_hot, and row 9's word came out
-on DOUT right in each (rowread's DOUT info line; `signoff sim signoff/sram16x16.toml rowread
---corner tt,ff_hot --at vdd=0.9 --at hv=1` and `--corner ss_cold,ff_hot --at vdd=1.32 --at hv=0`,
-commit fabaa98).
+above 1.05 V). Scaled from these runs in proportion to VDD (not simulated between them), HV
+low holds it up to about 1.13 V (rowread at ss_cold) and HV high from about 0.99 V (firstread at
+ff_hot). A wrong setting still reads: with HV high at 0.9 V the level is 124.3 mV at tt and 114.2 mV
+at ff_hot (firstread 109.8 mV there), with HV low at 1.32 V 235.5 mV at ss_cold (stress 1.617 V,
+under the 1.65 V rating) and 199.2 mV at ff_hot, and the word read came out on DOUT right in each
+(the benches' DOUT info lines; `signoff sim signoff/sram16x16.toml rowread --corner tt,ff_hot --at
+vdd=0.9 --at hv=1` and `--corner ss_cold,ff_hot --at vdd=1.32 --at hv=0`, and firstread at ff_hot
+0.9 V with HV high, commit 47e1a8d).
 
 The read margin at 1.32 V with the cell ground at 200 mV, the deepest level the own row
 cell_ground_top allows (own rows read_snm_top_*, 200 mismatch samples, schematic cell; `signoff sim
@@ -112,15 +117,15 @@ plate A recharges). With no request the ring parks in PCH.
 
 | parameter | value | corner | run |
 |---|---|---|---|
-| DOUT valid after the CLK4 edge that starts WLA (dout_delay, R1), slowest read of the test pattern | 10.88 ns (limit 15 ns; 7.92 ns at the fastest corner, ff_hot) | ss_cold, 0.9 V, 40 MHz | CI pattern, macro, extracted |
+| DOUT valid after the CLK4 edge that starts WLA (dout_delay, R1), slowest read of the test pattern | 10.87 ns (limit 15 ns; 7.92 ns at the fastest corner, ff_hot) | ss_cold, 0.9 V, 40 MHz | CI pattern, macro, extracted |
 | the same at 1.32 V, slowest read of the access bench | 7.37 ns (7.05 ns at ff_hot) | ss_cold, 1.32 V | CI access, macro, extracted |
-| read wordline at 50 % after the sequencer's WLA output at 50 %, slowest read | 2.11 ns (own limit 2.5 ns) | ss_cold, 0.9 V | CI pattern, macro, extracted |
+| read wordline at 50 % after the sequencer's WLA output at 50 %, slowest read | 2.12 ns (own limit 2.5 ns) | ss_cold, 0.9 V | CI pattern, macro, extracted |
 | setup and hold of CS, WE, A, DIN to the CLK4 falling edge | setup 1.5 ns, hold 1.0 ns (flow constraints, met with 0.505 ns setup and 0.080 ns hold slack at the worst corner) | slow and fast Liberty corners (1.08 V and up), 200 MHz, 5 % derate | the routed sram_seq (flow bench; build/flow1 and build/flow2 of this netlist) |
 | setup and hold of WE, A, DIN (stated) | setup 0.0 ns, hold 0.8 ns (measured, worst of the five corners: setup -0.132 ns at ff_hot, so the data may arrive up to 0.13 ns after the edge; hold 0.724 ns at ss_cold) | every corner, 0.9 V | `make seq-sample` (benches/seq_sample.sp on netlist/sram_seq.sp alone, pins through 1 kohm with 100 ps edges), doc/runs/seq_sampling.txt |
 | setup and hold of CS (stated) | setup 0.6 ns, hold 0.3 ns (measured one edge at a time: setup 0.548 ns at ss_cold, hold -0.139 ns at ff_hot; but CS high only from 0.6 ns to 0.1 ns before the edge started no access at ss_cold, on the macro and on the sequencer alone: the request logic swallows a pulse that short, so the stated hold keeps CS high 0.9 ns) | every corner, 0.9 V | the same |
 | the same at 1.32 V, measured | WE, A, DIN setup -0.073 ns, hold 0.154 ns; CS setup 0.141 ns, hold -0.063 ns | ff_hot, 1.32 V | the same |
 | every input valid only inside the stated window, wrong outside (WE, A, DIN from 0.0 ns before to 0.8 ns after the edge, CS from 0.6 ns before to 0.3 ns after it) | 0 bit errors: the words written inside the window read back right, and the read whose WE rose at the hold wrote nothing (commit 787638d) | ss_cold, 0.9 V, 40 MHz | `signoff sim signoff/sram16x16.toml hold --corner ss_cold --at vdd=0.9` (benches/hold.sp, the macro with the extracted array) |
-| CLK4 rising edge to WLA at 50 % | 0.67 ns at ss_cold, 0.9 V (the CI run of 7310d1a, the sequencer before the single-sampling repair); 0.18 to 0.24 ns at 1.32 V (CI of fabaa98) | worst read | CI access at 1.32 V, info line (the five corners) |
+| CLK4 rising edge to WLA at 50 % | 0.67 ns at ss_cold, 0.9 V (the CI run of 7310d1a, the sequencer before the single-sampling repair); 0.18 to 0.24 ns at 1.32 V (CI) | worst read | CI access at 1.32 V, info line (the five corners) |
 | CLK4 falling edge to WEQ / AQ / DINQ at 50 %, worst bit | 1.63 / 1.62 / 1.65 ns; the decoder and the read row's cell-ground handover have the rest of the half period | ss_cold, 0.9 V | seq_sample's clean run (inputs 1.5 ns before the edge, outputs loaded as in flow/sram_seq.sdc), doc/runs/seq_sampling.txt |
 
 ![one write and one read](img/access_write_read.png)
@@ -134,17 +139,17 @@ build/plots/access_wave/spec/access_wave/tt_vdd_0.9/access_wave.txt`.
 
 ## Results
 
-From the CI run recorded in README.md (commit fabaa98, the array, columns and row drivers drawn and extracted; every row met, every planted fault caught).
+From the CI run recorded in README.md (commit 47e1a8d, the array, columns and row drivers drawn and extracted; every row met, every planted fault caught).
 
 | req | row | worst figure | limit | where | bench | netlist |
 |---|---|---|---|---|---|---|
 | R4 | pattern_errors | 0 bit errors | 0 | all five corners, 0.9 V, 40 MHz | pattern | macro, extracted |
 | main | func_typical | 0 bit errors | 0 | tt, 0.9 V (the pattern) | pattern | macro, extracted |
 | main | func_corners | 0 bit errors | 0 | all five corners, 1.32 V | access | macro, extracted |
-| R1 | dout_delay | 10.88 ns | <= 15 ns | ss_cold, 0.9 V, 40 MHz (7.92 at ff_hot), slowest read of the pattern, from the CLK4 edge | pattern | macro, extracted |
-| R5 | cell_ground | 130.8 .. 192.1 mV | 120 .. 300 mV | ff_hot 0.9 V .. ss_cold 1.32 V, both backgrounds | rowread | core, extracted |
+| R1 | dout_delay | 10.87 ns | <= 15 ns | ss_cold, 0.9 V, 40 MHz (7.92 at ff_hot), slowest read of the pattern, from the CLK4 edge | pattern | macro, extracted |
+| R5 | cell_ground | 137.7 .. 197.4 mV | 120 .. 300 mV | ff_hot 0.9 V .. ss_cold 1.32 V, both backgrounds | rowread | core, extracted |
 | R6 | standby (array) | 0.336 uA | <= 2 uA | ff_hot, 1.32 V, 85 C | standby | extracted |
-| R7 | avg_current | 189.6 uA, the sequencer 95.8 uA of it | <= 200 uA | tt, 1.2 V, 50 MHz alternating | avgcur | macro, extracted |
+| R7 | avg_current | 190.1 uA, the sequencer 95.8 uA of it | <= 200 uA | tt, 1.2 V, 50 MHz alternating; each DOUT into a sg13g2_buf_1 through 20 fF | avgcur | macro, extracted |
 | M1 | model_agreement | 1.00 % | <= 15 % | ss_cold (0.88 % at the best corner) | model | model against the extracted core |
 | seq | seq_bench / seq_reset | 0 / 0 | 0 | Icarus, from the pins | logic | RTL and the model |
 | seq | seq_route | 0 violations | 0 | routed | flow | ORFS |
@@ -154,17 +159,18 @@ From the CI run recorded in README.md (commit fabaa98, the array, columns and ro
 | R2 | read margin at 300 mV, mean - 4 sigma | 41.4 mV | >= 20 mV | ff_hot, 0.9 V, 200 samples | snm | schematic |
 | R3 | write margin, mean - 4 sigma | 109.0 mV | >= 80 mV | sf_cold, 0.9 V, 200 samples | wtv | schematic |
 | S1 | read margin at 0.8 V (stretch) | 67.7 mV | > 0 | fs_hot, 0.8 V, cell ground 107 mV | snm | schematic |
-| own | cell_ground_top | 192.1 mV | <= 200 mV | ss_cold, 1.32 V (HV high; 155.4 at ff_hot) | rowread | core, extracted |
-| own | cell_ground_mid | 130.9 .. 174.5 mV | 120 .. 200 mV | ff_hot 1.1 V .. ss_cold 1.0 V (1.0 V HV low; 1.1, 1.2 V HV high) | rowread | core, extracted |
+| own | cell_ground_top | 197.4 mV | <= 200 mV | ss_cold, 1.32 V (HV high; 166.4 at ff_hot) | rowread | core, extracted |
+| own | cell_ground_mid | 140.0 .. 177.6 mV | 120 .. 200 mV | ff_hot 1.1 V .. ss_cold 1.2 V (1.0 V HV low; 1.1, 1.2 V HV high) | rowread | core, extracted |
+| own | cell_ground_first_read | 127.5 mV | 120 .. 300 mV | ff_hot, 1.05 V, HV high: the first read after idling in PCH, a checkerboard word over the checkerboard | firstread | core, extracted |
 | own | read margin at 1.32 V, 200 mV, mean - 4 sigma (goals read_margin_top_*) | 26.5 mV | >= 20 mV | ff_hot (fs_hot 41.8), 200 samples | snm | schematic |
-| own | stress | 1.575 V | <= 1.65 V | ss_cold, 1.32 V (1.109 at 0.9 V) | rowread | core, extracted |
-| own | read_wl_delay | 2.11 ns | <= 2.5 ns | ss_cold, 0.9 V, slowest read of the pattern | pattern | macro, extracted |
+| own | stress | 1.578 V | <= 1.65 V | ss_cold, 1.32 V (1.109 at 0.9 V) | rowread | core, extracted |
+| own | read_wl_delay | 2.12 ns | <= 2.5 ns | ss_cold, 0.9 V, slowest read of the pattern | pattern | macro, extracted |
 | own | b_overshoot | 10.1 mV | <= 20 mV | ff_hot, 1.32 V | rowread | core, extracted |
-| own | model_midread | 6.57 % | <= 15 % | sf_cold (4.99 at the best corner), when the transistors' differential reaches 40 % of its value at SAE | model | model against the extracted core |
-| own | model_cell_ground | 0.96 mV | <= 10 mV | fs_hot (0.02 at the best corner) | model | model against the extracted core |
+| own | model_midread | 5.60 % | <= 15 % | sf_cold (4.98 at the best corner), when the transistors' differential reaches 40 % of its value at SAE | model | model against the extracted core |
+| own | model_cell_ground | 0.74 mV | <= 10 mV | ff_hot (0.15 at the best corner) | model | model against the extracted core |
 | array | bl_read_time | 321 ps | <= 330 ps | ss_cold 0.9 V (157 at ff_hot) | array_read | extracted array alone |
 | col | sae_dout_time | 1,614 ps | <= 1,680 ps | ss_cold 0.9 V (319 at ff_hot 1.32 V), 0.5 V bitline differential | col_read | extracted column alone |
-| rowdrv | wl_rise_time | 717 ps | <= 800 ps | ss_cold 0.9 V (204 at ff_hot 1.32 V), WLEN_N's fall to WL at 90 % | rowdrv_wl | extracted driver alone |
+| rowdrv | wl_rise_time | 714 ps | <= 800 ps | ss_cold 0.9 V (204 at ff_hot 1.32 V), WLEN_N's fall to WL at 90 % | rowdrv_wl | extracted driver alone |
 | bank | area; bank_rw_errors | 5,470 um2; 0 | <= 5,500 um2; 0 | the drawing; tt, ss_cold, ff_hot | lvs; bank_rw | the bank extracted whole |
 
 ![cell ground in one read](img/cell_ground_read.png)
@@ -241,25 +247,25 @@ DRC clean, LVS matched). The column pair and the row-driver pair:
 | figure | value | corner | run |
 |---|---|---|---|
 | average supply current, alternating writes and reads, 50 M accesses/s, the core with its phases from the bench (before the sequencer) | 73.7 uA | tt, 1.2 V, 27 C | the CI run of commit 19c5a98 (doc/runs/ci_time.txt), avgcur, extracted |
-| the same, with the sequencer (whole macro, row avg_current) | 189.6 uA, of which the sequencer 95.8 uA (its budget 85 uA: open, doc/design_review.rst P7) | tt, 1.2 V, 27 C | CI avgcur, extracted |
-| idle (CS low), CLK4 running at 200 MHz | 19.4 uA (the sequencer 19.4 uA, the core 0.02 uA) / 25.8 uA | tt 1.2 V / ff_hot 1.32 V | benches/idle.sp, `signoff sim benches/records.toml idle --corner tt --at vdd=1.2` and `--corner ff_hot --at vdd=1.32`, commit fabaa98 (the drawn blocks extracted; the same figures on 34664ec; 24.0 / 31.8 uA before the sequencer's single sampling) |
-| idle, CLK4 stopped low (settled: 1.4 to 1.6 us against 1.8 to 2.0 us after the stop) | 0.037 uA / 1.98 uA (core 1.07, sequencer 0.91) | tt 1.2 V / ff_hot 1.32 V | the same runs |
+| the same, with the sequencer (whole macro, row avg_current) | 190.1 uA, of which the sequencer 95.8 uA (its budget 85 uA: open, doc/design_review.rst P7) | tt, 1.2 V, 27 C | CI avgcur, extracted |
+| idle (CS low), CLK4 running at 200 MHz | 19.4 uA (the sequencer 19.4 uA, the core 0.02 uA) / 25.9 uA | tt 1.2 V / ff_hot 1.32 V | benches/idle.sp, `signoff sim benches/records.toml idle --corner tt --at vdd=1.2` and `--corner ff_hot --at vdd=1.32`, commit 47e1a8d (the drawn blocks extracted; 24.0 / 31.8 uA before the sequencer's single sampling) |
+| idle, CLK4 stopped low (settled: 1.4 to 1.6 us against 1.8 to 2.0 us after the stop) | 0.038 uA / 2.09 uA (core 1.18, sequencer 0.92) | tt 1.2 V / ff_hot 1.32 V | the same runs |
 | standby, array (clock stopped, checkerboard) | 0.336 uA | ff_hot, 1.32 V, 85 C | CI standby, extracted |
-| supply charge, one read (four CLK4 periods) | 2.36 pC at tt 0.9 V (the CI run of 7310d1a) / 4.79 pC at ff_hot 1.32 V (CI of fabaa98) | tt 0.9 V / ff_hot 1.32 V | CI access, macro, extracted (info lines) |
-| supply charge, one write | 2.55 pC at tt 0.9 V (the same) / 3.96 pC at ff_hot 1.32 V (CI of fabaa98) | tt 0.9 V / ff_hot 1.32 V | the same runs |
-| peak supply current | 1.02 mA at tt 0.9 V (the same) / 5.14 mA at ff_hot 1.32 V, in the WLA period of a read (5.07 mA in the PCH period of a write; CI of fabaa98) | tt 0.9 V / ff_hot 1.32 V | the same runs |
+| supply charge, one read (four CLK4 periods) | 2.36 pC at tt 0.9 V (the CI run of 7310d1a) / 4.81 pC at ff_hot 1.32 V (CI) | tt 0.9 V / ff_hot 1.32 V | CI access, macro, extracted (info lines) |
+| supply charge, one write | 2.55 pC at tt 0.9 V (the same) / 3.98 pC at ff_hot 1.32 V (CI) | tt 0.9 V / ff_hot 1.32 V | the same runs |
+| peak supply current | 1.02 mA at tt 0.9 V (the same) / 5.14 mA at ff_hot 1.32 V, in the WLA period of a read (5.07 mA in the PCH period of a write; CI) | tt 0.9 V / ff_hot 1.32 V | the same runs |
 
 Charge and peak by CLK4 period, the macro with its sequencer (CI access runs: read 2 of word 0 and
 write 4 of word 0; the tt 0.9 V rows from the CI run of 7310d1a, whose access bench ran at 0.9 V,
-the ff_hot 1.32 V rows from the CI run of 787638d; the periods from the CLK4 rising edges, so each phase starts 0.2 to 0.7 ns into its
+the ff_hot 1.32 V rows from the CI run of 47e1a8d; the periods from the CLK4 rising edges, so each phase starts 0.2 to 0.7 ns into its
 period; ideal supply; peaks on the simulator's time points at a 0.1 ns maximum step):
 
 | corner | access | PCH | WLA | SAE | OUT |
 |---|---|---|---|---|---|
 | tt 0.9 V | read, pC (peak mA) | 0.765 (0.45) | 0.570 (0.53) | 0.403 (0.44) | 0.620 (0.43) |
 | tt 0.9 V | write | 1.394 (1.02) | 0.697 (0.84) | 0.295 (0.34) | 0.159 (0.34) |
-| ff_hot 1.32 V | read | 1.497 (4.84) | 1.161 (4.80) | 0.650 (2.03) | 1.113 (1.62) |
-| ff_hot 1.32 V | write | 1.917 (5.07) | 1.080 (4.66) | 0.479 (1.42) | 0.241 (1.09) |
+| ff_hot 1.32 V | read | 1.574 (4.88) | 1.232 (5.14) | 0.734 (1.72) | 1.267 (1.79) |
+| ff_hot 1.32 V | write | 2.108 (5.07) | 1.124 (4.95) | 0.508 (1.45) | 0.242 (1.09) |
 
 The read's OUT charge is mostly plate A's recharge (Cb VDD, about 0.6 pC at 0.9 V); a write's PCH
 period carries the sequencer's capture of the word to write. The core alone, with its phases from
@@ -290,9 +296,10 @@ snm --corner C --at vdd=0.9 --at lowering=L --samples 200 -j 1` on that commit
 | sf_cold | 147.2 mV | 219.3 mV | 13.2 mV | 166.3 mV |
 | fs_hot | 144.6 mV | 122.8 mV | 13.5 mV | 68.8 mV |
 
-The macro on its drawn blocks (array, columns and row drivers extracted, Cb1 at 4 x 9.9 um; CI of
-fabaa98) gives levels within 2.3 mV of these at 0.9 V (ff_hot 130.8, tt 145.1, ss_cold 157.6,
-sf_cold 146.9, fs_hot 143.8 mV); the margins were not rerun at those levels.
+The macro on its drawn blocks (array, columns and row drivers extracted, Cb1 at 4 x 9.9 um; CI)
+gives levels within 4.6 mV of these at 0.9 V (ff_hot 137.7, tt 149.0, ss_cold 158.9, sf_cold 150.0,
+fs_hot 148.4 mV); the margins were not rerun at those levels, which lie inside the window whose
+ends, 120 and 300 mV, the locked rows hold at every corner.
 
 - Static read margin: none. The cell's NMOS bulks stay on VSS, so lowering the cell ground
   forward-biases the pull-downs and the access devices alike and the butterfly margin falls as the
@@ -310,8 +317,8 @@ sf_cold 146.9, fs_hot 143.8 mV); the margins were not rerun at those levels.
   see Area); the plates' charge of each read (Cb VDD: about 0.56 pC at 0.9 V with HV low, 0.70 pC
   at 1.32 V with HV high, where plate A2 does not swing, with Cb1 at 9.35 um; Cb1 at 9.9 um has 12 %
   more plate, so about 0.62 and 0.78 pC, scaled, not simulated); the HV pin; and device stress:
-  VDD plus the depth of B and the bitlines reaches 1.575 V at ss_cold, 1.32 V, 75 mV under the lv
-  MOS rating of 1.65 V (CI of fabaa98, own row stress; 1.109 V at 0.9 V).
+  VDD plus the depth of B and the bitlines reaches 1.578 V at ss_cold, 1.32 V, 72 mV under the lv
+  MOS rating of 1.65 V (CI, own row stress; 1.109 V at 0.9 V).
 
 ## Against the flip-flop bank it replaces
 
@@ -326,9 +333,9 @@ nominal devices, one run at each corner, `python3 tools/ffbank.py run build/w_ds
 | figure | flip-flop bank | sram16x16 | corner |
 |---|---|---|---|
 | area | 16,382 um2 of cells (about 23,400 placed at 70 %), from the kit's LEF | 9,717 um2 est. with the MIM over the blocks (11,180 beside): drawn bank 5,470 (array, columns, row drivers), routed sequencer 3,519, the rest of the periphery 727 est. (doc/datasheet.md, Area) | |
-| standby supply current, clock stopped | 8.26 uA, the whole bank | 1.98 uA, the whole macro (benches/idle.sp, recorded on commit fabaa98 with the drawn blocks extracted; the same on 34664ec); 0.336 uA the array (CI standby) | ff_hot, 1.32 V, 85 C |
-| clock to DOUT | 3.97 ns, CLK pin to DOUT of a write to the selected word | 10.88 ns, the CLK4 edge that starts WLA to DOUT (CI dout_delay); the request is sampled T/2 = 3.1 ns before it | ss_cold, 0.9 V |
-| average supply current, alternating writes and reads, 50 M accesses/s | 102.3 uA (50 MHz clock) | 189.6 uA (CI avg_current), of which the sequencer 95.8 uA at its 200 MHz CLK4 | tt, 1.2 V |
+| standby supply current, clock stopped | 8.26 uA, the whole bank | 2.09 uA, the whole macro (benches/idle.sp, recorded on commit 47e1a8d with the drawn blocks extracted); 0.336 uA the array (CI standby) | ff_hot, 1.32 V, 85 C |
+| clock to DOUT | 3.97 ns, CLK pin to DOUT of a write to the selected word | 10.87 ns, the CLK4 edge that starts WLA to DOUT (CI dout_delay); the request is sampled T/2 = 3.1 ns before it | ss_cold, 0.9 V |
+| average supply current, alternating writes and reads, 50 M accesses/s | 102.3 uA (50 MHz clock) | 190.1 uA (CI avg_current), of which the sequencer 95.8 uA at its 200 MHz CLK4 | tt, 1.2 V |
 | address to DOUT | 2.45 ns (the bank reads without a clock) | no such path: a read is a clocked access | ss_cold, 0.9 V |
 <!-- ffbank:end -->
 

@@ -914,3 +914,56 @@ solver's options are unchanged.
   patch wires each column's precharge pin to SAEN in the core (the generator's column line and
   netlist/sram_core.sp). On a copy with the patch: bl_diff_error_pct 1,986 % at tt (`signoff sim
   signoff/sram16x16.toml model --corner tt`), against 0.99 % without it.
+
+## Row driver: the first read after idling came out under the 120 mV floor
+- Symptom: at ff_hot (ff, 85 C, MIM bcs), 1.05 V, HV high, the first read after the macro idles in
+  PCH gave 118.9 mV at sense enable (firstread: word 0 of the checkerboard over the checkerboard,
+  the drawn blocks extracted; `signoff sim signoff/sram16x16.toml firstread --corner ff_hot --at
+  vdd=1.05 --at hv=1`, commit 45ef650), under the 120 mV floor of R5. A read that follows a read
+  went 7.5 mV deeper than the first (both on the schematic driver: 126.2 and 133.6 mV; an
+  exploratory two-read deck, not committed). rowread reads A5C3 of row 9 once and stood at 124.8 mV
+  there; the pattern, which reads checkerboard words, runs at 0.9 V with HV low.
+- Cause: in each of the 15 unselected row drivers the stack node n4 of the wordline pull-up (xp4,
+  gate rs_n, at VDD; xp5, gate WLEN_N, at WL) floats between two off PMOS and leaks up to about VDD
+  while the macro idles (1.02 V at the end of the bench's idle). When WLEN_N falls, xp5 turns on in
+  every row and empties n4 onto its wordline, which the select pull-down holds on B while plate A
+  pulls B down; between back-to-back reads n4 recovers only to about 0.5 to 0.6 V. The same drift
+  made the reads after a read the deepest ones: at ss_cold 1.32 V 198.7 mV against 191.9 for the
+  first (schematic driver, checkerboard), a case that no row measured.
+- Attempt 1 (left out): xp4 and xp5 swapped, the rs_n device at the wordline and the WLEN_N device
+  at VDD, drawn by swapping the pull-up's gate contacts. First read 121.8 mV, a following read the
+  same; rowread 191.9 mV at ss_cold 1.32 V. But n4 of the unselected rows, still floating between
+  two off PMOS, is kicked up as WLEN_N rises (xp5's channel and overlap charge) and stays there at
+  -40 C: 1.515 V at ss_cold 1.32 V, 1.666 V across xp4 to its wordline while B is down in SAE, over
+  the 1.65 V lv MOS rating; wl_rise_time 749 ps (717 before). (The swapped order also takes xp5's
+  coupling of WLEN_N's fall off the wordlines, a likely reason for the small gain; not measured
+  apart.)
+- Attempt 2 (not drawn): a clamp NMOS from n4 to VSS or to the wordline, gate rs_n. On the schematic
+  driver 134.8 / 136.9 mV against 126.2, every read alike; but the device has to sit outside the
+  n-well beside the pull-downs, which needs 0.51 um more row (the bank's area would be 5,503 um2
+  against its 5,500 budget) and a route for n4 through tracks that are all taken.
+- Fix: no device added. The select pull-down's stack xn6a/xn6b already has gate rs_n and sits on
+  VNEG in the unselected rows; its middle node is now n4. In the 15 unselected rows n4 sits on VNEG
+  with the wordline, so xp5 finds both its sides there when WLEN_N falls; in the selected row n4 is
+  at VDD and xn6b alone stands between it and B (one device of one row, as xn5). Drawn: n4 on
+  Metal3 T4 from the pull-up's Metal2 join to the pull-down's middle region, aln on Metal4 T4 over
+  that stretch, WLEN_N's vertical Metal2 line moved 1.31 um left, beside VDD's; the row stays
+  22.68 um. On the schematic driver first and following reads agree within 0.4 mV (137.6 / 137.2).
+- Result (the drawn blocks extracted, commit 47e1a8d): firstread 127.5 mV; rowread ss_cold 1.32 V
+  197.4 mV (192.1 before), ff_hot 0.9 V 137.7 (130.8), ss_cold 0.9 V 158.9 (157.6), ff_hot
+  1.32 V 166.4 (155.4); wl_rise_time 714 ps at ss_cold; the sram_rowdrv and bank configurations
+  pass (DRC, LVS, bank area 5,470.4 um2, bank_rw). Every read is now as deep as the first, so
+  197.4 mV at ss_cold 1.32 V is the deepest read, against 200 (the read margin at the top supply
+  is held at 200 mV), where before a second read reached about 199 (the case above). Cb1 was left
+  at 4 x 9.9 um: 9.8 um would centre the window (firstread 124.2, rowread 193.0 mV at ss_cold
+  1.32 V, ff_hot 0.9 V 135.0; same commit with only Cb1 changed), a change that this repair does
+  not need. The CI run of 47e1a8d gives the same figures (cell_ground 137.7 to 197.4 mV,
+  cell_ground_first_read 127.5, cell_ground_mid 140.0 to 177.6, stress 1.578 V, b_overshoot
+  10.1 mV, dout_delay 10.87 ns, read_wl_delay 2.12 ns, avg_current 190.1 uA with the sequencer's
+  95.8, SIGNOFF PASS for all five configurations); the rows the repair had to keep all hold.
+- Cost: while the macro idles, n4 of the 15 unselected rows now sits at VSS (VNEG at rest), so
+  each xp4 leaks from VDD to VSS where it had no voltage across it before: the whole macro's
+  current with CLK4 stopped at ff_hot 1.32 V went from 1.98 to 2.09 uA (the core 1.07 to 1.18 uA;
+  `signoff sim benches/records.toml idle --corner ff_hot --at vdd=1.32`, commit 47e1a8d), 4.0 times
+  less than the flip-flop bank's 8.26 uA (4.2 before). The array's standby row stays at 0.336 uA,
+  and the idle current with CLK4 running goes from 25.8 to 25.9 uA.
