@@ -35,7 +35,7 @@ xl15 l15 d15 vdd 0 sg13g2_buf_1
 .control
 set num_threads=1
 option noinit
-save vdd pch xcb.saen xcb.wl0 xcb.vneg xcb.cvss0 xcb.xrd1.n4 xcb.xrd15.n4
+save vdd xcb.saen xcb.cvss0 xcb.xrd1.n4 xcb.xrd15.n4
 save d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 tran 0.5n 37.5n 0 0.1n uic
 let half = v(vdd)[0] / 2
@@ -44,7 +44,7 @@ meas tran vsa find v(xcb.cvss0) at=$&tsa
 let low = -1000 * vsa
 echo "lowering_mv = $&low"
 * the pull-up stack node of two unselected drivers (rows 1 and 15) at the end of the idle, just
-* before PCH falls (18.75 ns), and B's level then
+* before PCH falls (18.75 ns)
 meas tran n4a find v(xcb.xrd1.n4) at=18.7n
 meas tran n4b find v(xcb.xrd15.n4) at=18.7n
 echo "info: unselected drivers' pull-up stack node n4 at 18.7 ns, rows 1 / 15 [V]: $&n4a $&n4b"

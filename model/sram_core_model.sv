@@ -41,8 +41,8 @@
 // the model bench's tt run on the present design (`signoff sim signoff/sram16x16.toml model
 // --corner tt`, its model_params.svh): the assist with Cb1 (4 x 9.9 um), Cb2 and HV, the drawn
 // array, columns and row drivers extracted, the row drivers' stack node n4 on the select
-// pull-down; tools/model_bench.py derives them at each corner and sets them by defparam. The memory starts
-// at 0; +MEM=<file> loads it ($readmemh, word 0 first). +MODEL_TRACE prints each read's bitline
+// pull-down; tools/model_bench.py derives them at each corner and sets them by defparam. The
+// memory starts at 0; +MEM=<file> loads it ($readmemh, word 0 first). +MODEL_TRACE prints each read's bitline
 // differentials at the latches' decision, +MODEL_WAVE the sixteen differentials at every step.
 `timescale 1ns/1ps
 module sram_core_model (input logic PCH, WLA, SAE, OUT, WE, input logic [3:0] A,
